@@ -1,0 +1,91 @@
+import re
+
+import gdstk
+import pytest
+
+from conftest import ROOT
+from span import cdl, cli, compact, lef, symbolic
+
+CELLS = ROOT / "cells"
+CASES = ROOT / "tests" / "cases"
+
+
+def gate_heights(path):
+    """Height of the Activ under each gate finger, NMOS and PMOS apart."""
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    activ = cell.get_polygons(layer=1, datatype=0)
+    poly = cell.get_polygons(layer=5, datatype=0)
+    gates = gdstk.boolean(activ, poly, "and")
+    heights = {"nmos": [], "pmos": []}
+    for gate in gates:
+        (left, bottom), (right, top) = gate.bounding_box()
+        if right - left > 0.2:
+            continue
+        heights["nmos" if top < 1.89 else "pmos"].append((round(left, 3), round(top - bottom, 3)))
+    return {kind: sorted(values) for kind, values in heights.items()}
+
+
+def widths(text):
+    return {name: float(width) for name, width in re.findall(r"^(M\w+) .* w=([\d.]+)u", text, re.M)}
+
+
+@pytest.mark.parametrize("name, width", [("spx_inv_1", 1440), ("spx_inv_4", 2880)])
+def test_cells_build_at_the_kit_width(rule_table, lib, tmp_path, name, width):
+    _, layout = cli.generate(name, 0, rule_table, lib, tmp_path, CELLS)
+    assert layout.width == width
+    assert {label[0] for label in layout.labels} == {"A", "Y"}
+
+
+@pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
+@pytest.mark.parametrize("shift", [100, -100])
+def test_shift_moves_the_boundary(rule_table, lib, tmp_path, name, shift):
+    cli.generate(name, 0, rule_table, lib, tmp_path / "zero", CELLS)
+    cli.generate(name, shift, rule_table, lib, tmp_path / "moved", CELLS)
+    before = gate_heights(tmp_path / "zero" / "gds" / f"{name}.gds")
+    after = gate_heights(tmp_path / "moved" / "gds" / f"{name}.gds")
+    fingers = 1 if name.endswith("_1") else 4
+    assert len(before["nmos"]) == len(after["nmos"]) == fingers
+    step = shift / 1000
+    for (_, old), (_, new) in zip(before["nmos"], after["nmos"]):
+        assert new == pytest.approx(old + step)
+    for (_, old), (_, new) in zip(before["pmos"], after["pmos"]):
+        assert new == pytest.approx(old - step)
+
+    template = symbolic.read_template(CELLS / f"{name}.sp")
+    zero = widths(cdl.text(template, 0))
+    moved = widths(cdl.text(template, shift))
+    for device, value in zero.items():
+        expected = value + step if device.startswith("MN") else value - step
+        assert moved[device] == pytest.approx(expected)
+
+
+def test_antenna_areas_of_the_inverter(rule_table, lib, tmp_path):
+    _, layout = cli.generate("spx_inv_1", 0, rule_table, lib, tmp_path, CELLS)
+    text = lef.text(layout, lib.site_name)
+    # gate: L times the two finger widths; drain: from the gate edge to
+    # the Activ end (half the 0.51 pitch less half of L, plus 0.15) times both widths
+    gate = 0.13 * (0.74 + 1.12)
+    drain = (0.51 / 2 - 0.13 / 2 + 0.15) * (0.74 + 1.12)
+    assert float(re.search(r"ANTENNAGATEAREA ([\d.]+)", text).group(1)) == pytest.approx(gate, abs=1e-4)
+    assert float(re.search(r"ANTENNADIFFAREA ([\d.]+)", text).group(1)) == pytest.approx(drain, abs=1e-4)
+
+
+def test_shift_outside_the_range_fails(rule_table, lib, tmp_path):
+    with pytest.raises(ValueError, match="above the PMOS minimum-width limit"):
+        cli.generate("spx_inv_1", 830, rule_table, lib, tmp_path, CELLS)
+
+
+def test_crowded_row_names_segments_and_shift(rule_table, lib, tmp_path):
+    # the drains of this four-finger inverter are joined on the inner NMOS
+    # track, which is gone once the NMOS is narrower than 0.68 um
+    cli.generate("inv4_nmos_join", 0, rule_table, lib, tmp_path, CASES)
+    with pytest.raises(compact.CompactError, match=r"deltaW -0\.120 um, nmos: 1 track\(s\) do not hold M1 line 27 \(Y\)"):
+        cli.generate("inv4_nmos_join", -120, rule_table, lib, tmp_path, CASES)
+
+
+def test_label_off_metal_fails(rule_table, lib, tmp_path):
+    source = (CELLS / "spx_inv_1.sym").read_text().replace("PIN1 2.0 4.5 Y", "PIN1 3.0 4.5 Y")
+    (tmp_path / "spx_inv_1.sym").write_text(source)
+    (tmp_path / "spx_inv_1.sp").write_text((CELLS / "spx_inv_1.sp").read_text())
+    with pytest.raises(compact.CompactError, match="label Y is on no metal"):
+        cli.generate("spx_inv_1", 0, rule_table, lib, tmp_path, tmp_path)

@@ -1,0 +1,56 @@
+import pytest
+
+from span.devices import box
+from span.exceptions import LayoutError, check_spacing, offset_pad, required_space, shorten_ends, spacing_faults, straps
+
+OUTPUT = box("Metal1", 845, 550, 1105, 3230, "Y")
+
+
+def test_pad_leaves_the_grid_until_space_holds(rule_table):
+    assert offset_pad(rule_table, 720, -1, 260, 1525, 1875, [OUTPUT], "A") == 535
+    source = box("Metal1", 335, 550, 595, 3230, "VSS")
+    assert offset_pad(rule_table, 720, 1, 260, 1525, 1875, [source], "A") == 905
+
+
+def test_pad_with_metal_on_both_sides_fails(rule_table):
+    blocker = box("Metal1", 0, 1500, 400, 1900, "VSS")
+    with pytest.raises(LayoutError, match="poly contact of A .* VSS metal is 0.005 um away"):
+        offset_pad(rule_table, 720, -1, 260, 1525, 1875, [OUTPUT, blocker], "A")
+
+
+def test_neighbouring_straps_merge(rule_table):
+    merged = straps(rule_table, [(335, 595, 550), (700, 960, 600)], 0, "VSS")
+    assert [(shape.left, shape.right, shape.bottom, shape.top) for shape in merged] == [(335, 960, 0, 600)]
+    apart = straps(rule_table, [(335, 595, 550), (1355, 1615, 550)], 0, "VSS")
+    assert len(apart) == 2
+    above = straps(rule_table, [(335, 595, 3230), (700, 960, 3180)], 3780, "VDD")
+    assert [(shape.bottom, shape.top) for shape in above] == [(3180, 3780)]
+
+
+def test_line_end_is_shortened(rule_table):
+    wire = box("Metal1", 0, 0, 260, 1000, "A")
+    other = box("Metal1", 0, 1100, 260, 1300, "B")
+    assert shorten_ends(rule_table, wire, 0, 900, [other]).top == 920
+    with pytest.raises(LayoutError, match="too close to B even when shortened"):
+        shorten_ends(rule_table, wire, 0, 950, [other])
+
+
+def test_wide_metal_space_in_both_orders(rule_table):
+    rail = box("Metal1", 0, -220, 2000, 220, "VSS")
+    long_wire = box("Metal1", 0, 440, 1500, 600, "Y")
+    short_wire = box("Metal1", 0, 440, 500, 600, "Y")
+    assert required_space(rule_table, rail, long_wire) == 220
+    assert required_space(rule_table, long_wire, rail) == 220
+    assert required_space(rule_table, rail, short_wire) == 180
+    assert required_space(rule_table, short_wire, rail) == 180
+
+
+def test_spacing_self_check(rule_table):
+    first = box("Metal1", 0, 0, 260, 500, "A")
+    second = box("Metal1", 360, 0, 620, 500, "B")
+    same = box("Metal1", 360, 0, 620, 500, "A")
+    assert len(spacing_faults(rule_table, [first, second])) == 1
+    assert len(spacing_faults(rule_table, [second, first])) == 1
+    assert spacing_faults(rule_table, [first, same]) == []
+    with pytest.raises(LayoutError, match="cell: A and B Metal1 0.100 um apart, 0.180 um needed"):
+        check_spacing(rule_table, [first, second], "cell")

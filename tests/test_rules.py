@@ -1,0 +1,82 @@
+import json
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from span.rules import RuleError, load, parse
+
+RDS = Path(__file__).parents[1] / "tech" / "sg13g2.rds"
+TEXT = RDS.read_text()
+SOURCE = "tech/sg13g2.rds"
+
+NAMES = """Act.a Act.b Act.c Gat.a Gat.b Gat.c Gat.d Gat.e Cnt.a Cnt.b Cnt.c Cnt.d Cnt.e Cnt.f
+M1.a M1.b M1.c M1.c1 M1.d M1.e M1.e_w M1.e_cr NW.a NW.b NW.c NW.d NW.e NW.f
+pSD.a pSD.b pSD.c pSD.d pSD.i pSD.j""".split()
+
+WIDTHS = {"NWell": "NW.a", "Activ": "Act.a", "GatPoly": "Gat.a", "pSD": "pSD.a", "Cont": "Cnt.a", "Metal1": "M1.a"}
+
+
+@pytest.fixture(scope="module")
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+    assert path.is_file(), f"{path} is missing"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def test_values_match_kit(kit):
+    table = load(RDS)
+    assert sorted(table.rules) == sorted(NAMES)
+    for name, rule in table.rules.items():
+        assert rule.value == pytest.approx(float(kit[name.replace(".", "_")])), name
+    assert table.layers.keys() == WIDTHS.keys()
+    for layer, name in WIDTHS.items():
+        assert table.layers[layer] == pytest.approx(float(kit[name.replace(".", "_")])), layer
+
+
+def test_kinds_and_layers():
+    rules = parse(TEXT, SOURCE).rules
+    assert (rules["Cnt.f"].kind, rules["Cnt.f"].layers) == ("space", ("Cont", "GatPoly"))
+    assert (rules["Gat.c"].kind, rules["Gat.c"].layers) == ("extension", ("GatPoly", "Activ"))
+    assert (rules["NW.c"].kind, rules["NW.c"].layers) == ("enclosure", ("NWell", "Activ"))
+    assert rules["M1.e_w"].kind == "width_threshold"
+    assert rules["M1.e_cr"].kind == "length_threshold"
+
+
+# each case: edit of the real file, start of the line the error must name, part of the message
+@pytest.mark.parametrize("pattern, replacement, where, reason", [
+    (r"regle 12 : distance axiale", "regle 12 distance axiale", "regle 12", "cannot parse"),
+    (r"^12 \(GatPoly,GatPoly\)", "12 GatPoly", "12 ", "cannot parse"),
+    (r"regle 14 :", "regle 13 :", "regle 13 : distance", "rule number 13 already used"),
+    (r"^26 \(.*\n", "", "regle 26", "rule number 26 has no DRC_COMMENT"),
+    (r"^26 ", "99 ", "99 ", "99, which has no rule"),
+    (r"Cnt\.f Min", "Min", "26 ", "does not start with a rule name"),
+    (r"Cnt\.e Min", "Cnt.f Min", "26 ", "Cnt.f already used"),
+    (r"^END_DRC_RULES\n", "", "END_DRC_COMMENT", "expected END_DRC_RULES"),
+    (r"^fin regles\n", "", "DRC_COMMENT", "fin regles"),
+    (r"^END_DRC_COMMENT\n", "", "END_DRC_RULES", "END_DRC_COMMENT"),
+    (r">= 0\.15 ;", ">= 0,15 ;", "regle 7", "not a decimal"),
+    (r"Cont , GatPoly", "Cont , Poly", "relation Cont , Poly", "Poly is not declared"),
+])
+def test_errors(pattern, replacement, where, reason):
+    text = re.sub(pattern, replacement, TEXT, count=1, flags=re.M)
+    line = next(n for n, row in enumerate(text.splitlines(), 1) if row.strip().startswith(where))
+    with pytest.raises(RuleError, match=rf"^tech/sg13g2\.rds:{line}: .*{reason}"):
+        parse(text, SOURCE)
+
+
+def test_missing_file(tmp_path):
+    path = tmp_path / "absent.rds"
+    with pytest.raises(RuleError, match=re.escape(str(path))):
+        load(path)
+
+
+def test_absent_rule_is_zero():
+    text = re.sub(r"^\s*(regle 26 |26 \().*\n", "", TEXT, flags=re.M)
+    table = parse(text, SOURCE)
+    assert not table.has("Cnt.f")
+    assert table.value("Cnt.f") == 0.0 and table["Cnt.f"] == 0.0
+    assert table.has("Cnt.e")

@@ -1,0 +1,39 @@
+# SPAN
+
+SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising and falling edges are balanced. Each cell is written once as a symbolic source and compacted onto the kit's rules, with its P/N boundary moved by a shift of its own (ΔW) so that the NMOS and PMOS widths can be traded without changing the cell's footprint. The generator is a Python port of the flexible P/N boundary cell generator described in "Layout Generation Tool for Standard Cell Library with Flexible P/N Well Boundaries for Low Voltage VLSI Design" (Nishizawa, Ishihara and Onodera). The cells share the CoreSite template of sg13g2_stdcell and abut its cells.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `make` | builds every cell into `build/gds/` and writes its CDL and LEF into `cdl/` and `lef/` |
+| `make check` | runs the unit tests and `signoff run signoff/spx.toml` |
+
+Both create the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
+
+The project needs the `signoff` command installed on the machine, which judges DRC, abutment, LVS, extraction, LEF, originality, models and the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, which CI prints.
+
+## Cells
+
+The widths below are those printed by `span build` in `make cells` at the committed ΔW, and they are the LEF sizes that signoff's lef check compares with the layout.
+
+| cell | function | ΔW (um) | width (um) | kit cell | kit width (um) |
+| --- | --- | --- | --- | --- | --- |
+| spx_inv_1 | Y = !A | 0.00 | 1.44 | sg13g2_inv_1 | 1.44 |
+| spx_inv_4 | Y = !A | 0.00 | 2.88 | sg13g2_inv_4 | 2.88 |
+
+Both cells have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for both.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `span/` | the generator |
+| `cells/` | symbolic sources (`.sym`), template netlists (`.sp`) and `deltaw.toml` |
+| `tech/` | rule table `sg13g2.rds` and library file `library.toml` |
+| `cdl/`, `lef/` | committed views, written by `make` |
+| `signoff/` | `spx.toml`, the locked `spx.limits.toml` and the open items in `pending` |
+| `tests/` | unit tests, with inputs written here in `cases/` and inputs taken from elsewhere in `fixtures/` |
+| `doc/` | reference manual and the table of design-review findings |
+
+GDS files, extracted netlists and reports stay under `build/` and are not committed.
