@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of SPAN was reviewed twice before the first cells were drawn. The first review reported nine findings, each with a failing case, and the plan was corrected for all of them. The second review reported four cases found by reading the plan alone. The tables below give each finding, its severity, the fix and the test or run that covers it. Where nothing covers a finding yet, the table says so and the open item is named.
+Two design reviews of the SPAN architecture came before the first cells were drawn. The first reported nine findings, each with a failing case, and the architecture was corrected for all of them. The second reported four cases found by reading the architecture and the specification, with nothing simulated. The tables below give each finding, its severity, the fix and the test or run that covers it. Where nothing covers a finding yet, the table says so and the open item is named.
 
 First review
 ------------

@@ -77,9 +77,13 @@ def build(compacted, rules, library):
         extent[device] = (bottom, top)
         shapes += devices.finger(rules, x_of(x), x_of(x - 0.5), x_of(x + 0.5), bottom, top)
 
-    def fingers_at(zone, x):
+    def diffusion_at(zone, x):
+        """Fingers beside a metal column and the Activ height they give it."""
         kind = "NMOS2" if zone == "nmos" else "PMOS2"
-        return [device for device in cell.devices if device.kind == kind and abs(device.values[0] - x) == 0.5]
+        beside = [device for device in cell.devices if device.kind == kind and abs(device.values[0] - x) == 0.5]
+        if not beside:
+            return [], 0, 0
+        return beside, min(extent[device][0] for device in beside), max(extent[device][1] for device in beside)
 
     # diffusion contact columns
     rail_columns = {"VSS": [], "VDD": []}
@@ -88,11 +92,9 @@ def build(compacted, rules, library):
         x, level = contact.values
         net = nets[contact]
         where = f"{cell.source}:{contact.line}"
-        beside = fingers_at(zone, x)
+        beside, bottom, top = diffusion_at(zone, x)
         if not beside:
             raise exceptions.LayoutError(f"{where}: contact touches no {zone.upper()} finger")
-        bottom = min(extent[device][0] for device in beside)
-        top = max(extent[device][1] for device in beside)
         low = bottom + rule(rules, "Cnt.c") + cut_half
         high = top - rule(rules, "Cnt.c") - cut_half
         if zone == "nmos":
@@ -244,11 +246,10 @@ def build(compacted, rules, library):
     for contact in cell.of(*DIFFUSION, *RAIL_CONTACTS):
         zone = "nmos" if contact.kind.startswith("N") else "pmos"
         x = contact.values[0]
-        beside = fingers_at(zone, x)
-        left = x_of(x) - reach if not [d for d in beside if d.values[0] < x] else x_of(x - 0.5) + gate_half
-        right = x_of(x) + reach if not [d for d in beside if d.values[0] > x] else x_of(x + 0.5) - gate_half
-        bottom = min(extent[device][0] for device in beside)
-        top = max(extent[device][1] for device in beside)
+        beside, bottom, top = diffusion_at(zone, x)
+        gates = {device.values[0] for device in beside}
+        left = x_of(x - 0.5) + gate_half if x - 0.5 in gates else x_of(x) - reach
+        right = x_of(x + 0.5) - gate_half if x + 0.5 in gates else x_of(x) + reach
         net = nets[contact]
         layout.diff_area[net] = layout.diff_area.get(net, 0) + (right - left) * (top - bottom)
     return layout

@@ -54,3 +54,18 @@ def test_spacing_self_check(rule_table):
     assert spacing_faults(rule_table, [first, same]) == []
     with pytest.raises(LayoutError, match="cell: A and B Metal1 0.100 um apart, 0.180 um needed"):
         check_spacing(rule_table, [first, second], "cell")
+
+
+def test_space_just_past_the_limit(rule_table):
+    first = box("Metal1", 0, 0, 260, 500, "A")
+    assert spacing_faults(rule_table, [first, box("Metal1", 440, 0, 700, 500, "B")]) == []
+    assert len(spacing_faults(rule_table, [first, box("Metal1", 435, 0, 695, 500, "B")])) == 1
+
+
+def test_wide_metal_thresholds(rule_table):
+    rail = box("Metal1", 0, -220, 2000, 220, "VSS")
+    assert required_space(rule_table, rail, box("Metal1", 0, 440, 1000, 600, "Y")) == 180
+    assert required_space(rule_table, rail, box("Metal1", 0, 440, 1005, 600, "Y")) == 220
+    strip = box("Metal1", 0, -150, 2000, 150, "VSS")
+    assert required_space(rule_table, strip, box("Metal1", 0, 440, 1500, 600, "Y")) == 180
+    assert required_space(rule_table, box("Metal1", 0, -155, 2000, 150, "VSS"), box("Metal1", 0, 440, 1500, 600, "Y")) == 220

@@ -89,3 +89,22 @@ def test_corner_clearance():
     assert grid.corner_clearance(310, 0) == 310
     assert grid.corner_clearance(310, -50) == 310
     assert grid.corner_clearance(310, 300) == 80
+
+
+def test_anchor_takes_whichever_limit_binds(rule_table, lib):
+    from span import rules
+
+    text = open(rule_table.source).read().replace("regle 8 : distance axiale >= 0.21", "regle 8 : distance axiale >= 0.40")
+    wider = rules.parse(text, "wider Act.b")
+    frame = grid.anchors(wider, lib)
+    assert (frame.nmos_bottom, frame.pmos_top) == (550, 3230)
+
+
+def test_window_takes_whichever_limit_binds(rule_table, lib):
+    from span import rules
+
+    text = open(rule_table.source).read().replace("regle 18 : distance axiale >= 0.18", "regle 18 : distance axiale >= 0.40")
+    wider = rules.parse(text, "wider pSD.d")
+    # pSD.d now sets the NMOS anchor (0.58 um) as well as the window edge
+    assert grid.anchors(wider, lib).nmos_bottom == 580
+    assert grid.free_window(wider, lib, 740, 1120) == (-120, 1760 - 400 - 580 - 740)

@@ -1,0 +1,92 @@
+Cell generator
+==============
+
+A cell is generated from three inputs: its symbolic source ``cells/NAME.sym``, its template netlist ``cells/NAME.sp`` and its boundary shift in ``cells/deltaw.toml``. The rule table ``tech/sg13g2.rds`` and the library file ``tech/library.toml`` are shared by every cell. ``span build`` writes ``build/gds/NAME.gds``, ``build/cdl/NAME.cdl`` and ``build/lef/NAME.lef``, and ``make`` copies the CDL and LEF into the committed ``cdl/`` and ``lef/``.
+
+All lengths are kept in integer nanometres inside the generator and every drawn edge lies on the kit's 5 nm grid.
+
+Symbolic source
+---------------
+
+The source follows section 2.1 of "Layout Generation Tool for Standard Cell Library with Flexible P/N Well Boundaries for Low Voltage VLSI Design". SPAN reads the levels of the Y axis as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - meaning
+   * - 0
+     - VSS rail
+   * - 1 to 3
+     - NMOS tracks, 1 next to the rail
+   * - between 3 and 6
+     - middle channel, with the gate-contact track at 4.5
+   * - 6 to 8
+     - PMOS tracks, 8 next to the rail
+   * - 9
+     - VDD rail
+
+Nets are not named in the source. Metal1 wires that meet or cross form one net, contacts join the wires they lie on, and poly contacts join the gate poly to Metal1. A pin label names the net of the metal it lies on. Rail contacts (``*_MIPOWERL``, ``*_MIPOWERR``) belong to VSS in the NMOS row and to VDD in the PMOS row. A label on no metal, or two labels on one net, is an error.
+
+Template and rows
+-----------------
+
+The cell is 3.78 um high on the 0.48 um CoreSite. The rails are Metal1, 0.44 um wide, on y = 0 and y = 3.78 um. The ties lie under the rails as in the kit's cells.
+
+The device rows are anchored at the rails. The NMOS Activ starts at the highest of the limits below and the PMOS Activ ends at the lowest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - NMOS bottom (um)
+     - PMOS top (um)
+   * - Act.b to the tie Activ
+     - 0.36
+     - 3.42
+   * - pSD.d or pSD.c to the tie pSD or the PMOS pSD edge
+     - 0.36
+     - 3.42
+   * - pSD.j or pSD.i on the gate
+     - 0.48
+     - 3.30
+   * - Gat.c plus Gat.d from the end cap to the tie Activ
+     - 0.40
+     - 3.38
+   * - Cnt.f from the end cap to the tie contacts
+     - 0.37
+     - 3.41
+
+Every finger of a row starts at its anchor. The boundary shift ΔW adds to every NMOS width and takes from every PMOS width, so the NMOS top, the PMOS bottom and the middle channel all move up by ΔW, and the channel keeps its height (0.96 um with the kit's widths).
+
+NWell and pSD keep the kit's edges (1.75 um and 1.76 um) over a strip of 0.38 um at each side, which is NW.a less the 0.24 um NWell overhang. Between the strips both edges move by ΔW. The range of ΔW runs from the contacted NMOS minimum width to the contacted PMOS minimum width (0.30 um each), which is -0.44 um to +0.82 um for 0.74 um and 1.12 um fingers, in 10 nm steps. Inside the window from -0.12 um to +0.22 um no diffusion comes near a strip corner. Outside it, the outer Activ is kept from the strip corner by NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j, measured as Euclidean distances, and the cell width grows to the next whole site.
+
+Grids
+-----
+
+Metal columns are 0.51 um apart (Cnt.a + 2 Cnt.f + Gat.a), and each poly column lies halfway between two metal columns. The cell width is the least multiple of 0.48 um that holds every column with half of Act.b, Gat.b or M1.b to each side, and the columns are centred in it.
+
+Contact tracks in a row run from GridY00, the lowest centre at which a contact keeps Cnt.c inside the Activ and M1.b from the rail, to GridYTOP, the highest, at a pitch of 0.34 um. At ΔW = 0 the NMOS row has two tracks (0.63 um and 1.07 um) and the PMOS row three. The middle channel holds tracks spaced by the height of a poly-contact pad plus M1.b, and has one track at 1.70 um.
+
+Compaction
+----------
+
+Each row and the channel are routed as a channel. Horizontal Metal1 runs, contacts and the ends of vertical wires become segments on their symbolic levels, and vertical wires and rail straps become columns. Where two nets meet in x (closer than one metal pitch, so a poly column collides with the metal columns beside it), their symbolic order must hold on the real tracks. The constrained left-edge algorithm then fills the tracks from the rail side inward. When the tracks do not hold every segment, the generator stops and names the segments, the row and ΔW.
+
+A diffusion contact column gets as many cuts as fit between GridY00 and GridYTOP, leaving out the stretch within M1.b of another net's track in the same column. The Metal1 over a column is 0.26 um wide, so its sides serve as the M1.c1 endcaps and its ends may stop at the outer cuts.
+
+Exceptions
+----------
+
+The three exceptions of section 2.3 of the same paper are applied after routing.
+
+1. A poly contact flagged ``_OFFSETL`` or ``_OFFSETR`` leaves its poly column toward that side until its pad keeps M1.b from the metal on the other side. The pad is 0.26 um by 0.35 um, the least size that meets M1.c1 and M1.d.
+2. A vertical wire whose end faces other metal closer than M1.b, or M1.e beside metal wider than 0.3 um over more than 1 um, is shortened, no further than the tracks it joins.
+3. A rail contact column gets a strap to its rail. Two straps closer than M1.b become one.
+
+A final check measures the space between the Metal1 of different nets and stops the build on any value under M1.b or M1.e.
+
+Views
+-----
+
+The CDL is written from the template netlist with each width moved by ΔW, and it never reads the layout or the grid code. The LEF is written from the drawn Metal1. Each port lists every Metal1 shape of its net, the metal of inner nets is an obstruction, and each input carries its gate area and each output its drain diffusion area for antenna checks.
