@@ -7,8 +7,6 @@ from .router import INSIDE, Column, Segment
 # channel with the gate-contact track at 4.5, three PMOS tracks, VDD rail
 NMOS_LEVELS = (1.0, 3.0)
 PMOS_LEVELS = (6.0, 8.0)
-VSS_LEVEL = 0.0
-VDD_LEVEL = 9.0
 DIFFUSION = ("NDCONTH", "PDCONTH")
 RAIL_CONTACTS = ("NDCONT_MIPOWERL", "NDCONT_MIPOWERR", "PDCONT_MIPOWERL", "PDCONT_MIPOWERR")
 POLY_CONTACTS = ("PLCONTV", "PLCONTV_OFFSETL", "PLCONTV_OFFSETR")
@@ -159,7 +157,7 @@ class Compacted:
         raise CompactError(f"no track for {net} at ({x}, {level})")
 
 
-def label(record, cell):
+def label(record):
     return f"{record.kind} line {record.line}"
 
 
@@ -177,7 +175,7 @@ def zone_items(cell, nets, zone):
         x1, y1, x2, y2 = wire.values
         net = nets[wire]
         if y1 == y2 and zone_of(y1) == zone:
-            segments.append(Segment(net, min(x1, x2), max(x1, x2), y1, label(wire, cell)))
+            segments.append(Segment(net, min(x1, x2), max(x1, x2), y1, label(wire)))
         elif x1 == x2:
             low, high = min(y1, y2), max(y1, y2)
             inside = [level for level in (low, high) if zone_of(level) == zone]
@@ -185,32 +183,31 @@ def zone_items(cell, nets, zone):
             if not crosses and not inside:
                 continue
             for level in inside:
-                segments.append(Segment(net, x1, x1, level, label(wire, cell)))
+                segments.append(Segment(net, x1, x1, level, label(wire)))
             columns.append(Column(net, x1, low if zone_of(low) == zone else -INSIDE,
-                                  high if zone_of(high) == zone else INSIDE, label(wire, cell)))
+                                  high if zone_of(high) == zone else INSIDE, label(wire)))
 
     for contact in cell.of(*DIFFUSION):
         if zone_of(contact.values[1]) == zone:
-            segments.append(Segment(nets[contact], contact.values[0], contact.values[0], contact.values[1], label(contact, cell)))
+            segments.append(Segment(nets[contact], contact.values[0], contact.values[0], contact.values[1], label(contact)))
 
+    # a rail contact sits on the outer track and its strap runs out to the rail
     for contact in cell.of(*RAIL_CONTACTS):
         row = "nmos" if contact.kind.startswith("N") else "pmos"
         if row != zone:
             continue
         x = contact.values[0]
-        if row == "nmos":
-            segments.append(Segment(nets[contact], x, x, NMOS_LEVELS[0], label(contact, cell)))
-            columns.append(Column(nets[contact], x, -INSIDE, NMOS_LEVELS[0], label(contact, cell)))
-        else:
-            segments.append(Segment(nets[contact], x, x, PMOS_LEVELS[1], label(contact, cell)))
-            columns.append(Column(nets[contact], x, PMOS_LEVELS[1], INSIDE, label(contact, cell)))
+        level = NMOS_LEVELS[0] if row == "nmos" else PMOS_LEVELS[1]
+        segments.append(Segment(nets[contact], x, x, level, label(contact)))
+        low, high = (-INSIDE, level) if row == "nmos" else (level, INSIDE)
+        columns.append(Column(nets[contact], x, low, high, label(contact)))
 
     for contact in cell.of(*POLY_CONTACTS):
         x, y = contact.values
         if zone_of(y) != zone:
             continue
         shift = {"PLCONTV_OFFSETL": -0.5, "PLCONTV_OFFSETR": 0.5}.get(contact.kind, 0.0)
-        segments.append(Segment(nets[contact], x + shift, x + shift, y, label(contact, cell)))
+        segments.append(Segment(nets[contact], x + shift, x + shift, y, label(contact)))
 
     return segments, columns
 
@@ -249,7 +246,6 @@ def compact(cell, template, rules, library, deltaw):
             raise CompactError(f"{cell.name} at deltaW {grid.um(deltaw):+.3f} um, {zone}: {error}") from error
         for segment, track in tracks.items():
             result.placed.append((zone, segment, row.tracks[track]))
-            for x in sorted({segment.left, segment.right}):
+            for x in {segment.left, segment.right}:
                 result.level_y[(zone, segment.net, x, segment.level)] = row.tracks[track]
-            result.level_y[(zone, segment.net, (segment.left, segment.right), segment.level)] = row.tracks[track]
     return result
