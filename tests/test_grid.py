@@ -1,6 +1,13 @@
 import pytest
 
-from span import grid
+from span import grid, rules
+
+
+def edited(rule_table, old, new):
+    """The rule table with one entry's text replaced."""
+    text = open(rule_table.source).read()
+    assert old in text
+    return rules.parse(text.replace(old, new), "edited table")
 
 
 def test_nmos_anchor_terms(rule_table, lib):
@@ -92,19 +99,13 @@ def test_corner_clearance():
 
 
 def test_anchor_takes_whichever_limit_binds(rule_table, lib):
-    from span import rules
-
-    text = open(rule_table.source).read().replace("regle 8 : distance axiale >= 0.21", "regle 8 : distance axiale >= 0.40")
-    wider = rules.parse(text, "wider Act.b")
+    wider = edited(rule_table, "regle 8 : distance axiale >= 0.21", "regle 8 : distance axiale >= 0.40")
     frame = grid.anchors(wider, lib)
     assert (frame.nmos_bottom, frame.pmos_top) == (550, 3230)
 
 
 def test_window_takes_whichever_limit_binds(rule_table, lib):
-    from span import rules
-
-    text = open(rule_table.source).read().replace("regle 18 : distance axiale >= 0.18", "regle 18 : distance axiale >= 0.40")
-    wider = rules.parse(text, "wider pSD.d")
+    wider = edited(rule_table, "regle 18 : distance axiale >= 0.18", "regle 18 : distance axiale >= 0.40")
     # pSD.d now sets the NMOS anchor (0.58 um) as well as the window edge
     assert grid.anchors(wider, lib).nmos_bottom == 580
     assert grid.free_window(wider, lib, 740, 1120) == (-120, 1760 - 400 - 580 - 740)
