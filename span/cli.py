@@ -8,8 +8,13 @@ from . import cdl, compact, deltaw, draw, grid, lef, library, rules, symbolic
 def generate(name, shift, rule_table, lib, out, cells="cells"):
     template = symbolic.read_template(Path(cells) / f"{name}.sp")
     cell = symbolic.parse(Path(cells) / f"{name}.sym", template.widths())
+
+    # every view carries the subcircuit's name; the symbolic source may spell it in capitals
+    if cell.name.lower() != template.name.lower():
+        raise symbolic.SymbolicError(f"{cell.source}: @TEMPLATE {cell.name} does not name the subcircuit {template.name}")
     compacted = compact.compact(cell, template, rule_table, lib, shift)
     layout = draw.build(compacted, rule_table, lib)
+    layout.name = template.name
     draw.write_gds(layout, Path(out) / "gds" / f"{name}.gds")
     return template, layout
 
@@ -17,16 +22,20 @@ def generate(name, shift, rule_table, lib, out, cells="cells"):
 def build(arguments):
     rule_table = rules.load(arguments.rules)
     lib = library.load(arguments.library)
-    shifts = deltaw.load(arguments.deltaw)
+    if arguments.shift is None:
+        shifts = deltaw.load(arguments.deltaw)
+    else:
+        if not arguments.cells:
+            raise deltaw.ShiftError("--shift needs the cells named")
+        shifts = {name: grid.nm(arguments.shift) for name in arguments.cells}
     names = arguments.cells or sorted(shifts)
     for name in names:
         if name not in shifts:
             raise deltaw.ShiftError(f"{arguments.deltaw}: no deltaW for {name}")
-        shift = shifts[name] if arguments.shift is None else grid.nm(arguments.shift)
-        template, layout = generate(name, shift, rule_table, lib, arguments.out)
-        cdl.write(template, shift, Path(arguments.out) / "cdl" / f"{name}.cdl")
+        template, layout = generate(name, shifts[name], rule_table, lib, arguments.out, arguments.source)
+        cdl.write(template, shifts[name], Path(arguments.out) / "cdl" / f"{name}.cdl")
         lef.write(layout, lib.site_name, Path(arguments.out) / "lef" / f"{name}.lef")
-        print(f"{name}: deltaW {grid.um(shift):+.3f} um, width {grid.um(layout.width):.2f} um")
+        print(f"{name}: deltaW {grid.um(shifts[name]):+.3f} um, width {grid.um(layout.width):.2f} um")
 
 
 def main(argv=None):
@@ -34,6 +43,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="generate GDS, CDL and LEF")
     command.add_argument("cells", nargs="*")
+    command.add_argument("--source", default="cells", help="folder of the symbolic sources and template netlists")
     command.add_argument("--rules", default="tech/sg13g2.rds")
     command.add_argument("--library", default="tech/library.toml")
     command.add_argument("--deltaw", default="cells/deltaw.toml")
