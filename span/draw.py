@@ -51,207 +51,263 @@ def free_interval(low, high, attach, bands, where):
     return grid.up(low), grid.down(high)
 
 
-def build(compacted, rules, library):
-    cell = compacted.cell
-    nets = compacted.nets
-    x_of = compacted.real_x
-    frame = grid.anchors(rules, library)
-    height = nm(library.site_height)
-    rail_half = nm(library.rail_width) // 2
-    cut_half = rule(rules, "Cnt.a") // 2
-    metal_half = devices.column_half(rules)
-    gate_half = rule(rules, "Gat.a") // 2
-    space = rule(rules, "M1.b")
-    pad_width, pad_height = grid.pad_size(rules)
-    shapes = []
+class Drawing:
+    """One cell drawn stage by stage in cell coordinates, before it is
+    centred in its sites."""
 
-    # transistor fingers
-    extent = {}
-    for device in cell.devices:
-        x, _ = device.values
-        width = compacted.widths[device]
-        if device.kind == "NMOS2":
-            bottom, top = frame.nmos_bottom, frame.nmos_bottom + width
-        else:
-            bottom, top = frame.pmos_top - width, frame.pmos_top
-        extent[device] = (bottom, top)
-        shapes += devices.finger(rules, x_of(x), x_of(x - 0.5), x_of(x + 0.5), bottom, top)
+    def __init__(self, compacted, rules, library):
+        self.compacted = compacted
+        self.cell = compacted.cell
+        self.nets = compacted.nets
+        self.x_of = compacted.real_x
+        self.rules = rules
+        self.library = library
+        self.frame = grid.anchors(rules, library)
+        self.height = nm(library.site_height)
+        self.rail_half = nm(library.rail_width) // 2
+        self.cut_half = rule(rules, "Cnt.a") // 2
+        self.metal_half = devices.column_half(rules)
+        self.gate_half = rule(rules, "Gat.a") // 2
+        self.space = rule(rules, "M1.b")
+        self.pad = grid.pad_size(rules)
+        self.shapes = []
+        self.extent = {}
+        self.rail_columns = {"VSS": [], "VDD": []}
+        self.horizontals = []
+        self.verticals = []
+        self.pads = {}
+        self.shift = 0
+        self.width = 0
 
-    def diffusion_at(zone, x):
+    def where(self, record):
+        return f"{self.cell.source}:{record.line}"
+
+    def metal(self):
+        return [shape for shape in self.shapes if shape.layer == "Metal1"]
+
+    def diffusion_at(self, zone, x):
         """Fingers beside a metal column and the Activ height they give it."""
         kind = "NMOS2" if zone == "nmos" else "PMOS2"
-        beside = [device for device in cell.devices if device.kind == kind and abs(device.values[0] - x) == 0.5]
+        beside = [device for device in self.cell.devices if device.kind == kind and abs(device.values[0] - x) == 0.5]
         if not beside:
             return [], 0, 0
-        return beside, min(extent[device][0] for device in beside), max(extent[device][1] for device in beside)
+        return beside, min(self.extent[device][0] for device in beside), max(self.extent[device][1] for device in beside)
+
+    # transistor fingers
+
+    def fingers(self):
+        for device in self.cell.devices:
+            x, _ = device.values
+            width = self.compacted.widths[device]
+            if device.kind == "NMOS2":
+                bottom, top = self.frame.nmos_bottom, self.frame.nmos_bottom + width
+            else:
+                bottom, top = self.frame.pmos_top - width, self.frame.pmos_top
+            self.extent[device] = (bottom, top)
+            self.shapes += devices.finger(self.rules, self.x_of(x), self.x_of(x - 0.5), self.x_of(x + 0.5), bottom, top)
 
     # diffusion contact columns
-    rail_columns = {"VSS": [], "VDD": []}
-    for contact in cell.of(*DIFFUSION, *RAIL_CONTACTS):
-        zone = "nmos" if contact.kind.startswith("N") else "pmos"
-        x, level = contact.values
-        net = nets[contact]
-        where = f"{cell.source}:{contact.line}"
-        beside, bottom, top = diffusion_at(zone, x)
-        if not beside:
-            raise exceptions.LayoutError(f"{where}: contact touches no {zone.upper()} finger")
-        low = bottom + rule(rules, "Cnt.c") + cut_half
-        high = top - rule(rules, "Cnt.c") - cut_half
-        if zone == "nmos":
-            low = max(low, rail_half + space + cut_half)
-        else:
-            high = min(high, height - rail_half - space - cut_half)
 
-        railed = contact.kind in RAIL_CONTACTS
-        if railed:
-            level = NMOS_LEVELS[0] if zone == "nmos" else PMOS_LEVELS[1]
-        attach = compacted.real_y(zone, net, x, level)
-        reach = 2 * cut_half + space
-        bands = [(y - reach, y + reach) for item_zone, segment, y in compacted.placed
-                 if item_zone == zone and segment.net != net and near(segment.left, segment.right, x, x)]
-        low_free, high_free = free_interval(low, high, attach, bands, where)
-        if railed and (low_free > grid.up(low) if zone == "nmos" else high_free < grid.down(high)):
-            raise exceptions.LayoutError(f"{where}: other metal lies between the contact and its rail")
-        cuts = grid.spread(low_free, high_free, rule(rules, "Cnt.a") + rule(rules, "Cnt.b"))
-        if not cuts:
-            raise exceptions.LayoutError(f"{where}: no room for a contact")
-        shapes += devices.contact_column(rules, x_of(x), cuts, net, attach - cut_half, attach + cut_half)
-        if railed:
-            near_end = min(cuts) - cut_half if zone == "nmos" else max(cuts) + cut_half
-            rail_columns[net].append((x_of(x) - metal_half, x_of(x) + metal_half, near_end))
+    def contact_columns(self):
+        rules = self.rules
+        for contact in self.cell.of(*DIFFUSION, *RAIL_CONTACTS):
+            zone = "nmos" if contact.kind.startswith("N") else "pmos"
+            x, level = contact.values
+            net = self.nets[contact]
+            where = self.where(contact)
+            beside, bottom, top = self.diffusion_at(zone, x)
+            if not beside:
+                raise exceptions.LayoutError(f"{where}: contact touches no {zone.upper()} finger")
+            low = bottom + rule(rules, "Cnt.c") + self.cut_half
+            high = top - rule(rules, "Cnt.c") - self.cut_half
+            if zone == "nmos":
+                low = max(low, self.rail_half + self.space + self.cut_half)
+            else:
+                high = min(high, self.height - self.rail_half - self.space - self.cut_half)
+
+            railed = contact.kind in RAIL_CONTACTS
+            if railed:
+                level = NMOS_LEVELS[0] if zone == "nmos" else PMOS_LEVELS[1]
+            attach = self.compacted.real_y(zone, net, x, level)
+            reach = 2 * self.cut_half + self.space
+            bands = [(y - reach, y + reach) for item_zone, segment, y in self.compacted.placed
+                     if item_zone == zone and segment.net != net and near(segment.left, segment.right, x, x)]
+            low_free, high_free = free_interval(low, high, attach, bands, where)
+            if railed and (low_free > grid.up(low) if zone == "nmos" else high_free < grid.down(high)):
+                raise exceptions.LayoutError(f"{where}: other metal lies between the contact and its rail")
+            cuts = grid.spread(low_free, high_free, rule(rules, "Cnt.a") + rule(rules, "Cnt.b"))
+            if not cuts:
+                raise exceptions.LayoutError(f"{where}: no room for a contact")
+            self.shapes += devices.contact_column(rules, self.x_of(x), cuts, net, attach - self.cut_half, attach + self.cut_half)
+            if railed:
+                near_end = min(cuts) - self.cut_half if zone == "nmos" else max(cuts) + self.cut_half
+                self.rail_columns[net].append((self.x_of(x) - self.metal_half, self.x_of(x) + self.metal_half, near_end))
 
     # horizontal and vertical Metal1
-    horizontals = []
-    for item_zone, segment, y in compacted.placed:
-        if segment.left == segment.right:
-            continue
-        shape = devices.box("Metal1", x_of(segment.left) - metal_half, y - cut_half,
-                            x_of(segment.right) + metal_half, y + cut_half, segment.net)
-        horizontals.append((segment, shape))
-        shapes.append(shape)
 
-    verticals = []
-    for wire in cell.of("M1", "PIN1"):
-        if wire.name is not None:
-            continue
-        x1, y1, x2, y2 = wire.values
-        if x1 != x2:
-            continue
-        net = nets[wire]
-        low, high = sorted((y1, y2))
-        bottom = compacted.real_y(zone_of(low), net, x1, low)
-        top = compacted.real_y(zone_of(high), net, x1, high)
-        wire = devices.box("Metal1", x_of(x1) - metal_half, bottom - cut_half, x_of(x1) + metal_half, top + cut_half, net)
-        verticals.append((wire, bottom, top))
-        shapes.append(wire)
+    def metal_wires(self):
+        cut_half, metal_half, x_of = self.cut_half, self.metal_half, self.x_of
+        for _, segment, y in self.compacted.placed:
+            if segment.left == segment.right:
+                continue
+            shape = devices.box("Metal1", x_of(segment.left) - metal_half, y - cut_half,
+                                x_of(segment.right) + metal_half, y + cut_half, segment.net)
+            self.horizontals.append((segment, shape))
+            self.shapes.append(shape)
+
+        for wire in self.cell.of("M1", "PIN1"):
+            if wire.name is not None:
+                continue
+            x1, y1, x2, y2 = wire.values
+            if x1 != x2:
+                continue
+            net = self.nets[wire]
+            low, high = sorted((y1, y2))
+            bottom = self.compacted.real_y(zone_of(low), net, x1, low)
+            top = self.compacted.real_y(zone_of(high), net, x1, high)
+            shape = devices.box("Metal1", x_of(x1) - metal_half, bottom - cut_half, x_of(x1) + metal_half, top + cut_half, net)
+            self.verticals.append((shape, bottom, top))
+            self.shapes.append(shape)
 
     # poly contacts, moved off grid where flagged
-    pads = {}
-    for contact in cell.of(*POLY_CONTACTS):
-        x, level = contact.values
-        net = nets[contact]
-        direction = offset_of(contact)
-        y = compacted.real_y("channel", net, x + direction * 0.5, level)
-        metal = [shape for shape in shapes if shape.layer == "Metal1"]
-        try:
-            centre = exceptions.offset_pad(rules, x_of(x), direction, pad_width, y - pad_height // 2, y + pad_height // 2, metal, net) if direction else x_of(x)
-        except exceptions.LayoutError as error:
-            raise exceptions.LayoutError(f"{cell.source}:{contact.line}: {error}") from error
-        pads[(x, level)] = (centre, y)
-        shapes += devices.poly_contact(rules, centre, y, x_of(x), net, (pad_width, pad_height))
 
-    for segment, shape in horizontals:
-        for x in (segment.left, segment.right):
-            if (x, segment.level) in pads:
-                centre = pads[(x, segment.level)][0]
-                grown = devices.box("Metal1", min(shape.left, centre - pad_width // 2), shape.bottom,
-                                    max(shape.right, centre + pad_width // 2), shape.top, shape.net)
-                shapes[shapes.index(shape)] = grown
-                shape = grown
+    def poly_contacts(self):
+        pad_width, pad_height = self.pad
+        for contact in self.cell.of(*POLY_CONTACTS):
+            x, level = contact.values
+            net = self.nets[contact]
+            direction = offset_of(contact)
+            y = self.compacted.real_y("channel", net, x + direction * 0.5, level)
+            centre = self.x_of(x)
+            if direction:
+                try:
+                    centre = exceptions.offset_pad(self.rules, self.x_of(x), direction, pad_width,
+                                                   y - pad_height // 2, y + pad_height // 2, self.metal(), net)
+                except exceptions.LayoutError as error:
+                    raise exceptions.LayoutError(f"{self.where(contact)}: {error}") from error
+            self.pads[(x, level)] = (centre, y)
+            self.shapes += devices.poly_contact(self.rules, centre, y, self.x_of(x), net, self.pad)
+
+        # horizontal wires reach a pad that left its column
+        for segment, shape in self.horizontals:
+            for x in (segment.left, segment.right):
+                if (x, segment.level) in self.pads:
+                    centre = self.pads[(x, segment.level)][0]
+                    grown = devices.box("Metal1", min(shape.left, centre - pad_width // 2), shape.bottom,
+                                        max(shape.right, centre + pad_width // 2), shape.top, shape.net)
+                    self.shapes[self.shapes.index(shape)] = grown
+                    shape = grown
 
     # line ends of vertical wires, kept over the tracks they join
-    for wire, bottom, top in verticals:
-        others = [shape for shape in shapes if shape.layer == "Metal1" and shape.net != wire.net]
-        shapes[shapes.index(wire)] = exceptions.shorten_ends(rules, wire, bottom, top, others)
+
+    def line_ends(self):
+        for wire, bottom, top in self.verticals:
+            others = [shape for shape in self.metal() if shape.net != wire.net]
+            self.shapes[self.shapes.index(wire)] = exceptions.shorten_ends(self.rules, wire, bottom, top, others)
 
     # poly wires
-    for wire in cell.of("POLY"):
-        x1, y1, x2, y2 = wire.values
-        net = nets[wire]
-        if x1 == x2:
-            ends = []
-            for level in (y1, y2):
-                zone = zone_of(level)
-                if zone == "channel":
-                    ends.append(pads.get((x1, level), (None, compacted.real_y("channel", net, x1, level)))[1])
-                else:
-                    beside = [device for device in cell.devices if device.values[0] == x1 and
-                              device.kind == ("NMOS2" if zone == "nmos" else "PMOS2")]
-                    if not beside:
-                        raise CompactError(f"{cell.source}:{wire.line}: poly ends on no gate")
-                    ends.append(extent[beside[0]][1] if zone == "nmos" else extent[beside[0]][0])
-            shapes.append(devices.box("GatPoly", x_of(x1) - gate_half, min(ends), x_of(x1) + gate_half, max(ends)))
-        else:
-            on_bar = [pads[key][1] for key in pads if key[1] == y1 and min(x1, x2) <= key[0] <= max(x1, x2)]
-            y = on_bar[0] if on_bar else compacted.real_y("channel", net, x1, y1)
-            half = cut_half + rule(rules, "Cnt.d")
-            shapes.append(devices.box("GatPoly", x_of(min(x1, x2)) - gate_half, y - half, x_of(max(x1, x2)) + gate_half, y + half))
 
-    # cell width from the side clearances
-    nmos_top = max(extent[device][1] for device in cell.of("NMOS2"))
-    pmos_bottom = min(extent[device][0] for device in cell.of("PMOS2"))
-    setback = grid.side_setback(rules, library, nmos_top, pmos_bottom)
-    half_space = {"Activ": setback, "GatPoly": grid.up(-(-rule(rules, "Gat.b") // 2)),
-                  "Metal1": grid.up(-(-space // 2))}
-    left_need = max(half_space[layer] - shape.left for shape in shapes for layer in half_space if shape.layer == layer)
-    right_need = max(shape.right + half_space[layer] for shape in shapes for layer in half_space if shape.layer == layer)
-    site = nm(library.site_width)
-    span = left_need + right_need
-    width = grid.up(span, site)
-    shift = left_need + grid.down((width - span) // 2)
-    shapes = [replace(shape, left=shape.left + shift, right=shape.right + shift) for shape in shapes]
+    def poly_wires(self):
+        cell, x_of, gate_half = self.cell, self.x_of, self.gate_half
+        for wire in cell.of("POLY"):
+            x1, y1, x2, y2 = wire.values
+            net = self.nets[wire]
+            if x1 == x2:
+                ends = []
+                for level in (y1, y2):
+                    zone = zone_of(level)
+                    if zone == "channel":
+                        ends.append(self.pads.get((x1, level), (None, self.compacted.real_y("channel", net, x1, level)))[1])
+                    else:
+                        beside = [device for device in cell.devices if device.values[0] == x1 and
+                                  device.kind == ("NMOS2" if zone == "nmos" else "PMOS2")]
+                        if not beside:
+                            raise CompactError(f"{self.where(wire)}: poly ends on no gate")
+                        ends.append(self.extent[beside[0]][1] if zone == "nmos" else self.extent[beside[0]][0])
+                self.shapes.append(devices.box("GatPoly", x_of(x1) - gate_half, min(ends), x_of(x1) + gate_half, max(ends)))
+            else:
+                on_bar = [self.pads[key][1] for key in self.pads if key[1] == y1 and min(x1, x2) <= key[0] <= max(x1, x2)]
+                y = on_bar[0] if on_bar else self.compacted.real_y("channel", net, x1, y1)
+                half = self.cut_half + rule(self.rules, "Cnt.d")
+                self.shapes.append(devices.box("GatPoly", x_of(min(x1, x2)) - gate_half, y - half, x_of(max(x1, x2)) + gate_half, y + half))
 
-    # rails, straps, ties, wells
-    for net, edge in (("VSS", 0), ("VDD", height)):
-        shapes.append(devices.rail(library, width, net))
-        moved = [(left + shift, right + shift, end) for left, right, end in rail_columns[net]]
-        shapes += exceptions.straps(rules, moved, edge, net)
-        shapes += devices.tie_row(rules, library, width, net)
-    shapes += devices.wells(rules, library, width, compacted.deltaw)
-    shapes.append(devices.box("prBoundary", 0, 0, width, height))
+    # cell width from the side clearances, columns centred in it
 
-    exceptions.check_spacing(rules, shapes, cell.name)
+    def place(self):
+        cell = self.cell
+        nmos_top = max(self.extent[device][1] for device in cell.of("NMOS2"))
+        pmos_bottom = min(self.extent[device][0] for device in cell.of("PMOS2"))
+        setback = grid.side_setback(self.rules, self.library, nmos_top, pmos_bottom)
+        half_space = {"Activ": setback, "GatPoly": grid.up(-(-rule(self.rules, "Gat.b") // 2)),
+                      "Metal1": grid.up(-(-self.space // 2))}
+        left_need = max(half_space[shape.layer] - shape.left for shape in self.shapes if shape.layer in half_space)
+        right_need = max(shape.right + half_space[shape.layer] for shape in self.shapes if shape.layer in half_space)
+        span = left_need + right_need
+        self.width = grid.up(span, nm(self.library.site_width))
+        self.shift = left_need + grid.down((self.width - span) // 2)
+        self.shapes = [replace(shape, left=shape.left + self.shift, right=shape.right + self.shift) for shape in self.shapes]
 
-    layout = Layout(cell.name, width, height, compacted.deltaw, list(compacted.template.ports), shapes)
+    # rails, straps, ties, wells and implant
+
+    def supplies(self):
+        for net, edge in (("VSS", 0), ("VDD", self.height)):
+            self.shapes.append(devices.rail(self.library, self.width, net))
+            moved = [(left + self.shift, right + self.shift, end) for left, right, end in self.rail_columns[net]]
+            self.shapes += exceptions.straps(self.rules, moved, edge, net)
+            self.shapes += devices.tie_row(self.rules, self.library, self.width, net)
+        self.shapes += devices.wells(self.rules, self.library, self.width, self.compacted.deltaw)
+        self.shapes.append(devices.box("prBoundary", 0, 0, self.width, self.height))
 
     # pin labels
-    for label in cell.labels:
-        x, level = label.values
-        if (x, level) in pads:
-            point = (pads[(x, level)][0] + shift, pads[(x, level)][1])
-        else:
-            point = (x_of(x) + shift, compacted.real_y(zone_of(level), label.name, x, level))
-        owners = [shape for shape in layout.metal(label.name)
-                  if shape.left <= point[0] <= shape.right and shape.bottom <= point[1] <= shape.top]
-        if not owners:
-            raise exceptions.LayoutError(f"{cell.source}:{label.line}: label {label.name} is on no {label.name} metal")
-        layout.labels.append((label.name, point[0], point[1]))
+
+    def pins(self, layout):
+        for label in self.cell.labels:
+            x, level = label.values
+            if (x, level) in self.pads:
+                point = (self.pads[(x, level)][0] + self.shift, self.pads[(x, level)][1])
+            else:
+                point = (self.x_of(x) + self.shift, self.compacted.real_y(zone_of(level), label.name, x, level))
+            owners = [shape for shape in layout.metal(label.name)
+                      if shape.left <= point[0] <= shape.right and shape.bottom <= point[1] <= shape.top]
+            if not owners:
+                raise exceptions.LayoutError(f"{self.where(label)}: label {label.name} is on no {label.name} metal")
+            layout.labels.append((label.name, point[0], point[1]))
 
     # antenna areas
-    for device in cell.devices:
-        net = compacted.gate_net[device]
-        area = compacted.widths[device] * rule(rules, "Gat.a")
-        layout.gate_area[net] = layout.gate_area.get(net, 0) + area
-    reach = devices.diffusion_reach(rules)
-    for contact in cell.of(*DIFFUSION, *RAIL_CONTACTS):
-        zone = "nmos" if contact.kind.startswith("N") else "pmos"
-        x = contact.values[0]
-        beside, bottom, top = diffusion_at(zone, x)
-        gates = {device.values[0] for device in beside}
-        left = x_of(x - 0.5) + gate_half if x - 0.5 in gates else x_of(x) - reach
-        right = x_of(x + 0.5) - gate_half if x + 0.5 in gates else x_of(x) + reach
-        net = nets[contact]
-        layout.diff_area[net] = layout.diff_area.get(net, 0) + (right - left) * (top - bottom)
+
+    def antenna(self, layout):
+        for device in self.cell.devices:
+            net = self.compacted.gate_net[device]
+            area = self.compacted.widths[device] * rule(self.rules, "Gat.a")
+            layout.gate_area[net] = layout.gate_area.get(net, 0) + area
+        reach = devices.diffusion_reach(self.rules)
+        for contact in self.cell.of(*DIFFUSION, *RAIL_CONTACTS):
+            zone = "nmos" if contact.kind.startswith("N") else "pmos"
+            x = contact.values[0]
+            beside, bottom, top = self.diffusion_at(zone, x)
+            gates = {device.values[0] for device in beside}
+            left = self.x_of(x - 0.5) + self.gate_half if x - 0.5 in gates else self.x_of(x) - reach
+            right = self.x_of(x + 0.5) - self.gate_half if x + 0.5 in gates else self.x_of(x) + reach
+            net = self.nets[contact]
+            layout.diff_area[net] = layout.diff_area.get(net, 0) + (right - left) * (top - bottom)
+
+
+def build(compacted, rules, library):
+    drawing = Drawing(compacted, rules, library)
+    drawing.fingers()
+    drawing.contact_columns()
+    drawing.metal_wires()
+    drawing.poly_contacts()
+    drawing.line_ends()
+    drawing.poly_wires()
+    drawing.place()
+    drawing.supplies()
+    exceptions.check_spacing(rules, drawing.shapes, compacted.cell.name)
+
+    layout = Layout(compacted.cell.name, drawing.width, drawing.height, compacted.deltaw,
+                    list(compacted.template.ports), drawing.shapes)
+    drawing.pins(layout)
+    drawing.antenna(layout)
     return layout
 
 
