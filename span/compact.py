@@ -143,9 +143,12 @@ class Compacted:
     placed: list = field(default_factory=list)
     widths: dict = field(default_factory=dict)
     gate_net: dict = field(default_factory=dict)
+    free: set = field(default_factory=set)
+    widen: dict = field(default_factory=dict)
 
     def real_x(self, sym):
-        return int(round((sym - self.origin) * self.pitch))
+        extra = sum(amount for at, amount in self.widen.items() if sym >= at)
+        return int(round((sym - self.origin) * self.pitch)) + extra
 
     def real_y(self, zone, net, x, level):
         key = (zone, net, x, level)
@@ -154,17 +157,68 @@ class Compacted:
         row = self.rows[zone]
         if zone == "channel":
             return row.tracks[len(row.tracks) // 2]
+        if (zone, x, level) in self.free:
+            return nominal(row, zone, level)
         raise CompactError(f"no track for {net} at ({x}, {level})")
+
+
+def nominal(row, zone, level):
+    """Real track of a symbolic level when the router placed nothing there:
+    the three levels of a row spread over the tracks it has."""
+    first = NMOS_LEVELS[0] if zone == "nmos" else PMOS_LEVELS[0]
+    index = round((level - first) / 2 * (len(row.tracks) - 1))
+    return row.tracks[index]
 
 
 def label(record):
     return f"{record.kind} line {record.line}"
 
 
+OFFSETS = {"PLCONTV_OFFSETL": -1, "PLCONTV_OFFSETR": 1}
+
+
+def offsets(cell):
+    """Direction in which each flagged poly contact may leave its column."""
+    return {contact.values: OFFSETS[contact.kind] for contact in cell.of(*OFFSETS)}
+
+
+def lean_of(wire, flagged):
+    """A vertical wire that lands on a flagged poly contact moves with it."""
+    x1, y1, x2, y2 = wire.values
+    if x1 != x2:
+        return 0
+    return flagged.get((x1, y1)) or flagged.get((x2, y2)) or 0
+
+
+def free_ends(cell, nets):
+    """Ends of vertical wires inside a device row that meet no contact and no
+    other wire of their net. They only lengthen a pin, so no track is kept
+    for them and the drawing pulls them back from other metal."""
+    wires = [wire for wire in cell.of(*METAL) if wire.name is None]
+    points = cell.of(*DIFFUSION, *POLY_CONTACTS)
+    result = set()
+    for wire in wires:
+        x1, y1, x2, y2 = wire.values
+        if x1 != x2:
+            continue
+        for level in (y1, y2):
+            if zone_of(level) == "channel":
+                continue
+            point = (x1, level)
+            if any(record.values == point and nets[record] == nets[wire] for record in points):
+                continue
+            if any(other is not wire and nets[other] == nets[wire] and on_wire(point, other) for other in wires):
+                continue
+            result.add((wire, level))
+    return result
+
+
 def zone_items(cell, nets, zone):
     """Router segments and columns of one zone."""
     segments = []
     columns = []
+    flagged = offsets(cell)
+    free = free_ends(cell, nets)
     low_edge, high_edge = {"nmos": (NMOS_LEVELS[0], NMOS_LEVELS[1]),
                            "channel": (NMOS_LEVELS[1], PMOS_LEVELS[0]),
                            "pmos": (PMOS_LEVELS[0], PMOS_LEVELS[1])}[zone]
@@ -174,18 +228,21 @@ def zone_items(cell, nets, zone):
             continue
         x1, y1, x2, y2 = wire.values
         net = nets[wire]
+        lean = lean_of(wire, flagged)
         if y1 == y2 and zone_of(y1) == zone:
             segments.append(Segment(net, min(x1, x2), max(x1, x2), y1, label(wire)))
         elif x1 == x2:
             low, high = min(y1, y2), max(y1, y2)
             inside = [level for level in (low, high) if zone_of(level) == zone]
+            if any((wire, level) in free for level in inside):
+                continue
             crosses = low < high_edge and high > low_edge if zone == "channel" else low <= high_edge and high >= low_edge
             if not crosses and not inside:
                 continue
             for level in inside:
-                segments.append(Segment(net, x1, x1, level, label(wire)))
+                segments.append(Segment(net, x1, x1, level, label(wire), lean))
             columns.append(Column(net, x1, low if zone_of(low) == zone else -INSIDE,
-                                  high if zone_of(high) == zone else INSIDE, label(wire)))
+                                  high if zone_of(high) == zone else INSIDE, label(wire), lean))
 
     for contact in cell.of(*DIFFUSION):
         if zone_of(contact.values[1]) == zone:
@@ -204,10 +261,8 @@ def zone_items(cell, nets, zone):
 
     for contact in cell.of(*POLY_CONTACTS):
         x, y = contact.values
-        if zone_of(y) != zone:
-            continue
-        shift = {"PLCONTV_OFFSETL": -0.5, "PLCONTV_OFFSETR": 0.5}.get(contact.kind, 0.0)
-        segments.append(Segment(nets[contact], x + shift, x + shift, y, label(contact)))
+        if zone_of(y) == zone:
+            segments.append(Segment(nets[contact], x, x, y, label(contact), flagged.get((x, y), 0)))
 
     return segments, columns
 
@@ -215,7 +270,23 @@ def zone_items(cell, nets, zone):
 def template_width(template, variable):
     if variable not in template.params:
         raise CompactError(f"{template.source}: no template width for {variable}")
-    return grid.nm(template.params[variable])
+    width = template.params[variable]
+    if abs(width * 1000 / grid.GRID - round(width * 1000 / grid.GRID)) > 1e-6:
+        raise CompactError(f"{template.source}:{template.lines.get(variable, '?')}: {variable} = {width:g} um "
+                           f"is off the {grid.GRID} nm grid")
+    return grid.nm(width)
+
+
+def check_widths(template, cell, rules, library, deltaw):
+    """Every finger fits between its anchor and the inner well and implant edges."""
+    nmos_limit, pmos_limit = grid.inner_limits(rules, library)
+    for device in cell.devices:
+        width = grid.finger_width(device.kind, template_width(template, device.name), deltaw)
+        limit = (nmos_limit if device.kind == "NMOS2" else pmos_limit) + (deltaw if device.kind == "NMOS2" else -deltaw)
+        if width > limit:
+            raise CompactError(f"{template.source}:{template.lines.get(device.name, '?')}: {device.name} is "
+                               f"{grid.um(width)} um at deltaW {grid.um(deltaw):+.3f} um, wider than the "
+                               f"{grid.um(limit)} um that the inner well and implant edges leave")
 
 
 def compact(cell, template, rules, library, deltaw):
@@ -223,10 +294,11 @@ def compact(cell, template, rules, library, deltaw):
     nmos = [template_width(template, device.name) for device in cell.of("NMOS2")]
     pmos = [template_width(template, device.name) for device in cell.of("PMOS2")]
     grid.check_deltaw(deltaw, rules, nmos, pmos)
-
-    # rows are built for the narrowest finger so that every track has diffusion
-    rows = dict(zip(("nmos", "channel", "pmos"), grid.device_rows(rules, library, min(nmos), min(pmos), deltaw)))
+    check_widths(template, cell, rules, library, deltaw)
+    rows = dict(zip(("nmos", "channel", "pmos"),
+                    grid.device_rows(rules, library, min(nmos), min(pmos), deltaw, max(nmos), max(pmos))))
     result = Compacted(cell, template, deltaw, rows, nets)
+    result.free = {(zone_of(level), wire.values[0], level) for wire, level in free_ends(cell, nets)}
 
     # real x grid from the leftmost metal column
     result.origin = min(device.values[0] for device in cell.devices) - 0.5

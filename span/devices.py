@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .grid import nm, rule, strip_width
 
@@ -11,6 +11,7 @@ class Shape:
     right: int
     top: int
     net: str | None = None
+    origin: str | None = field(default=None, compare=False)
 
     @property
     def width(self):
@@ -21,8 +22,8 @@ class Shape:
         return self.top - self.bottom
 
 
-def box(layer, left, bottom, right, top, net=None):
-    return Shape(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top), net)
+def box(layer, left, bottom, right, top, net=None, origin=None):
+    return Shape(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top), net, origin)
 
 
 def diffusion_reach(rules):
@@ -37,13 +38,13 @@ def column_half(rules):
 
 # transistor finger
 
-def finger(rules, gate_x, left_x, right_x, bottom, top):
+def finger(rules, gate_x, left_x, right_x, bottom, top, net=None):
     reach = diffusion_reach(rules)
     half = rule(rules, "Gat.a") // 2
     cap = rule(rules, "Gat.c")
     return [
         box("Activ", left_x - reach, bottom, right_x + reach, top),
-        box("GatPoly", gate_x - half, bottom - cap, gate_x + half, top + cap),
+        box("GatPoly", gate_x - half, bottom - cap, gate_x + half, top + cap, net),
     ]
 
 
@@ -52,7 +53,7 @@ def finger(rules, gate_x, left_x, right_x, bottom, top):
 def contact_column(rules, x, cuts, net, low=None, high=None):
     half = rule(rules, "Cnt.a") // 2
     metal = column_half(rules)
-    shapes = [box("Cont", x - half, y - half, x + half, y + half) for y in cuts]
+    shapes = [box("Cont", x - half, y - half, x + half, y + half, net) for y in cuts]
     low = min(cuts) - half if low is None else min(low, min(cuts) - half)
     high = max(cuts) + half if high is None else max(high, max(cuts) + half)
     shapes.append(box("Metal1", x - metal, low, x + metal, high, net))
@@ -67,8 +68,8 @@ def poly_contact(rules, x, y, gate_x, net, pad):
     gate = rule(rules, "Gat.a") // 2
     width, height = pad
     return [
-        box("Cont", x - half, y - half, x + half, y + half),
-        box("GatPoly", min(x - poly, gate_x - gate), y - poly, max(x + poly, gate_x + gate), y + poly),
+        box("Cont", x - half, y - half, x + half, y + half, net),
+        box("GatPoly", min(x - poly, gate_x - gate), y - poly, max(x + poly, gate_x + gate), y + poly, net),
         box("Metal1", x - width // 2, y - height // 2, x + width // 2, y + height // 2, net),
     ]
 

@@ -41,6 +41,52 @@ def offset_of(contact):
     return {"PLCONTV_OFFSETL": -1, "PLCONTV_OFFSETR": 1}.get(contact.kind, 0)
 
 
+def label(record):
+    return f"{record.kind} line {record.line}"
+
+
+def tagged(shapes, origin):
+    return [replace(shape, origin=origin) for shape in shapes]
+
+
+class Widen(Exception):
+    """The real x grid needs `amount` nm more in front of symbolic column `at`."""
+
+    def __init__(self, at, amount):
+        super().__init__(f"{amount} nm before column {at}")
+        self.at = at
+        self.amount = amount
+
+
+@dataclass
+class Vertical:
+    record: object
+    shape: object
+    bottom: int
+    top: int
+    free_low: bool = False
+    free_high: bool = False
+
+
+@dataclass(eq=False)
+class PolyContact:
+    record: object
+    net: str
+    gate_x: int
+    centre: int
+    y: int
+    size: tuple
+    wires: list
+    shapes: list = field(default_factory=list)
+
+    def of(self, layer):
+        return [shape for shape in self.shapes if shape.layer == layer]
+
+    @property
+    def metal(self):
+        return self.of("Metal1") + [wire.shape for wire in self.wires]
+
+
 def free_interval(low, high, attach, bands, where):
     """Largest stretch of [low, high] around `attach` that no band enters."""
     for start, end in bands:
@@ -75,36 +121,68 @@ class Drawing:
         self.rail_columns = {"VSS": [], "VDD": []}
         self.horizontals = []
         self.verticals = []
-        self.pads = {}
+        self.contacts = {}
         self.shift = 0
         self.width = 0
 
     def where(self, record):
         return f"{self.cell.source}:{record.line}"
 
+    def on(self, layer):
+        return [shape for shape in self.shapes if shape.layer == layer]
+
     def metal(self):
-        return [shape for shape in self.shapes if shape.layer == "Metal1"]
+        return self.on("Metal1")
+
+    def swap(self, old, new):
+        self.shapes[self.shapes.index(old)] = new
+        return new
+
+    def pad_at(self, x, level):
+        contact = self.contacts.get((x, level))
+        return None if contact is None else (contact.centre, contact.y)
 
     def diffusion_at(self, zone, x):
-        """Fingers beside a metal column and the Activ height they give it."""
+        """Fingers beside a metal column and the Activ height that all of them
+        give it."""
         kind = "NMOS2" if zone == "nmos" else "PMOS2"
         beside = [device for device in self.cell.devices if device.kind == kind and abs(device.values[0] - x) == 0.5]
         if not beside:
             return [], 0, 0
-        return beside, min(self.extent[device][0] for device in beside), max(self.extent[device][1] for device in beside)
+        return beside, max(self.extent[device][0] for device in beside), min(self.extent[device][1] for device in beside)
 
     # transistor fingers
 
     def fingers(self):
         for device in self.cell.devices:
-            x, _ = device.values
             width = self.compacted.widths[device]
             if device.kind == "NMOS2":
-                bottom, top = self.frame.nmos_bottom, self.frame.nmos_bottom + width
+                self.extent[device] = (self.frame.nmos_bottom, self.frame.nmos_bottom + width)
             else:
-                bottom, top = self.frame.pmos_top - width, self.frame.pmos_top
-            self.extent[device] = (bottom, top)
-            self.shapes += devices.finger(self.rules, self.x_of(x), self.x_of(x - 0.5), self.x_of(x + 0.5), bottom, top)
+                self.extent[device] = (self.frame.pmos_top - width, self.frame.pmos_top)
+
+        # where a neighbour on the same diffusion is narrower, the wider
+        # finger's Activ steps in to Gat.d from the neighbour's end cap
+        step = self.gate_half + rule(self.rules, "Gat.d")
+        for device in self.cell.devices:
+            x, _ = device.values
+            bottom, top = self.extent[device]
+            left, right = self.x_of(x - 0.5), self.x_of(x + 0.5)
+            shapes = devices.finger(self.rules, self.x_of(x), left, right, bottom, top, self.compacted.gate_net[device])
+            activ = shapes[0]
+            for side in (-1, 1):
+                neighbour = self.neighbour(device, side)
+                if neighbour is None or self.extent[neighbour][1] - self.extent[neighbour][0] >= top - bottom:
+                    continue
+                edge = self.x_of(x + side) - side * step
+                activ = replace(activ, left=edge) if side < 0 else replace(activ, right=edge)
+            self.shapes += [activ] + shapes[1:]
+
+    def neighbour(self, device, side):
+        for other in self.cell.devices:
+            if other.kind == device.kind and other.values[0] == device.values[0] + side:
+                return other
+        return None
 
     # diffusion contact columns
 
@@ -131,14 +209,15 @@ class Drawing:
             attach = self.compacted.real_y(zone, net, x, level)
             reach = 2 * self.cut_half + self.space
             bands = [(y - reach, y + reach) for item_zone, segment, y in self.compacted.placed
-                     if item_zone == zone and segment.net != net and near(segment.left, segment.right, x, x)]
+                     if item_zone == zone and segment.net != net and near(segment.left, segment.right, x, x, segment.lean)]
             low_free, high_free = free_interval(low, high, attach, bands, where)
             if railed and (low_free > grid.up(low) if zone == "nmos" else high_free < grid.down(high)):
                 raise exceptions.LayoutError(f"{where}: other metal lies between the contact and its rail")
             cuts = grid.spread(low_free, high_free, rule(rules, "Cnt.a") + rule(rules, "Cnt.b"))
             if not cuts:
                 raise exceptions.LayoutError(f"{where}: no room for a contact")
-            self.shapes += devices.contact_column(rules, self.x_of(x), cuts, net, attach - self.cut_half, attach + self.cut_half)
+            column = devices.contact_column(rules, self.x_of(x), cuts, net, attach - self.cut_half, attach + self.cut_half)
+            self.shapes += tagged(column, label(contact))
             if railed:
                 near_end = min(cuts) - self.cut_half if zone == "nmos" else max(cuts) + self.cut_half
                 self.rail_columns[net].append((self.x_of(x) - self.metal_half, self.x_of(x) + self.metal_half, near_end))
@@ -151,7 +230,7 @@ class Drawing:
             if segment.left == segment.right:
                 continue
             shape = devices.box("Metal1", x_of(segment.left) - metal_half, y - cut_half,
-                                x_of(segment.right) + metal_half, y + cut_half, segment.net)
+                                x_of(segment.right) + metal_half, y + cut_half, segment.net, segment.label)
             self.horizontals.append((segment, shape))
             self.shapes.append(shape)
 
@@ -165,45 +244,103 @@ class Drawing:
             low, high = sorted((y1, y2))
             bottom = self.compacted.real_y(zone_of(low), net, x1, low)
             top = self.compacted.real_y(zone_of(high), net, x1, high)
-            shape = devices.box("Metal1", x_of(x1) - metal_half, bottom - cut_half, x_of(x1) + metal_half, top + cut_half, net)
-            self.verticals.append((shape, bottom, top))
+
+            # metal over a poly column has no contact below it and is drawn at M1.a
+            half = rule(self.rules, "M1.a") // 2 if x1 % 1 else metal_half
+            shape = devices.box("Metal1", x_of(x1) - half, bottom - cut_half, x_of(x1) + half, top + cut_half, net, label(wire))
+            free = tuple((zone_of(level), x1, level) in self.compacted.free for level in (low, high))
+            self.verticals.append(Vertical(wire, shape, bottom, top, *free))
             self.shapes.append(shape)
 
-    # poly contacts, moved off grid where flagged
+    # poly contacts, moved off grid where flagged (exception 1)
 
     def poly_contacts(self):
-        pad_width, pad_height = self.pad
-        for contact in self.cell.of(*POLY_CONTACTS):
+        # unflagged pads first, so that a flagged one can see and push them
+        for contact in sorted(self.cell.of(*POLY_CONTACTS), key=lambda record: offset_of(record) != 0):
             x, level = contact.values
             net = self.nets[contact]
-            direction = offset_of(contact)
-            y = self.compacted.real_y("channel", net, x + direction * 0.5, level)
-            centre = self.x_of(x)
-            if direction:
-                try:
-                    centre = exceptions.offset_pad(self.rules, self.x_of(x), direction, pad_width,
-                                                   y - pad_height // 2, y + pad_height // 2, self.metal(), net)
-                except exceptions.LayoutError as error:
-                    raise exceptions.LayoutError(f"{self.where(contact)}: {error}") from error
-            self.pads[(x, level)] = (centre, y)
-            self.shapes += devices.poly_contact(self.rules, centre, y, self.x_of(x), net, self.pad)
+            wires = [wire for wire in self.verticals
+                     if wire.record.values[0] == x and level in (wire.record.values[1], wire.record.values[3])]
+            width = min(wire.shape.width for wire in wires) if wires else self.pad[0]
+            pad = PolyContact(contact, net, self.x_of(x), self.x_of(x), self.compacted.real_y("channel", net, x, level),
+                              (width, self.pad[1]), wires)
+            self.contacts[(x, level)] = pad
+            self.shapes += self.pad_shapes(pad)
+            if offset_of(contact):
+                self.offset(pad, offset_of(contact))
 
         # horizontal wires reach a pad that left its column
         for segment, shape in self.horizontals:
             for x in (segment.left, segment.right):
-                if (x, segment.level) in self.pads:
-                    centre = self.pads[(x, segment.level)][0]
-                    grown = devices.box("Metal1", min(shape.left, centre - pad_width // 2), shape.bottom,
-                                        max(shape.right, centre + pad_width // 2), shape.top, shape.net)
-                    self.shapes[self.shapes.index(shape)] = grown
-                    shape = grown
+                pad = self.contacts.get((x, segment.level))
+                if pad is not None:
+                    half = pad.size[0] // 2
+                    shape = self.swap(shape, replace(shape, left=min(shape.left, pad.centre - half),
+                                                     right=max(shape.right, pad.centre + half)))
+
+    def pad_shapes(self, pad):
+        shapes = devices.poly_contact(self.rules, pad.centre, pad.y, pad.gate_x, pad.net, pad.size)
+        pad.shapes = tagged(shapes, label(pad.record))
+        return pad.shapes
+
+    def move(self, pad, distance):
+        for shape in pad.shapes:
+            self.shapes.remove(shape)
+        pad.centre += distance
+        self.shapes += self.pad_shapes(pad)
+        for wire in pad.wires:
+            wire.shape = self.swap(wire.shape, exceptions.shifted(wire.shape, distance))
+
+    def crowded(self, pad, exclude=()):
+        """Shapes of other nets that the pad and its wires come too close to,
+        with the extra distance each needs."""
+        rules = self.rules
+        skip = set(map(id, exclude))
+        others = {layer: [shape for shape in self.on(layer) if id(shape) not in skip] for layer in ("Metal1", "GatPoly", "Cont")}
+        poly, cut = rule(rules, "Gat.b"), rule(rules, "Cnt.b")
+        return (exceptions.crowding(lambda first, second: exceptions.required_space(rules, first, second), pad.metal, others["Metal1"]) +
+                exceptions.crowding(lambda first, second: poly, pad.of("GatPoly"), others["GatPoly"]) +
+                exceptions.crowding(lambda first, second: cut, pad.of("Cont"), others["Cont"]))
+
+    def offset(self, pad, direction):
+        """Move a flagged pad and the wire that lands on it toward `direction`
+        until the metal it leaves is far enough away. What it then crowds on
+        the other side is pushed away when it is an unflagged pad with room
+        behind it, and otherwise the real grid is widened there."""
+        where = self.where(pad.record)
+        self.move(pad, direction * exceptions.clearing_move(self.rules, pad.metal, direction, self.metal()))
+        crowded = self.crowded(pad)
+        if not crowded:
+            return
+
+        owners = {id(shape): other for other in self.contacts.values() if other is not pad
+                  for shape in other.shapes + [wire.shape for wire in other.wires]}
+        pushed = {owners.get(id(shape)) for _, shape, _ in crowded}
+        for _, shape, _ in crowded:
+            if shape.layer == "Metal1" and id(shape) not in owners:
+                raise exceptions.LayoutError(f"{where}: {pad.net} moved off its poly column comes too close to "
+                                             f"{shape.net} metal of {shape.origin or 'the rails'} on the other side")
+        shortfall = grid.up(max(need for _, _, need in crowded))
+        if len(pushed) == 1 and None not in pushed:
+            neighbour = pushed.pop()
+            if not offset_of(neighbour.record):
+                self.move(neighbour, direction * shortfall)
+                if not self.crowded(neighbour) and not self.crowded(pad):
+                    return
+                self.move(neighbour, -direction * shortfall)
+        x = pad.record.values[0]
+        raise Widen(x if direction < 0 else x + 0.5, shortfall)
 
     # line ends of vertical wires, kept over the tracks they join
 
     def line_ends(self):
-        for wire, bottom, top in self.verticals:
-            others = [shape for shape in self.metal() if shape.net != wire.net]
-            self.shapes[self.shapes.index(wire)] = exceptions.shorten_ends(self.rules, wire, bottom, top, others)
+        for wire in self.verticals:
+            others = [shape for shape in self.metal() if shape.net != wire.shape.net]
+            if wire.free_low or wire.free_high:
+                trimmed = exceptions.free_ends(self.rules, wire.shape, wire.free_low, wire.free_high, others)
+            else:
+                trimmed = exceptions.shorten_ends(self.rules, wire.shape, wire.bottom, wire.top, others)
+            wire.shape = self.swap(wire.shape, trimmed)
 
     # poly wires
 
@@ -217,19 +354,20 @@ class Drawing:
                 for level in (y1, y2):
                     zone = zone_of(level)
                     if zone == "channel":
-                        ends.append(self.pads.get((x1, level), (None, self.compacted.real_y("channel", net, x1, level)))[1])
+                        pad = self.pad_at(x1, level)
+                        ends.append(pad[1] if pad else self.compacted.real_y("channel", net, x1, level))
                     else:
                         beside = [device for device in cell.devices if device.values[0] == x1 and
                                   device.kind == ("NMOS2" if zone == "nmos" else "PMOS2")]
                         if not beside:
                             raise CompactError(f"{self.where(wire)}: poly ends on no gate")
                         ends.append(self.extent[beside[0]][1] if zone == "nmos" else self.extent[beside[0]][0])
-                self.shapes.append(devices.box("GatPoly", x_of(x1) - gate_half, min(ends), x_of(x1) + gate_half, max(ends)))
+                self.shapes.append(devices.box("GatPoly", x_of(x1) - gate_half, min(ends), x_of(x1) + gate_half, max(ends), net))
             else:
-                on_bar = [self.pads[key][1] for key in self.pads if key[1] == y1 and min(x1, x2) <= key[0] <= max(x1, x2)]
+                on_bar = [pad.y for key, pad in self.contacts.items() if key[1] == y1 and min(x1, x2) <= key[0] <= max(x1, x2)]
                 y = on_bar[0] if on_bar else self.compacted.real_y("channel", net, x1, y1)
                 half = self.cut_half + rule(self.rules, "Cnt.d")
-                self.shapes.append(devices.box("GatPoly", x_of(min(x1, x2)) - gate_half, y - half, x_of(max(x1, x2)) + gate_half, y + half))
+                self.shapes.append(devices.box("GatPoly", x_of(min(x1, x2)) - gate_half, y - half, x_of(max(x1, x2)) + gate_half, y + half, net))
 
     # cell width from the side clearances, columns centred in it
 
@@ -263,8 +401,9 @@ class Drawing:
     def pins(self, layout):
         for label in self.cell.labels:
             x, level = label.values
-            if (x, level) in self.pads:
-                point = (self.pads[(x, level)][0] + self.shift, self.pads[(x, level)][1])
+            pad = self.pad_at(x, level)
+            if pad:
+                point = (pad[0] + self.shift, pad[1])
             else:
                 point = (self.x_of(x) + self.shift, self.compacted.real_y(zone_of(level), label.name, x, level))
             owners = [shape for shape in layout.metal(label.name)
@@ -292,7 +431,7 @@ class Drawing:
             layout.diff_area[net] = layout.diff_area.get(net, 0) + (right - left) * (top - bottom)
 
 
-def build(compacted, rules, library):
+def draw(compacted, rules, library):
     drawing = Drawing(compacted, rules, library)
     drawing.fingers()
     drawing.contact_columns()
@@ -309,6 +448,17 @@ def build(compacted, rules, library):
     drawing.pins(layout)
     drawing.antenna(layout)
     return layout
+
+
+def build(compacted, rules, library):
+    # each widening clears one crowded pad, so a few passes settle every cell
+    for _ in range(8):
+        try:
+            return draw(compacted, rules, library)
+        except Widen as request:
+            compacted.widen[request.at] = compacted.widen.get(request.at, 0) + request.amount
+    raise exceptions.LayoutError(f"{compacted.cell.source}: poly contacts still crowded after widening the grid by "
+                                 + ", ".join(f"{amount} nm before column {at}" for at, amount in sorted(compacted.widen.items())))
 
 
 def write_gds(layout, path):

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 from .devices import Shape, box
 from .grid import down, rule, up
@@ -31,27 +32,56 @@ def required_space(rules, first, second):
 
 # off-grid poly contact (exception 1)
 
-def offset_pad(rules, x, direction, width, bottom, top, metal, net):
-    """Centre of a poly-contact pad moved off its poly column toward
-    `direction` (-1 left, +1 right) until M1.b holds to the metal on the
-    other side. Metal is a list of shapes already placed."""
-    space = rule(rules, "M1.b")
-    half = width // 2
-    facing = [shape for shape in metal if shape.net != net and shape.top > bottom - space and shape.bottom < top + space]
-    centre = x
-    if direction < 0:
-        blockers = [shape.left for shape in facing if shape.left >= x - half - space]
-        if blockers:
-            centre = min(x, down(min(blockers) - space - half))
-    else:
-        blockers = [shape.right for shape in facing if shape.right <= x + half + space]
-        if blockers:
-            centre = max(x, up(max(blockers) + space + half))
-    pad = box("Metal1", centre - half, bottom, centre + half, top, net)
-    for shape in facing:
-        if gap(pad, shape) < space:
-            raise LayoutError(f"poly contact of {net} at x {x / 1000:.3f} um has no room: {shape.net} metal is {gap(pad, shape) / 1000:.3f} um away")
-    return centre
+def shifted(shape, distance):
+    return replace(shape, left=shape.left + distance, right=shape.right + distance)
+
+
+def side_need(space, first, second):
+    """Horizontal distance that keeps `space` between two shapes at their
+    vertical distance, or None where the vertical distance alone is enough."""
+    rise = max(second.bottom - first.top, first.bottom - second.top, 0)
+    if rise >= space:
+        return None
+    return up(math.ceil(math.sqrt(space * space - rise * rise)))
+
+
+def far_side(shape, other, direction):
+    """True where `other` lies on the side that `shape` moves away from."""
+    return (other.left + other.right - shape.left - shape.right) * direction < 0
+
+
+def clearing_move(rules, group, direction, metal):
+    """Least move of the Metal1 `group` toward `direction` (-1 left, +1
+    right) that keeps the space that applies to every other net's metal on
+    the side it leaves."""
+    move = 0
+    for shape in group:
+        for other in metal:
+            if other.net == shape.net or not far_side(shape, other, direction):
+                continue
+            need = side_need(required_space(rules, shape, other), shape, other)
+            if need is None:
+                continue
+            move = max(move, shape.right + need - other.left if direction < 0 else other.right + need - shape.left)
+    return up(move)
+
+
+def crowding(space_of, moved, others):
+    """Pairs of a moved shape and another net's shape closer than
+    `space_of(shape, other)`, each with the extra horizontal distance that
+    would clear it."""
+    found = []
+    for shape in moved:
+        for other in others:
+            if other.net == shape.net:
+                continue
+            space = space_of(shape, other)
+            need = side_need(space, shape, other)
+            if need is None or gap(shape, other) >= space:
+                continue
+            apart = max(other.left - shape.right, shape.left - other.right)
+            found.append((shape, other, need - apart))
+    return found
 
 
 # metal line ends (exception 2)
@@ -73,6 +103,41 @@ def shorten_ends(rules, wire, keep_bottom, keep_top, metal):
         if shape.net != wire.net and gap(trimmed, shape) < required_space(rules, trimmed, shape):
             raise LayoutError(f"{wire.net} line end at y {top / 1000:.3f} um is too close to {shape.net} even when shortened")
     return trimmed
+
+
+def free_ends(rules, wire, free_low, free_high, metal):
+    """Pull a free end of a vertical wire back from other metal, at most to
+    the wire's other end, so that the space that applies holds. A wire cut
+    short below M1.d grows at its fixed end instead."""
+    bottom, top = wire.bottom, wire.top
+    for _ in range(len(metal) + 1):
+        moved = False
+        for shape in metal:
+            if shape.net == wire.net:
+                continue
+            current = box(wire.layer, wire.left, bottom, wire.right, top, wire.net, wire.origin)
+            space = required_space(rules, current, shape)
+            if gap(current, shape) >= space:
+                continue
+            beside = max(shape.left - wire.right, wire.left - shape.right, 0)
+            rise = up(math.ceil(math.sqrt(space * space - beside * beside)))
+            if free_low and shape.bottom < top and (not free_high or shape.top - bottom <= top - shape.bottom):
+                bottom = max(bottom, shape.top + rise)
+                moved = True
+            elif free_high and shape.top > bottom:
+                top = min(top, shape.bottom - rise)
+                moved = True
+        if not moved:
+            break
+    if top - bottom < rule(rules, "M1.a"):
+        raise LayoutError(f"{wire.origin or wire.net}: free end of {wire.net} cannot clear the metal around it")
+    least = up(math.ceil(rules.value("M1.d") * 1e6 / wire.width))
+    if top - bottom < least:
+        if free_low and not free_high:
+            top = bottom + least
+        elif free_high and not free_low:
+            bottom = top - least
+    return box(wire.layer, wire.left, bottom, wire.right, top, wire.net, wire.origin)
 
 
 # rail straps (exception 3)

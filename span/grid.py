@@ -87,6 +87,17 @@ def check_deltaw(deltaw, rules, nmos_widths, pmos_widths):
         raise GridError(f"deltaW {um(deltaw):+.3f} um is above the PMOS minimum-width limit {um(high):+.3f} um")
 
 
+def inner_limits(rules, library):
+    """Widest NMOS and PMOS fingers that keep their rules to the inner NWell
+    and pSD edges, which move with the boundary shift as the fingers do."""
+    frame = anchors(rules, library)
+    nwell = nm(library.nwell.bottom)
+    psd = nm(library.psd.bottom)
+    nmos = min(nwell - rule(rules, "NW.d"), psd - rule(rules, "pSD.d"), psd - rule(rules, "pSD.j")) - frame.nmos_bottom
+    pmos = frame.pmos_top - max(nwell + rule(rules, "NW.c"), psd + rule(rules, "pSD.c"), psd + rule(rules, "pSD.i"))
+    return nmos, pmos
+
+
 def strip_width(rules, library):
     return rule(rules, "NW.a") - nm(library.nwell.overhang)
 
@@ -168,8 +179,10 @@ def finger_width(kind, width, deltaw):
     return width + deltaw if kind == "NMOS2" else width - deltaw
 
 
-def device_rows(rules, library, nmos_width, pmos_width, deltaw):
-    """The NMOS row, the middle channel and the PMOS row at one boundary shift."""
+def device_rows(rules, library, nmos_width, pmos_width, deltaw, nmos_widest=None, pmos_widest=None):
+    """The NMOS row, the middle channel and the PMOS row at one boundary shift.
+    Contact tracks are set by the narrowest finger of a row, so that every
+    track has diffusion, and the channel by the widest."""
     frame = anchors(rules, library)
     height = nm(library.site_height)
     rail_half = nm(library.rail_width) // 2
@@ -182,6 +195,8 @@ def device_rows(rules, library, nmos_width, pmos_width, deltaw):
     nmos_top = nmos_bottom + finger_width("NMOS2", nmos_width, deltaw)
     pmos_top = frame.pmos_top
     pmos_bottom = pmos_top - finger_width("PMOS2", pmos_width, deltaw)
+    channel_low = nmos_bottom + finger_width("NMOS2", nmos_widest or nmos_width, deltaw)
+    channel_high = pmos_top - finger_width("PMOS2", pmos_widest or pmos_width, deltaw)
 
     low = up(max(nmos_bottom + enclosure + contact_half, rail_half + space + contact_half))
     high = down(nmos_top - enclosure - contact_half)
@@ -197,9 +212,9 @@ def device_rows(rules, library, nmos_width, pmos_width, deltaw):
     # the pad of a poly contact is the tallest thing in the channel
     pad = pad_size(rules)[1]
     gap = rule(rules, "Cnt.e") + contact_half
-    low = up(max(nmos.tracks[-1] + contact_half + space + pad // 2, nmos_top + gap))
-    high = down(min(pmos.tracks[0] - contact_half - space - pad // 2, pmos_bottom - gap))
-    channel = Row("channel", nmos_top, pmos_bottom, low, high, spread(low, high, pad + space))
+    low = up(max(nmos.tracks[-1] + contact_half + space + pad // 2, channel_low + gap))
+    high = down(min(pmos.tracks[0] - contact_half - space - pad // 2, channel_high - gap))
+    channel = Row("channel", channel_low, channel_high, low, high, spread(low, high, pad + space))
     if not channel.tracks:
         raise GridError(f"deltaW {um(deltaw):+.3f} um leaves no track in the middle channel")
     return nmos, channel, pmos

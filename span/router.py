@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 INSIDE = float("inf")
 
@@ -9,12 +9,14 @@ class RouteError(ValueError):
 
 @dataclass(frozen=True)
 class Segment:
-    """A horizontal Metal1 run of one net on one symbolic level; a point when left == right."""
+    """A horizontal Metal1 run of one net on one symbolic level; a point when left == right.
+    `lean` is -1 or +1 for metal that leaves its poly column to the left or right."""
     net: str
     left: float
     right: float
     level: float
     label: str
+    lean: int = 0
 
 
 @dataclass(frozen=True)
@@ -26,16 +28,24 @@ class Column:
     low: float
     high: float
     label: str
+    lean: int = 0
 
 
-def near(left, right, other_left, other_right):
+def reach(lean, side):
+    """How far in symbolic x an item blocks on one side (-1 left, +1 right).
+    Metal that leans away from a side leaves the next metal column there free."""
+    return 0.5 if lean and lean != side else 1
+
+
+def near(left, right, other_left, other_right, lean=0, other_lean=0):
     """Items closer than one metal pitch in symbolic x collide; a poly column
     sits half a pitch from the metal columns beside it."""
-    return other_left - right < 1 and left - other_right < 1
+    return (other_left - right < min(reach(lean, 1), reach(other_lean, -1)) and
+            left - other_right < min(reach(lean, -1), reach(other_lean, 1)))
 
 
 def overlaps(first, second):
-    return near(first.left, first.right, second.left, second.right)
+    return near(first.left, first.right, second.left, second.right, first.lean, second.lean)
 
 
 def endpoint(segments, net, x, level, column):
@@ -59,7 +69,7 @@ def constraints(segments, columns):
 
     for column in columns:
         for segment in segments:
-            if segment.net == column.net or not near(segment.left, segment.right, column.x, column.x):
+            if segment.net == column.net or not near(segment.left, segment.right, column.x, column.x, segment.lean, column.lean):
                 continue
             if segment.level < column.low:
                 below.add((segment, endpoint(segments, column.net, column.x, column.low, column)))
@@ -78,8 +88,8 @@ def assign(segments, columns, tracks, outward="low"):
     from segment to track index counted from the bottom."""
     segments = list(dict.fromkeys(segments))
     if outward == "high":
-        flipped = {segment: Segment(segment.net, segment.left, segment.right, -segment.level, segment.label) for segment in segments}
-        flipped_columns = [Column(column.net, column.x, -column.high, -column.low, column.label) for column in columns]
+        flipped = {segment: replace(segment, level=-segment.level) for segment in segments}
+        flipped_columns = [replace(column, low=-column.high, high=-column.low) for column in columns]
         inner = assign(list(flipped.values()), flipped_columns, tracks)
         return {segment: tracks - 1 - inner[flipped[segment]] for segment in segments}
 

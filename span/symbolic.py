@@ -1,7 +1,7 @@
 from __future__ import annotations
 
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
@@ -216,6 +216,7 @@ class Template:
     devices: list[TemplateDevice]
     params: dict[str, float]
     source: str
+    lines: dict[str, int] = field(default_factory=dict)
 
     def widths(self) -> set[str]:
         return {device.width_var for device in self.devices}
@@ -269,6 +270,7 @@ def read_template(path) -> Template:
     closed = None
     ports: list[str] = []
     params: dict[str, float] = {}
+    param_lines: dict[str, int] = {}
     devices: list[tuple[int, TemplateDevice]] = []
 
     for number, statement in _statements(text, source):
@@ -287,6 +289,7 @@ def read_template(path) -> Template:
                     params[key] = scaled * 1e6
                 else:
                     raise _fail(source, number, f"parameter {key} must be a number, got '{value}'")
+                param_lines[key] = number
             continue
 
         if keyword == ".subckt":
@@ -346,4 +349,4 @@ def read_template(path) -> Template:
         if device.width_var not in params:
             raise _fail(source, number, f"width variable {device.width_var} has no .param")
 
-    return Template(name, ports, [device for _, device in devices], params, source)
+    return Template(name, ports, [device for _, device in devices], params, source, param_lines)

@@ -1,21 +1,27 @@
 import pytest
 
 from span.devices import box
-from span.exceptions import LayoutError, check_spacing, offset_pad, required_space, shorten_ends, spacing_faults, straps
+from span.exceptions import (LayoutError, check_spacing, clearing_move, crowding, required_space, shifted, shorten_ends,
+                             spacing_faults, straps)
 
 OUTPUT = box("Metal1", 845, 550, 1105, 3230, "Y")
 
 
+PAD = box("Metal1", 590, 1525, 850, 1875, "A")
+
+
 def test_pad_leaves_the_grid_until_space_holds(rule_table):
-    assert offset_pad(rule_table, 720, -1, 260, 1525, 1875, [OUTPUT], "A") == 535
+    assert clearing_move(rule_table, [PAD], -1, [OUTPUT]) == 185
     source = box("Metal1", 335, 550, 595, 3230, "VSS")
-    assert offset_pad(rule_table, 720, 1, 260, 1525, 1875, [source], "A") == 905
+    assert clearing_move(rule_table, [PAD], 1, [source]) == 185
 
 
-def test_pad_with_metal_on_both_sides_fails(rule_table):
+def test_pad_with_metal_on_both_sides_is_crowded(rule_table):
     blocker = box("Metal1", 0, 1500, 400, 1900, "VSS")
-    with pytest.raises(LayoutError, match="poly contact of A .* VSS metal is 0.005 um away"):
-        offset_pad(rule_table, 720, -1, 260, 1525, 1875, [OUTPUT, blocker], "A")
+    move = clearing_move(rule_table, [PAD], -1, [OUTPUT, blocker])
+    moved = shifted(PAD, -move)
+    space = lambda first, second: required_space(rule_table, first, second)
+    assert crowding(space, [moved], [OUTPUT, blocker]) == [(moved, blocker, 175)]
 
 
 def test_neighbouring_straps_merge(rule_table):
