@@ -315,21 +315,27 @@ class Drawing:
 
         owners = {id(shape): other for other in self.contacts.values() if other is not pad
                   for shape in other.shapes + [wire.shape for wire in other.wires]}
-        pushed = {owners.get(id(shape)) for _, shape, _ in crowded}
         for _, shape, _ in crowded:
             if shape.layer == "Metal1" and id(shape) not in owners:
                 raise exceptions.LayoutError(f"{where}: {pad.net} moved off its poly column comes too close to "
                                              f"{shape.net} metal of {shape.origin or 'the rails'} on the other side")
-        shortfall = grid.up(max(need for _, _, need in crowded))
-        if len(pushed) == 1 and None not in pushed:
-            neighbour = pushed.pop()
-            if not offset_of(neighbour.record):
-                self.move(neighbour, direction * shortfall)
-                if not self.crowded(neighbour) and not self.crowded(pad):
-                    return
-                self.move(neighbour, -direction * shortfall)
+
+        # gates and flagged pads stay where they are, so only the grid can make room for them
         x = pad.record.values[0]
-        raise Widen(x if direction < 0 else x + 0.5, shortfall)
+        at = x if direction < 0 else x + 0.5
+        fixed = [need for _, shape, need in crowded if id(shape) not in owners or offset_of(owners[id(shape)].record)]
+        if fixed:
+            raise Widen(at, grid.up(max(fixed)))
+
+        shortfall = grid.up(max(need for _, _, need in crowded))
+        pushed = {owners[id(shape)] for _, shape, _ in crowded}
+        if len(pushed) == 1:
+            neighbour = pushed.pop()
+            self.move(neighbour, direction * shortfall)
+            if not self.crowded(neighbour) and not self.crowded(pad):
+                return
+            self.move(neighbour, -direction * shortfall)
+        raise Widen(at, shortfall)
 
     # line ends of vertical wires, kept over the tracks they join
 
@@ -354,8 +360,7 @@ class Drawing:
                 for level in (y1, y2):
                     zone = zone_of(level)
                     if zone == "channel":
-                        pad = self.pad_at(x1, level)
-                        ends.append(pad[1] if pad else self.compacted.real_y("channel", net, x1, level))
+                        ends.append(self.compacted.real_y("channel", net, x1, level))
                     else:
                         beside = [device for device in cell.devices if device.values[0] == x1 and
                                   device.kind == ("NMOS2" if zone == "nmos" else "PMOS2")]
@@ -364,7 +369,8 @@ class Drawing:
                         ends.append(self.extent[beside[0]][1] if zone == "nmos" else self.extent[beside[0]][0])
                 self.shapes.append(devices.box("GatPoly", x_of(x1) - gate_half, min(ends), x_of(x1) + gate_half, max(ends), net))
             else:
-                on_bar = [pad.y for key, pad in self.contacts.items() if key[1] == y1 and min(x1, x2) <= key[0] <= max(x1, x2)]
+                on_bar = [self.compacted.real_y("channel", net, *contact.values) for contact in cell.of(*POLY_CONTACTS)
+                          if contact.values[1] == y1 and min(x1, x2) <= contact.values[0] <= max(x1, x2)]
                 y = on_bar[0] if on_bar else self.compacted.real_y("channel", net, x1, y1)
                 half = self.cut_half + rule(self.rules, "Cnt.d")
                 self.shapes.append(devices.box("GatPoly", x_of(min(x1, x2)) - gate_half, y - half, x_of(max(x1, x2)) + gate_half, y + half, net))
@@ -436,9 +442,9 @@ def draw(compacted, rules, library):
     drawing.fingers()
     drawing.contact_columns()
     drawing.metal_wires()
+    drawing.poly_wires()
     drawing.poly_contacts()
     drawing.line_ends()
-    drawing.poly_wires()
     drawing.place()
     drawing.supplies()
     exceptions.check_spacing(rules, drawing.shapes, compacted.cell.name)
