@@ -3,12 +3,22 @@ VENV := .venv
 SPAN := $(VENV)/bin/span
 CELLS := $(basename $(notdir $(wildcard cells/*.sym)))
 
+# kit's KLayout LVS on one build folder
+KLVS_BUILD ?= build
+KLVS_CELLS ?=
+
+# each signoff/cases/dwSHIFT.toml names the reference cases built at that shift
+CASE_SHIFTS := $(patsubst signoff/cases/dw%.toml,%,$(wildcard signoff/cases/dw*.toml))
+case_cells = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/cases/dw$(1).toml)
+CASE_CELLS := $(sort $(foreach shift,$(CASE_SHIFTS),$(call case_cells,$(shift))))
+CASE_SOURCES := $(foreach cell,$(CASE_CELLS),$(firstword $(wildcard tests/fixtures/$(cell).sym) tests/cases/$(cell).sym) tests/cases/$(cell).sp)
+
 # each stage prints its own time, for the CI log
 define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells views test signoff check clean
+.PHONY: all install cells views test signoff check klvs cases signoff-cases clean
 
 all: views
 
@@ -33,6 +43,30 @@ signoff: cells
 	$(call timed,signoff run signoff/spx.toml,signoff)
 
 check: test signoff
+
+# only the library folder is rebuilt first, other folders are taken as built
+klvs: $(if $(filter build,$(KLVS_BUILD)),cells,install)
+	$(call timed,$(VENV)/bin/python -m span.klvs --gds $(KLVS_BUILD)/gds --cdl $(KLVS_BUILD)/cdl --runs $(KLVS_BUILD)/klvs --jobs $$(nproc) $(KLVS_CELLS),klayout lvs)
+
+# old views are removed so that none of them is signed off again, and every
+# cell is built even when another fails
+cases: install
+	rm -rf build/cases
+	mkdir -p build/cases/source
+	cp $(CASE_SOURCES) build/cases/source/
+	@status=0; \
+	$(foreach shift,$(CASE_SHIFTS),for cell in $(call case_cells,$(shift)); do \
+	  $(SPAN) build --source build/cases/source --shift=$(shift) --out build/cases/dw$(shift) $$cell || status=1; \
+	done; ) \
+	exit $$status
+
+signoff-cases: install
+	@status=0; \
+	$(MAKE) --no-print-directory cases || status=1; \
+	for shift in $(CASE_SHIFTS); do \
+	  signoff run signoff/cases.toml --only drc,lvs -D shift=dw$$shift || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+[[cell]]
+name = "nand2_1x"
+ports = "A B YB VDD VSS"
