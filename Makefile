@@ -11,14 +11,14 @@ KLVS_CELLS ?=
 CASE_SHIFTS := $(patsubst signoff/cases/dw%.toml,%,$(wildcard signoff/cases/dw*.toml))
 case_cells = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/cases/dw$(1).toml)
 CASE_CELLS := $(sort $(foreach shift,$(CASE_SHIFTS),$(call case_cells,$(shift))))
-CASE_SOURCES := $(foreach cell,$(CASE_CELLS),$(firstword $(wildcard tests/fixtures/$(cell).sym) tests/cases/$(cell).sym) tests/cases/$(cell).sp)
+CASE_SOURCES := $(foreach cell,$(CASE_CELLS),$(wildcard tests/fixtures/$(cell).sym tests/cases/$(cell).sym tests/cases/$(cell).sp))
 
 # each stage prints its own time, for the CI log
 define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells views test signoff check klvs cases signoff-cases clean
+.PHONY: all install cells views test signoff check klvs cases signoff-cases klvs-cases clean
 
 all: views
 
@@ -54,6 +54,7 @@ cases: install
 	rm -rf build/cases
 	mkdir -p build/cases/source
 	cp $(CASE_SOURCES) build/cases/source/
+	$(VENV)/bin/python tests/mirror.py tests/fixtures/nand2_1x.sym nand2_mirror 2.0 > build/cases/source/nand2_mirror.sym
 	@status=0; \
 	$(foreach shift,$(CASE_SHIFTS),for cell in $(call case_cells,$(shift)); do \
 	  $(SPAN) build --source build/cases/source --shift=$(shift) --out build/cases/dw$(shift) $$cell || status=1; \
@@ -65,6 +66,14 @@ signoff-cases: install
 	$(MAKE) --no-print-directory cases || status=1; \
 	for shift in $(CASE_SHIFTS); do \
 	  signoff run signoff/cases.toml --only drc,lvs -D shift=dw$$shift || status=1; \
+	done; \
+	exit $$status
+
+klvs-cases: cases
+	@status=0; \
+	for shift in $(CASE_SHIFTS); do \
+	  $(VENV)/bin/python -m span.klvs --gds build/cases/dw$$shift/gds --cdl build/cases/dw$$shift/cdl \
+	    --runs build/cases/dw$$shift/klvs --jobs $$(nproc) || status=1; \
 	done; \
 	exit $$status
 

@@ -93,3 +93,53 @@ Second review
      - medium
      - Each input pin carries ``ANTENNAGATEAREA`` and each output pin ``ANTENNADIFFAREA``, both from the drawn geometry.
      - ``tests/test_cells.py`` compares both figures of spx_inv_1 with the areas worked out from the finger widths (0.2418 and 0.6324 um²).
+
+Cases found on the landed generator
+-----------------------------------
+
+These cases were found by building the NAND2 of the paper's Figure 3 and by a seeded random draw of width edits on the first two cells (findings 14 and 15 of the architecture's second design review), and while the fixes were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The NAND2 of Figure 3 stopped in compaction with "PIN1 line 13 (A) crosses PIN1 line 14 (YB)". Exception 1 moved only the pad, and the router counted A's wire on poly column 2.5 as blocking YB's column 3.0.
+     - high
+     - A flagged poly contact and every vertical wire on it lean toward the flag, and the router lets a leaning item clear the metal column on its other side. Exception 1 moves the pad and its wire together until M1.b holds to YB over the whole wire. What the pad then crowds on the other side is pushed away when it is an unflagged pad with room, and the grid is widened locally otherwise. Metal of another net on both sides stops the build with both source lines.
+     - ``tests/test_offset.py``: the router with a leaning wire in both directions, the move against a blocker on each side (0.135 um, and 5 nm less leaves 0.175 um), crowding at M1.b and 5 nm past it, the NAND2 and its mirror image at ΔW = -0.12, 0 and +0.22 um, a pushed neighbour pad, and metal on both sides. ``make signoff-cases`` runs ``signoff`` with ``--only drc,lvs`` on both NAND2 at the three shifts, and ``make klvs-cases`` runs the kit's KLayout LVS on them, in CI.
+   * - 2
+     - With one PMOS finger of spx_inv_4 at 1.23 um the rows were sized for the narrowest finger and the wider finger's Activ ran beside its neighbour's gate end cap. The kit's DRC reported Gat.d.
+     - medium
+     - Contact tracks follow the narrowest finger of a row and the channel the widest. A wider finger's extra Activ stops Gat.d short of the narrower neighbour's gate, and the cuts of the shared column stay within the narrower finger.
+     - ``tests/test_widths.py`` checks the gate widths, the unchanged diffusion cuts and the step of the Activ for a PMOS finger at 1.23 um and an NMOS finger at 0.84 um. Both cells pass drc and lvs in ``make signoff-cases`` and the kit's KLayout LVS.
+   * - 3
+     - A template width of 1.232 um was drawn as off-grid Activ without a message.
+     - medium
+     - A width off the 5 nm grid is refused with the line of its ``.param``. ΔW moves in 10 nm steps, so the drawn widths stay on the grid.
+     - ``tests/test_widths.py`` (``odd.sp:3: wp02 = 1.232 um is off the 5 nm grid``).
+   * - 4
+     - A PMOS finger of 1.25 um in spx_inv_4 was drawn without a message, and the kit's DRC reported NW.c and pSD.i at its inner edge. The inner NWell and pSD edges move with ΔW as the fingers do, so a finger wider than the kit's by more than the margin never fits.
+     - medium
+     - A finger wider than the inner edges allow (0.96 um NMOS, 1.24 um PMOS) is refused with the line of its ``.param``.
+     - ``tests/test_widths.py`` refuses 1.25 um PMOS and 0.97 um NMOS and builds 1.24 um and 0.96 um. The DRC result at 1.25 um is from a single ``signoff run --only drc`` with the refusal switched off in a scratch copy, which is not repeated in CI.
+   * - 5
+     - Once the moved wire worked, the NAND2 failed the kit's DRC on M1.d at ΔW = 0 and +0.22 um. B's pin wire, pulled back to clear the VSS contact column, left 0.088 um² of Metal1 with its pad.
+     - medium
+     - A free wire end that is cut short below M1.d grows at its other end.
+     - ``tests/test_offset.py`` (a free end pulled back beside a contact column, and the growth to 0.565 um). The NAND2 passes drc in ``make signoff-cases``.
+   * - 6
+     - The README said that ΔW trades NMOS and PMOS width without changing the footprint. That holds inside the free window only. spx_inv_1 at -0.14 um or +0.24 um is a site wider, and two sites wider at the ends of the range.
+     - low
+     - The README states the free window and the widths outside it.
+     - ``tests/test_cells.py`` builds spx_inv_1 at -0.12, -0.14, +0.22, +0.24, -0.44 and +0.82 um and checks 1.44, 1.92 and 2.40 um.
+   * - 7
+     - ``draw.build`` was one function of about 200 lines, which the changes above would have made longer.
+     - low
+     - The drawing is split into one method per stage (fingers, contact columns, Metal1 wires, poly wires, poly contacts, line ends, placement, supplies and wells, pins, antenna areas).
+     - ``tests/test_shapes.py`` compares spx_inv_1 and spx_inv_4 at ΔW = 0, -0.13, -0.44 and +0.82 um, layer by layer and label by label, with listings written by ``tests/shapes.py`` before the split. The committed CDL and LEF did not change.

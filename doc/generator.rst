@@ -59,6 +59,8 @@ The device rows are anchored at the rails. The NMOS Activ starts at the highest 
 
 Every finger of a row starts at its anchor. The boundary shift ΔW adds to every NMOS width and takes from every PMOS width, so the NMOS top, the PMOS bottom and the middle channel all move up by ΔW, and the channel keeps its height (0.96 um with the kit's widths).
 
+Each finger has its own width variable, so the fingers of one row may differ. The contact tracks of a row are set by its narrowest finger, so that every track has diffusion under it, and the middle channel by the widest. Where a finger is wider than its neighbour on the same diffusion, its extra Activ stops Gat.d (0.07 um) short of the neighbour's gate end cap, and the contacts of the shared column stay within the narrower finger. A template width must lie on the 5 nm grid, and since ΔW moves in 10 nm steps the drawn widths then do too. A width off the grid is refused with the line of its ``.param``. A finger is also refused when it reaches the inner NWell or pSD edge, which move with ΔW as the fingers do. That limit is 0.96 um for NMOS (NW.d, pSD.j) and 1.24 um for PMOS (NW.c, pSD.i).
+
 NWell and pSD keep the kit's edges (1.75 um and 1.76 um) over a strip of 0.38 um at each side, which is NW.a less the 0.24 um NWell overhang. Between the strips both edges move by ΔW. The range of ΔW runs from the contacted NMOS minimum width to the contacted PMOS minimum width (0.30 um each), which is -0.44 um to +0.82 um for 0.74 um and 1.12 um fingers, in 10 nm steps. Inside the window from -0.12 um to +0.22 um no diffusion comes near a strip corner. Outside it, the outer Activ is kept from the strip corner by NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j, measured as Euclidean distances, and the cell width grows to the next whole site.
 
 Grids
@@ -73,6 +75,8 @@ Compaction
 
 Each row and the channel are routed as a channel. Horizontal Metal1 runs, contacts and the ends of vertical wires become segments on their symbolic levels, and vertical wires and rail straps become columns. Where two nets meet in x (closer than one metal pitch, so a poly column collides with the metal columns beside it), their symbolic order must hold on the real tracks. The constrained left-edge algorithm then fills the tracks from the rail side inward. When the tracks do not hold every segment, the generator stops and names the segments, the row and ΔW.
 
+A flagged poly contact and any vertical wire that lands on it lean toward the flag, because exception 1 moves them that way. A leaning item does not block the metal column on its other side. The end of a vertical wire inside a device row that meets no contact and no other wire of its net is free. It only lengthens a pin, so no track is kept for it. It is drawn on the symbolic level's nominal track and pulled back later from other metal.
+
 A diffusion contact column gets as many cuts as fit between GridY00 and GridYTOP, leaving out the stretch within M1.b of another net's track in the same column. The Metal1 over a column is 0.26 um wide, so its sides serve as the M1.c1 endcaps and its ends may stop at the outer cuts.
 
 Exceptions
@@ -80,11 +84,48 @@ Exceptions
 
 The three exceptions of section 2.3 of the same paper are applied after routing.
 
-1. A poly contact flagged ``_OFFSETL`` or ``_OFFSETR`` leaves its poly column toward that side until its pad keeps M1.b from the metal on the other side. The pad is 0.26 um by 0.35 um, the least size that meets M1.c1 and M1.d.
-2. A vertical wire whose end faces other metal closer than M1.b, or M1.e beside metal wider than 0.3 um over more than 1 um, is shortened, no further than the tracks it joins.
+1. A poly contact flagged ``_OFFSETL`` or ``_OFFSETR`` leaves its poly column toward that side, together with every vertical wire that lands on it, until all of that metal keeps M1.b (or M1.e) from the metal on the side it leaves, over the whole length of the wire. A pad with no wire is 0.26 um by 0.35 um, the least size that meets M1.c1 and M1.d. Metal over a poly column has no contact below it and is drawn at M1.a (0.16 um), and a pad that such a wire lands on takes the wire's width. The moved pad is then checked on the side it approaches for M1.b, Gat.b and Cnt.b. Metal of another net there that is not a poly contact stops the build, with the source lines of both. A gate column, or a pad that is itself flagged, cannot give way, so the real x grid is widened by the shortfall between the flagged column and the metal column on its flagged side. An unflagged pad is pushed away by the shortfall when nothing behind it comes too close, and the grid is widened otherwise. The cell is drawn again after each widening.
+2. A vertical wire whose end faces other metal closer than M1.b, or M1.e beside metal wider than 0.3 um over more than 1 um, is shortened, no further than the tracks it joins. A free end is pulled back until the Euclidean space to every other net holds, at most to the wire's other end. A wire left shorter than M1.d needs grows at its other end.
 3. A rail contact column gets a strap to its rail. Two straps closer than M1.b become one.
 
 A final check measures the space between the Metal1 of different nets and stops the build on any value under M1.b or M1.e.
+
+Reference case
+--------------
+
+The NAND2 of Figure 3 of the paper is built unchanged from ``tests/fixtures/nand2_1x.sym`` with its template netlist ``tests/cases/nand2_1x.sp``. Its input A runs on poly column 2.5, flagged ``_OFFSETL``, beside the output YB on metal column 3.0, and input B runs on poly column 1.5. The table gives the input geometry at ΔW = 0 in cell coordinates, from ``span build --shift 0`` on the fixture (``make cases``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - shape
+     - x (um)
+     - y (um)
+   * - B gate column (GatPoly)
+     - 0.585 to 0.715
+     - 0.30 to 3.48
+   * - B pad and pin wire (Metal1)
+     - 0.57 to 0.73
+     - 1.325 to 1.89
+   * - B pad (GatPoly)
+     - 0.50 to 0.80
+     - 1.55 to 1.85
+   * - A pad and bar to its gate (GatPoly)
+     - 0.98 to 1.33
+     - 1.55 to 1.85
+   * - A pad and pin wire (Metal1)
+     - 1.05 to 1.21
+     - 0.99 to 1.875
+   * - A gate column (GatPoly)
+     - 1.20 to 1.33
+     - 0.30 to 3.48
+   * - YB column (Metal1)
+     - 1.39 to 1.65
+     - 0.55 to 2.82
+
+A leaves its column by 0.135 um, which puts its wire exactly M1.b from YB. Its poly pad then comes within 0.16 um of the channel part of B's gate column, so the grid is widened by 0.02 um in front of column 2.5. B's pad is still 0.085 um short of Gat.b, and it cannot be pushed, because its pin wire would come within M1.b of the VSS contact column at 1.0. The grid is widened again, by 0.105 um in all, and A's poly pad ends exactly Gat.b from B's. B's pin wire is pulled back to 1.325 um to clear the VSS contact column. The cell keeps the kit's NAND2 width of 1.92 um. The same source builds from ΔW = -0.44 um to +0.48 um. Above that the PMOS row has one track, which cannot hold the output wire under the VDD contact at column 3.0.
+
+A copy mirrored about column 2.0 (``tests/mirror.py``) tests ``_OFFSETR`` in the same way. Both are built at ΔW = -0.12, 0 and +0.22 um, and ``make signoff-cases`` signs them off with ``--only drc,lvs`` in a configuration of their own, ``signoff/cases.toml``, together with two copies of spx_inv_4 that have one wider finger (``tests/cases/inv4_wide_pmos`` at 1.23 um and ``inv4_wide_nmos`` at 0.84 um).
 
 Views
 -----

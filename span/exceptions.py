@@ -98,7 +98,7 @@ def shorten_ends(rules, wire, keep_bottom, keep_top, metal):
             top = min(top, max(keep_top, shape.bottom - space))
         if shape.top <= bottom and bottom - shape.top < space:
             bottom = max(bottom, min(keep_bottom, shape.top + space))
-    trimmed = box(wire.layer, wire.left, bottom, wire.right, top, wire.net)
+    trimmed = box(wire.layer, wire.left, bottom, wire.right, top, wire.net, wire.origin)
     for shape in metal:
         if shape.net != wire.net and gap(trimmed, shape) < required_space(rules, trimmed, shape):
             raise LayoutError(f"{wire.net} line end at y {top / 1000:.3f} um is too close to {shape.net} even when shortened")

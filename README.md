@@ -1,6 +1,6 @@
 # SPAN
 
-SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising and falling edges are balanced. Each cell is written once as a symbolic source and compacted onto the kit's rules, with its P/N boundary moved by a shift of its own (ΔW) so that the NMOS and PMOS widths can be traded without changing the cell's footprint. The generator is a Python port of the flexible P/N boundary cell generator described in "Layout Generation Tool for Standard Cell Library with Flexible P/N Well Boundaries for Low Voltage VLSI Design" (Nishizawa, Ishihara and Onodera). The cells share the CoreSite template of sg13g2_stdcell and abut its cells.
+SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising and falling edges are balanced. Each cell is written once as a symbolic source and compacted onto the kit's rules, with its P/N boundary moved by a shift of its own (ΔW) that trades NMOS width for PMOS width. Inside the free window (ΔW from -0.12 um to +0.22 um with the kit's finger widths) the footprint does not change. Outside it the outer diffusion keeps its distance from the side strips of NWell and pSD, so the cell grows by whole sites: spx_inv_1 is 1.92 um wide at -0.14 um and +0.24 um and 2.40 um at the ends of its range. The generator is a Python port of the flexible P/N boundary cell generator described in "Layout Generation Tool for Standard Cell Library with Flexible P/N Well Boundaries for Low Voltage VLSI Design" (Nishizawa, Ishihara and Onodera). The cells share the CoreSite template of sg13g2_stdcell and abut its cells.
 
 ## Commands
 
@@ -8,8 +8,11 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | --- | --- |
 | `make` | builds every cell into `build/gds/` and writes its CDL and LEF into `cdl/` and `lef/` |
 | `make check` | runs the unit tests and `signoff run signoff/spx.toml` |
+| `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
+| `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
+| `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
 
-Both create the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
+The test command is `make check`. Every target creates the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
 
 The project needs the `signoff` command installed on the machine, which judges DRC, abutment, LVS, extraction, LEF, originality, models and the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is an open item of `signoff/pending`, which CI prints.
 
@@ -23,6 +26,10 @@ The widths below are those printed by `span build` in `make cells` at the commit
 | spx_inv_4 | Y = !A | 0.00 | 2.88 | sg13g2_inv_4 | 2.88 |
 
 Both cells have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for both.
+
+## Reference cases
+
+The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2_1x.sym`, together with its mirror image and two copies of spx_inv_4 with one wider finger. They are not library cells. `signoff/cases.toml` signs them off at ΔW = -0.12, 0 and +0.22 um for the NAND2 and at ΔW = 0 for the inverters, and CI runs it with the kit's KLayout LVS. `doc/generator.rst` describes how the NAND2's input wire leaves its poly column.
 
 ## Layout of the repository
 
