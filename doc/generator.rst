@@ -66,7 +66,7 @@ NWell and pSD keep the kit's edges (1.75 um and 1.76 um) over a strip of 0.38 um
 Grids
 -----
 
-Metal columns are 0.51 um apart (Cnt.a + 2 Cnt.f + Gat.a), and each poly column lies halfway between two metal columns. The cell width is the least multiple of 0.48 um that holds every column with half of Act.b, Gat.b or M1.b to each side, and the columns are centred in it.
+Metal columns are 0.51 um apart (Cnt.a + 2 Cnt.f + Gat.a), and each poly column lies halfway between two metal columns. The cell width is the least multiple of 0.48 um that holds every column with half of Act.b, Gat.b or M1.b to each side, and the columns are centred in it. Exception 1 can widen the pitch locally in front of one column, which moves every column beyond it.
 
 Contact tracks in a row run from GridY00, the lowest centre at which a contact keeps Cnt.c inside the Activ and M1.b from the rail, to GridYTOP, the highest, at a pitch of 0.34 um. At ΔW = 0 the NMOS row has two tracks (0.63 um and 1.07 um) and the PMOS row three. The middle channel holds tracks spaced by the height of a poly-contact pad plus M1.b, and has one track at 1.70 um.
 
@@ -123,9 +123,9 @@ The NAND2 of Figure 3 of the paper is built unchanged from ``tests/fixtures/nand
      - 1.39 to 1.65
      - 0.55 to 2.82
 
-A leaves its column by 0.135 um, which puts its wire exactly M1.b from YB. Its poly pad then comes within 0.16 um of the channel part of B's gate column, so the grid is widened by 0.02 um in front of column 2.5. B's pad is still 0.085 um short of Gat.b, and it cannot be pushed, because its pin wire would come within M1.b of the VSS contact column at 1.0. The grid is widened again, by 0.105 um in all, and A's poly pad ends exactly Gat.b from B's. B's pin wire is pulled back to 1.325 um to clear the VSS contact column. The cell keeps the kit's NAND2 width of 1.92 um. The same source builds from ΔW = -0.44 um to +0.48 um. Above that the PMOS row has one track, which cannot hold the output wire under the VDD contact at column 3.0.
+A leaves its column by 0.135 um, which puts its wire exactly M1.b from YB. Its poly pad then comes within 0.16 um of the channel part of B's gate column, so the grid is widened by 0.02 um in front of column 2.5. B's pad is still 0.085 um short of Gat.b, and it cannot be pushed, because its pin wire would come within M1.b of the VSS contact column at 1.0. The grid is widened again, by 0.105 um in all, and A's poly pad ends exactly Gat.b from B's. B's pin wire is pulled back to 1.325 um to clear the VSS contact column. The cell keeps the kit's NAND2 width of 1.92 um. A probe outside CI built the NAND2 and its mirror image at every 10 nm step of the range. Both build from ΔW = -0.44 um to +0.48 um, 1.92 um wide inside the free window, 2.40 um at -0.13 and +0.23 um and 2.88 um beyond. From +0.49 um the PMOS row has one track, which cannot hold the output wire under the VDD contact at column 3.0, and the build stops with the router's message.
 
-A copy mirrored about column 2.0 (``tests/mirror.py``) tests ``_OFFSETR`` in the same way. Both are built at ΔW = -0.12, 0 and +0.22 um, and ``make signoff-cases`` signs them off with ``--only drc,lvs`` in a configuration of their own, ``signoff/cases.toml``, together with two copies of spx_inv_4 that have one wider finger (``tests/cases/inv4_wide_pmos`` at 1.23 um and ``inv4_wide_nmos`` at 0.84 um).
+A copy mirrored about column 2.0 (``tests/mirror.py``) tests ``_OFFSETR`` in the same way. Both are built at ΔW = -0.12, 0 and +0.22 um, and two copies of spx_inv_4 with one wider finger (``tests/cases/inv4_wide_pmos`` at 1.23 um and ``inv4_wide_nmos`` at 0.84 um) at ΔW = 0. ``make signoff-cases`` signs them off with ``--only drc,lvs`` in a configuration of their own, ``signoff/cases.toml``, and ``make klvs-cases`` runs the kit's KLayout LVS on them.
 
 Views
 -----
