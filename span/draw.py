@@ -291,16 +291,15 @@ class Drawing:
         for wire in pad.wires:
             wire.shape = self.swap(wire.shape, exceptions.shifted(wire.shape, distance))
 
-    def crowded(self, pad, exclude=()):
+    def crowded(self, pad):
         """Shapes of other nets that the pad and its wires come too close to,
         with the extra distance each needs."""
         rules = self.rules
-        skip = set(map(id, exclude))
-        others = {layer: [shape for shape in self.on(layer) if id(shape) not in skip] for layer in ("Metal1", "GatPoly", "Cont")}
         poly, cut = rule(rules, "Gat.b"), rule(rules, "Cnt.b")
-        return (exceptions.crowding(lambda first, second: exceptions.required_space(rules, first, second), pad.metal, others["Metal1"]) +
-                exceptions.crowding(lambda first, second: poly, pad.of("GatPoly"), others["GatPoly"]) +
-                exceptions.crowding(lambda first, second: cut, pad.of("Cont"), others["Cont"]))
+        return (exceptions.crowding(lambda first, second: exceptions.required_space(rules, first, second),
+                                    pad.metal, self.on("Metal1")) +
+                exceptions.crowding(lambda first, second: poly, pad.of("GatPoly"), self.on("GatPoly")) +
+                exceptions.crowding(lambda first, second: cut, pad.of("Cont"), self.on("Cont")))
 
     def offset(self, pad, direction):
         """Move a flagged pad and the wire that lands on it toward `direction`
