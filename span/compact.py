@@ -183,11 +183,17 @@ def offsets(cell):
 
 
 def lean_of(wire, flagged):
-    """A vertical wire that lands on a flagged poly contact moves with it."""
+    """A vertical wire that lands on a flagged poly contact moves with it, and
+    a horizontal wire that ends on one ends where the pad goes."""
     x1, y1, x2, y2 = wire.values
-    if x1 != x2:
-        return 0
-    return flagged.get((x1, y1)) or flagged.get((x2, y2)) or 0
+    if x1 == x2:
+        return flagged.get((x1, y1)) or flagged.get((x2, y2)) or 0
+    left, right = sorted((x1, x2))
+    if flagged.get((right, y1)) == -1:
+        return -1
+    if flagged.get((left, y1)) == 1:
+        return 1
+    return 0
 
 
 def free_ends(cell, nets):
@@ -230,7 +236,7 @@ def zone_items(cell, nets, zone):
         net = nets[wire]
         lean = lean_of(wire, flagged)
         if y1 == y2 and zone_of(y1) == zone:
-            segments.append(Segment(net, min(x1, x2), max(x1, x2), y1, label(wire)))
+            segments.append(Segment(net, min(x1, x2), max(x1, x2), y1, label(wire), lean))
         elif x1 == x2:
             low, high = min(y1, y2), max(y1, y2)
             inside = [level for level in (low, high) if zone_of(level) == zone]

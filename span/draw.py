@@ -269,14 +269,13 @@ class Drawing:
             if offset_of(contact):
                 self.offset(pad, offset_of(contact))
 
-        # horizontal wires reach a pad that left its column
+        # a horizontal wire ends where the pad at its end went
         for segment, shape in self.horizontals:
-            for x in (segment.left, segment.right):
+            for x, side in ((segment.left, -1), (segment.right, 1)):
                 pad = self.contacts.get((x, segment.level))
                 if pad is not None:
-                    half = pad.size[0] // 2
-                    shape = self.swap(shape, replace(shape, left=min(shape.left, pad.centre - half),
-                                                     right=max(shape.right, pad.centre + half)))
+                    edge = pad.centre + side * (pad.size[0] // 2)
+                    shape = self.swap(shape, replace(shape, left=edge) if side < 0 else replace(shape, right=edge))
 
     def pad_shapes(self, pad):
         shapes = devices.poly_contact(self.rules, pad.centre, pad.y, pad.gate_x, pad.net, pad.size)
