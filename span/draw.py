@@ -198,10 +198,9 @@ class Drawing:
                 raise exceptions.LayoutError(f"{where}: contact touches no {zone.upper()} finger")
             low = bottom + rule(rules, "Cnt.c") + self.cut_half
             high = top - rule(rules, "Cnt.c") - self.cut_half
-            if zone == "nmos":
-                low = max(low, self.rail_half + self.space + self.cut_half)
-            else:
-                high = min(high, self.height - self.rail_half - self.space - self.cut_half)
+            # no cut beyond the row's own tracks, which the channel keeps its pads clear of
+            tracks = self.compacted.rows[zone].tracks
+            low, high = max(low, tracks[0]), min(high, tracks[-1])
 
             railed = contact.kind in RAIL_CONTACTS
             if railed:

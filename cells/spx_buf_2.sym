@@ -1,0 +1,30 @@
+@TEMPLATE spx_buf_2
+NMOS2 1.5 2.0 wn01
+PMOS2 1.5 7.0 wp01
+NMOS2 3.5 2.0 wn02
+NMOS2 4.5 2.0 wn03
+PMOS2 3.5 7.0 wp02
+PMOS2 4.5 7.0 wp03
+NDCONT_MIPOWERL 1.0 0.0
+PDCONT_MIPOWERL 1.0 9.0
+NDCONTH 2.0 1.0
+PDCONTH 2.0 8.0
+NDCONT_MIPOWERR 3.0 0.0
+NDCONT_MIPOWERL 5.0 0.0
+PDCONT_MIPOWERR 3.0 9.0
+PDCONT_MIPOWERL 5.0 9.0
+NDCONTH 4.0 1.0
+PDCONTH 4.0 8.0
+POLY 1.5 2.5 1.5 6.5
+PLCONTV_OFFSETL 1.5 4.5
+M1 2.0 1.0 2.0 8.0
+M1 2.0 4.5 3.5 4.5
+POLY 3.5 2.5 3.5 6.5
+POLY 4.5 2.5 4.5 6.5
+POLY 3.5 4.5 4.5 4.5
+PLCONTV_OFFSETL 3.5 4.5
+PIN1 4.0 1.0 4.0 8.0
+PIN1 1.5 4.5 A
+PIN1 4.0 4.5 X
+BOUNDARY 0.5 0.0 5.5 9.0
+@END

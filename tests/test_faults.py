@@ -1,0 +1,50 @@
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from span import cli
+
+FAULTS = ROOT / "tests" / "faults"
+
+
+def planted(tmp_path, name):
+    """A copy of the sources with one fault patch applied."""
+    copy = tmp_path / "copy"
+    for folder in ("span", "cells", "tech"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    result = subprocess.run(["patch", "-p1", "--forward", "--input", str(FAULTS / f"{name}.patch")],
+                            cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return copy
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in FAULTS.glob("*.patch")))
+def test_patch_says_it_is_a_test_bug(name):
+    assert (FAULTS / f"{name}.patch").read_text().startswith("Deliberate test bug")
+
+
+def test_deleted_rule_entry_still_builds(tmp_path):
+    copy = planted(tmp_path, "rule_entry_deleted")
+    assert "pSD.j" not in (copy / "tech" / "sg13g2.rds").read_text()
+    status = cli.main(["build", "--source", str(copy / "cells"), "--rules", str(copy / "tech" / "sg13g2.rds"),
+                       "--library", str(copy / "tech" / "library.toml"), "--deltaw", str(copy / "cells" / "deltaw.toml"),
+                       "--out", str(tmp_path / "build")])
+    assert status == 0
+    assert sorted(path.stem for path in (tmp_path / "build" / "gds").glob("*.gds")) == \
+        sorted(path.stem for path in (ROOT / "cells").glob("*.sym"))
+
+
+def test_short_anchor_still_builds(tmp_path):
+    # the patched generator runs from the copy, so it must be imported there
+    copy = planted(tmp_path, "nmos_anchor_short")
+    probe = ("from span import grid, rules, library; "
+             "print(grid.anchors(rules.load('tech/sg13g2.rds'), library.load('tech/library.toml')).nmos_bottom)")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["470"]
+    result = subprocess.run([sys.executable, "-m", "span.cli", "build", "--out", str(tmp_path / "build")],
+                            cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
