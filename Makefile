@@ -79,3 +79,40 @@ klvs-cases: cases
 
 clean:
 	rm -rf build
+
+# the boundary-shift range of the central cells, one signoff/range/dwSHIFT.toml
+# per shift, written by span.range from the cells' template netlists
+RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
+RANGE_VARIANTS := spx_clkbuf_4=-0.10
+
+.PHONY: range-points signoff-range
+
+range-points: install
+	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)
+
+# every point is built and signed off even when another fails, and each
+# refused point must be refused with the rule that signoff/range/refused names
+signoff-range: range-points
+	@status=0; start=$$(date +%s); \
+	for file in signoff/range/dw*.toml; do \
+	  shift=$$(basename $$file .toml | sed 's/^dw//'); \
+	  rm -rf build/range/dw$$shift; \
+	  for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' $$file); do \
+	    $(SPAN) build --shift=$$shift --out build/range/dw$$shift $$cell || status=1; \
+	  done; \
+	  begin=$$(date +%s); \
+	  signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dw$$shift || status=1; \
+	  echo "range dw$$shift: $$(( $$(date +%s) - begin )) s"; \
+	done; \
+	mkdir -p build/range/refused; \
+	while read -r cell shift rule; do \
+	  if $(SPAN) build --shift=$$shift --out build/range/refused $$cell 2> build/range/refused/$$cell.log; then \
+	    echo "$$cell at $$shift um was built, but $$rule must refuse it"; status=1; \
+	  elif grep -q "($$rule)" build/range/refused/$$cell.log; then \
+	    echo "$$cell at $$shift um refused: $$(cat build/range/refused/$$cell.log)"; \
+	  else \
+	    echo "$$cell at $$shift um failed without naming $$rule:"; cat build/range/refused/$$cell.log; status=1; \
+	  fi; \
+	done < signoff/range/refused || status=1; \
+	echo "stage signoff range: $$(( $$(date +%s) - start )) s"; \
+	exit $$status

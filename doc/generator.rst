@@ -131,3 +131,103 @@ Views
 -----
 
 The CDL is written from the template netlist with each width moved by ΔW, and it never reads the layout or the grid code. The LEF is written from the drawn Metal1. Each port lists every Metal1 shape of its net, the metal of inner nets is an obstruction, and each input carries its gate area and each output its drain diffusion area for antenna checks.
+
+Boundary-shift range
+--------------------
+
+The inner NWell edge between the strips follows ΔW up to a ceiling of 2.28 um, 1.50 um below the centre of the VDD rail. The kit's DRC deck (``ihp-sg13g2.drc``) generates nBuLay from NWell by sizing it by -1.495 um and back by 0.495 um, so only NWell at least 2.99 um across carries it. Two rows that share a VDD rail merge their NWell across the rail. Where a cell whose NWell ends high meets, in the other row, a neighbour whose NWell also ends high, the merged NWell is too narrow over a short stretch, and the generated nBuLay breaks into pieces closer than NBL.b (1.50 um). The kit's cells keep their NWell edge at or below 2.215 um (sg13g2_dfrbpq_1). With the ceiling, any two rows of kit and spx cells keep at least 3.00 um of NWell across the rail, and the nBuLay stays in one piece. Without it, spx_inv_4 at ΔW = +0.82 um has its NWell edge at 2.57 um, and the kit's DRC reports NBL.b where it sits diagonally beside sg13g2_dfrbpq_1 or beside another copy of itself.
+
+The ceiling must also keep NW.d (0.31 um) from the widest NMOS finger. With 0.74 um fingers that holds up to ΔW = +0.75 um. Above it NW.d alone puts the edge over the ceiling, and two such cells placed diagonally in rows that share VDD split the nBuLay whatever the well shape, so the generator refuses the shift with a message that names NW.d and NBL.b.
+
+``make signoff-range`` signs off the central cells at the following points of their range, built with ``span build --shift`` and checked with ``signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dwSHIFT``, one run per shift.
+
+* Both ends of the range.
+* Each edge of the free window and 10 nm to either side of it. The window is computed for the widest finger of each row, because the side setback is set by the widest finger.
+* The highest shift under the well ceiling, where the ceiling cuts the range short.
+* spx_clkbuf_4 at ΔW = -0.10 um, the variant on which the geometry sign fault is judged.
+
+``python -m span.range`` computes the points from the template netlists with the generator's own range, window and ceiling functions, so they move when a width changes. It writes one include per shift, ``signoff/range/dwSHIFT.toml``, listing the cells built there, and lists the refused points in ``signoff/range/refused``. The target checks that each refused point is refused with the rule named there. The includes are committed because ``signoff`` reads them. ``make range-points`` writes them again, and a unit test fails when the committed files differ from what it writes. The cells and the variant are ``RANGE_CELLS`` and ``RANGE_VARIANTS`` in the Makefile.
+
+The table gives the cell width at each point, from ``python -m span.range --table --variant spx_clkbuf_4=-0.10 spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4``. A blank entry is not a point of that cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ΔW (um)
+     - point
+     - spx_inv_1 (um)
+     - spx_inv_4 (um)
+     - spx_buf_2 (um)
+     - spx_clkbuf_4 (um)
+   * - -0.44
+     - range low end
+     - 2.40
+     - 3.84
+     -
+     - 4.80
+   * - -0.34
+     - range low end
+     -
+     -
+     - 3.84
+     -
+   * - -0.13
+     - window low edge -10 nm
+     - 1.92
+     - 3.36
+     - 3.36
+     - 4.32
+   * - -0.12
+     - window low edge
+     - 1.44
+     - 2.88
+     - 2.88
+     - 3.84
+   * - -0.11
+     - window low edge +10 nm
+     - 1.44
+     - 2.88
+     - 2.88
+     - 3.84
+   * - -0.10
+     - fixed variant
+     -
+     -
+     -
+     - 3.84
+   * - +0.21
+     - window high edge -10 nm
+     - 1.44
+     - 2.88
+     - 2.88
+     - 3.84
+   * - +0.22
+     - window high edge
+     - 1.44
+     - 2.88
+     - 2.88
+     - 3.84
+   * - +0.23
+     - window high edge +10 nm
+     - 1.92
+     - 3.36
+     - 3.36
+     - 4.32
+   * - +0.70
+     - range high end
+     -
+     -
+     - 3.84
+     -
+   * - +0.75
+     - highest shift under the well ceiling
+     - 2.40
+     - 3.84
+     -
+     - 4.80
+   * - +0.82
+     - range high end
+     - refused (NBL.b)
+     - refused (NBL.b)
+     -
+     - refused (NBL.b)

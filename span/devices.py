@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from .grid import nm, rule, strip_width
+from .grid import nm, rule, strip_width, well_ceiling
 
 
 @dataclass(frozen=True)
@@ -108,14 +108,18 @@ def tie_row(rules, library, width, net):
 
 def wells(rules, library, width, deltaw):
     """NWell and pSD over the PMOS region. Each side keeps the kit's edge over
-    a strip; between the strips the inner edge follows the boundary shift."""
+    a strip; between the strips the inner edge follows the boundary shift.
+    The NWell edge stops at the well ceiling, so that rows sharing a VDD
+    rail never split the nBuLay that the kit's deck generates from NWell."""
     strip = strip_width(rules, library)
+    ceiling = well_ceiling(library)
     shapes = []
     for layer, band in (("NWell", library.nwell), ("pSD", library.psd)):
         overhang = nm(band.overhang)
         bottom = nm(band.bottom)
         top = nm(band.top)
+        inner = min(bottom + deltaw, ceiling) if layer == "NWell" else bottom + deltaw
         shapes.append(box(layer, -overhang, bottom, strip, top))
         shapes.append(box(layer, width - strip, bottom, width + overhang, top))
-        shapes.append(box(layer, strip, bottom + deltaw, width - strip, top))
+        shapes.append(box(layer, strip, inner, width - strip, top))
     return shapes

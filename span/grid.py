@@ -102,6 +102,26 @@ def strip_width(rules, library):
     return rule(rules, "NW.a") - nm(library.nwell.overhang)
 
 
+# the kit's DRC deck draws nBuLay under every stretch of NWell that is at
+# least 2.99 um across (NWell sized by -1.495 um and back by 0.495 um)
+NBULAY_SHRINK = 1495
+
+
+def well_ceiling(library):
+    """Highest inner NWell edge. Any two rows that share a VDD rail then keep
+    more than 2.99 um of NWell across it, so the generated nBuLay under them
+    stays in one piece. A stretch of exactly 2.99 um would vanish in the
+    shrink."""
+    return down(nm(library.site_height) - NBULAY_SHRINK - 1)
+
+
+def well_limit(rules, library, nmos_widths):
+    """Highest boundary shift at which the widest NMOS finger keeps NW.d to
+    an inner NWell edge at the ceiling."""
+    frame = anchors(rules, library)
+    return down(well_ceiling(library) - rule(rules, "NW.d") - frame.nmos_bottom - max(nmos_widths), STEP)
+
+
 def free_window(rules, library, nmos_width, pmos_width):
     frame = anchors(rules, library)
     nmos_top = frame.nmos_bottom + nmos_width
@@ -124,7 +144,14 @@ def corner_clearance(distance, gap):
 
 
 def side_setback(rules, library, nmos_top, pmos_bottom):
-    """Least distance from a cell side to the outer Activ edge."""
+    """Least distance from a cell side to the outer Activ edge. A shift whose
+    NMOS row cannot keep NW.d below the well ceiling is refused here."""
+    ceiling = well_ceiling(library)
+    if nmos_top + rule(rules, "NW.d") > ceiling:
+        raise GridError(f"NMOS Activ up to {um(nmos_top)} um needs the inner NWell edge at "
+                        f"{um(nmos_top + rule(rules, 'NW.d'))} um for NW.d, above the {um(ceiling)} um that keeps "
+                        f"the nBuLay under two rows sharing VDD in one piece (NBL.b)")
+
     strip = strip_width(rules, library)
     nwell = nm(library.nwell.bottom)
     psd = nm(library.psd.bottom)
