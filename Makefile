@@ -1,6 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
-SPAN := $(VENV)/bin/span
+# run from the tree, so that a patched copy of it builds with its own sources
+SPAN := $(VENV)/bin/python -m span.cli
 CELLS := $(basename $(notdir $(wildcard cells/*.sym)))
 
 # kit's KLayout LVS on one build folder
@@ -85,10 +86,17 @@ clean:
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
 RANGE_VARIANTS := spx_clkbuf_4=-0.10
 
-.PHONY: range-points signoff-range
+.PHONY: range-points range-cells signoff-range range-faults
 
 range-points: install
 	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)
+
+# the cells of one point, for a planted fault judged there
+range-cells: install
+	rm -rf build/range/dw$(RANGE_SHIFT)
+	for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/range/dw$(RANGE_SHIFT).toml); do \
+	  $(SPAN) build --shift=$(RANGE_SHIFT) --out build/range/dw$(RANGE_SHIFT) $$cell || exit 1; \
+	done
 
 # every point is built and signed off even when another fails, and each
 # refused point must be refused with the rule that signoff/range/refused names
@@ -116,3 +124,8 @@ signoff-range: range-points
 	done < signoff/range/refused || status=1; \
 	echo "stage signoff range: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# the sign fault is judged on the spx_clkbuf_4 variant at -0.10 um
+range-faults: install
+	$(MAKE) --no-print-directory range-cells RANGE_SHIFT=-0.10
+	signoff run signoff/range.toml --only lvs,faults -D shift=dw-0.10

@@ -61,7 +61,7 @@ Every finger of a row starts at its anchor. The boundary shift ΔW adds to every
 
 Each finger has its own width variable, so the fingers of one row may differ. The contact tracks of a row are set by its narrowest finger, so that every track has diffusion under it, and the middle channel by the widest. Where a finger is wider than its neighbour on the same diffusion, its extra Activ stops Gat.d (0.07 um) short of the neighbour's gate end cap, and the contacts of the shared column stay within the narrower finger. A template width must lie on the 5 nm grid, and since ΔW moves in 10 nm steps the drawn widths then do too. A width off the grid is refused with the line of its ``.param``. A finger is also refused when it reaches the inner NWell or pSD edge, which move with ΔW as the fingers do. That limit is 0.96 um for NMOS (NW.d, pSD.j) and 1.24 um for PMOS (NW.c, pSD.i).
 
-NWell and pSD keep the kit's edges (1.75 um and 1.76 um) over a strip of 0.38 um at each side, which is NW.a less the 0.24 um NWell overhang. Between the strips both edges move by ΔW. The range of ΔW runs from the contacted NMOS minimum width to the contacted PMOS minimum width (0.30 um each), which is -0.44 um to +0.82 um for 0.74 um and 1.12 um fingers, in 10 nm steps. Inside the window from -0.12 um to +0.22 um no diffusion comes near a strip corner. Outside it, the outer Activ is kept from the strip corner by NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j, measured as Euclidean distances, and the cell width grows to the next whole site.
+NWell and pSD keep the kit's edges (1.75 um and 1.76 um) over a strip of 0.38 um at each side, which is NW.a less the 0.24 um NWell overhang. Between the strips both edges move by ΔW, except that the NWell edge stops at 2.28 um (reached at ΔW = +0.53 um). The kit's DRC deck draws nBuLay under NWell that is at least 2.99 um across, and two rows that share a VDD rail must keep more than that across the rail, or the nBuLay splits into pieces closer than NBL.b. The range of ΔW runs from the contacted NMOS minimum width to the contacted PMOS minimum width (0.30 um each), which is -0.44 um to +0.82 um for 0.74 um and 1.12 um fingers, in 10 nm steps. Above +0.75 um such a cell is refused, because NW.d from its NMOS Activ would need the NWell edge above 2.28 um. Inside the window from -0.12 um to +0.22 um no diffusion comes near a strip corner. Outside it, the outer Activ is kept from the strip corner by NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j, measured as Euclidean distances, and the cell width grows to the next whole site.
 
 Grids
 -----

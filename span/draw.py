@@ -378,7 +378,10 @@ class Drawing:
         cell = self.cell
         nmos_top = max(self.extent[device][1] for device in cell.of("NMOS2"))
         pmos_bottom = min(self.extent[device][0] for device in cell.of("PMOS2"))
-        setback = grid.side_setback(self.rules, self.library, nmos_top, pmos_bottom)
+        try:
+            setback = grid.side_setback(self.rules, self.library, nmos_top, pmos_bottom)
+        except grid.GridError as error:
+            raise grid.GridError(f"{cell.name} at deltaW {grid.um(self.compacted.deltaw):+.3f} um: {error}") from error
         half_space = {"Activ": setback, "GatPoly": grid.up(-(-rule(self.rules, "Gat.b") // 2)),
                       "Metal1": grid.up(-(-self.space // 2))}
         left_need = max(half_space[shape.layer] - shape.left for shape in self.shapes if shape.layer in half_space)

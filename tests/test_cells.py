@@ -91,7 +91,7 @@ def test_label_off_metal_fails(rule_table, lib, tmp_path):
         cli.generate("spx_inv_1", 0, rule_table, lib, tmp_path, tmp_path)
 
 
-@pytest.mark.parametrize("shift, width", [(-120, 1440), (-140, 1920), (220, 1440), (240, 1920), (-440, 2400), (820, 2400)])
+@pytest.mark.parametrize("shift, width", [(-120, 1440), (-140, 1920), (220, 1440), (240, 1920), (-440, 2400), (750, 2400)])
 def test_footprint_holds_inside_the_free_window_only(rule_table, lib, tmp_path, shift, width):
     _, layout = cli.generate("spx_inv_1", shift, rule_table, lib, tmp_path, CELLS)
     assert layout.width == width

@@ -84,7 +84,7 @@ def test_no_setback_inside_window(rule_table, lib, shift):
     assert grid.side_setback(rule_table, lib, 1220 + shift, 2180 + shift) == 105
 
 
-@pytest.mark.parametrize("shift, least", [(-130, 380 + 80), (230, 380 + 80), (820, 380 + 310), (-440, 380 + 310)])
+@pytest.mark.parametrize("shift, least", [(-130, 380 + 80), (230, 380 + 80), (750, 380 + 310), (-440, 380 + 310)])
 def test_setback_outside_window(rule_table, lib, shift, least):
     # NW.c or NW.d binds: the strip corner sits 0.38 um in from the side
     setback = grid.side_setback(rule_table, lib, 1220 + shift, 2180 + shift)

@@ -9,7 +9,7 @@ LISTINGS = ROOT / "tests" / "cases" / "shapes"
 
 
 @pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
-@pytest.mark.parametrize("shift", [0, -440, -130, 820])
+@pytest.mark.parametrize("shift", [0, -440, -130, 750])
 def test_inverters_keep_their_shapes(rule_table, lib, tmp_path, name, shift):
     cli.generate(name, shift, rule_table, lib, tmp_path, CELLS)
     expected = (LISTINGS / f"{name}.{shift / 1000:+.2f}.txt").read_text().splitlines()

@@ -24,8 +24,10 @@ The widths below are those printed by `span build` in `make cells` at the commit
 | --- | --- | --- | --- | --- | --- |
 | spx_inv_1 | Y = !A | 0.00 | 1.44 | sg13g2_inv_1 | 1.44 |
 | spx_inv_4 | Y = !A | 0.00 | 2.88 | sg13g2_inv_4 | 2.88 |
+| spx_buf_2 | X = A | 0.00 | 2.88 | sg13g2_buf_2 | 2.40 |
+| spx_clkbuf_4 | X = A | 0.00 | 3.84 | sg13g2_buf_4 | 3.84 |
 
-Both cells have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for both.
+The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for every cell. The buffers keep their two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs spx_buf_2 one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
 
 ## Reference cases
 
