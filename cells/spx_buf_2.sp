@@ -1,4 +1,8 @@
 * spx_buf_2 template
+* widths as in the kit's sg13g2_buf_2 (stage ratio 2.27 in gate width), chosen
+* for delay and input capacitance rather than balance. the output stage keeps
+* the kit's p/n ratio of 1.51, so its mismatch moves with the load and the
+* boundary shift can null it at one load only
 .param wn01=0.64 wp01=1.00
 .param wn02=0.74 wn03=0.74 wp02=1.12 wp03=1.12
 .subckt spx_buf_2 A X VDD VSS

@@ -1,3 +1,6 @@
+# stage 1 on its own diffusion at the left; the inner node leaves its
+# drain column through the channel to a pad on the first output gate,
+# which leaves its column toward the output stage's source
 @TEMPLATE spx_buf_2
 NMOS2 1.5 2.0 wn01
 PMOS2 1.5 7.0 wp01

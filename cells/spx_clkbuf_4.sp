@@ -1,7 +1,12 @@
 * spx_clkbuf_4 template
-.param wn01=0.74 wp01=1.12
-.param wn02=0.74 wn03=0.74 wn04=0.74 wn05=0.74
-.param wp02=1.12 wp03=1.12 wp04=1.12 wp05=1.12
+* the output fingers (0.645/1.125 um, p/n 1.74) pull up and down alike, so
+* their edge mismatch hardly moves from half to twice the standard load. the
+* first stage (0.635/1.205 um, stage ratio 3.85 in gate width) leans to its
+* pmos to cancel what the output stage leaves at both corners, so the
+* boundary shift only trims the cell
+.param wn01=0.635 wp01=1.205
+.param wn02=0.645 wn03=0.645 wn04=0.645 wn05=0.645
+.param wp02=1.125 wp03=1.125 wp04=1.125 wp05=1.125
 .subckt spx_clkbuf_4 A X VDD VSS
 MN0 net1 A VSS VSS sg13_lv_nmos w={wn01} l=0.13u
 MP0 net1 A VDD VDD sg13_lv_pmos w={wp01} l=0.13u

@@ -1,3 +1,7 @@
+# stage 1 on its own diffusion at the left; the inner node leaves its
+# drain column through the channel to a pad on the first output gate,
+# which leaves its column toward the output stage's source. the two
+# output drains are joined on the gate-contact track, as in spx_inv_4
 @TEMPLATE spx_clkbuf_4
 NMOS2 1.5 2.0 wn01
 PMOS2 1.5 7.0 wp01

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Two design reviews of the SPAN architecture came before the first cells were drawn. The first reported nine findings, each with a failing case, and the architecture was corrected for all of them. The second reported four cases found by reading the architecture and the specification, with nothing simulated. The tables below give each finding, its severity, the fix and the test or run that covers it. Where nothing covers a finding yet, the table says so and the open item is named.
+The SPAN architecture had two design reviews, one before the first cells were drawn and one after. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - Device rows anchored 0.12 um too close to the ties broke pSD.j, pSD.i, Gat.d and Cnt.f, and the lowest drain contact left its Metal1 0.16 um from the VSS rail.
      - high
      - The NMOS row starts at the highest of the Act.b, pSD.d, pSD.j, Gat.c plus Gat.d and Cnt.f limits (0.48 um) and the PMOS row ends at the lowest of the matching limits (3.30 um). Both are computed from the rule table. The lowest contact track also keeps M1.b from the rail.
-     - ``tests/test_grid.py`` checks every term of both anchors against the rule values. The kit's DRC in ``signoff run`` passes on spx_inv_1 and spx_inv_4. The anchor fault (an anchor 10 nm short must fail DRC) is not planted yet (``library:fault`` rows of ``signoff/pending``).
+     - ``tests/test_grid.py`` checks every term of both anchors against the rule values. The kit's DRC in ``signoff run`` passes on the four central cells. Two planted faults must fail that DRC and do: ``tests/faults/nmos_anchor_short.patch`` places the NMOS anchor 10 nm below its limit, and ``rule_entry_deleted.patch`` removes pSD.j from the rule table. Both are caught on pSD.j in the faults check of ``signoff run signoff/spx.toml``.
    * - 2
      - A 0.31 um side strip left an NWell leg narrower than NW.a for a small positive shift.
      - high
      - The strip is NW.a less the 0.24 um overhang (0.38 um).
-     - ``tests/test_grid.py`` checks the strip width. The kit's DRC and the abutment check passed on both cells at ΔW of -0.44, -0.13, -0.12, +0.22 and +0.23 um in a probe run with a second configuration. That configuration is not committed yet, so CI does not repeat it.
+     - ``tests/test_grid.py`` checks the strip width. ``make signoff-range`` runs the kit's DRC, LVS and the abutment check on every central cell at the ends of its ΔW range and at each edge of its free window and 10 nm either side, in CI.
    * - 3
      - Per-edge energy drawn from VDD made the ED product ignore the falling edge.
      - high
@@ -44,12 +44,12 @@ First review
      - The ΔW sign fault could not fail LVS, because the CDL took its widths from the grid code.
      - medium
      - ``span/cdl.py`` computes each width from the template netlist and ``cells/deltaw.toml`` alone. The layout takes its finger widths from ``grid.finger_width``.
-     - ``tests/test_cells.py`` moves ΔW by ±0.10 um and checks that the gates in the GDS and the widths in the CDL move the same way. The planted sign fault is not in place yet (``library:fault:deltaw_sign_flipped``).
+     - ``tests/test_cells.py`` moves ΔW by ±0.10 um and checks that the gates in the GDS and the widths in the CDL move the same way. The planted fault ``tests/faults/deltaw_sign_flipped.patch`` negates ΔW in ``grid.finger_width`` and is caught by LVS on the range variant of spx_clkbuf_4 at ΔW = -0.10 um (``make range-faults`` in CI).
    * - 7
      - One added site did not clear the side strips near the ends of the ΔW range.
      - medium
      - The outer Activ keeps NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j from the strip corner, measured as a Euclidean distance, and the cell width is rounded up to whole sites.
-     - ``tests/test_grid.py`` checks the setback at both window edges and both range ends. The probe run of finding 2 passed DRC and LVS at the range ends (2.40 um for spx_inv_1 and 3.84 um for spx_inv_4, two sites more). At +0.82 um the abutment check reported NBL.b between spx_inv_4 and sg13g2_dfrbpq_1, which is not resolved.
+     - ``tests/test_range.py`` works out the width at every point of the range from the rule values. ``make signoff-range`` passes DRC, LVS and abutment at every point (2.40 um for spx_inv_1 at -0.44 um and 4.80 um for spx_clkbuf_4 at -0.33 um, the low ends of their ranges). The NBL.b that an earlier probe found between spx_inv_4 at +0.82 um and sg13g2_dfrbpq_1 comes from the nBuLay that the kit's deck draws under NWell at least 2.99 um across. The inner NWell edge now stops at 2.28 um, and a shift whose NMOS Activ needs it higher for NW.d is refused with NBL.b named: +0.76 to +0.82 um for spx_inv_1 and spx_inv_4, whose NMOS fingers are 0.74 um (``miss:range_above_well_ceiling``).
    * - 8
      - Search and brute force could disagree on a flat ED minimum.
      - medium
@@ -73,31 +73,66 @@ Second review
      - severity
      - fix
      - covered by
-   * - 1
+   * - 10
      - Scoring inverters and plain buffers by the ED product alone picks a P/N ratio near the square root of the mobility ratio, which leaves tpLH about 1.6 times tpHL, and no binding row catches it.
      - high
      - Every cell is scored by its worst-corner edge mismatch. The ED product only chooses among points within the mismatch tolerance (``doc/balance.rst``).
      - Not built yet. Listed as ``miss:balance_score_inverters``.
-   * - 2
+   * - 11
      - A duty-cycle distortion reported with its sign passes a ``max`` row at any negative value.
      - high
      - The chain bench reports the magnitude of output duty minus input duty at each corner, before any maximum is taken, and its test uses both signs.
      - Not built yet. Listed as ``miss:dcd_magnitude``.
-   * - 3
+   * - 12
      - A clock buffer can be balanced at the standard load by cancellation between its two stages and still be unbalanced at other loads.
      - medium
      - Clock buffers are scored on their worst mismatch at 0.5, 1 and 2 times the standard load, and those figures are reported. The locked row stays at the standard load.
      - Not built yet. Listed as ``miss:clkbuf_load_range``.
-   * - 4
+   * - 13
      - The LEF had no antenna data, so a router could not protect the gates of the cells.
      - medium
      - Each input pin carries ``ANTENNAGATEAREA`` and each output pin ``ANTENNADIFFAREA``, both from the drawn geometry.
      - ``tests/test_cells.py`` compares both figures of spx_inv_1 with the areas worked out from the finger widths (0.2418 and 0.6324 um²).
+   * - 14
+     - The NAND2 of Figure 3 did not generate, because exception 1 moved only the pad.
+     - high
+     - The whole wire moves with a flagged contact (case 1 of the next table).
+     - See case 1 of the next table.
+   * - 15
+     - Fingers of unequal width were drawn with a Gat.d fault, and an off-grid width was drawn without a message.
+     - medium
+     - See cases 2 and 3 of the next table.
+     - See cases 2 and 3 of the next table.
+   * - 16
+     - The planned drift test had nothing to compare where the unit tests run.
+     - medium
+     - The drift check simulates the built cells with ``signoff sim`` after ``make cells``.
+     - Not built yet. The sweep and the drift check do not exist (``library:study:balance_search``).
+   * - 17
+     - Deleting Cnt.f stops the build instead of failing DRC.
+     - medium
+     - The rule-entry fault deletes pSD.j.
+     - ``tests/faults/rule_entry_deleted.patch`` is caught on pSD.j by the faults check of ``signoff run signoff/spx.toml``, and ``tests/test_faults.py`` builds every cell with the patch applied and checks that the build exits 0.
+   * - 18
+     - A flip of the chosen shift may be invisible where the chosen shift is near zero.
+     - medium
+     - The geometry flip is judged on a range variant at -0.10 um, the everywhere flip on the drift check at -0.24 um.
+     - The geometry flip is planted (``deltaw_sign_flipped``) and caught by LVS on spx_clkbuf_4 at -0.10 um (``make range-faults``). The everywhere flip waits for the drift check (``library:study:balance_search``).
+   * - 19
+     - The CI budget priced every cell as spx_inv_1.
+     - medium
+     - The table is re-priced from measured costs, and CI prints the time of each stage.
+     - ``.ci/run`` prints the seconds of each stage. The sweep and characterisation stages do not exist yet.
+   * - 20
+     - Balance at one load makes inverters worse at others.
+     - medium
+     - Every cell is scored over half, one and twice the standard load at both corners.
+     - Not built yet (``miss:clkbuf_load_range``).
 
-Cases found on the landed generator
------------------------------------
+Cases found while building
+--------------------------
 
-These cases were found by building the NAND2 of the paper's Figure 3 and by a seeded random draw of width edits on the first two cells (findings 14 and 15 of the architecture's second design review), and while the fixes were made.
+The first three cases are findings 14 and 15 in more detail. The others were found while the fixes, the buffers and the range were built.
 
 .. list-table::
    :header-rows: 1
@@ -143,3 +178,8 @@ These cases were found by building the NAND2 of the paper's Figure 3 and by a se
      - low
      - The drawing is split into one method per stage (fingers, contact columns, Metal1 wires, poly wires, poly contacts, line ends, placement, supplies and wells, pins, antenna areas).
      - ``tests/test_shapes.py`` compares spx_inv_1 and spx_inv_4 at ΔW = 0, -0.13, -0.44 and +0.82 um, layer by layer and label by label, with listings written by ``tests/shapes.py`` before the split. The committed CDL and LEF did not change.
+   * - 8
+     - With the pSD.j fault planted, spx_buf_2 stopped in the drawing stage instead of failing DRC. The lower NMOS anchor gave the middle channel two tracks, and the inner node's pad on the lower track came within M1.b of a cut that the wider second-stage fingers had placed above the row's top track.
+     - medium
+     - No diffusion cut lies beyond the row's own tracks, which are set by its narrowest finger and which the channel keeps its pads clear of.
+     - ``tests/test_buffers.py`` builds spx_buf_2 with pSD.j removed and checks the two channel tracks and the highest cut. ``tests/test_faults.py`` builds every cell with the fault planted.

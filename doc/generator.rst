@@ -164,33 +164,57 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 2.40
      - 3.84
      -
-     - 4.80
+     -
    * - -0.34
      - range low end
      -
      -
      - 3.84
      -
+   * - -0.33
+     - range low end
+     -
+     -
+     -
+     - 4.80
    * - -0.13
      - window low edge -10 nm
      - 1.92
      - 3.36
      - 3.36
-     - 4.32
+     -
    * - -0.12
      - window low edge
      - 1.44
      - 2.88
      - 2.88
-     - 3.84
+     -
    * - -0.11
      - window low edge +10 nm
      - 1.44
      - 2.88
      - 2.88
-     - 3.84
+     -
    * - -0.10
      - fixed variant
+     -
+     -
+     -
+     - 4.80
+   * - -0.04
+     - window low edge -10 nm
+     -
+     -
+     -
+     - 4.32
+   * - -0.03
+     - window low edge
+     -
+     -
+     -
+     - 3.84
+   * - -0.02
+     - window low edge +10 nm
      -
      -
      -
@@ -200,18 +224,36 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 1.44
      - 2.88
      - 2.88
-     - 3.84
+     -
    * - +0.22
      - window high edge
      - 1.44
      - 2.88
      - 2.88
-     - 3.84
+     -
    * - +0.23
      - window high edge +10 nm
      - 1.92
      - 3.36
      - 3.36
+     -
+   * - +0.30
+     - window high edge -10 nm
+     -
+     -
+     -
+     - 3.84
+   * - +0.31
+     - window high edge
+     -
+     -
+     -
+     - 3.84
+   * - +0.32
+     - window high edge +10 nm
+     -
+     -
+     -
      - 4.32
    * - +0.70
      - range high end
@@ -224,10 +266,10 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 2.40
      - 3.84
      -
-     - 4.80
+     -
    * - +0.82
      - range high end
      - refused (NBL.b)
      - refused (NBL.b)
      -
-     - refused (NBL.b)
+     - 4.80

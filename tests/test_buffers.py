@@ -32,13 +32,14 @@ def test_inner_node_runs_through_the_channel(rule_table, lib, tmp_path, name, sh
 
 def test_channel_too_narrow_for_the_inner_node(rule_table, lib, tmp_path):
     # the output joined below the gate-contact track over the inner node's
-    # run needs a second channel track, which the cell does not have
+    # run needs a second channel track, which the cell has not at +0.10 um
+    assert len(compacted("spx_clkbuf_4", shift=100, rule_table=rule_table, lib=lib).rows["channel"].tracks) == 1
     source = (CELLS / "spx_clkbuf_4.sym").read_text().replace("M1 4.0 4.5 6.0 4.5", "M1 3.0 4.0 6.0 4.0")
     (tmp_path / "spx_clkbuf_4.sym").write_text(source)
     (tmp_path / "spx_clkbuf_4.sp").write_text((CELLS / "spx_clkbuf_4.sp").read_text())
-    with pytest.raises(compact.CompactError, match=r"spx_clkbuf_4 at deltaW \+0.000 um, channel: 1 track\(s\) do not hold "
+    with pytest.raises(compact.CompactError, match=r"spx_clkbuf_4 at deltaW \+0.100 um, channel: 1 track\(s\) do not hold "
                                                    r"M1 line \d+ \(net1\)"):
-        compacted("spx_clkbuf_4", tmp_path, 0, rule_table, lib)
+        compacted("spx_clkbuf_4", tmp_path, 100, rule_table, lib)
 
 
 def test_cuts_stay_within_the_row_tracks(rule_table, lib, tmp_path):

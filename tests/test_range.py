@@ -48,13 +48,14 @@ def expected_points(rule_table, lib, name):
     frame = grid.anchors(rule_table, lib)
     nmos, pmos = widths(name)
     contacted = value(rule_table, "Cnt.a") + 2 * value(rule_table, "Cnt.c")
-    low, high = contacted - min(nmos), min(pmos) - contacted
+    # the range keeps to the 10 nm step, inside the minimum widths
+    low, high = 10 * math.ceil((contacted - min(nmos)) / 10), 10 * math.floor((min(pmos) - contacted) / 10)
 
     nwell, psd = nm(lib.nwell.bottom), nm(lib.psd.bottom)
     top = min(nwell - value(rule_table, "NW.d"), psd - value(rule_table, "pSD.d"), psd - value(rule_table, "pSD.j"))
     bottom = max(nwell + value(rule_table, "NW.c"), psd + value(rule_table, "pSD.c"), psd + value(rule_table, "pSD.i"))
-    window_high = top - frame.nmos_bottom - max(nmos)
-    window_low = bottom - (frame.pmos_top - max(pmos))
+    window_high = 10 * math.floor((top - frame.nmos_bottom - max(nmos)) / 10)
+    window_low = 10 * math.ceil((bottom - (frame.pmos_top - max(pmos))) / 10)
     edges = [middle + step for middle in (window_low, window_high) for step in (-10, 0, 10)]
     return low, high, edges
 
@@ -118,7 +119,8 @@ def test_refused_points_lie_above_the_well_ceiling(rule_table, lib):
     for point in points:
         assert (point.refused == "NBL.b") == above_ceiling(rule_table, lib, point.cell, point.shift)
     highest = {point.cell: point.shift for point in points if not point.refused}
-    assert highest == {"spx_inv_1": 750, "spx_inv_4": 750, "spx_buf_2": 700, "spx_clkbuf_4": 750}
+    # spx_clkbuf_4's widest NMOS finger (0.645 um) reaches the ceiling only past its range
+    assert highest == {"spx_inv_1": 750, "spx_inv_4": 750, "spx_buf_2": 700, "spx_clkbuf_4": 820}
 
 
 # widths at each point
@@ -141,7 +143,7 @@ def test_widths_follow_the_setback_rule(rule_table, lib, tmp_path, name):
         assert layout.width == site * math.ceil((right - left + 2 * least) / site), point
 
 
-@pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4", "spx_clkbuf_4"])
+@pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
 def test_build_above_the_well_ceiling_is_refused(rule_table, lib, tmp_path, name):
     with pytest.raises(grid.GridError, match=r"NW\.d.*\(NBL\.b\)"):
         cli.generate(name, 760, rule_table, lib, tmp_path, CELLS)
