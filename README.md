@@ -11,6 +11,8 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
 | `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
 | `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
+| `make signoff-range` | builds every central cell at the ends of its ΔW range and around the edges of its free window, and runs `signoff` on them with `--only drc,lvs,abutment` |
+| `make range-faults` | plants the ΔW sign fault and checks that LVS catches it on spx_clkbuf_4 at ΔW = -0.10 um |
 
 The test command is `make check`. Every target creates the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
 
