@@ -1,0 +1,288 @@
+* balance bench: tpLH - tpHL and edge energy of each cell driven by a copy of itself
+* written by span.benches (python -m span.benches); edit the generator, not this file
+.options reltol=0.001
+vsupply vdd 0 {vdd}
+vclock clock 0 pulse(0 {vdd} 100p 20p 20p 480p 1000p)
+
+* spx_inv_1, standard load 11.5 fF
+xspx_inv_1_std_drive clock spx_inv_1_std_in vdd 0 spx_inv_1
+cspx_inv_1_std_drive spx_inv_1_std_in 0 1.15e-14
+vspx_inv_1_std spx_inv_1_std_vdd 0 {vdd}
+xspx_inv_1_std_dut spx_inv_1_std_in spx_inv_1_std_out spx_inv_1_std_vdd 0 spx_inv_1
+xspx_inv_1_std_load spx_inv_1_std_out spx_inv_1_std_end vdd 0 spx_inv_1
+cspx_inv_1_std spx_inv_1_std_out 0 1.15e-14
+xspx_inv_1_half_drive clock spx_inv_1_half_in vdd 0 spx_inv_1
+cspx_inv_1_half_drive spx_inv_1_half_in 0 1.15e-14
+vspx_inv_1_half spx_inv_1_half_vdd 0 {vdd}
+xspx_inv_1_half_dut spx_inv_1_half_in spx_inv_1_half_out spx_inv_1_half_vdd 0 spx_inv_1
+xspx_inv_1_half_load spx_inv_1_half_out spx_inv_1_half_end vdd 0 spx_inv_1
+cspx_inv_1_half spx_inv_1_half_out 0 5.75e-15
+xspx_inv_1_double_drive clock spx_inv_1_double_in vdd 0 spx_inv_1
+cspx_inv_1_double_drive spx_inv_1_double_in 0 1.15e-14
+vspx_inv_1_double spx_inv_1_double_vdd 0 {vdd}
+xspx_inv_1_double_dut spx_inv_1_double_in spx_inv_1_double_out spx_inv_1_double_vdd 0 spx_inv_1
+xspx_inv_1_double_load spx_inv_1_double_out spx_inv_1_double_end vdd 0 spx_inv_1
+cspx_inv_1_double spx_inv_1_double_out 0 2.3e-14
+
+* sg13g2_inv_1, standard load 11.5 fF
+xsg13g2_inv_1_std_drive sg13g2_inv_1_std_in clock vdd 0 sg13g2_inv_1
+csg13g2_inv_1_std_drive sg13g2_inv_1_std_in 0 1.15e-14
+vsg13g2_inv_1_std sg13g2_inv_1_std_vdd 0 {vdd}
+xsg13g2_inv_1_std_dut sg13g2_inv_1_std_out sg13g2_inv_1_std_in sg13g2_inv_1_std_vdd 0 sg13g2_inv_1
+xsg13g2_inv_1_std_load sg13g2_inv_1_std_end sg13g2_inv_1_std_out vdd 0 sg13g2_inv_1
+csg13g2_inv_1_std sg13g2_inv_1_std_out 0 1.15e-14
+xsg13g2_inv_1_half_drive sg13g2_inv_1_half_in clock vdd 0 sg13g2_inv_1
+csg13g2_inv_1_half_drive sg13g2_inv_1_half_in 0 1.15e-14
+vsg13g2_inv_1_half sg13g2_inv_1_half_vdd 0 {vdd}
+xsg13g2_inv_1_half_dut sg13g2_inv_1_half_out sg13g2_inv_1_half_in sg13g2_inv_1_half_vdd 0 sg13g2_inv_1
+xsg13g2_inv_1_half_load sg13g2_inv_1_half_end sg13g2_inv_1_half_out vdd 0 sg13g2_inv_1
+csg13g2_inv_1_half sg13g2_inv_1_half_out 0 5.75e-15
+xsg13g2_inv_1_double_drive sg13g2_inv_1_double_in clock vdd 0 sg13g2_inv_1
+csg13g2_inv_1_double_drive sg13g2_inv_1_double_in 0 1.15e-14
+vsg13g2_inv_1_double sg13g2_inv_1_double_vdd 0 {vdd}
+xsg13g2_inv_1_double_dut sg13g2_inv_1_double_out sg13g2_inv_1_double_in sg13g2_inv_1_double_vdd 0 sg13g2_inv_1
+xsg13g2_inv_1_double_load sg13g2_inv_1_double_end sg13g2_inv_1_double_out vdd 0 sg13g2_inv_1
+csg13g2_inv_1_double sg13g2_inv_1_double_out 0 2.3e-14
+
+* spx_inv_4, standard load 44.9 fF
+xspx_inv_4_std_drive clock spx_inv_4_std_in vdd 0 spx_inv_4
+cspx_inv_4_std_drive spx_inv_4_std_in 0 4.49e-14
+vspx_inv_4_std spx_inv_4_std_vdd 0 {vdd}
+xspx_inv_4_std_dut spx_inv_4_std_in spx_inv_4_std_out spx_inv_4_std_vdd 0 spx_inv_4
+xspx_inv_4_std_load spx_inv_4_std_out spx_inv_4_std_end vdd 0 spx_inv_4
+cspx_inv_4_std spx_inv_4_std_out 0 4.49e-14
+xspx_inv_4_half_drive clock spx_inv_4_half_in vdd 0 spx_inv_4
+cspx_inv_4_half_drive spx_inv_4_half_in 0 4.49e-14
+vspx_inv_4_half spx_inv_4_half_vdd 0 {vdd}
+xspx_inv_4_half_dut spx_inv_4_half_in spx_inv_4_half_out spx_inv_4_half_vdd 0 spx_inv_4
+xspx_inv_4_half_load spx_inv_4_half_out spx_inv_4_half_end vdd 0 spx_inv_4
+cspx_inv_4_half spx_inv_4_half_out 0 2.245e-14
+xspx_inv_4_double_drive clock spx_inv_4_double_in vdd 0 spx_inv_4
+cspx_inv_4_double_drive spx_inv_4_double_in 0 4.49e-14
+vspx_inv_4_double spx_inv_4_double_vdd 0 {vdd}
+xspx_inv_4_double_dut spx_inv_4_double_in spx_inv_4_double_out spx_inv_4_double_vdd 0 spx_inv_4
+xspx_inv_4_double_load spx_inv_4_double_out spx_inv_4_double_end vdd 0 spx_inv_4
+cspx_inv_4_double spx_inv_4_double_out 0 8.98e-14
+
+* sg13g2_inv_4, standard load 44.9 fF
+xsg13g2_inv_4_std_drive sg13g2_inv_4_std_in clock vdd 0 sg13g2_inv_4
+csg13g2_inv_4_std_drive sg13g2_inv_4_std_in 0 4.49e-14
+vsg13g2_inv_4_std sg13g2_inv_4_std_vdd 0 {vdd}
+xsg13g2_inv_4_std_dut sg13g2_inv_4_std_out sg13g2_inv_4_std_in sg13g2_inv_4_std_vdd 0 sg13g2_inv_4
+xsg13g2_inv_4_std_load sg13g2_inv_4_std_end sg13g2_inv_4_std_out vdd 0 sg13g2_inv_4
+csg13g2_inv_4_std sg13g2_inv_4_std_out 0 4.49e-14
+xsg13g2_inv_4_half_drive sg13g2_inv_4_half_in clock vdd 0 sg13g2_inv_4
+csg13g2_inv_4_half_drive sg13g2_inv_4_half_in 0 4.49e-14
+vsg13g2_inv_4_half sg13g2_inv_4_half_vdd 0 {vdd}
+xsg13g2_inv_4_half_dut sg13g2_inv_4_half_out sg13g2_inv_4_half_in sg13g2_inv_4_half_vdd 0 sg13g2_inv_4
+xsg13g2_inv_4_half_load sg13g2_inv_4_half_end sg13g2_inv_4_half_out vdd 0 sg13g2_inv_4
+csg13g2_inv_4_half sg13g2_inv_4_half_out 0 2.245e-14
+xsg13g2_inv_4_double_drive sg13g2_inv_4_double_in clock vdd 0 sg13g2_inv_4
+csg13g2_inv_4_double_drive sg13g2_inv_4_double_in 0 4.49e-14
+vsg13g2_inv_4_double sg13g2_inv_4_double_vdd 0 {vdd}
+xsg13g2_inv_4_double_dut sg13g2_inv_4_double_out sg13g2_inv_4_double_in sg13g2_inv_4_double_vdd 0 sg13g2_inv_4
+xsg13g2_inv_4_double_load sg13g2_inv_4_double_end sg13g2_inv_4_double_out vdd 0 sg13g2_inv_4
+csg13g2_inv_4_double sg13g2_inv_4_double_out 0 8.98e-14
+
+* spx_buf_2, standard load 22.7 fF
+xspx_buf_2_std_drive clock spx_buf_2_std_in vdd 0 spx_buf_2
+cspx_buf_2_std_drive spx_buf_2_std_in 0 2.27e-14
+vspx_buf_2_std spx_buf_2_std_vdd 0 {vdd}
+xspx_buf_2_std_dut spx_buf_2_std_in spx_buf_2_std_out spx_buf_2_std_vdd 0 spx_buf_2
+xspx_buf_2_std_load spx_buf_2_std_out spx_buf_2_std_end vdd 0 spx_buf_2
+cspx_buf_2_std spx_buf_2_std_out 0 2.27e-14
+xspx_buf_2_half_drive clock spx_buf_2_half_in vdd 0 spx_buf_2
+cspx_buf_2_half_drive spx_buf_2_half_in 0 2.27e-14
+vspx_buf_2_half spx_buf_2_half_vdd 0 {vdd}
+xspx_buf_2_half_dut spx_buf_2_half_in spx_buf_2_half_out spx_buf_2_half_vdd 0 spx_buf_2
+xspx_buf_2_half_load spx_buf_2_half_out spx_buf_2_half_end vdd 0 spx_buf_2
+cspx_buf_2_half spx_buf_2_half_out 0 1.135e-14
+xspx_buf_2_double_drive clock spx_buf_2_double_in vdd 0 spx_buf_2
+cspx_buf_2_double_drive spx_buf_2_double_in 0 2.27e-14
+vspx_buf_2_double spx_buf_2_double_vdd 0 {vdd}
+xspx_buf_2_double_dut spx_buf_2_double_in spx_buf_2_double_out spx_buf_2_double_vdd 0 spx_buf_2
+xspx_buf_2_double_load spx_buf_2_double_out spx_buf_2_double_end vdd 0 spx_buf_2
+cspx_buf_2_double spx_buf_2_double_out 0 4.54e-14
+
+* sg13g2_buf_2, standard load 22.7 fF
+xsg13g2_buf_2_std_drive sg13g2_buf_2_std_in clock vdd 0 sg13g2_buf_2
+csg13g2_buf_2_std_drive sg13g2_buf_2_std_in 0 2.27e-14
+vsg13g2_buf_2_std sg13g2_buf_2_std_vdd 0 {vdd}
+xsg13g2_buf_2_std_dut sg13g2_buf_2_std_out sg13g2_buf_2_std_in sg13g2_buf_2_std_vdd 0 sg13g2_buf_2
+xsg13g2_buf_2_std_load sg13g2_buf_2_std_end sg13g2_buf_2_std_out vdd 0 sg13g2_buf_2
+csg13g2_buf_2_std sg13g2_buf_2_std_out 0 2.27e-14
+xsg13g2_buf_2_half_drive sg13g2_buf_2_half_in clock vdd 0 sg13g2_buf_2
+csg13g2_buf_2_half_drive sg13g2_buf_2_half_in 0 2.27e-14
+vsg13g2_buf_2_half sg13g2_buf_2_half_vdd 0 {vdd}
+xsg13g2_buf_2_half_dut sg13g2_buf_2_half_out sg13g2_buf_2_half_in sg13g2_buf_2_half_vdd 0 sg13g2_buf_2
+xsg13g2_buf_2_half_load sg13g2_buf_2_half_end sg13g2_buf_2_half_out vdd 0 sg13g2_buf_2
+csg13g2_buf_2_half sg13g2_buf_2_half_out 0 1.135e-14
+xsg13g2_buf_2_double_drive sg13g2_buf_2_double_in clock vdd 0 sg13g2_buf_2
+csg13g2_buf_2_double_drive sg13g2_buf_2_double_in 0 2.27e-14
+vsg13g2_buf_2_double sg13g2_buf_2_double_vdd 0 {vdd}
+xsg13g2_buf_2_double_dut sg13g2_buf_2_double_out sg13g2_buf_2_double_in sg13g2_buf_2_double_vdd 0 sg13g2_buf_2
+xsg13g2_buf_2_double_load sg13g2_buf_2_double_end sg13g2_buf_2_double_out vdd 0 sg13g2_buf_2
+csg13g2_buf_2_double sg13g2_buf_2_double_out 0 4.54e-14
+
+* spx_clkbuf_4, standard load 44.9 fF
+xspx_clkbuf_4_std_drive clock spx_clkbuf_4_std_in vdd 0 spx_clkbuf_4
+cspx_clkbuf_4_std_drive spx_clkbuf_4_std_in 0 4.49e-14
+vspx_clkbuf_4_std spx_clkbuf_4_std_vdd 0 {vdd}
+xspx_clkbuf_4_std_dut spx_clkbuf_4_std_in spx_clkbuf_4_std_out spx_clkbuf_4_std_vdd 0 spx_clkbuf_4
+xspx_clkbuf_4_std_load spx_clkbuf_4_std_out spx_clkbuf_4_std_end vdd 0 spx_clkbuf_4
+cspx_clkbuf_4_std spx_clkbuf_4_std_out 0 4.49e-14
+xspx_clkbuf_4_half_drive clock spx_clkbuf_4_half_in vdd 0 spx_clkbuf_4
+cspx_clkbuf_4_half_drive spx_clkbuf_4_half_in 0 4.49e-14
+vspx_clkbuf_4_half spx_clkbuf_4_half_vdd 0 {vdd}
+xspx_clkbuf_4_half_dut spx_clkbuf_4_half_in spx_clkbuf_4_half_out spx_clkbuf_4_half_vdd 0 spx_clkbuf_4
+xspx_clkbuf_4_half_load spx_clkbuf_4_half_out spx_clkbuf_4_half_end vdd 0 spx_clkbuf_4
+cspx_clkbuf_4_half spx_clkbuf_4_half_out 0 2.245e-14
+xspx_clkbuf_4_double_drive clock spx_clkbuf_4_double_in vdd 0 spx_clkbuf_4
+cspx_clkbuf_4_double_drive spx_clkbuf_4_double_in 0 4.49e-14
+vspx_clkbuf_4_double spx_clkbuf_4_double_vdd 0 {vdd}
+xspx_clkbuf_4_double_dut spx_clkbuf_4_double_in spx_clkbuf_4_double_out spx_clkbuf_4_double_vdd 0 spx_clkbuf_4
+xspx_clkbuf_4_double_load spx_clkbuf_4_double_out spx_clkbuf_4_double_end vdd 0 spx_clkbuf_4
+cspx_clkbuf_4_double spx_clkbuf_4_double_out 0 8.98e-14
+
+* sg13g2_buf_4, standard load 44.9 fF
+xsg13g2_buf_4_std_drive sg13g2_buf_4_std_in clock vdd 0 sg13g2_buf_4
+csg13g2_buf_4_std_drive sg13g2_buf_4_std_in 0 4.49e-14
+vsg13g2_buf_4_std sg13g2_buf_4_std_vdd 0 {vdd}
+xsg13g2_buf_4_std_dut sg13g2_buf_4_std_out sg13g2_buf_4_std_in sg13g2_buf_4_std_vdd 0 sg13g2_buf_4
+xsg13g2_buf_4_std_load sg13g2_buf_4_std_end sg13g2_buf_4_std_out vdd 0 sg13g2_buf_4
+csg13g2_buf_4_std sg13g2_buf_4_std_out 0 4.49e-14
+xsg13g2_buf_4_half_drive sg13g2_buf_4_half_in clock vdd 0 sg13g2_buf_4
+csg13g2_buf_4_half_drive sg13g2_buf_4_half_in 0 4.49e-14
+vsg13g2_buf_4_half sg13g2_buf_4_half_vdd 0 {vdd}
+xsg13g2_buf_4_half_dut sg13g2_buf_4_half_out sg13g2_buf_4_half_in sg13g2_buf_4_half_vdd 0 sg13g2_buf_4
+xsg13g2_buf_4_half_load sg13g2_buf_4_half_end sg13g2_buf_4_half_out vdd 0 sg13g2_buf_4
+csg13g2_buf_4_half sg13g2_buf_4_half_out 0 2.245e-14
+xsg13g2_buf_4_double_drive sg13g2_buf_4_double_in clock vdd 0 sg13g2_buf_4
+csg13g2_buf_4_double_drive sg13g2_buf_4_double_in 0 4.49e-14
+vsg13g2_buf_4_double sg13g2_buf_4_double_vdd 0 {vdd}
+xsg13g2_buf_4_double_dut sg13g2_buf_4_double_out sg13g2_buf_4_double_in sg13g2_buf_4_double_vdd 0 sg13g2_buf_4
+xsg13g2_buf_4_double_load sg13g2_buf_4_double_end sg13g2_buf_4_double_out vdd 0 sg13g2_buf_4
+csg13g2_buf_4_double sg13g2_buf_4_double_out 0 8.98e-14
+
+.tran 1p 3600p 0 5p
+.meas tran spx_inv_1_std_lh trig v(spx_inv_1_std_in) val='vdd/2' fall=3 targ v(spx_inv_1_std_out) val='vdd/2' rise=3
+.meas tran spx_inv_1_std_hl trig v(spx_inv_1_std_in) val='vdd/2' rise=3 targ v(spx_inv_1_std_out) val='vdd/2' fall=3
+.meas tran spx_inv_1_mismatch_ps param='(spx_inv_1_std_lh-spx_inv_1_std_hl)*1e12'
+.meas tran spx_inv_1_tplh_ps param='spx_inv_1_std_lh*1e12'
+.meas tran spx_inv_1_tphl_ps param='spx_inv_1_std_hl*1e12'
+.meas tran spx_inv_1_std_qrise integ i(vspx_inv_1_std) from=2100p to=2600p
+.meas tran spx_inv_1_std_qfall integ i(vspx_inv_1_std) from=2600p to=3100p
+.meas tran spx_inv_1_erise_fj param='(-spx_inv_1_std_qrise*vdd - 0.5*1.15e-14*vdd*vdd)*1e15'
+.meas tran spx_inv_1_efall_fj param='(-spx_inv_1_std_qfall*vdd + 0.5*1.15e-14*vdd*vdd)*1e15'
+.meas tran spx_inv_1_half_lh trig v(spx_inv_1_half_in) val='vdd/2' fall=3 targ v(spx_inv_1_half_out) val='vdd/2' rise=3
+.meas tran spx_inv_1_half_hl trig v(spx_inv_1_half_in) val='vdd/2' rise=3 targ v(spx_inv_1_half_out) val='vdd/2' fall=3
+.meas tran spx_inv_1_mismatch_half_ps param='(spx_inv_1_half_lh-spx_inv_1_half_hl)*1e12'
+.meas tran spx_inv_1_double_lh trig v(spx_inv_1_double_in) val='vdd/2' fall=3 targ v(spx_inv_1_double_out) val='vdd/2' rise=3
+.meas tran spx_inv_1_double_hl trig v(spx_inv_1_double_in) val='vdd/2' rise=3 targ v(spx_inv_1_double_out) val='vdd/2' fall=3
+.meas tran spx_inv_1_mismatch_double_ps param='(spx_inv_1_double_lh-spx_inv_1_double_hl)*1e12'
+.meas tran sg13g2_inv_1_std_lh trig v(sg13g2_inv_1_std_in) val='vdd/2' fall=3 targ v(sg13g2_inv_1_std_out) val='vdd/2' rise=3
+.meas tran sg13g2_inv_1_std_hl trig v(sg13g2_inv_1_std_in) val='vdd/2' rise=3 targ v(sg13g2_inv_1_std_out) val='vdd/2' fall=3
+.meas tran sg13g2_inv_1_mismatch_ps param='(sg13g2_inv_1_std_lh-sg13g2_inv_1_std_hl)*1e12'
+.meas tran sg13g2_inv_1_tplh_ps param='sg13g2_inv_1_std_lh*1e12'
+.meas tran sg13g2_inv_1_tphl_ps param='sg13g2_inv_1_std_hl*1e12'
+.meas tran sg13g2_inv_1_std_qrise integ i(vsg13g2_inv_1_std) from=2100p to=2600p
+.meas tran sg13g2_inv_1_std_qfall integ i(vsg13g2_inv_1_std) from=2600p to=3100p
+.meas tran sg13g2_inv_1_erise_fj param='(-sg13g2_inv_1_std_qrise*vdd - 0.5*1.15e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_inv_1_efall_fj param='(-sg13g2_inv_1_std_qfall*vdd + 0.5*1.15e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_inv_1_half_lh trig v(sg13g2_inv_1_half_in) val='vdd/2' fall=3 targ v(sg13g2_inv_1_half_out) val='vdd/2' rise=3
+.meas tran sg13g2_inv_1_half_hl trig v(sg13g2_inv_1_half_in) val='vdd/2' rise=3 targ v(sg13g2_inv_1_half_out) val='vdd/2' fall=3
+.meas tran sg13g2_inv_1_mismatch_half_ps param='(sg13g2_inv_1_half_lh-sg13g2_inv_1_half_hl)*1e12'
+.meas tran sg13g2_inv_1_double_lh trig v(sg13g2_inv_1_double_in) val='vdd/2' fall=3 targ v(sg13g2_inv_1_double_out) val='vdd/2' rise=3
+.meas tran sg13g2_inv_1_double_hl trig v(sg13g2_inv_1_double_in) val='vdd/2' rise=3 targ v(sg13g2_inv_1_double_out) val='vdd/2' fall=3
+.meas tran sg13g2_inv_1_mismatch_double_ps param='(sg13g2_inv_1_double_lh-sg13g2_inv_1_double_hl)*1e12'
+.meas tran spx_inv_4_std_lh trig v(spx_inv_4_std_in) val='vdd/2' fall=3 targ v(spx_inv_4_std_out) val='vdd/2' rise=3
+.meas tran spx_inv_4_std_hl trig v(spx_inv_4_std_in) val='vdd/2' rise=3 targ v(spx_inv_4_std_out) val='vdd/2' fall=3
+.meas tran spx_inv_4_mismatch_ps param='(spx_inv_4_std_lh-spx_inv_4_std_hl)*1e12'
+.meas tran spx_inv_4_tplh_ps param='spx_inv_4_std_lh*1e12'
+.meas tran spx_inv_4_tphl_ps param='spx_inv_4_std_hl*1e12'
+.meas tran spx_inv_4_std_qrise integ i(vspx_inv_4_std) from=2100p to=2600p
+.meas tran spx_inv_4_std_qfall integ i(vspx_inv_4_std) from=2600p to=3100p
+.meas tran spx_inv_4_erise_fj param='(-spx_inv_4_std_qrise*vdd - 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran spx_inv_4_efall_fj param='(-spx_inv_4_std_qfall*vdd + 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran spx_inv_4_half_lh trig v(spx_inv_4_half_in) val='vdd/2' fall=3 targ v(spx_inv_4_half_out) val='vdd/2' rise=3
+.meas tran spx_inv_4_half_hl trig v(spx_inv_4_half_in) val='vdd/2' rise=3 targ v(spx_inv_4_half_out) val='vdd/2' fall=3
+.meas tran spx_inv_4_mismatch_half_ps param='(spx_inv_4_half_lh-spx_inv_4_half_hl)*1e12'
+.meas tran spx_inv_4_double_lh trig v(spx_inv_4_double_in) val='vdd/2' fall=3 targ v(spx_inv_4_double_out) val='vdd/2' rise=3
+.meas tran spx_inv_4_double_hl trig v(spx_inv_4_double_in) val='vdd/2' rise=3 targ v(spx_inv_4_double_out) val='vdd/2' fall=3
+.meas tran spx_inv_4_mismatch_double_ps param='(spx_inv_4_double_lh-spx_inv_4_double_hl)*1e12'
+.meas tran sg13g2_inv_4_std_lh trig v(sg13g2_inv_4_std_in) val='vdd/2' fall=3 targ v(sg13g2_inv_4_std_out) val='vdd/2' rise=3
+.meas tran sg13g2_inv_4_std_hl trig v(sg13g2_inv_4_std_in) val='vdd/2' rise=3 targ v(sg13g2_inv_4_std_out) val='vdd/2' fall=3
+.meas tran sg13g2_inv_4_mismatch_ps param='(sg13g2_inv_4_std_lh-sg13g2_inv_4_std_hl)*1e12'
+.meas tran sg13g2_inv_4_tplh_ps param='sg13g2_inv_4_std_lh*1e12'
+.meas tran sg13g2_inv_4_tphl_ps param='sg13g2_inv_4_std_hl*1e12'
+.meas tran sg13g2_inv_4_std_qrise integ i(vsg13g2_inv_4_std) from=2100p to=2600p
+.meas tran sg13g2_inv_4_std_qfall integ i(vsg13g2_inv_4_std) from=2600p to=3100p
+.meas tran sg13g2_inv_4_erise_fj param='(-sg13g2_inv_4_std_qrise*vdd - 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_inv_4_efall_fj param='(-sg13g2_inv_4_std_qfall*vdd + 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_inv_4_half_lh trig v(sg13g2_inv_4_half_in) val='vdd/2' fall=3 targ v(sg13g2_inv_4_half_out) val='vdd/2' rise=3
+.meas tran sg13g2_inv_4_half_hl trig v(sg13g2_inv_4_half_in) val='vdd/2' rise=3 targ v(sg13g2_inv_4_half_out) val='vdd/2' fall=3
+.meas tran sg13g2_inv_4_mismatch_half_ps param='(sg13g2_inv_4_half_lh-sg13g2_inv_4_half_hl)*1e12'
+.meas tran sg13g2_inv_4_double_lh trig v(sg13g2_inv_4_double_in) val='vdd/2' fall=3 targ v(sg13g2_inv_4_double_out) val='vdd/2' rise=3
+.meas tran sg13g2_inv_4_double_hl trig v(sg13g2_inv_4_double_in) val='vdd/2' rise=3 targ v(sg13g2_inv_4_double_out) val='vdd/2' fall=3
+.meas tran sg13g2_inv_4_mismatch_double_ps param='(sg13g2_inv_4_double_lh-sg13g2_inv_4_double_hl)*1e12'
+.meas tran spx_buf_2_std_lh trig v(spx_buf_2_std_in) val='vdd/2' rise=3 targ v(spx_buf_2_std_out) val='vdd/2' rise=3
+.meas tran spx_buf_2_std_hl trig v(spx_buf_2_std_in) val='vdd/2' fall=3 targ v(spx_buf_2_std_out) val='vdd/2' fall=3
+.meas tran spx_buf_2_mismatch_ps param='(spx_buf_2_std_lh-spx_buf_2_std_hl)*1e12'
+.meas tran spx_buf_2_tplh_ps param='spx_buf_2_std_lh*1e12'
+.meas tran spx_buf_2_tphl_ps param='spx_buf_2_std_hl*1e12'
+.meas tran spx_buf_2_std_qrise integ i(vspx_buf_2_std) from=2100p to=2600p
+.meas tran spx_buf_2_std_qfall integ i(vspx_buf_2_std) from=2600p to=3100p
+.meas tran spx_buf_2_erise_fj param='(-spx_buf_2_std_qrise*vdd - 0.5*2.27e-14*vdd*vdd)*1e15'
+.meas tran spx_buf_2_efall_fj param='(-spx_buf_2_std_qfall*vdd + 0.5*2.27e-14*vdd*vdd)*1e15'
+.meas tran spx_buf_2_half_lh trig v(spx_buf_2_half_in) val='vdd/2' rise=3 targ v(spx_buf_2_half_out) val='vdd/2' rise=3
+.meas tran spx_buf_2_half_hl trig v(spx_buf_2_half_in) val='vdd/2' fall=3 targ v(spx_buf_2_half_out) val='vdd/2' fall=3
+.meas tran spx_buf_2_mismatch_half_ps param='(spx_buf_2_half_lh-spx_buf_2_half_hl)*1e12'
+.meas tran spx_buf_2_double_lh trig v(spx_buf_2_double_in) val='vdd/2' rise=3 targ v(spx_buf_2_double_out) val='vdd/2' rise=3
+.meas tran spx_buf_2_double_hl trig v(spx_buf_2_double_in) val='vdd/2' fall=3 targ v(spx_buf_2_double_out) val='vdd/2' fall=3
+.meas tran spx_buf_2_mismatch_double_ps param='(spx_buf_2_double_lh-spx_buf_2_double_hl)*1e12'
+.meas tran sg13g2_buf_2_std_lh trig v(sg13g2_buf_2_std_in) val='vdd/2' rise=3 targ v(sg13g2_buf_2_std_out) val='vdd/2' rise=3
+.meas tran sg13g2_buf_2_std_hl trig v(sg13g2_buf_2_std_in) val='vdd/2' fall=3 targ v(sg13g2_buf_2_std_out) val='vdd/2' fall=3
+.meas tran sg13g2_buf_2_mismatch_ps param='(sg13g2_buf_2_std_lh-sg13g2_buf_2_std_hl)*1e12'
+.meas tran sg13g2_buf_2_tplh_ps param='sg13g2_buf_2_std_lh*1e12'
+.meas tran sg13g2_buf_2_tphl_ps param='sg13g2_buf_2_std_hl*1e12'
+.meas tran sg13g2_buf_2_std_qrise integ i(vsg13g2_buf_2_std) from=2100p to=2600p
+.meas tran sg13g2_buf_2_std_qfall integ i(vsg13g2_buf_2_std) from=2600p to=3100p
+.meas tran sg13g2_buf_2_erise_fj param='(-sg13g2_buf_2_std_qrise*vdd - 0.5*2.27e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_buf_2_efall_fj param='(-sg13g2_buf_2_std_qfall*vdd + 0.5*2.27e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_buf_2_half_lh trig v(sg13g2_buf_2_half_in) val='vdd/2' rise=3 targ v(sg13g2_buf_2_half_out) val='vdd/2' rise=3
+.meas tran sg13g2_buf_2_half_hl trig v(sg13g2_buf_2_half_in) val='vdd/2' fall=3 targ v(sg13g2_buf_2_half_out) val='vdd/2' fall=3
+.meas tran sg13g2_buf_2_mismatch_half_ps param='(sg13g2_buf_2_half_lh-sg13g2_buf_2_half_hl)*1e12'
+.meas tran sg13g2_buf_2_double_lh trig v(sg13g2_buf_2_double_in) val='vdd/2' rise=3 targ v(sg13g2_buf_2_double_out) val='vdd/2' rise=3
+.meas tran sg13g2_buf_2_double_hl trig v(sg13g2_buf_2_double_in) val='vdd/2' fall=3 targ v(sg13g2_buf_2_double_out) val='vdd/2' fall=3
+.meas tran sg13g2_buf_2_mismatch_double_ps param='(sg13g2_buf_2_double_lh-sg13g2_buf_2_double_hl)*1e12'
+.meas tran spx_clkbuf_4_std_lh trig v(spx_clkbuf_4_std_in) val='vdd/2' rise=3 targ v(spx_clkbuf_4_std_out) val='vdd/2' rise=3
+.meas tran spx_clkbuf_4_std_hl trig v(spx_clkbuf_4_std_in) val='vdd/2' fall=3 targ v(spx_clkbuf_4_std_out) val='vdd/2' fall=3
+.meas tran spx_clkbuf_4_mismatch_ps param='(spx_clkbuf_4_std_lh-spx_clkbuf_4_std_hl)*1e12'
+.meas tran spx_clkbuf_4_tplh_ps param='spx_clkbuf_4_std_lh*1e12'
+.meas tran spx_clkbuf_4_tphl_ps param='spx_clkbuf_4_std_hl*1e12'
+.meas tran spx_clkbuf_4_std_qrise integ i(vspx_clkbuf_4_std) from=2100p to=2600p
+.meas tran spx_clkbuf_4_std_qfall integ i(vspx_clkbuf_4_std) from=2600p to=3100p
+.meas tran spx_clkbuf_4_erise_fj param='(-spx_clkbuf_4_std_qrise*vdd - 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran spx_clkbuf_4_efall_fj param='(-spx_clkbuf_4_std_qfall*vdd + 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran spx_clkbuf_4_half_lh trig v(spx_clkbuf_4_half_in) val='vdd/2' rise=3 targ v(spx_clkbuf_4_half_out) val='vdd/2' rise=3
+.meas tran spx_clkbuf_4_half_hl trig v(spx_clkbuf_4_half_in) val='vdd/2' fall=3 targ v(spx_clkbuf_4_half_out) val='vdd/2' fall=3
+.meas tran spx_clkbuf_4_mismatch_half_ps param='(spx_clkbuf_4_half_lh-spx_clkbuf_4_half_hl)*1e12'
+.meas tran spx_clkbuf_4_double_lh trig v(spx_clkbuf_4_double_in) val='vdd/2' rise=3 targ v(spx_clkbuf_4_double_out) val='vdd/2' rise=3
+.meas tran spx_clkbuf_4_double_hl trig v(spx_clkbuf_4_double_in) val='vdd/2' fall=3 targ v(spx_clkbuf_4_double_out) val='vdd/2' fall=3
+.meas tran spx_clkbuf_4_mismatch_double_ps param='(spx_clkbuf_4_double_lh-spx_clkbuf_4_double_hl)*1e12'
+.meas tran sg13g2_buf_4_std_lh trig v(sg13g2_buf_4_std_in) val='vdd/2' rise=3 targ v(sg13g2_buf_4_std_out) val='vdd/2' rise=3
+.meas tran sg13g2_buf_4_std_hl trig v(sg13g2_buf_4_std_in) val='vdd/2' fall=3 targ v(sg13g2_buf_4_std_out) val='vdd/2' fall=3
+.meas tran sg13g2_buf_4_mismatch_ps param='(sg13g2_buf_4_std_lh-sg13g2_buf_4_std_hl)*1e12'
+.meas tran sg13g2_buf_4_tplh_ps param='sg13g2_buf_4_std_lh*1e12'
+.meas tran sg13g2_buf_4_tphl_ps param='sg13g2_buf_4_std_hl*1e12'
+.meas tran sg13g2_buf_4_std_qrise integ i(vsg13g2_buf_4_std) from=2100p to=2600p
+.meas tran sg13g2_buf_4_std_qfall integ i(vsg13g2_buf_4_std) from=2600p to=3100p
+.meas tran sg13g2_buf_4_erise_fj param='(-sg13g2_buf_4_std_qrise*vdd - 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_buf_4_efall_fj param='(-sg13g2_buf_4_std_qfall*vdd + 0.5*4.49e-14*vdd*vdd)*1e15'
+.meas tran sg13g2_buf_4_half_lh trig v(sg13g2_buf_4_half_in) val='vdd/2' rise=3 targ v(sg13g2_buf_4_half_out) val='vdd/2' rise=3
+.meas tran sg13g2_buf_4_half_hl trig v(sg13g2_buf_4_half_in) val='vdd/2' fall=3 targ v(sg13g2_buf_4_half_out) val='vdd/2' fall=3
+.meas tran sg13g2_buf_4_mismatch_half_ps param='(sg13g2_buf_4_half_lh-sg13g2_buf_4_half_hl)*1e12'
+.meas tran sg13g2_buf_4_double_lh trig v(sg13g2_buf_4_double_in) val='vdd/2' rise=3 targ v(sg13g2_buf_4_double_out) val='vdd/2' rise=3
+.meas tran sg13g2_buf_4_double_hl trig v(sg13g2_buf_4_double_in) val='vdd/2' fall=3 targ v(sg13g2_buf_4_double_out) val='vdd/2' fall=3
+.meas tran sg13g2_buf_4_mismatch_double_ps param='(sg13g2_buf_4_double_lh-sg13g2_buf_4_double_hl)*1e12'
+.end

@@ -1,0 +1,256 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import symbolic
+
+# standard load of each drive: four times the input capacitance of the kit's inverter of that drive
+STANDARD_LOAD = {1: 11.5, 2: 22.7, 4: 44.9, 8: 89.8, 16: 174.2}
+CENTRAL = {"spx_inv_1": "sg13g2_inv_1", "spx_inv_4": "sg13g2_inv_4",
+           "spx_buf_2": "sg13g2_buf_2", "spx_clkbuf_4": "sg13g2_buf_4"}
+LOADS = (("std", 1.0), ("half", 0.5), ("double", 2.0))
+CORNERS = {"typ_1p20V_25C": ("mos_tt", 1.20, 25), "slow_1p08V_125C": ("mos_ss", 1.08, 125)}
+
+PERIOD = 1e-9
+EDGE = 20e-12
+START = 0.1e-9
+CYCLE = 3
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple
+    drive: int
+
+    @property
+    def output(self):
+        return "Y" if "Y" in self.ports else "X"
+
+    @property
+    def inverting(self):
+        return self.output == "Y"
+
+    def instance(self, label, a, out, vdd="vdd"):
+        pins = {"A": a, self.output: out, "VDD": vdd, "VSS": "0"}
+        return f"x{label} {' '.join(pins[port] for port in self.ports)} {self.name}"
+
+
+def drive_of(name):
+    match = re.search(r"_(\d+)$", name)
+    if match is None or int(match.group(1)) not in STANDARD_LOAD:
+        raise BenchError(f"{name}: no drive strength with a standard load in its name")
+    return int(match.group(1))
+
+
+def spx_cell(name, cells="cells"):
+    template = symbolic.read_template(Path(cells) / f"{name}.sp")
+    return Cell(name, tuple(template.ports), drive_of(name))
+
+
+def kit_cell(name, pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    match = re.search(rf"^\.subckt {name} (.*)$", path.read_text(), re.M | re.I)
+    if match is None:
+        raise BenchError(f"{path} has no subcircuit {name}")
+    return Cell(name, tuple(match.group(1).split()), drive_of(name))
+
+
+def seconds(value):
+    return f"{value * 1e12:g}p"
+
+
+def clock(period):
+    high = period / 2 - EDGE
+    return f"vclock clock 0 pulse(0 {{vdd}} {seconds(START)} {seconds(EDGE)} {seconds(EDGE)} {seconds(high)} {seconds(period)})"
+
+
+def header(title, stop, step, reltol, period):
+    return [f"* {title}", "* written by span.benches (python -m span.benches); edit the generator, not this file",
+            f".options reltol={reltol:g}", "vsupply vdd 0 {vdd}", clock(period), "",
+            f".tran 1p {seconds(stop)} 0 {step}"]
+
+
+# balance bench
+
+def delay_lines(cell, prefix, node_in, node_out):
+    """tpLH and tpHL from the cell's input to its output, 50% to 50%, on cycle CYCLE."""
+    rise_in, fall_in = ("fall", "rise") if cell.inverting else ("rise", "fall")
+    return [f".meas tran {prefix}_lh trig v({node_in}) val='vdd/2' {rise_in}={CYCLE} "
+            f"targ v({node_out}) val='vdd/2' rise={CYCLE}",
+            f".meas tran {prefix}_hl trig v({node_in}) val='vdd/2' {fall_in}={CYCLE} "
+            f"targ v({node_out}) val='vdd/2' fall={CYCLE}"]
+
+
+def energy_lines(cell, prefix, supply, farads, period):
+    """Energy dissipated on each output edge: what the cell's own supply
+    gives over the half period of the edge, less the change of the energy
+    stored on the load capacitor. The output rises in the half period after
+    the clock rises, so the two halves make up a whole cycle."""
+    start = START + (CYCLE - 1) * period
+    middle, end = start + period / 2, start + period
+    stored = f"0.5*{farads:g}*vdd*vdd"
+    return [f".meas tran {prefix}_qrise integ i({supply}) from={seconds(start)} to={seconds(middle)}",
+            f".meas tran {prefix}_qfall integ i({supply}) from={seconds(middle)} to={seconds(end)}",
+            f".meas tran {cell.name}_erise_fj param='(-{prefix}_qrise*vdd - {stored})*1e15'",
+            f".meas tran {cell.name}_efall_fj param='(-{prefix}_qfall*vdd + {stored})*1e15'"]
+
+
+def balance(cells, period=PERIOD, step="5p", reltol=1e-3, load=None):
+    """Each cell driven by a copy of itself, loaded by a further copy and a
+    capacitor of its standard load, and of half and twice that capacitor.
+    The driving copy also carries the standard load, so that the input edge
+    is the one the cell gives itself in a chain. `load` replaces the standard
+    load of the cell under test only."""
+    lines = header("balance bench: tpLH - tpHL and edge energy of each cell driven by a copy of itself",
+                   START + (CYCLE + 0.5) * period, step, reltol, period)
+    body, measures = [], []
+    for cell in cells:
+        standard = STANDARD_LOAD[cell.drive] if load is None else load
+        body.append(f"* {cell.name}, standard load {standard:g} fF")
+        for label, factor in LOADS:
+            prefix = f"{cell.name}_{label}"
+            node_in, node_out, supply = f"{prefix}_in", f"{prefix}_out", f"v{prefix}"
+            farads = standard * factor * 1e-15
+            body += [cell.instance(f"{prefix}_drive", "clock", node_in),
+                     f"c{prefix}_drive {node_in} 0 {STANDARD_LOAD[cell.drive] * 1e-15:g}",
+                     f"{supply} {prefix}_vdd 0 {{vdd}}",
+                     cell.instance(f"{prefix}_dut", node_in, node_out, f"{prefix}_vdd"),
+                     cell.instance(f"{prefix}_load", node_out, f"{prefix}_end"),
+                     f"c{prefix} {node_out} 0 {farads:g}"]
+            measures += delay_lines(cell, prefix, node_in, node_out)
+            suffix = "" if label == "std" else f"_{label}"
+            measures.append(f".meas tran {cell.name}_mismatch{suffix}_ps param='({prefix}_lh-{prefix}_hl)*1e12'")
+            if label == "std":
+                measures += [f".meas tran {cell.name}_tplh_ps param='{prefix}_lh*1e12'",
+                             f".meas tran {cell.name}_tphl_ps param='{prefix}_hl*1e12'"]
+                measures += energy_lines(cell, prefix, supply, farads, period)
+        body.append("")
+    return "\n".join(lines[:6] + body + lines[6:] + measures + [".end"]) + "\n"
+
+
+# chain bench
+
+def duty_lines(name, node):
+    """High time of a node over one period, on cycle CYCLE, whichever level it starts at."""
+    rise, fall, again = f"{name}_rise", f"{name}_fall", f"{name}_again"
+    return [f".meas tran {rise} when v({node})='vdd/2' rise={CYCLE}",
+            f".meas tran {fall} when v({node})='vdd/2' fall={CYCLE}",
+            f".meas tran {again} when v({node})='vdd/2' rise={CYCLE + 1}",
+            f".meas tran {name} param='(({fall}>{rise}) ? ({fall}-{rise}) : ({fall}-{rise}+{again}-{rise}))/({again}-{rise})'"]
+
+
+def distortion_lines(name, first, last):
+    """Magnitude of the duty cycle of `last` less that of `first`, in percentage points."""
+    return (duty_lines(f"{name}_duty_in", first) + duty_lines(f"{name}_duty_out", last) +
+            [f".meas tran {name}_dcd_pct param='abs({name}_duty_out-{name}_duty_in)*100'"])
+
+
+def chain(cells, period=PERIOD, step="5p", reltol=1e-3, stages=4):
+    """One cell shapes the clock, then `stages` cells in series, each loaded
+    by the next cell and the capacitor of its standard load."""
+    lines = header("chain bench: duty-cycle distortion after four cells in series",
+                   START + (CYCLE + 1.6) * period, step, reltol, period)
+    body, measures = [], []
+    for cell in cells:
+        farads = STANDARD_LOAD[cell.drive] * 1e-15
+        nodes = ["clock"] + [f"{cell.name}_n{index}" for index in range(stages + 1)] + [f"{cell.name}_end"]
+        body.append(f"* {cell.name}, shaping cell then {stages} in series")
+        for index in range(stages + 2):
+            body.append(cell.instance(f"{cell.name}_{index}", nodes[index], nodes[index + 1]))
+            if index <= stages:
+                body.append(f"c{cell.name}_{index} {nodes[index + 1]} 0 {farads:g}")
+        body.append("")
+        measures += distortion_lines(cell.name, nodes[1], nodes[stages + 1])
+    return "\n".join(lines[:6] + body + lines[6:] + measures + [".end"]) + "\n"
+
+
+# standalone runs, outside signoff
+
+def standalone(deck, netlists, corner):
+    """The deck with the kit's models, the corner's temperature and supply,
+    and the cells' netlists, as signoff would supply them."""
+    model, vdd, temp = CORNERS[corner]
+    lines = deck.splitlines()
+    supplied = [f".lib cornerMOSlv.lib {model}", f".temp {temp}", f".param vdd={vdd}"]
+    supplied += [f".include {Path(path).resolve()}" for path in netlists]
+    return "\n".join(lines[:1] + supplied + lines[1:]) + "\n"
+
+
+def run(deck, folder):
+    """Run ngspice on one deck in its own folder, one thread, and return the
+    figures it printed. A run that fails raises."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=environment, timeout=600)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} in {folder}")
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            figures[match.group(1).lower()] = match.group(2)
+    return figures
+
+
+def number(figures, name):
+    """A printed figure as a number; a failed or missing measurement raises."""
+    text = figures.get(name.lower())
+    if text is None:
+        raise BenchError(f"{name} was not printed")
+    try:
+        return float(text)
+    except ValueError:
+        raise BenchError(f"{name} = {text}") from None
+
+
+# committed decks
+
+def decks(cells_folder="cells", pdk_root=None):
+    cells = []
+    for name, kit in CENTRAL.items():
+        cells += [spx_cell(name, cells_folder), kit_cell(kit, pdk_root)]
+    # the same balance bench at a 1 ps step and reltol 1e-4, to show what the coarser settings cost
+    fine = [cell for cell in cells if cell.name in ("spx_inv_1", "spx_clkbuf_4")]
+    return {"balance.sp": balance(cells), "chain.sp": chain(cells),
+            "balance_fine.sp": balance(fine, step="1p", reltol=1e-4)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m span.benches", description="write the bench decks")
+    parser.add_argument("--out", default="benches")
+    parser.add_argument("--cells", default="cells")
+    arguments = parser.parse_args(argv)
+    try:
+        written = decks(arguments.cells)
+    except (ValueError, OSError) as error:
+        print(f"span.benches: {error}", file=sys.stderr)
+        return 1
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    for name, text in written.items():
+        (Path(arguments.out) / name).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
