@@ -224,6 +224,48 @@ def number(figures, name):
         raise BenchError(f"{name} = {text}") from None
 
 
+# tables for the manual
+
+def logged(path):
+    """Figures that a deck printed into a signoff run log."""
+    figures = {}
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            figures[match.group(1).lower()] = match.group(2)
+    return figures
+
+
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {entry}" for entry in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def tables(folder, names):
+    """The measured figures of one signoff run folder (build/signoff/spx)."""
+    corners = list(CORNERS)
+    found = {(bench, corner): logged(Path(folder) / "spec" / bench / corner / "run.log")
+             for bench in ("balance", "chain") for corner in corners}
+
+    def value(bench, corner, name, digits=1):
+        return f"{number(found[bench, corner], name):.{digits}f}"
+
+    short = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
+    mismatch = [[name] + [value("balance", corner, f"{name}_mismatch{suffix}_ps")
+                          for corner in corners for suffix in ("_half", "", "_double")] for name in names]
+    edges = [[name] + [value("balance", corner, f"{name}_{figure}")
+                       for corner in corners for figure in ("tplh_ps", "tphl_ps", "erise_fj", "efall_fj")]
+             for name in names]
+    chain = [[name] + [value("chain", corner, f"{name}_dcd_pct", 2) for corner in corners] for name in names]
+    return "\n".join([
+        list_table(["cell"] + [f"{short[corner]} {load}" for corner in corners for load in ("0.5x", "1x", "2x")], mismatch),
+        list_table(["cell"] + [f"{short[corner]} {figure}" for corner in corners
+                               for figure in ("tpLH (ps)", "tpHL (ps)", "Erise (fJ)", "Efall (fJ)")], edges),
+        list_table(["cell"] + [f"{short[corner]} (points)" for corner in corners], chain)])
+
+
 # committed decks
 
 def decks(cells_folder="cells", pdk_root=None):
@@ -240,8 +282,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m span.benches", description="write the bench decks")
     parser.add_argument("--out", default="benches")
     parser.add_argument("--cells", default="cells")
+    parser.add_argument("--table", metavar="RUN", help="print the measured figures of a signoff run folder, write nothing")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.table:
+            names = [name for pair in CENTRAL.items() for name in pair]
+            print(tables(arguments.table, names), end="")
+            return 0
         written = decks(arguments.cells)
     except (ValueError, OSError) as error:
         print(f"span.benches: {error}", file=sys.stderr)

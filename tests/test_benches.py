@@ -104,3 +104,33 @@ def test_unprinted_figure_fails():
 def test_cell_without_a_standard_load_fails():
     with pytest.raises(benches.BenchError, match="no drive strength"):
         benches.drive_of("spx_inv_3")
+
+
+# tables for the manual
+
+def run_folder(root, text):
+    for bench in ("balance", "chain"):
+        for corner in benches.CORNERS:
+            folder = root / "spec" / bench / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(text)
+    return root
+
+
+def test_table_reads_the_run_logs(tmp_path):
+    lines = [f"spx_inv_1_mismatch{suffix}_ps= {value}" for suffix, value in (("_half", "-3.8"), ("", "-2.6"), ("_double", "1.8"))]
+    lines += ["spx_inv_1_tplh_ps = 55.8", "spx_inv_1_tphl_ps = 51.1", "spx_inv_1_erise_fj = 17.1",
+              "spx_inv_1_efall_fj = 8.1", "spx_inv_1_dcd_pct = 0.21"]
+    text = benches.tables(run_folder(tmp_path, "\n".join(lines) + "\n"), ["spx_inv_1"])
+    assert "     - -3.8\n     - -2.6\n     - 1.8\n" in text
+    assert "     - 0.21\n" in text
+
+
+def test_table_with_a_failed_figure_fails(tmp_path):
+    with pytest.raises(benches.BenchError, match="spx_inv_1_mismatch_half_ps = failed"):
+        benches.tables(run_folder(tmp_path, "spx_inv_1_mismatch_half_ps = failed\n"), ["spx_inv_1"])
+
+
+def test_table_without_a_run_fails(tmp_path):
+    with pytest.raises(OSError):
+        benches.tables(tmp_path, ["spx_inv_1"])
