@@ -170,12 +170,6 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      -
      -
      - 3.84
-     -
-   * - -0.33
-     - range low end
-     -
-     -
-     -
      - 4.80
    * - -0.13
      - window low edge -10 nm
@@ -201,19 +195,19 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      -
      -
      - 4.80
-   * - -0.04
+   * - -0.06
      - window low edge -10 nm
      -
      -
      -
      - 4.32
-   * - -0.03
+   * - -0.05
      - window low edge
      -
      -
      -
      - 3.84
-   * - -0.02
+   * - -0.04
      - window low edge +10 nm
      -
      -
@@ -237,19 +231,19 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 3.36
      - 3.36
      -
-   * - +0.30
+   * - +0.27
      - window high edge -10 nm
      -
      -
      -
      - 3.84
-   * - +0.31
+   * - +0.28
      - window high edge
      -
      -
      -
      - 3.84
-   * - +0.32
+   * - +0.29
      - window high edge +10 nm
      -
      -
@@ -267,9 +261,21 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 3.84
      -
      -
+   * - +0.81
+     - highest shift under the well ceiling
+     -
+     -
+     -
+     - 4.80
    * - +0.82
      - range high end
      - refused (NBL.b)
      - refused (NBL.b)
      -
-     - 4.80
+     -
+   * - +0.84
+     - range high end
+     -
+     -
+     -
+     - refused (NBL.b)
