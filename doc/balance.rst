@@ -1,18 +1,279 @@
 Balance and edge benches
 ========================
 
-This page states the rules that the balance sweep and the edge benches must follow. Neither is built yet. Each rule below that came from the second design review is an open item of ``signoff/pending``.
+Two benches measure what the library exists for, the balance of the rising and falling edges of each cell as it is drawn. Both are plain ngspice decks written by ``python -m span.benches`` into ``benches/``, and ``signoff`` runs them on the extracted netlists of the cells at the typical corner (tt, 1.20 V, 25 °C) and the slow corner (ss, 1.08 V, 125 °C). The nearest kit cells are instantiated in the same decks, and ``signoff`` extracts them from the kit's layout in the same way.
+
+Benches
+-------
+
+An ideal 1 GHz clock with 20 ps edges and a 50% duty cycle drives every circuit, and every figure is taken on its third cycle. Every stage drives the next cell and a capacitor of the standard load of its drive, which is four times the input capacitance of the kit's inverter of that drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - drive
+     - 1
+     - 2
+     - 4
+     - 8
+     - 16
+   * - standard load (fF)
+     - 11.5
+     - 22.7
+     - 44.9
+     - 89.8
+     - 174.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - stage
+     - input
+     - load
+   * - balance
+     - driving copy
+     - clock
+     - cell under test and the standard load
+   * - balance
+     - cell under test, own supply
+     - driving copy
+     - a further copy and 0.5, 1 or 2 times the standard load
+   * - chain
+     - shaping copy
+     - clock
+     - first stage and the standard load
+   * - chain
+     - stages 1 to 4
+     - previous stage
+     - next cell and the standard load
+
+The driving copy carries the standard load, so that the input edge of the cell under test is the edge that the cell gives itself in a chain. A copy that drives nothing gives a sharper edge and another mismatch. spx_clkbuf_4 was first sized on such a bench and gave 1.6 and 2.3 points in the chain. The figures below are printed by the decks. Transients use a 5 ps maximum step and reltol 1e-3, and every run has ``set num_threads=1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - NAME_mismatch_ps
+     - ps
+     - tpLH − tpHL of the cell under test at the standard load, with its sign, 50% of its input to 50% of its output
+   * - NAME_mismatch_half_ps, NAME_mismatch_double_ps
+     - ps
+     - the same at half and at twice the standard load
+   * - NAME_tplh_ps, NAME_tphl_ps
+     - ps
+     - delay of the rising and of the falling output at the standard load
+   * - NAME_erise_fj, NAME_efall_fj
+     - fJ
+     - energy dissipated on each output edge: the energy that the cell's own supply gives over the half period of the edge, less the change of ½CV² on the load capacitor
+   * - NAME_dcd_pct
+     - points
+     - magnitude of the duty cycle after stage 4 less the duty cycle after the shaping copy, at each corner
+
+The output rises in the half period after the clock rises and falls in the other half, so the two edge energies add up to the energy of a whole cycle. The falling edge carries the energy stored on the load, which it dissipates, so the ED product of a sweep point weighs both edges. The duty-cycle figure is a magnitude at each corner before any worst corner is taken, because a signed figure passes a maximum at any negative value.
+
+Measured figures
+----------------
+
+The tables come from ``signoff run signoff/spx.toml`` on commit 71859b2, printed by ``python -m span.benches --table build/signoff/spx``. Every cell is at ΔW = 0. Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ 0.5x
+     - typ 1x
+     - typ 2x
+     - slow 0.5x
+     - slow 1x
+     - slow 2x
+   * - spx_inv_1
+     - -3.8
+     - -2.6
+     - 1.8
+     - -6.2
+     - -5.3
+     - 1.5
+   * - sg13g2_inv_1
+     - -3.8
+     - -2.6
+     - 1.8
+     - -6.2
+     - -5.2
+     - 1.4
+   * - spx_inv_4
+     - -3.6
+     - -2.4
+     - 1.9
+     - -5.9
+     - -4.9
+     - 1.1
+   * - sg13g2_inv_4
+     - -3.6
+     - -2.5
+     - 1.9
+     - -5.9
+     - -5.0
+     - 1.2
+   * - spx_buf_2
+     - 4.1
+     - 6.4
+     - 12.3
+     - 6.4
+     - 8.9
+     - 17.0
+   * - sg13g2_buf_2
+     - 3.6
+     - 5.8
+     - 11.5
+     - 5.7
+     - 8.1
+     - 16.2
+   * - spx_clkbuf_4
+     - -0.3
+     - -0.5
+     - 0.6
+     - 0.6
+     - -0.6
+     - -0.6
+   * - sg13g2_buf_4
+     - 19.8
+     - 22.4
+     - 28.3
+     - 31.7
+     - 34.9
+     - 44.9
+Delays and edge energies at the standard load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ tpLH (ps)
+     - typ tpHL (ps)
+     - typ Erise (fJ)
+     - typ Efall (fJ)
+     - slow tpLH (ps)
+     - slow tpHL (ps)
+     - slow Erise (fJ)
+     - slow Efall (fJ)
+   * - spx_inv_1
+     - 74.0
+     - 76.6
+     - 16.9
+     - 7.9
+     - 119.6
+     - 124.9
+     - 13.5
+     - 6.5
+   * - sg13g2_inv_1
+     - 73.4
+     - 76.0
+     - 16.7
+     - 7.9
+     - 118.7
+     - 124.0
+     - 13.3
+     - 6.5
+   * - spx_inv_4
+     - 70.0
+     - 72.4
+     - 63.8
+     - 30.1
+     - 112.8
+     - 117.8
+     - 50.8
+     - 24.7
+   * - sg13g2_inv_4
+     - 70.5
+     - 73.0
+     - 64.8
+     - 30.0
+     - 113.8
+     - 118.7
+     - 51.6
+     - 24.6
+   * - spx_buf_2
+     - 109.9
+     - 103.4
+     - 27.5
+     - 27.5
+     - 176.8
+     - 167.9
+     - 21.8
+     - 22.4
+   * - sg13g2_buf_2
+     - 114.6
+     - 108.8
+     - 28.6
+     - 28.3
+     - 184.7
+     - 176.6
+     - 22.5
+     - 23.3
+   * - spx_clkbuf_4
+     - 127.1
+     - 127.6
+     - 50.7
+     - 50.7
+     - 204.9
+     - 205.5
+     - 39.1
+     - 42.5
+   * - sg13g2_buf_4
+     - 125.9
+     - 103.5
+     - 51.3
+     - 52.7
+     - 202.2
+     - 167.3
+     - 39.2
+     - 44.4
+Duty-cycle distortion after four cells in series, in points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ (points)
+     - slow (points)
+   * - spx_inv_1
+     - 0.21
+     - 0.31
+   * - sg13g2_inv_1
+     - 0.20
+     - 0.31
+   * - spx_inv_4
+     - 0.19
+     - 0.28
+   * - sg13g2_inv_4
+     - 0.19
+     - 0.29
+   * - spx_buf_2
+     - 2.57
+     - 3.58
+   * - sg13g2_buf_2
+     - 2.32
+     - 3.26
+   * - spx_clkbuf_4
+     - 0.18
+     - 0.24
+   * - sg13g2_buf_4
+     - 8.97
+     - 14.10
+
+spx_inv_1 and spx_inv_4 have the kit's finger widths. Their mismatch agrees with that of sg13g2_inv_1 and sg13g2_inv_4 within 0.1 ps, and their delays within 1 ps. At the slow corner an inverter's mismatch moves from about -6 ps at half the load to about +1.5 ps at twice it, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths and, like sg13g2_buf_2, loses 2.6 and 3.6 points over four stages, above the 2.0 points of its stretch row. spx_clkbuf_4 stays within 0.62 ps of balance at every load and corner, with its rising edge within 3 ps of that of sg13g2_buf_4, and moves the duty cycle by 0.18 and 0.24 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points.
+
+Step and tolerance
+------------------
+
+``signoff sim signoff/spx.toml balance_fine`` runs the balance bench of spx_inv_1 and spx_clkbuf_4 with a 1 ps maximum step and reltol 1e-4 (``benches/balance_fine.sp``). On commit 71859b2 it moved every delay by less than 0.05 ps and every mismatch by less than 0.04 ps from the figures above, at both corners, and took about three times as long for each cell.
 
 Choice of ΔW
 ------------
 
-Every point of the sweep is generated, extracted and simulated at the typical and slow corners, with the cell driven by a copy of itself and loaded by its standard load.
+Every point of the sweep is generated, extracted and simulated with the balance bench at the typical and slow corners.
 
-Every cell is scored by its worst-corner edge mismatch, the larger over the two corners of the magnitude of tpLH − tpHL. The ED product only chooses among the points whose mismatch lies within the tolerance of the best point. Scoring inverters and plain buffers by ED alone would pick a P/N ratio near the square root of the mobility ratio and leave tpLH well above tpHL (``miss:balance_score_inverters``).
-
-Clock buffers are scored on their worst mismatch at 0.5, 1 and 2 times the standard load, and these three figures are reported with the chosen point. Two stages that share one shift cancel their imbalance at one load only, so a point balanced at the standard load alone is not enough (``miss:clkbuf_load_range``). The locked specification rows stay at the standard load.
-
-Chain bench
------------
-
-The chain bench reports NAME_dcd_pct as the magnitude of the output duty cycle less the input duty cycle, in percentage points, taken at each corner before the worst corner is chosen. A signed figure would pass a maximum at any negative value, and a worst corner taken before the magnitude would hide a large negative corner behind a small positive one. The bench's own test drives it with distortion of both signs (``miss:dcd_magnitude``).
+Every cell is scored by its worst edge mismatch, the largest magnitude of tpLH − tpHL over the two corners and the three loads. The ED product only chooses among the points whose mismatch lies within the tolerance of the best point. Scoring inverters and plain buffers by ED alone would pick a P/N ratio near the square root of the mobility ratio and leave tpLH well above tpHL (``miss:balance_score_inverters``). Two stages that share one shift cancel their imbalance at one load only, so a point balanced at the standard load alone is not enough (``miss:clkbuf_load_range``). The locked specification rows stay at the standard load.

@@ -29,7 +29,7 @@ First review
      - Per-edge energy drawn from VDD made the ED product ignore the falling edge.
      - high
      - The energy of an edge is the energy from VDD less the change of the ½CV² stored on the load.
-     - Not covered. The balance sweep is not built (``library:study:balance_search``).
+     - The balance bench prints the energy of each edge (``benches/balance.sp``, written by ``span.benches``). ``tests/test_benches.py::test_edge_energy_of_a_large_load`` drives 100 fF from spx_inv_1 at the typical corner and checks each edge within 15% of ½CV² (72 fJ) and the two edges against the whole cycle within 1%. The sweep that uses the energies is not built yet (``library:study:balance_search``).
    * - 4
      - Liberty fall power subtracted a CV² that VDD never supplied.
      - high
@@ -82,7 +82,7 @@ Second review
      - A duty-cycle distortion reported with its sign passes a ``max`` row at any negative value.
      - high
      - The chain bench reports the magnitude of output duty minus input duty at each corner, before any maximum is taken, and its test uses both signs.
-     - Not built yet. Listed as ``miss:dcd_magnitude``.
+     - The chain bench prints the magnitude at each corner (``benches/chain.sp``). ``tests/test_benches.py::test_distortion_is_a_magnitude`` feeds it ideal sources with 47% and 53% against 50%, in both orders and from both starting levels, and expects 3.0 points each time and 0 for 50%.
    * - 12
      - A clock buffer can be balanced at the standard load by cancellation between its two stages and still be unbalanced at other loads.
      - medium

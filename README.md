@@ -31,6 +31,8 @@ The widths below are those printed by `span build` in `make cells` at the commit
 
 The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for every cell. The buffers keep their two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs spx_buf_2 one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
 
+spx_clkbuf_4 is sized for balance at ΔW = 0: two-stage clock buffers cannot null their edge mismatch with the shift alone, because both stages share it. `doc/balance.rst` gives the edge mismatch, delays, edge energies and four-stage duty-cycle distortion of every cell beside the nearest kit cell, from a named `signoff run`.
+
 ## Reference cases
 
 The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2_1x.sym`, together with its mirror image and two copies of spx_inv_4 with one wider finger. They are not library cells. `signoff/cases.toml` signs them off at ΔW = -0.12, 0 and +0.22 um for the NAND2 and at ΔW = 0 for the inverters, and CI runs it with the kit's KLayout LVS. `doc/generator.rst` describes how the NAND2's input wire leaves its poly column.
@@ -42,6 +44,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 | `span/` | the generator |
 | `cells/` | symbolic sources (`.sym`), template netlists (`.sp`) and `deltaw.toml` |
 | `tech/` | rule table `sg13g2.rds` and library file `library.toml` |
+| `benches/` | the balance and chain benches, ngspice decks written by `python -m span.benches` and run by `signoff` (`doc/balance.rst`) |
 | `cdl/`, `lef/` | committed views, written by `make` |
 | `signoff/` | `spx.toml`, the locked `spx.limits.toml` and the open items in `pending` |
 | `tests/` | unit tests, with inputs written here in `cases/` and inputs taken from elsewhere in `fixtures/` |
