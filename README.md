@@ -31,7 +31,7 @@ The widths below are those printed by `span build` in `make cells` at the commit
 
 The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for every cell. The buffers keep their two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs spx_buf_2 one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
 
-spx_clkbuf_4 is sized for balance at ΔW = 0: two-stage clock buffers cannot null their edge mismatch with the shift alone, because both stages share it. `doc/balance.rst` gives the edge mismatch, delays, edge energies and four-stage duty-cycle distortion of every cell beside the nearest kit cell, from a named `signoff run`.
+spx_clkbuf_4 is sized for balance at ΔW = 0 over half to twice its standard load, because one shift moves both stages of a buffer and can null its mismatch at one load only. `doc/balance.rst` gives the edge mismatch, delays, edge energies and four-stage duty-cycle distortion of every cell beside the nearest kit cell, from a named `signoff run`.
 
 ## Reference cases
 
