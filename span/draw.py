@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 from . import devices, exceptions, grid
-from .compact import DIFFUSION, NMOS_LEVELS, PMOS_LEVELS, POLY_CONTACTS, RAIL_CONTACTS, CompactError, zone_of
+from .compact import DIFFUSION, NMOS_LEVELS, OFFSETS, PMOS_LEVELS, POLY_CONTACTS, RAIL_CONTACTS, CompactError, zone_of
 from .grid import nm, rule
 from .router import near
 
@@ -38,7 +38,7 @@ class Layout:
 
 
 def offset_of(contact):
-    return {"PLCONTV_OFFSETL": -1, "PLCONTV_OFFSETR": 1}.get(contact.kind, 0)
+    return OFFSETS.get(contact.kind, 0)
 
 
 def label(record):
