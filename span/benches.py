@@ -205,8 +205,13 @@ def run(deck, folder):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} in {folder}")
+    return printed(result.stdout)
+
+
+def printed(text):
+    """Figures that ngspice printed as "name = value", by lower-case name."""
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
         if match:
             figures[match.group(1).lower()] = match.group(2)
@@ -228,12 +233,7 @@ def number(figures, name):
 
 def logged(path):
     """Figures that a deck printed into a signoff run log."""
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if match:
-            figures[match.group(1).lower()] = match.group(2)
-    return figures
+    return printed(Path(path).read_text())
 
 
 def list_table(header, rows):

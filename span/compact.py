@@ -219,12 +219,12 @@ def free_ends(cell, nets):
     return result
 
 
-def zone_items(cell, nets, zone):
-    """Router segments and columns of one zone."""
+def zone_items(cell, nets, zone, free):
+    """Router segments and columns of one zone. `free` holds the free wire
+    ends, as (wire, level)."""
     segments = []
     columns = []
     flagged = offsets(cell)
-    free = free_ends(cell, nets)
     low_edge, high_edge = {"nmos": (NMOS_LEVELS[0], NMOS_LEVELS[1]),
                            "channel": (NMOS_LEVELS[1], PMOS_LEVELS[0]),
                            "pmos": (PMOS_LEVELS[0], PMOS_LEVELS[1])}[zone]
@@ -304,7 +304,8 @@ def compact(cell, template, rules, library, deltaw):
     rows = dict(zip(("nmos", "channel", "pmos"),
                     grid.device_rows(rules, library, min(nmos), min(pmos), deltaw, max(nmos), max(pmos))))
     result = Compacted(cell, template, deltaw, rows, nets)
-    result.free = {(zone_of(level), wire.values[0], level) for wire, level in free_ends(cell, nets)}
+    free = free_ends(cell, nets)
+    result.free = {(zone_of(level), wire.values[0], level) for wire, level in free}
 
     # real x grid from the leftmost metal column
     result.origin = min(device.values[0] for device in cell.devices) - 0.5
@@ -317,7 +318,7 @@ def compact(cell, template, rules, library, deltaw):
 
     for zone, outward in (("nmos", "low"), ("channel", "low"), ("pmos", "high")):
         row = rows[zone]
-        segments, columns = zone_items(cell, nets, zone)
+        segments, columns = zone_items(cell, nets, zone, free)
         try:
             tracks = router.assign(segments, columns, len(row.tracks), outward)
         except router.RouteError as error:
