@@ -340,7 +340,7 @@ class Drawing:
         for wire in self.verticals:
             others = [shape for shape in self.metal() if shape.net != wire.shape.net]
             if wire.free_low or wire.free_high:
-                trimmed = exceptions.free_ends(self.rules, wire.shape, wire.free_low, wire.free_high, others)
+                trimmed = exceptions.trim_free_ends(self.rules, wire.shape, wire.free_low, wire.free_high, others)
             else:
                 trimmed = exceptions.shorten_ends(self.rules, wire.shape, wire.bottom, wire.top, others)
             wire.shape = self.swap(wire.shape, trimmed)

@@ -105,7 +105,7 @@ def shorten_ends(rules, wire, keep_bottom, keep_top, metal):
     return trimmed
 
 
-def free_ends(rules, wire, free_low, free_high, metal):
+def trim_free_ends(rules, wire, free_low, free_high, metal):
     """Pull a free end of a vertical wire back from other metal, at most to
     the wire's other end, so that the space that applies holds. A wire cut
     short below M1.d grows at its fixed end instead."""

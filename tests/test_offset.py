@@ -4,7 +4,7 @@ from conftest import ROOT
 from mirror import mirror
 from span import cli, compact, draw, grid, symbolic
 from span.devices import box
-from span.exceptions import LayoutError, clearing_move, crowding, free_ends, gap, required_space, shifted
+from span.exceptions import LayoutError, clearing_move, crowding, gap, required_space, shifted, trim_free_ends
 from span.router import INSIDE, Column, RouteError, Segment, assign
 
 FIXTURE = ROOT / "tests" / "fixtures" / "nand2_1x.sym"
@@ -94,25 +94,25 @@ def test_crowding_just_past_the_limit(rule_table):
 def test_free_end_clears_a_contact_column(rule_table):
     column = box("Metal1", -130, 550, 130, 1150, "VSS")
     wire = box("Metal1", 175, 990, 335, 2000, "B")
-    trimmed = free_ends(rule_table, wire, True, False, [column])
+    trimmed = trim_free_ends(rule_table, wire, True, False, [column])
     # 45 nm apart sideways, so the end must rise sqrt(180^2 - 45^2) = 174.3 nm above the column
     assert (trimmed.bottom, trimmed.top) == (1150 + 175, 2000)
     assert gap(trimmed, column) >= 180
     # clearing the column leaves too little metal for M1.d, so the fixed end grows
     short = box("Metal1", 175, 990, 335, 1700, "B")
-    grown = free_ends(rule_table, short, True, False, [column])
+    grown = trim_free_ends(rule_table, short, True, False, [column])
     assert (grown.bottom, grown.top) == (1325, 1325 + 565)
     # a free top end is pulled down in the same way
     above = box("Metal1", -130, 2100, 130, 2600, "VDD")
-    assert free_ends(rule_table, wire, False, True, [above]).top == 2100 - 175
-    assert free_ends(rule_table, wire, False, True, [above]).bottom == 990
+    assert trim_free_ends(rule_table, wire, False, True, [above]).top == 2100 - 175
+    assert trim_free_ends(rule_table, wire, False, True, [above]).bottom == 990
 
 
 def test_free_end_with_no_room_fails(rule_table):
     column = box("Metal1", -130, 550, 130, 1900, "VSS")
     wire = box("Metal1", 175, 990, 335, 1780, "B")
     with pytest.raises(LayoutError, match="free end of B cannot clear"):
-        free_ends(rule_table, wire, True, False, [column])
+        trim_free_ends(rule_table, wire, True, False, [column])
 
 
 # the NAND2 of Figure 3
