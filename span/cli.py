@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -38,6 +39,31 @@ def build(arguments):
         print(f"{name}: deltaW {grid.um(shifts[name]):+.3f} um, width {grid.um(layout.width):.2f} um")
 
 
+def characterise_cells(arguments):
+    from . import benches, characterise, liberty
+    cells = [benches.spx_cell(name, arguments.source) for name in arguments.cells]
+    corners = [characterise.CORNERS[name] for name in arguments.corner or characterise.CORNERS]
+    widths = {cell.name: liberty.lef_width(Path(arguments.lef) / f"{cell.name}.lef") for cell in cells}
+    workers = arguments.jobs or os.cpu_count() or 1
+    results = characterise.characterise(cells, corners, arguments.netlists, arguments.runs, workers)
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        path = Path(arguments.out) / f"{liberty.library_name(corner.name)}.lib"
+        path.write_text(liberty.write(corner.name, cells, widths, results))
+        print(f"wrote {path}")
+
+
+def write_verilog(arguments):
+    from . import benches, liberty, verilog
+    library = liberty.read(Path(arguments.lib))
+    Path(arguments.out).mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells:
+        cell = benches.spx_cell(name, arguments.source)
+        path = Path(arguments.out) / f"{name}.v"
+        path.write_text(verilog.model(cell, library, arguments.lib))
+        print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="span")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -49,10 +75,24 @@ def main(argv=None):
     command.add_argument("--deltaw", default="cells/deltaw.toml")
     command.add_argument("--shift", type=float, help="deltaW in um for every cell named, in place of the file's")
     command.add_argument("--out", default="build")
+    command = commands.add_parser("characterise", help="write Liberty from ngspice runs on extracted netlists")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--source", default="cells", help="folder of the template netlists")
+    command.add_argument("--netlists", default="build/extracted", help="folder of the netlists of signoff extract")
+    command.add_argument("--lef", default="build/lef", help="folder of the LEF abstracts, for the cell areas")
+    command.add_argument("--runs", default="build/char", help="folder of the run folders")
+    command.add_argument("--out", default="build/lib")
+    command.add_argument("--corner", action="append", help="one corner; default both")
+    command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once; default the machine's cores")
+    command = commands.add_parser("verilog", help="write Verilog models with specify delays from a Liberty file")
+    command.add_argument("cells", nargs="+")
+    command.add_argument("--source", default="cells", help="folder of the template netlists")
+    command.add_argument("--lib", default="lib/spx_typ_1p20V_25C.lib")
+    command.add_argument("--out", default="build/verilog")
     arguments = parser.parse_args(argv)
     try:
-        build(arguments)
-    except (ValueError, OSError) as error:
+        {"build": build, "characterise": characterise_cells, "verilog": write_verilog}[arguments.command](arguments)
+    except (ValueError, OSError, RuntimeError) as error:
         print(f"span: {error}", file=sys.stderr)
         return 1
     return 0
