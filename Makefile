@@ -19,7 +19,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells views test signoff check klvs cases signoff-cases klvs-cases clean
+.PHONY: all install cells characterise views test signoff check klvs cases signoff-cases klvs-cases clean bench-characterise
 
 all: views
 
@@ -33,14 +33,28 @@ $(VENV)/installed: pyproject.toml
 cells: install
 	$(call timed,$(SPAN) build --out build $(CELLS),cells)
 
-views: cells
+# Liberty from ngspice runs on the netlists that signoff extracts; the
+# Verilog models take their delays from the committed typical Liberty
+TYPICAL_LIB := lib/spx_typ_1p20V_25C.lib
+
+characterise: cells
+	$(call timed,signoff extract signoff/spx.toml $(CELLS) && $(SPAN) characterise -j $$(nproc) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
+
+views: characterise
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(SPAN) verilog --lib $(TYPICAL_LIB) --out verilog $(CELLS)
+
+# seconds and peak memory of each job, one ngspice run at a time
+bench-characterise: cells
+	signoff extract signoff/spx.toml $(CELLS)
+	$(SPAN) characterise -j 1 --runs build/bench-char --out build/bench-char/lib $(CELLS)
 
 test: install
 	$(call timed,$(VENV)/bin/python -m pytest -q,unit tests)
 
-signoff: cells
+signoff: characterise
 	$(call timed,signoff run signoff/spx.toml,signoff)
 
 check: test signoff
