@@ -34,7 +34,7 @@ First review
      - Liberty fall power subtracted a CV² that VDD never supplied.
      - high
      - CV² is subtracted on the output-rising edge only.
-     - Not covered. Characterisation is not built (``spx:liberty``, ``spx:arcs``).
+     - ``span/characterise.py`` takes the load's CV² off the output-rising edge only. ``tests/test_characterise.py::test_load_energy_is_taken_off_the_rising_edge_only`` reads made-up ngspice logs in which the supply gives CV² plus 5 fJ on the rise and 5 fJ on the fall, and expects 5 fJ on each edge. ``test_energy_at_largest_load_against_cv2`` reads the committed Liberty of the four central cells at both corners and requires rise plus fall power at the largest load to lie between 0 and 10% of CV² at every input slew; the fault of this finding would give about -CV². The arcs check of ``signoff run signoff/spx.toml`` compares rise plus fall energy of each cell with its own ngspice run at both corners.
    * - 5
      - CI would have overrun 60 minutes on two cores.
      - high

@@ -6,7 +6,9 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 
 | command | what it does |
 | --- | --- |
-| `make` | builds every cell into `build/gds/` and writes its CDL and LEF into `cdl/` and `lef/` |
+| `make` | builds and characterises every cell into `build/` and writes its CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
+| `make characterise` | extracts every cell with `signoff extract`, writes its Liberty at both corners into `build/lib/` and its Verilog model into `build/verilog/` (`doc/characterisation.rst`) |
+| `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
 | `make check` | runs the unit tests and `signoff run signoff/spx.toml` |
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
 | `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
@@ -33,6 +35,10 @@ The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW =
 
 spx_clkbuf_4 is sized for balance at ΔW = 0 over half to twice its standard load, because one shift moves both stages of a buffer and can null its mismatch at one load only. `doc/balance.rst` gives the edge mismatch, delays, edge energies and four-stage duty-cycle distortion of every cell beside the nearest kit cell, from a named `signoff run`.
 
+## Characterisation
+
+`lib/spx_typ_1p20V_25C.lib` and `lib/spx_slow_1p08V_125C.lib` come from SPAN's own ngspice runs on the netlists that `signoff extract` writes, with the kit's units, thresholds and 7 by 7 index (loads scaled with drive). The Verilog models take their `specify` delays from the typical Liberty at 0.0966 ns and 0.0648 pF times the drive. `doc/characterisation.rst` gives the method, the hand calculations that the tests make and the cost: `make bench-characterise` took 77 s of ngspice for the four cells at both corners, at most 15 s and 36 MiB for one cell and corner (spx_clkbuf_4), in the run of 2026-12-19 that the manual names.
+
 ## Reference cases
 
 The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2_1x.sym`, together with its mirror image and two copies of spx_inv_4 with one wider finger. They are not library cells. `signoff/cases.toml` signs them off at ΔW = -0.12, 0 and +0.22 um for the NAND2 and at ΔW = 0 for the inverters, and CI runs it with the kit's KLayout LVS. `doc/generator.rst` describes how the NAND2's input wire leaves its poly column.
@@ -45,7 +51,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 | `cells/` | symbolic sources (`.sym`), template netlists (`.sp`) and `deltaw.toml` |
 | `tech/` | rule table `sg13g2.rds` and library file `library.toml` |
 | `benches/` | the balance and chain benches, ngspice decks written by `python -m span.benches` and run by `signoff` (`doc/balance.rst`) |
-| `cdl/`, `lef/` | committed views, written by `make` |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written by `make` |
 | `signoff/` | `spx.toml`, the locked `spx.limits.toml` and the open items in `pending` |
 | `tests/` | unit tests, with inputs written here in `cases/` and inputs taken from elsewhere in `fixtures/` |
 | `doc/` | reference manual and the table of design-review findings |
