@@ -54,7 +54,7 @@ bench-characterise: cells
 test: install
 	$(call timed,$(VENV)/bin/python -m pytest -q,unit tests)
 
-signoff: characterise
+signoff: characterise block
 	$(call timed,signoff run signoff/spx.toml,signoff)
 
 check: test signoff
@@ -100,7 +100,23 @@ clean:
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
 RANGE_VARIANTS := spx_clkbuf_4=-0.10
 
-.PHONY: range-points range-cells signoff-range range-faults
+.PHONY: range-points range-cells signoff-range range-faults block
+
+# the counter block, placed and routed by the OpenROAD flow scripts with the
+# spx cells on its clock net; the flow writes under build/block/flow and the
+# final database and GDS are copied to build/block for signoff's routed check
+BLOCK := build/block
+OR_SEED := 1
+BLOCK_FLOW = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/counter/config.mk \
+	ROOT=$(CURDIR) BLOCK_SRC=$(CURDIR)/$(BLOCK)/src WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
+	NUM_CORES=$$(nproc) OR_SEED=$(OR_SEED)
+BLOCK_RESULTS = $(BLOCK)/flow/results/ihp-sg13g2/counter/base
+
+block: cells
+	rm -rf $(BLOCK)
+	$(VENV)/bin/python -m span.clock_chain --out $(BLOCK)/src/clock_chain.v
+	$(call timed,$(BLOCK_FLOW) finish > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; false; },block flow)
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
 
 range-points: install
 	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)
