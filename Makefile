@@ -117,6 +117,9 @@ block: cells
 	$(VENV)/bin/python -m span.clock_chain --out $(BLOCK)/src/clock_chain.v
 	$(call timed,$(BLOCK_FLOW) finish > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; false; },block flow)
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
+	$(VENV)/bin/python -m span.clock_net $(BLOCK)/6_final.v --cells cells
+	$(call timed,$(VENV)/bin/python -m span.gate_sim $(BLOCK)/6_final.v --work $(BLOCK)/gate_sim,gate simulation)
+	$(call timed,$(VENV)/bin/python -m span.gate_sim $(BLOCK)/6_final.v --work $(BLOCK)/gate_sim_wrap --cycles 200000,gate simulation past a wrap)
 
 range-points: install
 	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)
