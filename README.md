@@ -9,7 +9,8 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make` | builds and characterises every cell into `build/` and writes its CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `make characterise` | extracts every cell with `signoff extract`, writes its Liberty at both corners into `build/lib/` and its Verilog model into `build/verilog/` (`doc/characterisation.rst`) |
 | `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
-| `make check` | runs the unit tests and `signoff run signoff/spx.toml` |
+| `make block` | places and routes the counter block with the OpenROAD flow scripts into `build/block/`, lists the spx cells on its clock path and simulates it at gate level |
+| `make check` | runs the unit tests, `make block` and `signoff run signoff/spx.toml` |
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
 | `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
 | `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
@@ -39,6 +40,12 @@ spx_clkbuf_4 is sized for balance at ΔW = 0 over half to twice its standard loa
 
 `lib/spx_typ_1p20V_25C.lib` and `lib/spx_slow_1p08V_125C.lib` come from SPAN's own ngspice runs on the netlists that `signoff extract` writes, with the kit's units, thresholds and 7 by 7 index (loads scaled with drive). The Verilog models take their `specify` delays from the typical Liberty at 0.0966 ns and 0.0648 pF times the drive. `doc/characterisation.rst` gives the method, the hand calculations that the tests make and the cost: `make bench-characterise` took 77 s of ngspice for the four cells at both corners, at most 15 s and 36 MiB for one cell and corner (spx_clkbuf_4), in the run of 2026-12-19 that the manual names.
 
+## Routed block
+
+`block/counter/` holds a 16-bit synchronous counter with enable and synchronous reset. Its registers are kit flip-flops mapped by synthesis, and its clock passes through one instance of every spx cell in series (`clock_chain`, written by `python -m span.clock_chain` from `cells/*.sym`, smallest drive first). The chain holds two inverters, so the registers take the rising edge of `clk`; an odd count would define `SPX_CLOCK_INVERTED` and switch them to the falling edge of the chain's output. `block/counter/dont_touch.tcl` connects the chain's supplies and marks its instances do-not-touch before floorplanning, because the flow's power step skips do-not-touch instances.
+
+`make block` runs the flow scripts for ihp-sg13g2 with a 4 ns clock, `OR_SEED=1`, `NUM_CORES` from `nproc`, the committed spx LEF and Liberty (`ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`) and the built GDS (`ADDITIONAL_GDS`). It copies `6_final.odb`, `6_final.gds` and `6_final.v` into `build/block/`, which the `[routed]` table of `signoff/spx.toml` names. The flow's clock-tree step also picks spx_clkbuf_4 as its clock buffer and adds three of them after the chain. `python -m span.clock_net` then lists every spx instance on the clock path and fails unless every built cell is on it and every branch ends on flip-flop clock pins. `python -m span.gate_sim` simulates the routed netlist with Icarus Verilog against a behavioural model (`block/counter/counter_model.v`), 300 cycles with a fixed-seed enable pattern and again for 200,000 cycles, which wraps the count.
+
 ## Reference cases
 
 The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2_1x.sym`, together with its mirror image and two copies of spx_inv_4 with one wider finger. They are not library cells. `signoff/cases.toml` signs them off at ΔW = -0.12, 0 and +0.22 um for the NAND2 and at ΔW = 0 for the inverters, and CI runs it with the kit's KLayout LVS. `doc/generator.rst` describes how the NAND2's input wire leaves its poly column.
@@ -50,6 +57,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 | `span/` | the generator |
 | `cells/` | symbolic sources (`.sym`), template netlists (`.sp`) and `deltaw.toml` |
 | `tech/` | rule table `sg13g2.rds` and library file `library.toml` |
+| `block/counter/` | the counter block, its constraints, its flow configuration and its gate-level testbench |
 | `benches/` | the balance and chain benches, ngspice decks written by `python -m span.benches` and run by `signoff` (`doc/balance.rst`) |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written by `make` |
 | `signoff/` | `spx.toml`, the locked `spx.limits.toml` and the open items in `pending` |
