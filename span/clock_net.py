@@ -203,12 +203,17 @@ def trace(netlist, clock="clk"):
     return ClockNet(clock, stages, ends, stray)
 
 
+CHAIN = re.compile(r"(^|\.)chain_\d+$")
+
+
 def problems(clock_net, cells):
     found = []
-    placed = {stage.instance.cell for stage in clock_net.stages}
+    # the flow's clock-tree step may add spx cells of its own, which do not
+    # stand in for the chain's instance of that cell
+    placed = {stage.instance.cell for stage in clock_net.stages if CHAIN.search(stage.instance.name)}
     for cell in cells:
         if cell not in placed:
-            found.append(f"{cell} is built but has no instance on the clock path from {clock_net.clock}")
+            found.append(f"{cell} is built but has no clock-chain instance on the clock path from {clock_net.clock}")
     if not any(clock_net.ends.values()):
         found.append(f"the clock path from {clock_net.clock} reaches no flip-flop")
     else:

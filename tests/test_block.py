@@ -38,14 +38,19 @@ def test_chain_passes_in_order(cells, capsys):
 def test_cell_off_the_path_fails(cells, capsys):
     assert check_clock(CASES / "chain_off_path.v", cells) == 1
     err = capsys.readouterr().err
-    assert "spx_buf_2 is built but has no instance on the clock path" in err
+    assert "spx_buf_2 is built but has no clock-chain instance on the clock path" in err
     assert "spx_inv_1" not in err
 
 
 def test_absent_cell_fails(cells, capsys):
     (cells / "spx_nand2_1.sym").write_text("")
     assert check_clock(CASES / "chain_good.v", cells) == 1
-    assert "spx_nand2_1 is built but has no instance" in capsys.readouterr().err
+    assert "spx_nand2_1 is built but has no clock-chain instance" in capsys.readouterr().err
+
+
+def test_tree_buffer_does_not_stand_in_for_the_chain(cells, capsys):
+    assert check_clock(CASES / "chain_tree_buffer_only.v", cells) == 1
+    assert "spx_clkbuf_4 is built but has no clock-chain instance" in capsys.readouterr().err
 
 
 def test_chain_without_flip_flop_fails(cells, capsys):
