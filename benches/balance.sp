@@ -164,7 +164,7 @@ xsg13g2_buf_4_double_dut sg13g2_buf_4_double_out sg13g2_buf_4_double_in sg13g2_b
 xsg13g2_buf_4_double_load sg13g2_buf_4_double_end sg13g2_buf_4_double_out vdd 0 sg13g2_buf_4
 csg13g2_buf_4_double sg13g2_buf_4_double_out 0 8.98e-14
 
-.tran 1p 3600p 0 5p
+.tran 1p 4100p 0 5p
 .meas tran spx_inv_1_std_lh trig v(spx_inv_1_std_in) val='vdd/2' fall=3 targ v(spx_inv_1_std_out) val='vdd/2' rise=3
 .meas tran spx_inv_1_std_hl trig v(spx_inv_1_std_in) val='vdd/2' rise=3 targ v(spx_inv_1_std_out) val='vdd/2' fall=3
 .meas tran spx_inv_1_mismatch_ps param='(spx_inv_1_std_lh-spx_inv_1_std_hl)*1e12'

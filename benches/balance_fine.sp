@@ -44,7 +44,7 @@ xspx_clkbuf_4_double_dut spx_clkbuf_4_double_in spx_clkbuf_4_double_out spx_clkb
 xspx_clkbuf_4_double_load spx_clkbuf_4_double_out spx_clkbuf_4_double_end vdd 0 spx_clkbuf_4
 cspx_clkbuf_4_double spx_clkbuf_4_double_out 0 8.98e-14
 
-.tran 1p 3600p 0 1p
+.tran 1p 4100p 0 1p
 .meas tran spx_inv_1_std_lh trig v(spx_inv_1_std_in) val='vdd/2' fall=3 targ v(spx_inv_1_std_out) val='vdd/2' rise=3
 .meas tran spx_inv_1_std_hl trig v(spx_inv_1_std_in) val='vdd/2' rise=3 targ v(spx_inv_1_std_out) val='vdd/2' fall=3
 .meas tran spx_inv_1_mismatch_ps param='(spx_inv_1_std_lh-spx_inv_1_std_hl)*1e12'

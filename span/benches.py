@@ -113,8 +113,10 @@ def balance(cells, period=PERIOD, step="5p", reltol=1e-3, load=None):
     The driving copy also carries the standard load, so that the input edge
     is the one the cell gives itself in a chain. `load` replaces the standard
     load of the cell under test only."""
+    # a whole period after the last measured rise, so that a slow falling
+    # edge at twice the load still ends inside the run
     lines = header("balance bench: tpLH - tpHL and edge energy of each cell driven by a copy of itself",
-                   START + (CYCLE + 0.5) * period, step, reltol, period)
+                   START + (CYCLE + 1) * period, step, reltol, period)
     body, measures = [], []
     for cell in cells:
         standard = STANDARD_LOAD[cell.drive] if load is None else load
