@@ -40,9 +40,12 @@ TYPICAL_LIB := lib/spx_typ_1p20V_25C.lib
 characterise: cells
 	$(call timed,signoff extract signoff/spx.toml $(CELLS) && $(SPAN) characterise -j $$(nproc) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
 
-views: characterise
+# signoff extract matches the layout against the committed CDL, so the CDL
+# and LEF are copied before the cells are characterised
+views: cells
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	$(MAKE) --no-print-directory characterise
 	cp build/lib/*.lib lib/
 	$(SPAN) verilog --lib $(TYPICAL_LIB) --out verilog $(CELLS)
 
@@ -100,7 +103,23 @@ clean:
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
 RANGE_VARIANTS := spx_clkbuf_4=-0.10
 
-.PHONY: range-points range-cells signoff-range range-faults block
+.PHONY: range-points range-cells signoff-range range-faults block sweep check-sweep
+
+# the balance sweep: make sweep searches and brute-forces every central cell
+# and rewrites cells/deltaw.toml, doc/sweep.rst and doc/sweep/*.csv; CI
+# checks the digest, searches again and brute-forces a fixed pair of cells
+SWEEP_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
+BRUTE_CELLS := spx_inv_1 spx_clkbuf_4
+
+sweep: install
+	$(call timed,$(SPAN) balance -j $$(nproc) $(SWEEP_CELLS),sweep search)
+	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(SWEEP_CELLS),sweep brute force)
+	$(SPAN) sweep-report
+
+check-sweep: install
+	$(SPAN) digest
+	$(call timed,$(SPAN) balance -j $$(nproc) --check cells/deltaw.toml $(SWEEP_CELLS),sweep search)
+	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(BRUTE_CELLS),sweep brute force)
 
 # the counter block, placed and routed by the OpenROAD flow scripts with the
 # spx cells on its clock net; the flow writes under build/block/flow and the
@@ -162,3 +181,14 @@ signoff-range: range-points
 range-faults: install
 	$(MAKE) --no-print-directory range-cells RANGE_SHIFT=-0.10
 	signoff run signoff/range.toml --only lvs,faults -D shift=dw-0.10
+
+# the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
+# same deltaW reader, against the sweep report in doc/sweep
+.PHONY: check-drift
+
+check-drift: cells
+	rm -rf build/drift
+	$(VENV)/bin/python -m span.drift --write-variant build/drift/deltaw.toml
+	$(SPAN) build --deltaw build/drift/deltaw.toml --out build/drift $(RANGE_CELLS)
+	$(call timed,signoff sim signoff/spx.toml balance && signoff sim signoff/drift.toml balance,drift runs)
+	$(VENV)/bin/python -m span.drift

@@ -89,9 +89,14 @@ def main(argv=None):
     command.add_argument("--source", default="cells", help="folder of the template netlists")
     command.add_argument("--lib", default="lib/spx_typ_1p20V_25C.lib")
     command.add_argument("--out", default="build/verilog")
+    from . import sweep
+    sweep.add_commands(commands)
     arguments = parser.parse_args(argv)
     try:
-        {"build": build, "characterise": characterise_cells, "verilog": write_verilog}[arguments.command](arguments)
+        if hasattr(arguments, "run"):
+            arguments.run(arguments)
+        else:
+            {"build": build, "characterise": characterise_cells, "verilog": write_verilog}[arguments.command](arguments)
     except (ValueError, OSError, RuntimeError) as error:
         print(f"span: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,167 @@
+import shutil
+
+import pytest
+
+from conftest import ROOT
+from span import balance, benches, sweep
+
+TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+
+
+def task(shift=-240, cell="spx_inv_1"):
+    return sweep.Task(cell, shift, "build/sweep/test", str(ROOT))
+
+
+def printed(cell="spx_inv_1", **changes):
+    figures = {f"{cell}_mismatch_half_ps": "1.5", f"{cell}_mismatch_ps": "2.5", f"{cell}_mismatch_double_ps": "4.5",
+               f"{cell}_tplh_ps": "30", f"{cell}_tphl_ps": "28", f"{cell}_erise_fj": "10", f"{cell}_efall_fj": "5"}
+    figures.update(changes)
+    return {name.lower(): value for name, value in figures.items() if value is not None}
+
+
+def point(shift, typ_std=1.0, width=1.44, refused=None):
+    mismatch = {(corner, load): 0.5 for corner in benches.CORNERS for load in sweep.LOADS}
+    mismatch[TYPICAL, "std"] = typ_std
+    return balance.Point("spx_inv_1", shift, None if refused else width, refused,
+                         {} if refused else mismatch, {} if refused else {TYPICAL: 100.0, SLOW: 200.0})
+
+
+# figures of one point
+
+def test_measured_reads_every_corner_and_load():
+    mismatch, ed = sweep.measured(task(), {TYPICAL: printed(), SLOW: printed()})
+    assert mismatch[SLOW, "double"] == 4.5 and mismatch[TYPICAL, "half"] == 1.5
+    assert ed[TYPICAL] == 10 * 30 + 5 * 28
+
+
+def test_missing_bench_output_fails_with_the_point_named():
+    with pytest.raises(sweep.SweepError, match=r"spx_inv_1 at -0.24 um, slow_1p08V_125C: .*mismatch_double_ps was not printed"):
+        sweep.measured(task(), {TYPICAL: printed(), SLOW: printed(spx_inv_1_mismatch_double_ps=None)})
+    with pytest.raises(sweep.SweepError, match=r"spx_inv_1 at -0.24 um, typ_1p20V_25C"):
+        sweep.measured(task(), {SLOW: printed()})
+
+
+def test_garbled_bench_output_fails_with_the_point_named():
+    with pytest.raises(sweep.SweepError, match=r"spx_inv_1 at -0.24 um, typ_1p20V_25C: .*_erise_fj = 1.2.3"):
+        sweep.measured(task(), {TYPICAL: printed(spx_inv_1_erise_fj="1.2.3"), SLOW: printed()})
+
+
+def test_crashed_point_fails_the_sweep(monkeypatch):
+    def evaluate(job):
+        if job.shift == 100:
+            raise KeyError("no such figure")
+        return point(job.shift)
+    monkeypatch.setattr(sweep, "evaluate", evaluate)
+    lines = []
+    with pytest.raises(sweep.SweepError, match=r"1 points failed:\nspx_inv_1 at \+0.10 um: KeyError"):
+        sweep.run([task(0), task(100)], 1, lines.append)
+    assert any(line.startswith("spx_inv_1 +0.00 um: score") for line in lines)
+
+
+def test_refused_point_is_reported_and_kept():
+    assert "excluded (NBL.b)" in sweep.progress(point(800, refused="NBL.b"))
+
+
+# comparisons
+
+def test_search_against_the_committed_file(tmp_path):
+    path = tmp_path / "deltaw.toml"
+    path.write_text("[deltaw]\nspx_inv_1 = 0.02\n")
+    searched = {"spx_inv_1": ([point(20)], point(20))}
+    assert sweep.compare_search(searched, path) == []
+    searched = {"spx_inv_1": ([point(30)], point(30))}
+    assert sweep.compare_search(searched, path) == [
+        f"spx_inv_1: the search chose +0.03 um, {path} holds +0.02 um"]
+    assert "has no shift" in sweep.compare_search({"spx_inv_4": ([point(0)], point(0))}, path)[0]
+
+
+def test_brute_force_against_the_search():
+    assert sweep.compare_brute({"spx_inv_1": ([], point(20))}, {"spx_inv_1": ([], point(20))}) == []
+    assert sweep.compare_brute({"spx_inv_1": ([], point(10))}, {"spx_inv_1": ([], point(20))}) == [
+        "spx_inv_1: the brute force chose +0.01 um, the search +0.02 um"]
+    assert sweep.compare_brute({"spx_inv_1": ([], point(10))}, {}) == ["spx_inv_1: no search to compare with"]
+
+
+def test_saved_runs_round_trip(tmp_path):
+    points = [point(0), point(10, typ_std=0.1), point(800, refused="NBL.b")]
+    sweep.save({"spx_inv_1": (points, points[1])}, tmp_path / "search.json")
+    loaded, chosen = sweep.load(tmp_path / "search.json")["spx_inv_1"]
+    assert chosen.shift == 10 and loaded[2].refused == "NBL.b"
+    assert loaded[1].mismatch == points[1].mismatch
+
+
+def test_missing_or_garbled_saved_run_fails(tmp_path):
+    with pytest.raises(sweep.SweepError, match="no such file"):
+        sweep.load(tmp_path / "search.json")
+    (tmp_path / "search.json").write_text('{"spx_inv_1": {"chosen": 0}}')
+    with pytest.raises(sweep.SweepError, match="unreadable"):
+        sweep.load(tmp_path / "search.json")
+
+
+def test_report_table_has_every_column():
+    text = sweep.table_csv([point(0), point(800, refused="NBL.b")])
+    header, first, refused = text.splitlines()
+    assert header.split(",") == sweep.COLUMNS
+    assert first.startswith("+0.00,1.44,,0.50,1.00,0.50,")
+    assert refused == "+0.80,,NBL.b" + "," * (len(sweep.COLUMNS) - 3)
+
+
+# digest
+
+def inputs(folder):
+    for name in sweep.DIGEST_FILES:
+        (folder / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, folder / name)
+    (folder / "cells").mkdir(exist_ok=True)
+    for pattern in sweep.DIGEST_GLOBS:
+        for path in ROOT.glob(pattern):
+            shutil.copy(path, folder / "cells" / path.name)
+
+
+def test_digest_changes_with_one_byte_of_any_input(tmp_path):
+    inputs(tmp_path)
+    before = sweep.digest(tmp_path)
+    files = [tmp_path / name for name in sweep.DIGEST_FILES] + sorted((tmp_path / "cells").iterdir())
+    for path in files:
+        data = path.read_bytes()
+        path.write_bytes(data[:-1] + bytes([data[-1] ^ 1]))
+        assert sweep.digest(tmp_path) != before, path
+        path.write_bytes(data)
+    assert sweep.digest(tmp_path) == before
+
+
+def test_digest_fails_on_a_missing_input(tmp_path):
+    inputs(tmp_path)
+    (tmp_path / "tech" / "library.toml").unlink()
+    with pytest.raises(sweep.SweepError, match="digest input is missing"):
+        sweep.digest(tmp_path)
+
+
+def test_stale_digest_fails(tmp_path):
+    inputs(tmp_path)
+    current = sweep.digest(tmp_path)
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "sweep.rst").write_text(f"Digest of the inputs: ``{current}``.\n")
+    (tmp_path / "cells" / "deltaw.toml").write_text(f'digest = "{current}"\n[deltaw]\nspx_inv_1 = 0.0\n')
+    assert sweep.check_digest(tmp_path) == current
+    (tmp_path / "cells" / "deltaw.toml").write_text('digest = "0123"\n[deltaw]\nspx_inv_1 = 0.0\n')
+    with pytest.raises(sweep.SweepError, match="cells/deltaw.toml: the digest differs"):
+        sweep.check_digest(tmp_path)
+    (tmp_path / "cells" / "deltaw.toml").write_text("[deltaw]\nspx_inv_1 = 0.0\n")
+    with pytest.raises(sweep.SweepError, match="no digest"):
+        sweep.check_digest(tmp_path)
+
+
+def test_output_that_misses_an_edge_is_excluded_not_scored():
+    log = ("Error: measure  spx_inv_1_double_hl  trig(TARG) : out of interval\n"
+           " .meas tran spx_inv_1_double_hl ... failed!\n")
+    figures = printed(spx_inv_1_mismatch_double_ps="failed")
+    with pytest.raises(sweep.Unswitched, match="slow_1p08V_125C and double load the output makes no third falling edge"):
+        sweep.measured(task(), {TYPICAL: printed(), SLOW: figures}, {TYPICAL: "", SLOW: log})
+
+
+def test_failed_measurement_without_that_cause_fails_the_sweep():
+    figures = printed(spx_inv_1_mismatch_double_ps="failed")
+    other = "Error: measure  spx_inv_1_std_hl  trig(TARG) : out of interval\n"
+    with pytest.raises(sweep.SweepError, match="mismatch_double_ps = failed"):
+        sweep.measured(task(), {TYPICAL: printed(), SLOW: figures}, {TYPICAL: "", SLOW: other})
