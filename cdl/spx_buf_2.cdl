@@ -1,10 +1,10 @@
-* spx_buf_2: written by span.cdl from its template netlist at deltaW +0.000 um
+* spx_buf_2: written by span.cdl from its template netlist at deltaW -0.090 um
 .SUBCKT spx_buf_2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
-MN0 net1 A VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MP0 net1 A VDD VDD sg13_lv_pmos w=1u l=0.13u
-MN1 VSS net1 X VSS sg13_lv_nmos w=0.74u l=0.13u
-MN2 X net1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u
-MP1 VDD net1 X VDD sg13_lv_pmos w=1.12u l=0.13u
-MP2 X net1 VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MN0 net1 A VSS VSS sg13_lv_nmos w=0.55u l=0.13u
+MP0 net1 A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+MN1 VSS net1 X VSS sg13_lv_nmos w=0.65u l=0.13u
+MN2 X net1 VSS VSS sg13_lv_nmos w=0.65u l=0.13u
+MP1 VDD net1 X VDD sg13_lv_pmos w=1.21u l=0.13u
+MP2 X net1 VDD VDD sg13_lv_pmos w=1.21u l=0.13u
 .ENDS

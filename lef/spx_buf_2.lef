@@ -16,7 +16,7 @@ MACRO spx_buf_2
     ANTENNAGATEAREA 0.2132 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.36 1.525 0.62 1.875 ;
+        RECT 0.36 1.435 0.62 1.785 ;
     END
   END A
   PIN X
@@ -25,9 +25,9 @@ MACRO spx_buf_2
     ANTENNADIFFAREA 0.7068 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.82 0.55 2.08 1.05 ;
-        RECT 1.82 2.37 2.08 3.23 ;
-        RECT 1.82 0.55 2.08 3.23 ;
+        RECT 1.82 0.675 2.08 0.835 ;
+        RECT 1.82 2.28 2.08 3.23 ;
+        RECT 1.82 0.675 2.08 3.23 ;
     END
   END X
   PIN VDD
@@ -36,9 +36,9 @@ MACRO spx_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.29 2.37 0.55 3.23 ;
-        RECT 1.31 2.37 1.57 3.23 ;
-        RECT 2.33 2.37 2.59 3.23 ;
+        RECT 0.29 2.28 0.55 3.23 ;
+        RECT 1.31 2.28 1.57 3.23 ;
+        RECT 2.33 2.28 2.59 3.23 ;
         RECT 0 3.56 2.88 4 ;
         RECT 0.29 3.23 0.55 3.78 ;
         RECT 1.31 3.23 1.57 3.78 ;
@@ -51,22 +51,22 @@ MACRO spx_buf_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.29 0.55 0.55 1.05 ;
-        RECT 1.31 0.55 1.57 1.05 ;
-        RECT 2.33 0.55 2.59 1.05 ;
+        RECT 0.29 0.675 0.55 0.835 ;
+        RECT 1.31 0.675 1.57 0.835 ;
+        RECT 2.33 0.675 2.59 0.835 ;
         RECT 0 -0.22 2.88 0.22 ;
-        RECT 0.29 0 0.55 0.55 ;
-        RECT 1.31 0 1.57 0.55 ;
-        RECT 2.33 0 2.59 0.55 ;
+        RECT 0.29 0 0.55 0.675 ;
+        RECT 1.31 0 1.57 0.675 ;
+        RECT 2.33 0 2.59 0.675 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.8 0.55 1.06 1.05 ;
-      RECT 0.8 2.37 1.06 3.23 ;
-      RECT 0.8 1.62 1.64 1.78 ;
-      RECT 0.8 0.55 1.06 3.23 ;
-      RECT 1.38 1.525 1.64 1.875 ;
+      RECT 0.8 0.675 1.06 0.835 ;
+      RECT 0.8 2.28 1.06 3.23 ;
+      RECT 0.8 1.53 1.64 1.69 ;
+      RECT 0.8 0.675 1.06 3.23 ;
+      RECT 1.38 1.435 1.64 1.785 ;
   END
 END spx_buf_2
 

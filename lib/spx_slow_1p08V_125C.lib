@@ -50,21 +50,21 @@ library (spx_slow_1p08V_125C) {
   cell (spx_buf_2) {
     area : 10.8864;
     cell_footprint : "buf";
-    cell_leakage_power : 873.286;
+    cell_leakage_power : 898.448;
     leakage_power () {
-      value : 1058.47;
+      value : 1112.22;
       when : "!A";
     }
     leakage_power () {
-      value : 688.101;
+      value : 684.68;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0027463;
-      rise_capacitance : 0.00274797;
-      fall_capacitance : 0.00274462;
+      capacitance : 0.00270068;
+      rise_capacitance : 0.00270244;
+      fall_capacitance : 0.00269893;
     }
     pin (X) {
       direction : "output";
@@ -79,52 +79,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0739818, 0.17985, 0.247426, 0.358872, 0.545285, 0.855856, 1.37341", \
-            "0.109703, 0.215319, 0.282997, 0.394528, 0.580999, 0.891605, 1.40918", \
-            "0.143706, 0.249497, 0.317203, 0.428783, 0.6153, 0.925943, 1.44354", \
-            "0.195401, 0.305086, 0.372497, 0.483936, 0.670392, 0.98102, 1.49861", \
-            "0.26767, 0.386442, 0.453617, 0.564814, 0.750789, 1.06113, 1.57856", \
-            "0.364662, 0.502009, 0.568733, 0.679186, 0.864842, 1.17469, 1.69146", \
-            "0.493452, 0.663594, 0.731829, 0.841524, 1.02617, 1.33524, 1.85155" \
+            "0.0793929, 0.179708, 0.242447, 0.345879, 0.518863, 0.807046, 1.28728", \
+            "0.115018, 0.215142, 0.27796, 0.381454, 0.55448, 0.842688, 1.32293", \
+            "0.150224, 0.250418, 0.313267, 0.416795, 0.589863, 0.878102, 1.35837", \
+            "0.205582, 0.310263, 0.37285, 0.476241, 0.649236, 0.937477, 1.41773", \
+            "0.284474, 0.399657, 0.462007, 0.565122, 0.737584, 1.02547, 1.50554", \
+            "0.393719, 0.529163, 0.591357, 0.69373, 0.865857, 1.15321, 1.63253", \
+            "0.546194, 0.715481, 0.780262, 0.882149, 1.05322, 1.33974, 1.81854" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0217669, 0.158519, 0.254713, 0.414006, 0.680799, 1.12549, 1.86667", \
-            "0.022116, 0.158536, 0.254725, 0.414013, 0.680803, 1.12549, 1.86667", \
-            "0.0249108, 0.158602, 0.254739, 0.414015, 0.680814, 1.1255, 1.86667", \
-            "0.0343254, 0.159693, 0.255076, 0.41404, 0.680827, 1.1255, 1.86668", \
-            "0.0487073, 0.164058, 0.257323, 0.415228, 0.681301, 1.1255, 1.86668", \
-            "0.0712319, 0.175319, 0.263549, 0.418644, 0.683564, 1.12691, 1.86713", \
-            "0.104498, 0.203669, 0.281168, 0.428062, 0.688867, 1.1307, 1.8695" \
+            "0.0228561, 0.148202, 0.237304, 0.385072, 0.632627, 1.04527, 1.73304", \
+            "0.0230693, 0.148227, 0.237312, 0.38508, 0.632631, 1.04527, 1.73304", \
+            "0.0256171, 0.148317, 0.237339, 0.385081, 0.632642, 1.04528, 1.73305", \
+            "0.0353598, 0.149534, 0.237668, 0.385141, 0.63265, 1.04527, 1.73304", \
+            "0.0505374, 0.154932, 0.240481, 0.386455, 0.633164, 1.04529, 1.73305", \
+            "0.0733278, 0.168391, 0.248203, 0.390521, 0.635719, 1.04685, 1.73359", \
+            "0.10753, 0.199853, 0.26875, 0.401859, 0.64181, 1.05108, 1.73628" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.079539, 0.175559, 0.233248, 0.328103, 0.486598, 0.75055, 1.19035", \
-            "0.114174, 0.210108, 0.267852, 0.362764, 0.521277, 0.785254, 1.22507", \
-            "0.14719, 0.243479, 0.301293, 0.396249, 0.554814, 0.818818, 1.25864", \
-            "0.196491, 0.297758, 0.355326, 0.450114, 0.6086, 0.872562, 1.31237", \
-            "0.262891, 0.373619, 0.431517, 0.526401, 0.684404, 0.947952, 1.38753", \
-            "0.346087, 0.474643, 0.533003, 0.627397, 0.785299, 1.04884, 1.48753", \
-            "0.445582, 0.603691, 0.665204, 0.7599, 0.917038, 1.17963, 1.61823" \
+            "0.0764679, 0.183703, 0.250047, 0.35932, 0.542011, 0.846325, 1.35341", \
+            "0.111111, 0.218237, 0.284677, 0.394024, 0.576763, 0.881106, 1.38821", \
+            "0.143047, 0.250637, 0.317134, 0.426533, 0.609316, 0.913691, 1.42081", \
+            "0.189788, 0.301623, 0.36788, 0.477146, 0.65986, 0.964213, 1.47132", \
+            "0.251364, 0.371502, 0.437933, 0.54727, 0.729447, 1.03345, 1.54036", \
+            "0.325209, 0.461912, 0.528206, 0.636891, 0.81907, 1.12294, 1.62905", \
+            "0.405339, 0.571045, 0.639207, 0.747519, 0.92881, 1.23183, 1.73783" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0230221, 0.131392, 0.207495, 0.334221, 0.546803, 0.901218, 1.49195", \
-            "0.0232667, 0.131425, 0.207503, 0.334229, 0.546808, 0.901218, 1.49196", \
-            "0.0262288, 0.131579, 0.20757, 0.334242, 0.546811, 0.901224, 1.49196", \
-            "0.0350146, 0.13368, 0.208398, 0.334369, 0.546841, 0.90123, 1.49196", \
-            "0.0494512, 0.140524, 0.212809, 0.336779, 0.547915, 0.901365, 1.49196", \
-            "0.0718067, 0.15469, 0.221817, 0.342316, 0.551713, 0.903892, 1.49313", \
-            "0.105444, 0.185263, 0.243517, 0.355513, 0.559049, 0.909125, 1.49697" \
+            "0.022668, 0.148837, 0.237144, 0.383708, 0.629301, 1.03868, 1.72103", \
+            "0.0229178, 0.148864, 0.237151, 0.38371, 0.629304, 1.03869, 1.72103", \
+            "0.0258914, 0.148975, 0.237174, 0.383715, 0.629314, 1.03869, 1.72103", \
+            "0.034491, 0.150718, 0.237847, 0.383808, 0.629318, 1.03869, 1.72103", \
+            "0.0485412, 0.156283, 0.24136, 0.385798, 0.630193, 1.03872, 1.72103", \
+            "0.0706334, 0.168206, 0.24857, 0.390245, 0.633451, 1.04092, 1.72191", \
+            "0.103941, 0.19557, 0.266812, 0.400908, 0.639625, 1.0456, 1.7252" \
           );
         }
       }
@@ -134,26 +134,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00540811, 0.0060609, 0.00610486, 0.00612974, 0.00614356, 0.0061518, 0.00615326", \
-            "0.0051908, 0.00578603, 0.00586151, 0.00589493, 0.00601582, 0.0060051, 0.0060775", \
-            "0.00512286, 0.00565313, 0.00574762, 0.00582286, 0.00586697, 0.00591578, 0.00595345", \
-            "0.00524978, 0.0056358, 0.00574529, 0.00582522, 0.00590641, 0.00595393, 0.00598266", \
-            "0.00559819, 0.00581095, 0.00591237, 0.00600739, 0.00609861, 0.00616451, 0.00620795", \
-            "0.00656553, 0.00644865, 0.00653214, 0.00661655, 0.006713, 0.00679313, 0.00685346", \
-            "0.00878491, 0.0080889, 0.00812645, 0.00818484, 0.00826544, 0.00834738, 0.00842014" \
+            "0.00533906, 0.00596133, 0.00600227, 0.00602608, 0.00603891, 0.00604651, 0.00605028", \
+            "0.00514303, 0.0056975, 0.00576481, 0.00579292, 0.00590324, 0.00589189, 0.00596077", \
+            "0.00504889, 0.00557955, 0.00566796, 0.00574072, 0.00576629, 0.00583145, 0.00588275", \
+            "0.00517083, 0.00555979, 0.00566134, 0.00573213, 0.00580641, 0.00584893, 0.00587331", \
+            "0.00554005, 0.00572729, 0.0058227, 0.00591015, 0.00599411, 0.00605171, 0.0060907", \
+            "0.00647928, 0.00632861, 0.00640975, 0.00648787, 0.00657699, 0.00664977, 0.00670322", \
+            "0.00861846, 0.00787422, 0.00791113, 0.00796763, 0.00804311, 0.00811749, 0.00818183" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00854522, 0.00920255, 0.00924237, 0.00926655, 0.00928101, 0.00928948, 0.00929433", \
-            "0.00837137, 0.0089565, 0.00901835, 0.00903949, 0.00916234, 0.00914479, 0.00921639", \
-            "0.00824756, 0.00887936, 0.0089647, 0.00903522, 0.00904801, 0.00910349, 0.00913515", \
-            "0.00839071, 0.00885461, 0.00892745, 0.00903329, 0.00906991, 0.00911172, 0.00913969", \
-            "0.00876338, 0.00900023, 0.00909204, 0.00920226, 0.00926675, 0.00932369, 0.00936253", \
-            "0.00974623, 0.00959682, 0.00967632, 0.0097769, 0.00985947, 0.00993154, 0.0099836", \
-            "0.0119491, 0.0111711, 0.0112051, 0.0112793, 0.0113565, 0.011435, 0.0114992" \
+            "0.00827963, 0.00896133, 0.00900108, 0.00902476, 0.00903892, 0.0090473, 0.00905192", \
+            "0.00808797, 0.00871603, 0.00878399, 0.00880806, 0.00893586, 0.00891991, 0.00899954", \
+            "0.00803638, 0.00863329, 0.00872635, 0.00879853, 0.00881618, 0.00886569, 0.00889162", \
+            "0.00811672, 0.00859439, 0.0086698, 0.00878075, 0.00881978, 0.00886396, 0.00889368", \
+            "0.00844801, 0.00871595, 0.00881136, 0.00892732, 0.00899602, 0.00905661, 0.0090983", \
+            "0.00934357, 0.00926729, 0.00935248, 0.00945982, 0.00954805, 0.00962472, 0.00968113", \
+            "0.0114177, 0.0107508, 0.0107923, 0.0108749, 0.010959, 0.0110439, 0.0111136" \
           );
         }
       }
@@ -274,21 +274,21 @@ library (spx_slow_1p08V_125C) {
   cell (spx_inv_1) {
     area : 5.4432;
     cell_footprint : "inv";
-    cell_leakage_power : 303.455;
+    cell_leakage_power : 301.686;
     leakage_power () {
-      value : 131.915;
+      value : 136.498;
       when : "!A";
     }
     leakage_power () {
-      value : 474.996;
+      value : 466.874;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00302638;
-      rise_capacitance : 0.00302627;
-      fall_capacitance : 0.00302649;
+      capacitance : 0.00303551;
+      rise_capacitance : 0.00303541;
+      fall_capacitance : 0.00303561;
     }
     pin (Y) {
       direction : "output";
@@ -303,52 +303,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0267848, 0.124959, 0.192352, 0.303692, 0.490044, 0.800581, 1.31811", \
-            "0.0555955, 0.159968, 0.227557, 0.339072, 0.525553, 0.836179, 1.35377", \
-            "0.0728214, 0.195154, 0.262748, 0.374303, 0.560846, 0.87153, 1.38916", \
-            "0.0954125, 0.265931, 0.333855, 0.445366, 0.631909, 0.942632, 1.46034", \
-            "0.12338, 0.378633, 0.471396, 0.588382, 0.774829, 1.08547, 1.60312", \
-            "0.155157, 0.532096, 0.673725, 0.847008, 1.06093, 1.3715, 1.88886", \
-            "0.187172, 0.729373, 0.944036, 1.20948, 1.53671, 1.93613, 2.46166" \
+            "0.0271196, 0.12706, 0.195645, 0.308951, 0.498591, 0.814605, 1.34126", \
+            "0.0561586, 0.162043, 0.230835, 0.344323, 0.534101, 0.850209, 1.37693", \
+            "0.0736501, 0.197227, 0.266021, 0.379554, 0.569396, 0.885568, 1.41233", \
+            "0.0967742, 0.268163, 0.337145, 0.450624, 0.64047, 0.9567, 1.48353", \
+            "0.125737, 0.382127, 0.475394, 0.593725, 0.783446, 1.09957, 1.62636", \
+            "0.159579, 0.537744, 0.680099, 0.854381, 1.06973, 1.38573, 1.91222", \
+            "0.195793, 0.739079, 0.954669, 1.22142, 1.55044, 1.95227, 2.48531" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0184763, 0.156811, 0.253168, 0.412525, 0.679354, 1.12407, 1.86526", \
-            "0.0343187, 0.156836, 0.253178, 0.412524, 0.679343, 1.12406, 1.86525", \
-            "0.0506662, 0.159399, 0.253214, 0.412544, 0.679347, 1.12405, 1.86524", \
-            "0.077008, 0.183704, 0.263041, 0.412886, 0.679367, 1.12405, 1.86523", \
-            "0.117624, 0.261686, 0.321981, 0.444058, 0.684197, 1.12407, 1.86523", \
-            "0.18123, 0.401911, 0.480049, 0.580602, 0.768742, 1.1488, 1.86523", \
-            "0.285848, 0.621174, 0.74157, 0.887512, 1.07137, 1.35937, 1.95521" \
+            "0.0188096, 0.159584, 0.257637, 0.419799, 0.691325, 1.14387, 1.89811", \
+            "0.0345404, 0.159603, 0.257642, 0.419796, 0.691315, 1.14386, 1.8981", \
+            "0.0510552, 0.161959, 0.257678, 0.419815, 0.691318, 1.14384, 1.89809", \
+            "0.0773178, 0.185677, 0.266987, 0.420046, 0.691338, 1.14386, 1.89808", \
+            "0.117941, 0.263325, 0.32489, 0.450014, 0.695577, 1.14385, 1.89808", \
+            "0.181479, 0.403965, 0.482839, 0.584778, 0.777911, 1.16682, 1.89808", \
+            "0.286015, 0.623536, 0.745015, 0.892296, 1.07793, 1.37324, 1.98358" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0248668, 0.108209, 0.165456, 0.26005, 0.418384, 0.682239, 1.12198", \
-            "0.0538422, 0.144296, 0.201696, 0.296412, 0.454833, 0.718747, 1.15852", \
-            "0.071782, 0.180518, 0.237876, 0.332612, 0.491065, 0.75501, 1.1948", \
-            "0.096773, 0.252375, 0.311053, 0.405648, 0.564021, 0.827956, 1.26775", \
-            "0.129935, 0.364336, 0.448838, 0.552943, 0.710852, 0.974522, 1.41416", \
-            "0.172609, 0.522149, 0.65161, 0.809658, 1.00436, 1.26859, 1.70747", \
-            "0.226513, 0.735701, 0.933254, 1.17634, 1.47507, 1.83893, 2.29689" \
+            "0.0244412, 0.105356, 0.160945, 0.252801, 0.406553, 0.662774, 1.08979", \
+            "0.0530601, 0.14145, 0.197183, 0.289154, 0.442989, 0.699264, 1.12631", \
+            "0.0706043, 0.177655, 0.233357, 0.325343, 0.479206, 0.735506, 1.16257", \
+            "0.0948921, 0.24904, 0.306518, 0.398332, 0.552129, 0.808411, 1.23548", \
+            "0.126795, 0.359167, 0.442843, 0.545585, 0.698891, 0.954914, 1.38182", \
+            "0.167034, 0.513779, 0.642058, 0.798573, 0.99125, 1.24884, 1.67497", \
+            "0.216228, 0.721615, 0.917519, 1.15844, 1.45436, 1.81456, 2.26409" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0146888, 0.12495, 0.201751, 0.328766, 0.541442, 0.895901, 1.48667", \
-            "0.0300588, 0.124974, 0.201765, 0.328778, 0.54144, 0.895894, 1.48666", \
-            "0.0457267, 0.128833, 0.20181, 0.328778, 0.54146, 0.895903, 1.48665", \
-            "0.0711837, 0.155266, 0.214596, 0.330248, 0.541468, 0.895924, 1.48666", \
-            "0.111358, 0.232368, 0.277427, 0.366823, 0.550383, 0.895915, 1.48665", \
-            "0.175304, 0.365351, 0.429852, 0.510481, 0.644525, 0.931378, 1.48721", \
-            "0.280248, 0.577896, 0.679301, 0.80056, 0.950632, 1.15923, 1.60139" \
+            "0.0142865, 0.12132, 0.195873, 0.319172, 0.525625, 0.869713, 1.44319", \
+            "0.029795, 0.121332, 0.195885, 0.319184, 0.525625, 0.869707, 1.44319", \
+            "0.0453553, 0.125582, 0.196009, 0.319202, 0.525636, 0.86971, 1.44318", \
+            "0.0707756, 0.152889, 0.209724, 0.321035, 0.525657, 0.869724, 1.44318", \
+            "0.110745, 0.230276, 0.274198, 0.359423, 0.535908, 0.869732, 1.44319", \
+            "0.174798, 0.362386, 0.426016, 0.505416, 0.633471, 0.90863, 1.44434", \
+            "0.279895, 0.574005, 0.674098, 0.793659, 0.941597, 1.14301, 1.56598" \
           );
         }
       }
@@ -358,26 +358,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00315332, 0.00337388, 0.00338967, 0.00339968, 0.00340556, 0.00340922, 0.003411", \
-            "0.00301856, 0.00325342, 0.00330258, 0.00333634, 0.00337613, 0.00338829, 0.00340094", \
-            "0.00307546, 0.00320158, 0.00325757, 0.00330918, 0.00333564, 0.00336799, 0.00338462", \
-            "0.00320632, 0.00318051, 0.00319833, 0.00326008, 0.00329032, 0.00332805, 0.00335501", \
-            "0.00360529, 0.0032881, 0.00325105, 0.00326354, 0.00327708, 0.0033094, 0.00334023", \
-            "0.00454633, 0.00373871, 0.00358712, 0.00348028, 0.00340268, 0.00337134, 0.00336639", \
-            "0.00664175, 0.00501724, 0.00464073, 0.00429901, 0.00399629, 0.00376611, 0.00361113" \
+            "0.00315618, 0.00338164, 0.00339786, 0.0034083, 0.00341523, 0.00341879, 0.0034192", \
+            "0.00302158, 0.00325773, 0.00330798, 0.003343, 0.00338342, 0.0033956, 0.00340893", \
+            "0.00307901, 0.00320462, 0.00326148, 0.00331423, 0.00334209, 0.0033753, 0.00339273", \
+            "0.00321184, 0.00318363, 0.00320183, 0.00326399, 0.00329582, 0.00333344, 0.0033612", \
+            "0.00361347, 0.00329362, 0.00325589, 0.00326761, 0.00328145, 0.00331475, 0.00334531", \
+            "0.00456071, 0.00374974, 0.00359663, 0.00348807, 0.00340917, 0.00337668, 0.00337151", \
+            "0.00667025, 0.00503962, 0.00466125, 0.00431676, 0.0040103, 0.00377686, 0.00361955" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.00024379, -4.06537e-05, -2.77608e-05, -1.96777e-05, -1.47777e-05, -1.18641e-05, -1.01808e-05", \
-            "-0.000389208, -0.000142258, -9.76159e-05, -6.58682e-05, -3.80971e-05, -2.62151e-05, -1.44384e-05", \
-            "-0.000368523, -0.000200837, -0.000148569, -0.000106787, -6.62252e-05, -4.68788e-05, -2.92355e-05", \
-            "-0.000205392, -0.000227558, -0.000180459, -0.000141358, -9.19057e-05, -6.10847e-05, -4.12046e-05", \
-            "0.000209402, -0.00011919, -0.000131778, -0.000127994, -0.000100656, -7.45681e-05, -5.26837e-05", \
-            "0.00118154, 0.000367642, 0.000222892, 0.000106524, 3.82783e-05, 2.91824e-06, -1.05857e-05", \
-            "0.00331719, 0.00174196, 0.00135864, 0.000993137, 0.000682003, 0.000440264, 0.000272389" \
+            "-0.000242287, -4.16665e-05, -2.89941e-05, -2.10492e-05, -1.62413e-05, -1.3382e-05, -1.17279e-05", \
+            "-0.000387202, -0.000141458, -9.75087e-05, -6.63556e-05, -3.90011e-05, -2.73742e-05, -1.57391e-05", \
+            "-0.000365697, -0.000198874, -0.000147328, -0.000106263, -6.65382e-05, -4.75986e-05, -3.03019e-05", \
+            "-0.00020213, -0.000224552, -0.000178207, -0.000139602, -9.13079e-05, -6.12241e-05, -4.18709e-05", \
+            "0.000217206, -0.000114638, -0.000127689, -0.000124517, -9.82577e-05, -7.32252e-05, -5.2265e-05", \
+            "0.00119798, 0.000376448, 0.000230387, 0.000113079, 4.37117e-05, 7.03538e-06, -7.9043e-06", \
+            "0.00335144, 0.00176268, 0.00137585, 0.00100751, 0.000693984, 0.000450095, 0.00027999" \
           );
         }
       }
@@ -386,21 +386,21 @@ library (spx_slow_1p08V_125C) {
   cell (spx_inv_4) {
     area : 10.8864;
     cell_footprint : "inv";
-    cell_leakage_power : 1213.55;
+    cell_leakage_power : 1206.47;
     leakage_power () {
-      value : 527.145;
+      value : 545.47;
       when : "!A";
     }
     leakage_power () {
-      value : 1899.95;
+      value : 1867.46;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0113802;
-      rise_capacitance : 0.0113876;
-      fall_capacitance : 0.0113728;
+      capacitance : 0.0114169;
+      rise_capacitance : 0.0114243;
+      fall_capacitance : 0.0114094;
     }
     pin (Y) {
       direction : "output";
@@ -415,52 +415,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0206334, 0.122529, 0.18992, 0.301258, 0.487608, 0.798143, 1.31567", \
-            "0.0437333, 0.157569, 0.22515, 0.336652, 0.523128, 0.833748, 1.35133", \
-            "0.0557433, 0.192763, 0.26036, 0.371899, 0.558432, 0.869106, 1.38673", \
-            "0.0710365, 0.263429, 0.331479, 0.442984, 0.629504, 0.940216, 1.45788", \
-            "0.0888038, 0.374941, 0.468588, 0.586031, 0.772453, 1.08308, 1.60071", \
-            "0.107508, 0.526572, 0.669564, 0.843905, 1.05858, 1.36913, 1.88647", \
-            "0.122846, 0.72123, 0.937832, 1.20482, 1.53323, 1.93353, 2.45929" \
+            "0.0208528, 0.124584, 0.193167, 0.306471, 0.496108, 0.812121, 1.33878", \
+            "0.0442422, 0.159597, 0.228381, 0.34186, 0.53163, 0.847732, 1.37444", \
+            "0.0565351, 0.194807, 0.263584, 0.377109, 0.566937, 0.883097, 1.40985", \
+            "0.0723039, 0.265628, 0.33474, 0.448198, 0.638028, 0.954229, 1.48106", \
+            "0.0911631, 0.378382, 0.472591, 0.59132, 0.781024, 1.09713, 1.62391", \
+            "0.111948, 0.532207, 0.675923, 0.85124, 1.06732, 1.38332, 1.90978", \
+            "0.13154, 0.730893, 0.948424, 1.21674, 1.54695, 1.94965, 2.48291" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0108291, 0.153791, 0.250148, 0.409505, 0.676334, 1.12105, 1.86224", \
-            "0.0280768, 0.153817, 0.250158, 0.409505, 0.676322, 1.12104, 1.86223", \
-            "0.0418046, 0.156605, 0.250163, 0.409518, 0.676338, 1.12102, 1.86222", \
-            "0.0632458, 0.181555, 0.260434, 0.409961, 0.67635, 1.12105, 1.86221", \
-            "0.0964469, 0.259887, 0.320071, 0.441599, 0.681365, 1.12104, 1.86221", \
-            "0.150754, 0.39922, 0.478059, 0.578882, 0.766489, 1.14611, 1.86222", \
-            "0.243506, 0.616775, 0.738428, 0.885213, 1.06965, 1.35729, 1.95264" \
+            "0.0110294, 0.156509, 0.254562, 0.416724, 0.68825, 1.14079, 1.89503", \
+            "0.0282081, 0.156528, 0.254565, 0.416721, 0.68824, 1.14079, 1.89503", \
+            "0.0420555, 0.159139, 0.254597, 0.416729, 0.688254, 1.14077, 1.89501", \
+            "0.0633966, 0.183505, 0.264262, 0.41706, 0.688258, 1.14078, 1.89501", \
+            "0.0966668, 0.261407, 0.322925, 0.447526, 0.692672, 1.14079, 1.895", \
+            "0.150916, 0.40115, 0.480755, 0.583031, 0.775578, 1.16405, 1.89501", \
+            "0.243638, 0.619112, 0.741847, 0.890011, 1.07621, 1.37112, 1.98095" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0195388, 0.10611, 0.163355, 0.257947, 0.41628, 0.680135, 1.11987", \
-            "0.0429958, 0.142218, 0.19961, 0.29432, 0.452736, 0.716647, 1.15642", \
-            "0.0561458, 0.178455, 0.2358, 0.330528, 0.488976, 0.752913, 1.1927", \
-            "0.0740625, 0.250055, 0.309006, 0.403579, 0.561947, 0.825872, 1.26566", \
-            "0.097451, 0.360939, 0.446258, 0.550912, 0.708797, 0.972457, 1.41208", \
-            "0.127166, 0.517019, 0.647766, 0.806784, 1.0022, 1.26655, 1.70541", \
-            "0.164366, 0.728083, 0.927493, 1.17201, 1.47185, 1.83654, 2.29486" \
+            "0.019269, 0.103319, 0.158906, 0.25076, 0.404511, 0.660731, 1.08774", \
+            "0.0423618, 0.139432, 0.195157, 0.287123, 0.440953, 0.697225, 1.12427", \
+            "0.0551321, 0.17566, 0.23135, 0.32332, 0.477178, 0.733474, 1.16054", \
+            "0.0724768, 0.24674, 0.30454, 0.396336, 0.550111, 0.806392, 1.23345", \
+            "0.0946159, 0.35579, 0.440291, 0.543614, 0.696905, 0.95291, 1.37979", \
+            "0.121971, 0.508689, 0.63825, 0.795735, 0.989108, 1.24686, 1.67297", \
+            "0.154504, 0.714074, 0.911799, 1.15417, 1.45119, 1.81218, 2.26211" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00861039, 0.122547, 0.199347, 0.326362, 0.539038, 0.893496, 1.48426", \
-            "0.0248735, 0.122576, 0.199355, 0.326373, 0.539036, 0.893489, 1.48426", \
-            "0.0380359, 0.126738, 0.199402, 0.326396, 0.539056, 0.893495, 1.48425", \
-            "0.0590803, 0.153709, 0.212663, 0.327919, 0.539076, 0.893509, 1.48425", \
-            "0.092535, 0.231017, 0.276229, 0.365003, 0.54819, 0.893513, 1.48425", \
-            "0.14691, 0.363177, 0.428306, 0.509248, 0.642894, 0.929342, 1.48484", \
-            "0.239634, 0.574311, 0.676801, 0.798736, 0.94934, 1.15782, 1.5995" \
+            "0.00840756, 0.118986, 0.193538, 0.316837, 0.52329, 0.867378, 1.44086", \
+            "0.0247472, 0.119008, 0.193549, 0.316849, 0.52329, 0.867372, 1.44085", \
+            "0.0378934, 0.123583, 0.193706, 0.316865, 0.523311, 0.867382, 1.44084", \
+            "0.0589748, 0.151455, 0.207753, 0.318845, 0.523331, 0.8674, 1.44085", \
+            "0.0921674, 0.228813, 0.272973, 0.357764, 0.533807, 0.867401, 1.44085", \
+            "0.146774, 0.36028, 0.424461, 0.504258, 0.63193, 0.906658, 1.44207", \
+            "0.239658, 0.570474, 0.671606, 0.791893, 0.940283, 1.14167, 1.56415" \
           );
         }
       }
@@ -470,26 +470,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.010689, 0.0118638, 0.0119251, 0.0119645, 0.0119893, 0.0120029, 0.012009", \
-            "0.0104632, 0.0113989, 0.0115901, 0.0117201, 0.0118772, 0.0119203, 0.0119732", \
-            "0.010769, 0.0112045, 0.0114206, 0.0116185, 0.0117172, 0.0118433, 0.01191", \
-            "0.011488, 0.0111355, 0.0112019, 0.0114355, 0.011547, 0.0116892, 0.0117938", \
-            "0.0132988, 0.0115911, 0.0114332, 0.0114667, 0.0115114, 0.0116286, 0.011739", \
-            "0.0174021, 0.0134237, 0.0127983, 0.0123546, 0.0120301, 0.0118915, 0.011863", \
-            "0.0262339, 0.01858, 0.0170445, 0.0156544, 0.014427, 0.0134912, 0.0128593" \
+            "0.0106806, 0.0118746, 0.0119391, 0.0119806, 0.0120053, 0.0120196, 0.0120289", \
+            "0.0104583, 0.0113967, 0.0115933, 0.011728, 0.0118869, 0.0119334, 0.0119814", \
+            "0.0107648, 0.0111973, 0.0114177, 0.0116208, 0.0117246, 0.0118532, 0.0119187", \
+            "0.0114922, 0.0111301, 0.011197, 0.0114326, 0.0115496, 0.0116956, 0.0118034", \
+            "0.0133135, 0.011595, 0.0114336, 0.0114651, 0.0115105, 0.0116306, 0.0117485", \
+            "0.0174441, 0.0134492, 0.0128189, 0.0123672, 0.0120366, 0.0118946, 0.0118619", \
+            "0.0263371, 0.0186509, 0.0171082, 0.0157081, 0.0144669, 0.013518, 0.0128692" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00215827, -0.00101578, -0.000965205, -0.000933967, -0.000914899, -0.000903582, -0.000897071", \
-            "-0.00245621, -0.00140789, -0.00123342, -0.00111016, -0.0010034, -0.00095796, -0.000912467", \
-            "-0.00222665, -0.00163266, -0.00142996, -0.00126899, -0.00111044, -0.00103744, -0.000969706", \
-            "-0.00144159, -0.00172285, -0.00153753, -0.00139594, -0.00120362, -0.00108747, -0.00101304", \
-            "0.000445145, -0.00125806, -0.00132194, -0.00132415, -0.00122492, -0.00113131, -0.0010521", \
-            "0.00463852, 0.000722514, 0.000122112, -0.000361699, -0.000649652, -0.000805654, -0.000871993", \
-            "0.0135651, 0.0062641, 0.00469916, 0.00321309, 0.00194905, 0.000965015, 0.000277446" \
+            "-0.00213276, -0.00100165, -0.000951974, -0.000921257, -0.000902546, -0.00089144, -0.000885039", \
+            "-0.00242998, -0.0013867, -0.00121497, -0.00109397, -0.000988885, -0.000944435, -0.000899498", \
+            "-0.00219578, -0.00160701, -0.00140715, -0.00124897, -0.00109366, -0.0010222, -0.000955823", \
+            "-0.00140694, -0.00169314, -0.00151069, -0.0013712, -0.00118328, -0.00106992, -0.000997544", \
+            "0.000497039, -0.001222, -0.00128816, -0.00129236, -0.00119741, -0.00110802, -0.00103237", \
+            "0.00472649, 0.000775507, 0.000170007, -0.000317684, -0.000610208, -0.000771411, -0.000843372", \
+            "0.0137231, 0.00636527, 0.00478609, 0.00328849, 0.00201466, 0.00102201, 0.00032559" \
           );
         }
       }

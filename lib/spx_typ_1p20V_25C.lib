@@ -50,21 +50,21 @@ library (spx_typ_1p20V_25C) {
   cell (spx_buf_2) {
     area : 10.8864;
     cell_footprint : "buf";
-    cell_leakage_power : 166.849;
+    cell_leakage_power : 164.683;
     leakage_power () {
-      value : 189.079;
+      value : 187.504;
       when : "!A";
     }
     leakage_power () {
-      value : 144.619;
+      value : 141.861;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0028508;
-      rise_capacitance : 0.00285238;
-      fall_capacitance : 0.00284922;
+      capacitance : 0.00280309;
+      rise_capacitance : 0.00280468;
+      fall_capacitance : 0.0028015;
     }
     pin (X) {
       direction : "output";
@@ -79,52 +79,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0479995, 0.115683, 0.158827, 0.229957, 0.348923, 0.547118, 0.877393", \
-            "0.0818902, 0.149441, 0.19266, 0.26387, 0.382903, 0.581139, 0.91144", \
-            "0.10714, 0.176482, 0.219596, 0.290768, 0.40978, 0.608026, 0.938333", \
-            "0.143146, 0.216601, 0.259598, 0.330559, 0.44939, 0.647539, 0.977793", \
-            "0.192149, 0.273703, 0.316371, 0.387072, 0.505789, 0.703639, 1.03365", \
-            "0.257857, 0.354313, 0.397093, 0.467286, 0.585456, 0.783024, 1.11282", \
-            "0.346626, 0.466627, 0.512866, 0.583552, 0.701749, 0.899155, 1.22845" \
+            "0.0509709, 0.115015, 0.155032, 0.220986, 0.331279, 0.515014, 0.821188", \
+            "0.0853427, 0.149281, 0.189358, 0.255371, 0.365715, 0.549482, 0.855676", \
+            "0.11231, 0.178276, 0.218262, 0.284227, 0.394548, 0.578316, 0.884512", \
+            "0.151346, 0.222127, 0.262008, 0.327768, 0.437876, 0.621525, 0.927652", \
+            "0.205828, 0.285827, 0.325445, 0.390936, 0.500881, 0.684217, 0.990061", \
+            "0.282629, 0.378114, 0.418317, 0.48331, 0.59273, 0.775747, 1.08138", \
+            "0.393326, 0.512472, 0.557088, 0.623157, 0.732542, 0.915337, 1.22043" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0137422, 0.102245, 0.164479, 0.26754, 0.440155, 0.727871, 1.20741", \
-            "0.015518, 0.102273, 0.164497, 0.267541, 0.440158, 0.727874, 1.20742", \
-            "0.0203142, 0.102708, 0.164601, 0.267577, 0.440178, 0.727883, 1.20742", \
-            "0.0283139, 0.104622, 0.165656, 0.268078, 0.440299, 0.727897, 1.20743", \
-            "0.0381687, 0.109323, 0.16803, 0.26948, 0.441236, 0.728389, 1.2075", \
-            "0.0545458, 0.121116, 0.17477, 0.272878, 0.443255, 0.729839, 1.20847", \
-            "0.0797747, 0.148064, 0.194159, 0.284438, 0.450004, 0.734133, 1.21113" \
+            "0.0143355, 0.0954816, 0.153097, 0.248651, 0.408737, 0.67558, 1.12034", \
+            "0.0158824, 0.0955172, 0.153115, 0.24866, 0.408745, 0.675582, 1.12034", \
+            "0.0207113, 0.0960768, 0.15324, 0.248694, 0.40875, 0.675596, 1.12035", \
+            "0.029109, 0.0984987, 0.154386, 0.249188, 0.408899, 0.675601, 1.12035", \
+            "0.0397955, 0.104164, 0.15762, 0.250962, 0.409965, 0.676169, 1.12045", \
+            "0.0562517, 0.117678, 0.165697, 0.255097, 0.412283, 0.67782, 1.12155", \
+            "0.0820631, 0.146349, 0.187251, 0.268438, 0.419812, 0.682436, 1.12449" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0528681, 0.111579, 0.14616, 0.202915, 0.297695, 0.455508, 0.718436", \
-            "0.0853225, 0.144133, 0.178768, 0.235575, 0.330396, 0.488234, 0.751178", \
-            "0.109639, 0.170808, 0.205387, 0.262146, 0.356934, 0.514761, 0.7777", \
-            "0.142779, 0.20887, 0.243679, 0.300477, 0.39501, 0.55266, 0.8155", \
-            "0.185248, 0.259871, 0.294896, 0.351513, 0.44615, 0.603736, 0.866177", \
-            "0.23738, 0.326165, 0.362546, 0.419248, 0.513432, 0.670685, 0.933207", \
-            "0.298146, 0.408369, 0.449528, 0.508641, 0.603634, 0.761099, 1.02323" \
+            "0.0508758, 0.115999, 0.155635, 0.220848, 0.329835, 0.511352, 0.813802", \
+            "0.0828387, 0.148067, 0.187783, 0.253065, 0.362097, 0.543647, 0.846119", \
+            "0.105664, 0.17315, 0.212773, 0.278075, 0.387025, 0.568569, 0.871042", \
+            "0.136287, 0.208113, 0.247903, 0.313121, 0.421893, 0.603291, 0.905678", \
+            "0.174036, 0.253624, 0.293334, 0.358379, 0.467307, 0.648532, 0.950538", \
+            "0.216249, 0.309676, 0.35017, 0.414965, 0.523336, 0.704336, 1.00647", \
+            "0.256528, 0.371753, 0.416153, 0.482461, 0.591349, 0.772437, 1.07404" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0145496, 0.0797958, 0.125518, 0.201821, 0.32995, 0.543613, 0.899757", \
-            "0.0160104, 0.0798778, 0.125551, 0.201836, 0.329957, 0.543617, 0.899757", \
-            "0.0209782, 0.0808864, 0.125922, 0.201904, 0.329983, 0.543628, 0.899766", \
-            "0.0285454, 0.0846477, 0.128309, 0.203091, 0.330458, 0.543627, 0.899772", \
-            "0.0389236, 0.0914697, 0.132649, 0.205924, 0.332296, 0.544868, 0.900212", \
-            "0.0554075, 0.105716, 0.142548, 0.211787, 0.335616, 0.547299, 0.902045", \
-            "0.0808947, 0.134052, 0.166057, 0.228378, 0.346324, 0.553835, 0.906224" \
+            "0.0142668, 0.0899301, 0.142917, 0.231001, 0.378677, 0.624861, 1.0352", \
+            "0.0157491, 0.0900187, 0.14295, 0.231013, 0.378681, 0.624864, 1.0352", \
+            "0.0202042, 0.0908539, 0.143233, 0.231057, 0.378702, 0.624862, 1.0352", \
+            "0.0273782, 0.0939867, 0.145124, 0.232006, 0.379038, 0.624892, 1.03521", \
+            "0.0380655, 0.0996525, 0.148599, 0.234229, 0.380676, 0.6259, 1.0355", \
+            "0.0546476, 0.112244, 0.156928, 0.238987, 0.383391, 0.628144, 1.03713", \
+            "0.0800631, 0.139251, 0.178007, 0.253375, 0.392596, 0.633773, 1.04083" \
           );
         }
       }
@@ -134,26 +134,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.00664826, 0.00749507, 0.00756064, 0.00759915, 0.00762053, 0.00763338, 0.00763998", \
-            "0.00641645, 0.007078, 0.00719862, 0.00726891, 0.00743272, 0.00743754, 0.00753286", \
-            "0.00656119, 0.00703936, 0.00717104, 0.00727973, 0.00737786, 0.0074288, 0.00746758", \
-            "0.00695868, 0.00722924, 0.00735807, 0.00747751, 0.00759797, 0.00767757, 0.00773114", \
-            "0.00811006, 0.00794881, 0.00806583, 0.0081767, 0.00829924, 0.00839796, 0.00847249", \
-            "0.0107438, 0.00987179, 0.00992703, 0.0100079, 0.0101164, 0.010221, 0.0103114", \
-            "0.016431, 0.0143332, 0.0142821, 0.0142854, 0.0143441, 0.0144263, 0.0145152" \
+            "0.00656747, 0.00737063, 0.00743091, 0.00746595, 0.00748613, 0.00749777, 0.00750437", \
+            "0.00640597, 0.00698313, 0.00709154, 0.00713973, 0.00734894, 0.00733064, 0.00745921", \
+            "0.00646597, 0.00694564, 0.00706647, 0.00716404, 0.00725179, 0.00729518, 0.00732978", \
+            "0.00687174, 0.00714151, 0.00725829, 0.0073675, 0.0074767, 0.00754677, 0.00759307", \
+            "0.0080226, 0.00782111, 0.00793294, 0.00803622, 0.00814686, 0.00823498, 0.00829994", \
+            "0.0106012, 0.00964704, 0.00970165, 0.00977717, 0.00987779, 0.00997147, 0.010051", \
+            "0.0160763, 0.0138844, 0.0138359, 0.0138412, 0.0138978, 0.013974, 0.014052" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
           values ( \
-            "0.0106559, 0.0115048, 0.0115628, 0.0115984, 0.01162, 0.0116329, 0.0116406", \
-            "0.0104761, 0.011184, 0.0112853, 0.0113404, 0.0114845, 0.0114849, 0.0115657", \
-            "0.0105736, 0.0111953, 0.0113224, 0.011423, 0.0114688, 0.0115228, 0.0115481", \
-            "0.0110519, 0.0114006, 0.0114995, 0.0116513, 0.0117095, 0.0117768, 0.011824", \
-            "0.0122748, 0.0121318, 0.0122359, 0.0123722, 0.0124636, 0.0125484, 0.012609", \
-            "0.0150283, 0.01406, 0.0141187, 0.0142274, 0.014326, 0.0144214, 0.014497", \
-            "0.0207819, 0.0185178, 0.0184745, 0.0185116, 0.0185776, 0.0186628, 0.0187441" \
+            "0.0103185, 0.0112033, 0.0112619, 0.0112975, 0.011319, 0.0113318, 0.0113394", \
+            "0.0102281, 0.01087, 0.0109824, 0.0110463, 0.0111649, 0.0111751, 0.011241", \
+            "0.0102309, 0.0108621, 0.0109961, 0.011098, 0.0111523, 0.0112089, 0.0112355", \
+            "0.0106771, 0.011041, 0.0111459, 0.0113055, 0.0113687, 0.0114403, 0.0114909", \
+            "0.0117757, 0.0117215, 0.0118321, 0.0119767, 0.0120761, 0.0121672, 0.0122337", \
+            "0.0143627, 0.0135526, 0.0136211, 0.01374, 0.0138446, 0.0139494, 0.0140318", \
+            "0.01987, 0.0178075, 0.0177771, 0.0178259, 0.0179017, 0.0179971, 0.0180871" \
           );
         }
       }
@@ -274,21 +274,21 @@ library (spx_typ_1p20V_25C) {
   cell (spx_inv_1) {
     area : 5.4432;
     cell_footprint : "inv";
-    cell_leakage_power : 57.9978;
+    cell_leakage_power : 58.172;
     leakage_power () {
-      value : 37.4812;
+      value : 37.791;
       when : "!A";
     }
     leakage_power () {
-      value : 78.5144;
+      value : 78.553;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0031447;
-      rise_capacitance : 0.0031445;
-      fall_capacitance : 0.00314489;
+      capacitance : 0.00315427;
+      rise_capacitance : 0.00315407;
+      fall_capacitance : 0.00315447;
     }
     pin (Y) {
       direction : "output";
@@ -303,52 +303,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194652, 0.0823005, 0.125352, 0.196435, 0.315375, 0.513555, 0.843822", \
-            "0.0403113, 0.115747, 0.158902, 0.230109, 0.34916, 0.547425, 0.87775", \
-            "0.0510623, 0.149405, 0.192535, 0.263732, 0.382794, 0.581087, 0.911442", \
-            "0.0646295, 0.206375, 0.259682, 0.331585, 0.450592, 0.648846, 0.979239", \
-            "0.0809369, 0.284269, 0.363228, 0.461297, 0.586883, 0.78508, 1.11532", \
-            "0.0979752, 0.384356, 0.500855, 0.647134, 0.830243, 1.0575, 1.38786", \
-            "0.111984, 0.507482, 0.674757, 0.889704, 1.16322, 1.50353, 1.92448" \
+            "0.0196726, 0.083651, 0.127474, 0.199827, 0.320891, 0.522607, 0.858765", \
+            "0.0408121, 0.117083, 0.161014, 0.233493, 0.354674, 0.556478, 0.892699", \
+            "0.0518011, 0.150759, 0.194663, 0.267123, 0.388304, 0.590143, 0.926397", \
+            "0.0658902, 0.208355, 0.262014, 0.335007, 0.456132, 0.657928, 0.994216", \
+            "0.0832316, 0.287381, 0.36679, 0.465484, 0.592496, 0.794211, 1.13034", \
+            "0.102482, 0.38956, 0.506645, 0.653747, 0.837967, 1.06684, 1.40302", \
+            "0.120755, 0.516779, 0.684669, 0.900616, 1.1756, 1.51793, 1.94163" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0120217, 0.101222, 0.16356, 0.266665, 0.439306, 0.727038, 1.20659", \
-            "0.0295272, 0.102199, 0.163578, 0.266674, 0.439301, 0.727027, 1.20658", \
-            "0.0426081, 0.112886, 0.166965, 0.266688, 0.439305, 0.727025, 1.20657", \
-            "0.062396, 0.150085, 0.19281, 0.277908, 0.439831, 0.727051, 1.20655", \
-            "0.0937074, 0.222351, 0.270726, 0.33843, 0.472601, 0.732431, 1.20656", \
-            "0.144765, 0.333428, 0.405112, 0.494133, 0.609983, 0.818853, 1.23236", \
-            "0.232039, 0.501555, 0.609367, 0.743395, 0.910003, 1.1199, 1.44485" \
+            "0.0122065, 0.10302, 0.166463, 0.271394, 0.447091, 0.739919, 1.22796", \
+            "0.0296519, 0.103893, 0.166477, 0.271394, 0.44708, 0.739908, 1.22796", \
+            "0.0427177, 0.114374, 0.16967, 0.271427, 0.447103, 0.739911, 1.22794", \
+            "0.0625945, 0.151095, 0.194923, 0.281992, 0.447505, 0.739919, 1.22793", \
+            "0.0938715, 0.223654, 0.272514, 0.341652, 0.479062, 0.744654, 1.22793", \
+            "0.144803, 0.334874, 0.40726, 0.497169, 0.614655, 0.828889, 1.25189", \
+            "0.231975, 0.502913, 0.611727, 0.747047, 0.91531, 1.12735, 1.46025" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0179982, 0.0679975, 0.102246, 0.158813, 0.253479, 0.411223, 0.67411", \
-            "0.0394688, 0.103259, 0.137586, 0.194235, 0.288962, 0.446751, 0.709668", \
-            "0.0514832, 0.138379, 0.172945, 0.229541, 0.324283, 0.482059, 0.744983", \
-            "0.0677562, 0.19477, 0.241535, 0.300835, 0.395417, 0.553132, 0.816016", \
-            "0.0894809, 0.274916, 0.344918, 0.43119, 0.538675, 0.696028, 0.958652", \
-            "0.11735, 0.38361, 0.488471, 0.618718, 0.780307, 0.979326, 1.24467", \
-            "0.152708, 0.527156, 0.680845, 0.875533, 1.12014, 1.42142, 1.79109" \
+            "0.0177611, 0.0663221, 0.0995931, 0.154547, 0.246514, 0.399762, 0.655156", \
+            "0.0388673, 0.101597, 0.134935, 0.189969, 0.281994, 0.435283, 0.690705", \
+            "0.0505241, 0.136533, 0.170283, 0.225278, 0.317294, 0.470591, 0.726013", \
+            "0.0662093, 0.192093, 0.238281, 0.29656, 0.388421, 0.541638, 0.797031", \
+            "0.0867555, 0.270675, 0.339987, 0.425337, 0.531624, 0.684501, 0.939625", \
+            "0.112396, 0.376627, 0.480573, 0.609583, 0.769539, 0.96639, 1.22555", \
+            "0.143211, 0.51524, 0.667709, 0.860686, 1.10303, 1.40136, 1.76712" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00916084, 0.0751787, 0.121476, 0.198052, 0.326273, 0.539973, 0.896139", \
-            "0.0253892, 0.0770257, 0.1215, 0.198071, 0.326285, 0.539966, 0.896133", \
-            "0.037803, 0.0892955, 0.126881, 0.198346, 0.326299, 0.539993, 0.896136", \
-            "0.0574495, 0.126797, 0.155377, 0.213487, 0.328728, 0.539999, 0.896164", \
-            "0.0886873, 0.193542, 0.230979, 0.279068, 0.368587, 0.551315, 0.896151", \
-            "0.139958, 0.299135, 0.356096, 0.425615, 0.51357, 0.650281, 0.936947", \
-            "0.227857, 0.463772, 0.552169, 0.65953, 0.790564, 0.952545, 1.17166" \
+            "0.00898572, 0.073033, 0.117995, 0.192369, 0.316898, 0.524447, 0.87036", \
+            "0.0252243, 0.0750698, 0.118012, 0.192385, 0.31691, 0.524443, 0.870353", \
+            "0.0374827, 0.0876897, 0.123811, 0.192784, 0.31692, 0.524458, 0.870359", \
+            "0.0570641, 0.12552, 0.153147, 0.208828, 0.319793, 0.524472, 0.870382", \
+            "0.0883794, 0.191751, 0.228734, 0.275821, 0.361402, 0.537198, 0.870385", \
+            "0.139717, 0.296815, 0.353017, 0.421538, 0.508116, 0.639366, 0.914639", \
+            "0.227756, 0.461095, 0.548232, 0.65407, 0.783216, 0.942772, 1.15537" \
           );
         }
       }
@@ -358,26 +358,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0038636, 0.00420557, 0.00423806, 0.00425974, 0.0042742, 0.00428249, 0.00428711", \
-            "0.00384825, 0.00401663, 0.00408682, 0.00414369, 0.00421334, 0.00423882, 0.00426852", \
-            "0.00406862, 0.00399836, 0.00404791, 0.00410975, 0.00415078, 0.00420302, 0.00423558", \
-            "0.00454162, 0.00414494, 0.00408516, 0.00411344, 0.00412292, 0.0041634, 0.00419978", \
-            "0.00570986, 0.00470615, 0.00450952, 0.00437968, 0.00427917, 0.00424398, 0.00424016", \
-            "0.00826441, 0.00630378, 0.00582779, 0.00539887, 0.00501453, 0.00472949, 0.00454057", \
-            "0.0136549, 0.010269, 0.00929302, 0.00831227, 0.00734891, 0.0064875, 0.00578095" \
+            "0.00386438, 0.00421205, 0.00424574, 0.00426814, 0.0042826, 0.00429209, 0.00429671", \
+            "0.00385094, 0.00401844, 0.00408996, 0.00414849, 0.00421901, 0.00424585, 0.00427653", \
+            "0.00407184, 0.00399996, 0.00404979, 0.00411258, 0.0041556, 0.00421008, 0.00424381", \
+            "0.00454788, 0.00414878, 0.00408878, 0.00411617, 0.00412672, 0.00416837, 0.00420592", \
+            "0.00572208, 0.00471705, 0.00451859, 0.00438635, 0.0042853, 0.00424888, 0.00424503", \
+            "0.00829247, 0.00632755, 0.00584993, 0.00541765, 0.00502899, 0.00474155, 0.00454901", \
+            "0.013715, 0.0103176, 0.0093407, 0.00835686, 0.00738854, 0.00651991, 0.00580498" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000516244, -0.000190668, -0.000165191, -0.000148681, -0.000138405, -0.000132097, -0.000128284", \
-            "-0.000569479, -0.000351896, -0.00028442, -0.000232864, -0.000179807, -0.000158882, -0.000134373", \
-            "-0.000407395, -0.000393686, -0.000336908, -0.000281201, -0.000223637, -0.000189825, -0.000160219", \
-            "8.1281e-05, -0.000295213, -0.00029189, -0.000276113, -0.0002318, -0.000197504, -0.000172423", \
-            "0.00122881, 0.00022309, 7.08322e-05, -4.62049e-05, -0.000102616, -0.000127822, -0.00013468", \
-            "0.0037692, 0.00175746, 0.00130839, 0.000894153, 0.000561203, 0.000313328, 0.000147381", \
-            "0.00914963, 0.00564644, 0.00466415, 0.00368068, 0.00275703, 0.00194889, 0.00130079" \
+            "-0.000511495, -0.000189384, -0.000164381, -0.000148182, -0.000138079, -0.000131896, -0.00012816", \
+            "-0.000564464, -0.000347599, -0.000281122, -0.000230556, -0.00017833, -0.000157973, -0.000133823", \
+            "-0.000400514, -0.000387927, -0.000331856, -0.000277173, -0.000220973, -0.000187975, -0.000159115", \
+            "9.27025e-05, -0.000288194, -0.000285287, -0.000270105, -0.000227396, -0.000194344, -0.00017028", \
+            "0.00124928, 0.000234051, 8.06155e-05, -3.72759e-05, -9.49798e-05, -0.000121694, -0.000130176", \
+            "0.00380785, 0.00177996, 0.00132695, 0.000909992, 0.000574916, 0.000324946, 0.000156672", \
+            "0.0092244, 0.00570141, 0.00470896, 0.00371652, 0.00278604, 0.00197295, 0.00132074" \
           );
         }
       }
@@ -386,21 +386,21 @@ library (spx_typ_1p20V_25C) {
   cell (spx_inv_4) {
     area : 10.8864;
     cell_footprint : "inv";
-    cell_leakage_power : 231.991;
+    cell_leakage_power : 232.687;
     leakage_power () {
-      value : 149.925;
+      value : 151.164;
       when : "!A";
     }
     leakage_power () {
-      value : 314.057;
+      value : 314.211;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0118533;
-      rise_capacitance : 0.0118604;
-      fall_capacitance : 0.0118462;
+      capacitance : 0.0118917;
+      rise_capacitance : 0.0118988;
+      fall_capacitance : 0.0118846;
     }
     pin (Y) {
       direction : "output";
@@ -415,52 +415,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0157713, 0.0808651, 0.123914, 0.194994, 0.313933, 0.512112, 0.842378", \
-            "0.0307379, 0.114336, 0.157492, 0.228686, 0.347728, 0.545988, 0.87631", \
-            "0.0379528, 0.148011, 0.191139, 0.262327, 0.381371, 0.579658, 0.910005", \
-            "0.0467893, 0.204432, 0.258171, 0.330179, 0.449183, 0.647432, 0.977791", \
-            "0.0566756, 0.28147, 0.361074, 0.459638, 0.585499, 0.78368, 1.11391", \
-            "0.0655135, 0.380304, 0.497718, 0.644746, 0.828424, 1.05611, 1.38646", \
-            "0.069125, 0.501817, 0.670279, 0.886234, 1.16056, 1.50152, 1.92296" \
+            "0.0159129, 0.0821887, 0.126009, 0.19836, 0.319421, 0.521136, 0.857293", \
+            "0.0311839, 0.115648, 0.159571, 0.232042, 0.353216, 0.555016, 0.891231", \
+            "0.0386511, 0.149335, 0.193229, 0.265682, 0.38686, 0.588689, 0.924934", \
+            "0.0480428, 0.206386, 0.260496, 0.333585, 0.454701, 0.656482, 0.992761", \
+            "0.0589992, 0.284553, 0.364622, 0.463825, 0.59108, 0.792783, 1.1289", \
+            "0.0699673, 0.385502, 0.503506, 0.651327, 0.836138, 1.06542, 1.40159", \
+            "0.0779514, 0.511088, 0.680167, 0.897124, 1.17292, 1.51591, 1.94009" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00820298, 0.0994254, 0.161764, 0.264869, 0.437509, 0.725241, 1.20479", \
-            "0.0238467, 0.100486, 0.161786, 0.264871, 0.437502, 0.72523, 1.20479", \
-            "0.0345984, 0.111567, 0.165378, 0.264915, 0.437526, 0.725241, 1.20477", \
-            "0.0510012, 0.148972, 0.191507, 0.276333, 0.438039, 0.72525, 1.20477", \
-            "0.0772715, 0.220875, 0.269455, 0.33726, 0.471154, 0.730733, 1.20478", \
-            "0.122346, 0.331002, 0.403326, 0.492807, 0.60889, 0.817465, 1.23076", \
-            "0.202533, 0.497946, 0.606691, 0.741378, 0.908535, 1.11882, 1.44359" \
+            "0.00825945, 0.10119, 0.164634, 0.269566, 0.445262, 0.73809, 1.22613", \
+            "0.0238918, 0.102179, 0.164656, 0.269574, 0.44526, 0.73808, 1.22613", \
+            "0.0347327, 0.112872, 0.167979, 0.269609, 0.445258, 0.738082, 1.22612", \
+            "0.0509452, 0.150006, 0.193602, 0.280432, 0.44568, 0.73809, 1.22611", \
+            "0.0774224, 0.222036, 0.271309, 0.340416, 0.47759, 0.742926, 1.2261", \
+            "0.122267, 0.332493, 0.405486, 0.495849, 0.613526, 0.827464, 1.25025", \
+            "0.202492, 0.499279, 0.609028, 0.745043, 0.913835, 1.12626, 1.45894" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0148499, 0.0668346, 0.101081, 0.157646, 0.252311, 0.410055, 0.672941", \
-            "0.0308935, 0.102117, 0.136441, 0.193079, 0.287799, 0.445586, 0.708502", \
-            "0.0394307, 0.13714, 0.171804, 0.22839, 0.323115, 0.480898, 0.743817", \
-            "0.0512438, 0.193052, 0.240187, 0.299701, 0.394278, 0.551982, 0.814853", \
-            "0.0664529, 0.272399, 0.343003, 0.429713, 0.53755, 0.694893, 0.957508", \
-            "0.0860089, 0.379861, 0.485633, 0.61657, 0.778686, 0.978096, 1.24353", \
-            "0.110836, 0.521838, 0.676722, 0.872354, 1.11774, 1.41963, 1.78974" \
+            "0.0146567, 0.0651924, 0.0984619, 0.153414, 0.24538, 0.398628, 0.654021", \
+            "0.0303674, 0.10049, 0.133829, 0.188847, 0.280866, 0.434153, 0.689574", \
+            "0.0386234, 0.135317, 0.169187, 0.224165, 0.316176, 0.469459, 0.724882", \
+            "0.0497503, 0.190367, 0.236961, 0.295469, 0.387318, 0.540523, 0.795901", \
+            "0.0639459, 0.268136, 0.338066, 0.423896, 0.53051, 0.683399, 0.938514", \
+            "0.0812154, 0.372959, 0.477752, 0.607455, 0.767937, 0.965178, 1.22445", \
+            "0.101566, 0.509968, 0.663607, 0.857553, 1.10066, 1.39959, 1.76578" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00652119, 0.073847, 0.120143, 0.196719, 0.32494, 0.53864, 0.894806", \
-            "0.0210296, 0.0758097, 0.120173, 0.196734, 0.324947, 0.538637, 0.894798", \
-            "0.0312723, 0.0882999, 0.125733, 0.197048, 0.324976, 0.538662, 0.894806", \
-            "0.0475551, 0.126005, 0.154514, 0.212461, 0.32746, 0.538678, 0.894831", \
-            "0.074167, 0.192329, 0.230094, 0.278302, 0.367624, 0.55011, 0.894827", \
-            "0.119395, 0.297249, 0.354762, 0.424658, 0.512847, 0.649403, 0.935822", \
-            "0.199829, 0.460894, 0.549998, 0.657997, 0.789479, 0.951741, 1.17087" \
+            "0.00646314, 0.071739, 0.116702, 0.191074, 0.315603, 0.523152, 0.869066", \
+            "0.0208395, 0.0739484, 0.116736, 0.191093, 0.31561, 0.52315, 0.869059", \
+            "0.0311123, 0.0868613, 0.122746, 0.191563, 0.315624, 0.523172, 0.86906", \
+            "0.0473276, 0.124775, 0.152362, 0.207744, 0.318557, 0.523189, 0.869079", \
+            "0.0740254, 0.190666, 0.227884, 0.275139, 0.360451, 0.536025, 0.86909", \
+            "0.119234, 0.295008, 0.351662, 0.420558, 0.507393, 0.638534, 0.913548", \
+            "0.199959, 0.458266, 0.546137, 0.65256, 0.782135, 0.941982, 1.15462" \
           );
         }
       }
@@ -470,26 +470,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0132871, 0.0149157, 0.015044, 0.0151279, 0.0151816, 0.0152148, 0.015238", \
-            "0.0136654, 0.014195, 0.014465, 0.0146823, 0.0149513, 0.0150485, 0.0151613", \
-            "0.0146657, 0.0141396, 0.0143258, 0.0145607, 0.014712, 0.0149147, 0.015039", \
-            "0.0168882, 0.0147537, 0.0145045, 0.0145959, 0.0146206, 0.0147689, 0.0149106", \
-            "0.021923, 0.0170365, 0.0162299, 0.0156873, 0.0152709, 0.0151093, 0.0150793", \
-            "0.0325851, 0.023474, 0.0215369, 0.0197945, 0.0182386, 0.0170802, 0.0163098", \
-            "0.0546642, 0.0394117, 0.0354518, 0.0314891, 0.0276065, 0.0241395, 0.021293" \
+            "0.0132708, 0.0149205, 0.0150524, 0.0151399, 0.015196, 0.0152316, 0.01525", \
+            "0.0136547, 0.0141818, 0.0144567, 0.0146816, 0.0149536, 0.0150574, 0.0151718", \
+            "0.0146572, 0.0141265, 0.0143128, 0.0145512, 0.0147096, 0.0149189, 0.0150504", \
+            "0.0168982, 0.0147492, 0.0144993, 0.0145866, 0.0146153, 0.0147671, 0.0149111", \
+            "0.0219552, 0.01706, 0.0162458, 0.0156939, 0.0152714, 0.0151084, 0.0150796", \
+            "0.032683, 0.0235492, 0.0216055, 0.0198495, 0.0182772, 0.0171032, 0.0163219", \
+            "0.0548941, 0.0395866, 0.0356224, 0.0316473, 0.0277446, 0.0242464, 0.021365" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00332936, -0.00168242, -0.00158245, -0.00151866, -0.00147875, -0.00145445, -0.00143969", \
-            "-0.00309554, -0.00229924, -0.00203779, -0.00183847, -0.00163577, -0.00155527, -0.00146058", \
-            "-0.00224888, -0.00245031, -0.00223583, -0.00202444, -0.00180005, -0.00167346, -0.00155996", \
-            "-3.02812e-05, -0.0020239, -0.00202199, -0.00198432, -0.00181513, -0.0016907, -0.00159977", \
-            "0.00496114, 9.12336e-05, -0.000543137, -0.00103492, -0.0012764, -0.00139448, -0.00143606", \
-            "0.015607, 0.00628186, 0.00444823, 0.00276236, 0.00140713, 0.000394649, -0.000288128", \
-            "0.0376728, 0.0219198, 0.0179296, 0.0139518, 0.0102258, 0.00696689, 0.00435211" \
+            "-0.00329072, -0.00165716, -0.00155907, -0.00149642, -0.00145727, -0.00143345, -0.00141898", \
+            "-0.00305546, -0.00226228, -0.00200498, -0.00180918, -0.00160993, -0.00153148, -0.00143819", \
+            "-0.0021953, -0.00240772, -0.00219603, -0.00198866, -0.00176951, -0.00164605, -0.00153542", \
+            "3.36793e-05, -0.0019758, -0.00197601, -0.00194074, -0.0017777, -0.0016581, -0.00157118", \
+            "0.00506805, 0.000154829, -0.000484434, -0.000979561, -0.00122626, -0.00135045, -0.00139833", \
+            "0.0157839, 0.00639214, 0.0045423, 0.00284558, 0.00148136, 0.000460582, -0.000231311", \
+            "0.0379896, 0.0221607, 0.0181292, 0.0141154, 0.0103616, 0.00708272, 0.00445147" \
           );
         }
       }

@@ -11,7 +11,7 @@ module spx_buf_2 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.26387, 0.235575);
+    (A => X) = (0.255371, 0.253065);
   endspecify
 endmodule
 `endcelldefine
