@@ -29,7 +29,7 @@ First review
      - Per-edge energy drawn from VDD made the ED product ignore the falling edge.
      - high
      - The energy of an edge is the energy from VDD less the change of the ½CV² stored on the load.
-     - The balance bench prints the energy of each edge (``benches/balance.sp``, written by ``span.benches``). ``tests/test_benches.py::test_edge_energy_of_a_large_load`` drives 100 fF from spx_inv_1 at the typical corner and checks each edge within 15% of ½CV² (72 fJ) and the two edges against the whole cycle within 1%. The sweep that uses the energies is not built yet (``library:study:balance_search``).
+     - The balance bench prints the energy of each edge (``benches/balance.sp``, written by ``span.benches``). ``tests/test_benches.py::test_edge_energy_of_a_large_load`` drives 100 fF from spx_inv_1 at the typical corner and checks each edge within 15% of ½CV² (72 fJ) and the two edges against the whole cycle within 1%. The sweep takes ED as Erise·tpLH + Efall·tpHL from the same bench at the standard load (``tests/test_sweep.py::test_measured_reads_every_corner_and_load``).
    * - 4
      - Liberty fall power subtracted a CV² that VDD never supplied.
      - high
@@ -54,12 +54,12 @@ First review
      - Search and brute force could disagree on a flat ED minimum.
      - medium
      - Both share the bench, settings, score and selection rule, and points within the tolerance are tied.
-     - Not covered. The sweep is not built (``library:study:brute_force_sweep``).
+     - ``tests/test_balance.py`` ties points 0.19 ps from the best and not 0.21 ps (``test_tie_limit``) and checks that the choice does not depend on the order of the points (``test_choice_does_not_depend_on_order``). ``make check-sweep`` in CI brute-forces spx_inv_1 and spx_clkbuf_4 and fails where the brute force picks another step than the search. In the ``make sweep`` run recorded in ``doc/sweep.rst`` the brute force agreed with the search on all four central cells.
    * - 9
      - Committed sweep results would go stale together after a generator change.
      - medium
      - ``cells/deltaw.toml`` and the sweep report carry a digest of the generator, rule table, library file and cell sources.
-     - Not covered. The sweep and its digest are not built (``library:study:balance_search``).
+     - ``span/sweep.py`` writes the digest into ``cells/deltaw.toml`` and ``doc/sweep.rst``, and ``make check-sweep`` in CI fails when either differs from the current inputs. ``tests/test_sweep.py::test_digest_changes_with_one_byte_of_any_input`` flips one bit in each input in turn, and ``test_stale_digest_fails`` checks the message.
 
 Second review
 -------------
@@ -77,7 +77,7 @@ Second review
      - Scoring inverters and plain buffers by the ED product alone picks a P/N ratio near the square root of the mobility ratio, which leaves tpLH about 1.6 times tpHL, and no binding row catches it.
      - high
      - Every cell is scored by its worst-corner edge mismatch. The ED product only chooses among points within the mismatch tolerance (``doc/balance.rst``).
-     - Not built yet. Listed as ``miss:balance_score_inverters``.
+     - ``span/balance.py`` scores every cell by its worst mismatch over both corners and three loads, and ED only orders tied points. ``tests/test_balance.py::test_finding_10_mismatch_minimum_beats_ed_minimum`` gives a table whose ED minimum and mismatch minimum lie at different shifts and expects the mismatch minimum.
    * - 11
      - A duty-cycle distortion reported with its sign passes a ``max`` row at any negative value.
      - high
@@ -87,7 +87,7 @@ Second review
      - A clock buffer can be balanced at the standard load by cancellation between its two stages and still be unbalanced at other loads.
      - medium
      - Clock buffers are scored on their worst mismatch at 0.5, 1 and 2 times the standard load, and those figures are reported. The locked row stays at the standard load.
-     - Not built yet. Listed as ``miss:clkbuf_load_range``.
+     - The sweep scores every point at half, one and twice the standard load, and ``doc/sweep.rst`` gives each mismatch and the slope in ps per fF. ``tests/test_balance.py::test_findings_12_and_20_worse_load_scores`` scores a point balanced at the standard load but 6 ps off at twice it by its worse load. spx_clkbuf_4's worst mismatch over the loads and corners is 0.62 ps at its chosen shift (``doc/sweep.rst``).
    * - 13
      - The LEF had no antenna data, so a router could not protect the gates of the cells.
      - medium
@@ -107,7 +107,7 @@ Second review
      - The planned drift test had nothing to compare where the unit tests run.
      - medium
      - The drift check simulates the built cells with ``signoff sim`` after ``make cells``.
-     - Not built yet. The sweep and the drift check do not exist (``library:study:balance_search``).
+     - ``make check-drift`` runs in CI after ``make check`` has built the cells. It simulates the shipped cells and spx_inv_1 at -0.24 um with ``signoff sim`` and compares each mismatch with ``doc/sweep/CELL.csv`` within 1 ps. ``tests/test_drift.py`` checks 1.1 ps off failing and 0.9 ps passing in both signs, and a missing report, row, figure or log failing.
    * - 17
      - Deleting Cnt.f stops the build instead of failing DRC.
      - medium
@@ -117,17 +117,17 @@ Second review
      - A flip of the chosen shift may be invisible where the chosen shift is near zero.
      - medium
      - The geometry flip is judged on a range variant at -0.10 um, the everywhere flip on the drift check at -0.24 um.
-     - The geometry flip is planted (``deltaw_sign_flipped``) and caught by LVS on spx_clkbuf_4 at -0.10 um (``make range-faults``). The everywhere flip waits for the drift check (``library:study:balance_search``).
+     - The geometry flip is planted (``deltaw_sign_flipped``) and caught by LVS on spx_clkbuf_4 at -0.10 um (``make range-faults``). The everywhere flip (``tests/faults/deltaw_sign_everywhere.patch``, negating ΔW in ``span.deltaw.load``) is a command fault of ``signoff/spx.toml`` whose command is ``make check-drift``; the flipped reader builds spx_inv_1 at +0.24 um, whose mismatch differs from the report's -0.24 um figures by 11.6 to 87.2 ps in a trial run of the fault.
    * - 19
      - The CI budget priced every cell as spx_inv_1.
      - medium
      - The table is re-priced from measured costs, and CI prints the time of each stage.
-     - ``.ci/run`` prints the seconds of each stage. The sweep and characterisation stages do not exist yet.
+     - ``.ci/run`` prints the seconds of each stage, and the sweep prints the seconds of every point and the mean per point of each cell. In the ``make sweep`` run on eight cores a point cost 1.8 s for spx_inv_1, 3.0 s for spx_inv_4 and spx_buf_2 and 3.9 s for spx_clkbuf_4.
    * - 20
      - Balance at one load makes inverters worse at others.
      - medium
      - Every cell is scored over half, one and twice the standard load at both corners.
-     - Not built yet (``miss:clkbuf_load_range``).
+     - As finding 12: every cell is scored over half, one and twice the standard load at both corners (``tests/test_balance.py::test_findings_12_and_20_worse_load_scores``). spx_inv_1 is chosen at +0.02 um, where its worst mismatch is 5.69 ps (slow corner, half load), against 6.25 ps at ΔW = 0.
 
 Cases found while building
 --------------------------

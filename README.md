@@ -11,6 +11,9 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
 | `make block` | places and routes the counter block with the OpenROAD flow scripts into `build/block/`, lists the spx cells on its clock path and simulates it at gate level |
 | `make check` | runs the unit tests, `make block` and `signoff run signoff/spx.toml` |
+| `make sweep` | searches and brute-forces the boundary shift of every central cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst` and `doc/sweep/*.csv` |
+| `make check-sweep` | checks the digest of those files, searches the four central cells again and brute-forces spx_inv_1 and spx_clkbuf_4, and fails where any choice differs |
+| `make check-drift` | simulates the shipped cells and spx_inv_1 at ΔW = -0.24 um with `signoff sim` and compares each mismatch with the sweep report within 1 ps |
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
 | `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
 | `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
@@ -23,18 +26,18 @@ The project needs the `signoff` command installed on the machine, which judges D
 
 ## Cells
 
-The widths below are those printed by `span build` in `make cells` at the committed ΔW, and they are the LEF sizes that signoff's lef check compares with the layout.
+Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the `signoff run` of `make check` on the commit that set these shifts, which runs the kit cells in the same decks.
 
-| cell | function | ΔW (um) | width (um) | kit cell | kit width (um) |
-| --- | --- | --- | --- | --- | --- |
-| spx_inv_1 | Y = !A | 0.00 | 1.44 | sg13g2_inv_1 | 1.44 |
-| spx_inv_4 | Y = !A | 0.00 | 2.88 | sg13g2_inv_4 | 2.88 |
-| spx_buf_2 | X = A | 0.00 | 2.88 | sg13g2_buf_2 | 2.40 |
-| spx_clkbuf_4 | X = A | 0.00 | 3.84 | sg13g2_buf_4 | 3.84 |
+| cell | function | ΔW (um) | width (um) | worst mismatch (ps) | chain distortion (points) | kit cell | kit width (um) | kit worst mismatch (ps) | kit chain distortion (points) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| spx_inv_1 | Y = !A | +0.02 | 1.44 | -5.68 | 0.23, 0.35 | sg13g2_inv_1 | 1.44 | -6.20 | 0.20, 0.31 |
+| spx_inv_4 | Y = !A | +0.02 | 2.88 | -5.38 | 0.21, 0.32 | sg13g2_inv_4 | 2.88 | -5.93 | 0.19, 0.29 |
+| spx_buf_2 | X = A | -0.09 | 2.88 | +5.71 | 1.47, 1.59 | sg13g2_buf_2 | 2.40 | +16.24 | 2.32, 3.26 |
+| spx_clkbuf_4 | X = A | 0.00 | 3.84 | +0.62 | 0.18, 0.24 | sg13g2_buf_4 | 3.84 | +44.88 | 8.97, 14.10 |
 
-The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The shift has not been chosen from simulation yet, so it is zero for every cell. The buffers keep their two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs spx_buf_2 one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
+Every worst mismatch above lies at the slow corner, at half the standard load for the spx cells and the kit inverters and at twice it for the kit buffers. An inverter's mismatch changes with its load, so one shift can only spread it across the loads: spx_inv_1 is 6.25 ps off at ΔW = 0 and 5.69 ps at +0.02 um in the sweep. The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The buffers keep their two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs spx_buf_2 one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
 
-spx_clkbuf_4 is sized for balance at ΔW = 0 over half to twice its standard load, because one shift moves both stages of a buffer and can null its mismatch at one load only. `doc/balance.rst` gives the edge mismatch, delays, edge energies and four-stage duty-cycle distortion of every cell beside the nearest kit cell, from a named `signoff run`.
+spx_clkbuf_4 is sized for balance over half to twice its standard load, because one shift moves both stages of a buffer and can null its mismatch at one load only, and the sweep leaves it at ΔW = 0. `doc/balance.rst` gives delays and edge energies of every cell beside the nearest kit cell from an earlier `signoff run` at ΔW = 0.
 
 ## Characterisation
 
