@@ -63,9 +63,9 @@ Checks and hand calculations
 
 ``tests/test_characterise.py`` holds three hand calculations on the committed Liberty, each bounded tightly enough to catch a factor of two:
 
-- the input capacitance of spx_inv_1 lies between 0.6 and 1.2 times Cox·W·L of its two gates, with Cox from the kit's ``toxo`` (about 4.0 fF against 3.1 fF at the typical corner);
+- the input capacitance of spx_inv_1 lies between 0.6 and 1.2 times Cox·W·L of its two gates, with Cox from the kit's ``toxo`` (4.0 fF against 3.2 fF in the typical Liberty);
 - rise plus fall power at the largest load lies between 0 and 10% of that load's CV² at every slew, for every cell at both corners;
-- at the slow corner, the largest load and the fastest slew, each delay of spx_inv_1 lies between 0.8 and 1.25 times C·(VDD/2)/Idsat, where Idsat is the current that ngspice gives for the same device at |VGS| = |VDS| = VDD (1.04 ns by hand against 1.12 ns for the fall, 1.20 ns against 1.32 ns for the rise).
+- at the slow corner, the largest load and the fastest slew, each delay of spx_inv_1 lies between 0.8 and 1.25 times C·(VDD/2)/Idsat, where Idsat is the current that ngspice gives for the same device at |VGS| = |VDS| = VDD (at ΔW = +0.02 um, 1.01 ns from the formula against 1.09 ns in the table for the fall, and 1.22 ns against 1.34 ns for the rise).
 
 Cost
 ----
