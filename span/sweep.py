@@ -17,6 +17,7 @@ from pathlib import Path
 
 from . import balance, benches, cdl, cli, deltaw, grid, lef, library, rules, symbolic
 from . import range as shift_range
+from .benches import list_table
 from .grid import um
 
 SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
@@ -318,13 +319,6 @@ def table_csv(points):
     for point in points:
         writer.writerow(figures_row(point))
     return text.getvalue()
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines += [f"   * - {row[0]}"] + [f"     - {entry}" for entry in row[1:]]
-    return "\n".join(lines) + "\n"
 
 
 def search_table(points, chosen):
