@@ -39,7 +39,7 @@ First review
      - CI would have overrun 60 minutes on two cores.
      - high
      - CI searches and brute-forces a fixed subset of cells, the benches load each stage with a capacitor, and every ngspice run has ``set num_threads=1``. CI prints the time of each stage.
-     - ``.ci/run`` prints the time of each stage. The sweep and characterisation stages do not exist yet, so the budget is not measured.
+     - ``.ci/run`` prints the time of each stage. A run of the whole of it on a clean clone of commit 20d9b8f, limited to two cores, took 1026 s, of which the sweep's search and fixed brute-force pair took 446 s (README, Continuous integration).
    * - 6
      - The ΔW sign fault could not fail LVS, because the CDL took its widths from the grid code.
      - medium

@@ -26,7 +26,7 @@ The project needs the `signoff` command installed on the machine, which judges D
 
 ## Cells
 
-Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the `signoff run` of `make check` on the commit that set these shifts, which runs the kit cells in the same decks.
+Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the `signoff run` of the CI run on commit 20d9b8f given under Continuous integration, which runs the kit cells in the same decks.
 
 | cell | function | ΔW (um) | width (um) | worst mismatch (ps) | chain distortion (points) | kit cell | kit width (um) | kit worst mismatch (ps) | kit chain distortion (points) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -52,6 +52,26 @@ spx_clkbuf_4 is sized for balance over half to twice its standard load, because 
 ## Reference cases
 
 The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2_1x.sym`, together with its mirror image and two copies of spx_inv_4 with one wider finger. They are not library cells. `signoff/cases.toml` signs them off at ΔW = -0.12, 0 and +0.22 um for the NAND2 and at ΔW = 0 for the inverters, and CI runs it with the kit's KLayout LVS. `doc/generator.rst` describes how the NAND2's input wire leaves its poly column.
+
+## Continuous integration
+
+`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation, the counter block and `signoff run`), the balance sweep check, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. A run on a clean clone of commit 20d9b8f, limited to two cores with `taskset -c 0,1`, took 1026 s:
+
+| stage | seconds |
+| --- | --- |
+| python environment | 11 |
+| `make check` | 221 |
+| of which unit tests | 23 |
+| of which characterisation, four cells at two corners | 39 |
+| of which the counter block's flow | 59 |
+| of which the two gate-level simulations | 2 |
+| of which `signoff run`, faults included | 98 |
+| balance sweep: search of four cells (121 points) | 155 |
+| balance sweep: brute force of spx_inv_1 and spx_clkbuf_4 (246 points) | 291 |
+| drift check | 22 |
+| kit's KLayout LVS | 8 |
+| reference cases, signoff and KLayout LVS | 43 |
+| boundary-shift range, signoff and planted fault | 275 |
 
 ## Layout of the repository
 
