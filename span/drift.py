@@ -12,7 +12,7 @@ SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
 LOADS = (("half", "_half"), ("std", ""), ("double", "_double"))
 COLUMNS = ["shift_um", "refused"] + [f"mismatch_{SHORT[corner]}_{load}_ps" for corner in CORNERS for load, _ in LOADS]
 
-# the fixed variant, off the shipped shift, so that a wrong sign is seen even while every cell ships at zero
+# the fixed variant, far from the shipped shift, so that a wrong sign is seen however small the shipped shifts are
 VARIANT_CELL = "spx_inv_1"
 VARIANT_SHIFT = -0.24
 
