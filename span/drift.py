@@ -5,11 +5,13 @@ import sys
 import tomllib
 from pathlib import Path
 
+from . import sweep
 from .benches import CENTRAL, CORNERS, BenchError, logged, number
+from .sweep import SHORT, SUFFIX
 
 TOLERANCE_PS = 1.0
-SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
-LOADS = (("half", "_half"), ("std", ""), ("double", "_double"))
+# the report's column names are those that span.sweep writes
+LOADS = tuple((load, SUFFIX[load]) for load in sweep.LOADS)
 COLUMNS = ["shift_um", "refused"] + [f"mismatch_{SHORT[corner]}_{load}_ps" for corner in CORNERS for load, _ in LOADS]
 
 # the fixed variant, far from the shipped shift, so that a wrong sign is seen however small the shipped shifts are
