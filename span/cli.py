@@ -3,21 +3,8 @@ import os
 import sys
 from pathlib import Path
 
-from . import cdl, compact, deltaw, draw, grid, lef, library, rules, symbolic
-
-
-def generate(name, shift, rule_table, lib, out, cells="cells"):
-    template = symbolic.read_template(Path(cells) / f"{name}.sp")
-    cell = symbolic.parse(Path(cells) / f"{name}.sym", template.widths())
-
-    # every view carries the subcircuit's name; the symbolic source may spell it in capitals
-    if cell.name.lower() != template.name.lower():
-        raise symbolic.SymbolicError(f"{cell.source}: @TEMPLATE {cell.name} does not name the subcircuit {template.name}")
-    compacted = compact.compact(cell, template, rule_table, lib, shift)
-    layout = draw.build(compacted, rule_table, lib)
-    layout.name = template.name
-    draw.write_gds(layout, Path(out) / "gds" / f"{name}.gds")
-    return template, layout
+from . import cdl, deltaw, grid, lef, library, rules
+from .generate import generate
 
 
 def build(arguments):
@@ -89,8 +76,9 @@ def main(argv=None):
     command.add_argument("--source", default="cells", help="folder of the template netlists")
     command.add_argument("--lib", default="lib/spx_typ_1p20V_25C.lib")
     command.add_argument("--out", default="build/verilog")
-    from . import sweep
+    from . import sizing, sweep
     sweep.add_commands(commands)
+    sizing.add_commands(commands)
     arguments = parser.parse_args(argv)
     try:
         if hasattr(arguments, "run"):

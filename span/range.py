@@ -5,7 +5,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cli, compact, grid, library, rules, symbolic
+from . import compact, grid, library, rules, symbolic
+from .generate import generate
 from .grid import STEP, nm, um
 
 
@@ -135,7 +136,7 @@ def table(found, source, rule_table, lib):
             if point.refused:
                 entries[point.cell, point.shift] = f"refused ({point.refused})"
             else:
-                _, layout = cli.generate(point.cell, point.shift, rule_table, lib, folder, source)
+                _, layout = generate(point.cell, point.shift, rule_table, lib, folder, source)
                 entries[point.cell, point.shift] = f"{um(layout.width):.2f}"
 
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - ΔW (um)", "     - point"]

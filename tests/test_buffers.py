@@ -1,8 +1,9 @@
 import pytest
 
 from conftest import ROOT
-from span import cli, compact, rules, symbolic
+from span import compact, rules, symbolic
 from span.exceptions import gap
+from span.generate import generate
 
 CELLS = ROOT / "cells"
 
@@ -22,7 +23,7 @@ def test_inner_node_runs_through_the_channel(rule_table, lib, tmp_path, name, sh
     assert len(wire) == 1 and wire[0][1] in result.rows["channel"].tracks
 
     # the drawn inner node joins the first-stage drains to the second-stage pad, clear of the output
-    _, layout = cli.generate(name, shift, rule_table, lib, tmp_path, CELLS)
+    _, layout = generate(name, shift, rule_table, lib, tmp_path, CELLS)
     inner = layout.metal("net1")
     pad = next(shape for shape in inner if shape.origin.startswith("PLCONTV_OFFSETL"))
     run = next(shape for shape in inner if shape.origin.startswith("M1") and shape.height < shape.width)
@@ -51,7 +52,7 @@ def test_cuts_stay_within_the_row_tracks(rule_table, lib, tmp_path):
     table = rules.parse(text, "table without pSD.j")
     result = compacted("spx_buf_2", rule_table=table, lib=lib)
     assert len(result.rows["channel"].tracks) == 2
-    _, layout = cli.generate("spx_buf_2", 0, table, lib, tmp_path, CELLS)
+    _, layout = generate("spx_buf_2", 0, table, lib, tmp_path, CELLS)
     top = result.rows["nmos"].tracks[-1] + 80
     cuts = [shape for shape in layout.shapes if shape.layer == "Cont" and shape.top < 1300]
     assert max(shape.top for shape in cuts) == top

@@ -4,7 +4,8 @@ import gdstk
 import pytest
 
 from conftest import ROOT
-from span import cdl, cli, compact, lef, symbolic
+from span import cdl, compact, lef, symbolic
+from span.generate import generate
 
 CELLS = ROOT / "cells"
 CASES = ROOT / "tests" / "cases"
@@ -31,7 +32,7 @@ def widths(text):
 
 @pytest.mark.parametrize("name, width", [("spx_inv_1", 1440), ("spx_inv_4", 2880)])
 def test_cells_build_at_the_kit_width(rule_table, lib, tmp_path, name, width):
-    _, layout = cli.generate(name, 0, rule_table, lib, tmp_path, CELLS)
+    _, layout = generate(name, 0, rule_table, lib, tmp_path, CELLS)
     assert layout.width == width
     assert {label[0] for label in layout.labels} == {"A", "Y"}
 
@@ -39,8 +40,8 @@ def test_cells_build_at_the_kit_width(rule_table, lib, tmp_path, name, width):
 @pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
 @pytest.mark.parametrize("shift", [100, -100])
 def test_shift_moves_the_boundary(rule_table, lib, tmp_path, name, shift):
-    cli.generate(name, 0, rule_table, lib, tmp_path / "zero", CELLS)
-    cli.generate(name, shift, rule_table, lib, tmp_path / "moved", CELLS)
+    generate(name, 0, rule_table, lib, tmp_path / "zero", CELLS)
+    generate(name, shift, rule_table, lib, tmp_path / "moved", CELLS)
     before = gate_heights(tmp_path / "zero" / "gds" / f"{name}.gds")
     after = gate_heights(tmp_path / "moved" / "gds" / f"{name}.gds")
     fingers = 1 if name.endswith("_1") else 4
@@ -60,7 +61,7 @@ def test_shift_moves_the_boundary(rule_table, lib, tmp_path, name, shift):
 
 
 def test_antenna_areas_of_the_inverter(rule_table, lib, tmp_path):
-    _, layout = cli.generate("spx_inv_1", 0, rule_table, lib, tmp_path, CELLS)
+    _, layout = generate("spx_inv_1", 0, rule_table, lib, tmp_path, CELLS)
     text = lef.text(layout, lib.site_name)
     # gate: L times the two finger widths; drain: from the gate edge to
     # the Activ end (half the 0.51 pitch less half of L, plus 0.15) times both widths
@@ -72,15 +73,15 @@ def test_antenna_areas_of_the_inverter(rule_table, lib, tmp_path):
 
 def test_shift_outside_the_range_fails(rule_table, lib, tmp_path):
     with pytest.raises(ValueError, match="above the PMOS minimum-width limit"):
-        cli.generate("spx_inv_1", 830, rule_table, lib, tmp_path, CELLS)
+        generate("spx_inv_1", 830, rule_table, lib, tmp_path, CELLS)
 
 
 def test_crowded_row_names_segments_and_shift(rule_table, lib, tmp_path):
     # the drains of this four-finger inverter are joined on the inner NMOS
     # track, which is gone once the NMOS is narrower than 0.68 um
-    cli.generate("inv4_nmos_join", 0, rule_table, lib, tmp_path, CASES)
+    generate("inv4_nmos_join", 0, rule_table, lib, tmp_path, CASES)
     with pytest.raises(compact.CompactError, match=r"deltaW -0\.120 um, nmos: 1 track\(s\) do not hold M1 line 27 \(Y\)"):
-        cli.generate("inv4_nmos_join", -120, rule_table, lib, tmp_path, CASES)
+        generate("inv4_nmos_join", -120, rule_table, lib, tmp_path, CASES)
 
 
 def test_label_off_metal_fails(rule_table, lib, tmp_path):
@@ -88,10 +89,10 @@ def test_label_off_metal_fails(rule_table, lib, tmp_path):
     (tmp_path / "spx_inv_1.sym").write_text(source)
     (tmp_path / "spx_inv_1.sp").write_text((CELLS / "spx_inv_1.sp").read_text())
     with pytest.raises(compact.CompactError, match="label Y is on no metal"):
-        cli.generate("spx_inv_1", 0, rule_table, lib, tmp_path, tmp_path)
+        generate("spx_inv_1", 0, rule_table, lib, tmp_path, tmp_path)
 
 
 @pytest.mark.parametrize("shift, width", [(-120, 1440), (-140, 1920), (220, 1440), (240, 1920), (-440, 2400), (750, 2400)])
 def test_footprint_holds_inside_the_free_window_only(rule_table, lib, tmp_path, shift, width):
-    _, layout = cli.generate("spx_inv_1", shift, rule_table, lib, tmp_path, CELLS)
+    _, layout = generate("spx_inv_1", shift, rule_table, lib, tmp_path, CELLS)
     assert layout.width == width

@@ -4,7 +4,8 @@ import re
 import pytest
 
 from conftest import ROOT
-from span import cli, grid, symbolic
+from span import grid, symbolic
+from span.generate import generate
 from span import range as shift_range
 
 CELLS = ROOT / "cells"
@@ -133,7 +134,7 @@ def test_widths_follow_the_setback_rule(rule_table, lib, tmp_path, name):
     for point in central_points(rule_table, lib):
         if point.cell != name or point.refused:
             continue
-        _, layout = cli.generate(name, point.shift, rule_table, lib, tmp_path, CELLS)
+        _, layout = generate(name, point.shift, rule_table, lib, tmp_path, CELLS)
         least = setback(rule_table, lib, frame.nmos_bottom + max(nmos) + point.shift,
                         frame.pmos_top - max(pmos) + point.shift)
         rows = [shape for shape in layout.shapes if shape.layer == "Activ" and 0 < shape.bottom and shape.top < layout.height]
@@ -146,12 +147,12 @@ def test_widths_follow_the_setback_rule(rule_table, lib, tmp_path, name):
 @pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
 def test_build_above_the_well_ceiling_is_refused(rule_table, lib, tmp_path, name):
     with pytest.raises(grid.GridError, match=r"NW\.d.*\(NBL\.b\)"):
-        cli.generate(name, 760, rule_table, lib, tmp_path, CELLS)
+        generate(name, 760, rule_table, lib, tmp_path, CELLS)
 
 
 @pytest.mark.parametrize("shift", [-440, 0, 530, 540, 750])
 def test_inner_nwell_edge_stops_at_the_ceiling(rule_table, lib, tmp_path, shift):
-    _, layout = cli.generate("spx_inv_4", shift, rule_table, lib, tmp_path, CELLS)
+    _, layout = generate("spx_inv_4", shift, rule_table, lib, tmp_path, CELLS)
     bottoms = sorted({shape.bottom for shape in layout.shapes if shape.layer == "NWell"})
     assert bottoms == sorted({nm(lib.nwell.bottom), min(nm(lib.nwell.bottom) + shift, well_ceiling(lib))})
 

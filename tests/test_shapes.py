@@ -2,7 +2,7 @@ import pytest
 
 from conftest import ROOT
 from shapes import differences, listing
-from span import cli
+from span.generate import generate
 
 CELLS = ROOT / "cells"
 LISTINGS = ROOT / "tests" / "cases" / "shapes"
@@ -11,7 +11,7 @@ LISTINGS = ROOT / "tests" / "cases" / "shapes"
 @pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
 @pytest.mark.parametrize("shift", [0, -440, -130, 750])
 def test_inverters_keep_their_shapes(rule_table, lib, tmp_path, name, shift):
-    cli.generate(name, shift, rule_table, lib, tmp_path, CELLS)
+    generate(name, shift, rule_table, lib, tmp_path, CELLS)
     expected = (LISTINGS / f"{name}.{shift / 1000:+.2f}.txt").read_text().splitlines()
     assert differences(expected, listing(tmp_path / "gds" / f"{name}.gds")) == []
 

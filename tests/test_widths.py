@@ -2,7 +2,8 @@ import gdstk
 import pytest
 
 from conftest import ROOT
-from span import cli, compact
+from span import compact
+from span.generate import generate
 
 CASES = ROOT / "tests" / "cases"
 CELLS = ROOT / "cells"
@@ -31,8 +32,8 @@ def cuts(path):
 
 @pytest.mark.parametrize("name, kind, width", [("inv4_wide_pmos", "pmos", 1.23), ("inv4_wide_nmos", "nmos", 0.84)])
 def test_one_wider_finger(rule_table, lib, tmp_path, name, kind, width):
-    cli.generate("spx_inv_4", 0, rule_table, lib, tmp_path / "plain", CELLS)
-    cli.generate(name, 0, rule_table, lib, tmp_path / "wide", CASES)
+    generate("spx_inv_4", 0, rule_table, lib, tmp_path / "plain", CELLS)
+    generate(name, 0, rule_table, lib, tmp_path / "wide", CASES)
     plain = tmp_path / "plain" / "gds" / "spx_inv_4.gds"
     wide = tmp_path / "wide" / "gds" / f"{name}.gds"
 
@@ -59,7 +60,7 @@ def test_width_off_the_grid_is_refused(rule_table, lib, tmp_path):
     (tmp_path / "odd.sp").write_text((CASES / "inv4_wide_pmos.sp").read_text()
                                      .replace("inv4_wide_pmos", "odd").replace("wp02=1.23", "wp02=1.232"))
     with pytest.raises(compact.CompactError, match=r"odd.sp:3: wp02 = 1.232 um is off the 5 nm grid"):
-        cli.generate("odd", 0, rule_table, lib, tmp_path, tmp_path)
+        generate("odd", 0, rule_table, lib, tmp_path, tmp_path)
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -70,9 +71,9 @@ def test_finger_past_the_inner_edges_is_refused(rule_table, lib, tmp_path, edit,
     (tmp_path / "odd.sym").write_text((CASES / "inv4_wide_pmos.sym").read_text().replace("inv4_wide_pmos", "odd"))
     (tmp_path / "odd.sp").write_text((CASES / "inv4_wide_pmos.sp").read_text().replace("inv4_wide_pmos", "odd").replace(*edit))
     with pytest.raises(compact.CompactError, match=message):
-        cli.generate("odd", 0, rule_table, lib, tmp_path, tmp_path)
+        generate("odd", 0, rule_table, lib, tmp_path, tmp_path)
     # the widest legal finger still builds
     legal = edit[1][:5] + ("1.24" if edit[0].startswith("wp") else "0.96")
     (tmp_path / "odd.sp").write_text((CASES / "inv4_wide_pmos.sp").read_text().replace("inv4_wide_pmos", "odd")
                                      .replace(edit[0], legal))
-    cli.generate("odd", 0, rule_table, lib, tmp_path, tmp_path)
+    generate("odd", 0, rule_table, lib, tmp_path, tmp_path)
