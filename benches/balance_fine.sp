@@ -2,7 +2,7 @@
 * written by span.benches (python -m span.benches); edit the generator, not this file
 .options reltol=0.0001
 vsupply vdd 0 {vdd}
-vclock clock 0 pulse(0 {vdd} 100p 20p 20p 480p 1000p)
+vclock clock 0 pulse(0 {vdd} 100p 20p 20p 980p 2000p)
 
 * spx_inv_1, standard load 11.5 fF
 xspx_inv_1_std_drive clock spx_inv_1_std_in vdd 0 spx_inv_1
@@ -44,35 +44,71 @@ xspx_clkbuf_4_double_dut spx_clkbuf_4_double_in spx_clkbuf_4_double_out spx_clkb
 xspx_clkbuf_4_double_load spx_clkbuf_4_double_out spx_clkbuf_4_double_end vdd 0 spx_clkbuf_4
 cspx_clkbuf_4_double spx_clkbuf_4_double_out 0 8.98e-14
 
-.tran 1p 4100p 0 1p
+.tran 1p 8100p 0 1p
 .meas tran spx_inv_1_std_lh trig v(spx_inv_1_std_in) val='vdd/2' fall=3 targ v(spx_inv_1_std_out) val='vdd/2' rise=3
 .meas tran spx_inv_1_std_hl trig v(spx_inv_1_std_in) val='vdd/2' rise=3 targ v(spx_inv_1_std_out) val='vdd/2' fall=3
 .meas tran spx_inv_1_mismatch_ps param='(spx_inv_1_std_lh-spx_inv_1_std_hl)*1e12'
+.meas tran spx_inv_1_std_in_settled_low when v(spx_inv_1_std_in)='0.01*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_inv_1_std_in_settled_high when v(spx_inv_1_std_in)='0.99*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_inv_1_std_in_settled_ps param='min(5.1e-09-spx_inv_1_std_in_settled_low, 6.1e-09-spx_inv_1_std_in_settled_high)*1e12'
+.meas tran spx_inv_1_std_out_settled_high when v(spx_inv_1_std_out)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_inv_1_std_out_settled_low when v(spx_inv_1_std_out)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_inv_1_std_out_settled_ps param='min(5.1e-09-spx_inv_1_std_out_settled_high, 6.1e-09-spx_inv_1_std_out_settled_low)*1e12'
 .meas tran spx_inv_1_tplh_ps param='spx_inv_1_std_lh*1e12'
 .meas tran spx_inv_1_tphl_ps param='spx_inv_1_std_hl*1e12'
-.meas tran spx_inv_1_std_qrise integ i(vspx_inv_1_std) from=2100p to=2600p
-.meas tran spx_inv_1_std_qfall integ i(vspx_inv_1_std) from=2600p to=3100p
+.meas tran spx_inv_1_std_qrise integ i(vspx_inv_1_std) from=4100p to=5100p
+.meas tran spx_inv_1_std_qfall integ i(vspx_inv_1_std) from=5100p to=6100p
 .meas tran spx_inv_1_erise_fj param='(-spx_inv_1_std_qrise*vdd - 0.5*1.15e-14*vdd*vdd)*1e15'
 .meas tran spx_inv_1_efall_fj param='(-spx_inv_1_std_qfall*vdd + 0.5*1.15e-14*vdd*vdd)*1e15'
 .meas tran spx_inv_1_half_lh trig v(spx_inv_1_half_in) val='vdd/2' fall=3 targ v(spx_inv_1_half_out) val='vdd/2' rise=3
 .meas tran spx_inv_1_half_hl trig v(spx_inv_1_half_in) val='vdd/2' rise=3 targ v(spx_inv_1_half_out) val='vdd/2' fall=3
 .meas tran spx_inv_1_mismatch_half_ps param='(spx_inv_1_half_lh-spx_inv_1_half_hl)*1e12'
+.meas tran spx_inv_1_half_in_settled_low when v(spx_inv_1_half_in)='0.01*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_inv_1_half_in_settled_high when v(spx_inv_1_half_in)='0.99*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_inv_1_half_in_settled_ps param='min(5.1e-09-spx_inv_1_half_in_settled_low, 6.1e-09-spx_inv_1_half_in_settled_high)*1e12'
+.meas tran spx_inv_1_half_out_settled_high when v(spx_inv_1_half_out)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_inv_1_half_out_settled_low when v(spx_inv_1_half_out)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_inv_1_half_out_settled_ps param='min(5.1e-09-spx_inv_1_half_out_settled_high, 6.1e-09-spx_inv_1_half_out_settled_low)*1e12'
 .meas tran spx_inv_1_double_lh trig v(spx_inv_1_double_in) val='vdd/2' fall=3 targ v(spx_inv_1_double_out) val='vdd/2' rise=3
 .meas tran spx_inv_1_double_hl trig v(spx_inv_1_double_in) val='vdd/2' rise=3 targ v(spx_inv_1_double_out) val='vdd/2' fall=3
 .meas tran spx_inv_1_mismatch_double_ps param='(spx_inv_1_double_lh-spx_inv_1_double_hl)*1e12'
+.meas tran spx_inv_1_double_in_settled_low when v(spx_inv_1_double_in)='0.01*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_inv_1_double_in_settled_high when v(spx_inv_1_double_in)='0.99*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_inv_1_double_in_settled_ps param='min(5.1e-09-spx_inv_1_double_in_settled_low, 6.1e-09-spx_inv_1_double_in_settled_high)*1e12'
+.meas tran spx_inv_1_double_out_settled_high when v(spx_inv_1_double_out)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_inv_1_double_out_settled_low when v(spx_inv_1_double_out)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_inv_1_double_out_settled_ps param='min(5.1e-09-spx_inv_1_double_out_settled_high, 6.1e-09-spx_inv_1_double_out_settled_low)*1e12'
 .meas tran spx_clkbuf_4_std_lh trig v(spx_clkbuf_4_std_in) val='vdd/2' rise=3 targ v(spx_clkbuf_4_std_out) val='vdd/2' rise=3
 .meas tran spx_clkbuf_4_std_hl trig v(spx_clkbuf_4_std_in) val='vdd/2' fall=3 targ v(spx_clkbuf_4_std_out) val='vdd/2' fall=3
 .meas tran spx_clkbuf_4_mismatch_ps param='(spx_clkbuf_4_std_lh-spx_clkbuf_4_std_hl)*1e12'
+.meas tran spx_clkbuf_4_std_in_settled_high when v(spx_clkbuf_4_std_in)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_clkbuf_4_std_in_settled_low when v(spx_clkbuf_4_std_in)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_clkbuf_4_std_in_settled_ps param='min(5.1e-09-spx_clkbuf_4_std_in_settled_high, 6.1e-09-spx_clkbuf_4_std_in_settled_low)*1e12'
+.meas tran spx_clkbuf_4_std_out_settled_high when v(spx_clkbuf_4_std_out)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_clkbuf_4_std_out_settled_low when v(spx_clkbuf_4_std_out)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_clkbuf_4_std_out_settled_ps param='min(5.1e-09-spx_clkbuf_4_std_out_settled_high, 6.1e-09-spx_clkbuf_4_std_out_settled_low)*1e12'
 .meas tran spx_clkbuf_4_tplh_ps param='spx_clkbuf_4_std_lh*1e12'
 .meas tran spx_clkbuf_4_tphl_ps param='spx_clkbuf_4_std_hl*1e12'
-.meas tran spx_clkbuf_4_std_qrise integ i(vspx_clkbuf_4_std) from=2100p to=2600p
-.meas tran spx_clkbuf_4_std_qfall integ i(vspx_clkbuf_4_std) from=2600p to=3100p
+.meas tran spx_clkbuf_4_std_qrise integ i(vspx_clkbuf_4_std) from=4100p to=5100p
+.meas tran spx_clkbuf_4_std_qfall integ i(vspx_clkbuf_4_std) from=5100p to=6100p
 .meas tran spx_clkbuf_4_erise_fj param='(-spx_clkbuf_4_std_qrise*vdd - 0.5*4.49e-14*vdd*vdd)*1e15'
 .meas tran spx_clkbuf_4_efall_fj param='(-spx_clkbuf_4_std_qfall*vdd + 0.5*4.49e-14*vdd*vdd)*1e15'
 .meas tran spx_clkbuf_4_half_lh trig v(spx_clkbuf_4_half_in) val='vdd/2' rise=3 targ v(spx_clkbuf_4_half_out) val='vdd/2' rise=3
 .meas tran spx_clkbuf_4_half_hl trig v(spx_clkbuf_4_half_in) val='vdd/2' fall=3 targ v(spx_clkbuf_4_half_out) val='vdd/2' fall=3
 .meas tran spx_clkbuf_4_mismatch_half_ps param='(spx_clkbuf_4_half_lh-spx_clkbuf_4_half_hl)*1e12'
+.meas tran spx_clkbuf_4_half_in_settled_high when v(spx_clkbuf_4_half_in)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_clkbuf_4_half_in_settled_low when v(spx_clkbuf_4_half_in)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_clkbuf_4_half_in_settled_ps param='min(5.1e-09-spx_clkbuf_4_half_in_settled_high, 6.1e-09-spx_clkbuf_4_half_in_settled_low)*1e12'
+.meas tran spx_clkbuf_4_half_out_settled_high when v(spx_clkbuf_4_half_out)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_clkbuf_4_half_out_settled_low when v(spx_clkbuf_4_half_out)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_clkbuf_4_half_out_settled_ps param='min(5.1e-09-spx_clkbuf_4_half_out_settled_high, 6.1e-09-spx_clkbuf_4_half_out_settled_low)*1e12'
 .meas tran spx_clkbuf_4_double_lh trig v(spx_clkbuf_4_double_in) val='vdd/2' rise=3 targ v(spx_clkbuf_4_double_out) val='vdd/2' rise=3
 .meas tran spx_clkbuf_4_double_hl trig v(spx_clkbuf_4_double_in) val='vdd/2' fall=3 targ v(spx_clkbuf_4_double_out) val='vdd/2' fall=3
 .meas tran spx_clkbuf_4_mismatch_double_ps param='(spx_clkbuf_4_double_lh-spx_clkbuf_4_double_hl)*1e12'
+.meas tran spx_clkbuf_4_double_in_settled_high when v(spx_clkbuf_4_double_in)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_clkbuf_4_double_in_settled_low when v(spx_clkbuf_4_double_in)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_clkbuf_4_double_in_settled_ps param='min(5.1e-09-spx_clkbuf_4_double_in_settled_high, 6.1e-09-spx_clkbuf_4_double_in_settled_low)*1e12'
+.meas tran spx_clkbuf_4_double_out_settled_high when v(spx_clkbuf_4_double_out)='0.99*vdd' cross=1 from=4.1e-09 to=5.1e-09
+.meas tran spx_clkbuf_4_double_out_settled_low when v(spx_clkbuf_4_double_out)='0.01*vdd' cross=1 from=5.1e-09 to=6.1e-09
+.meas tran spx_clkbuf_4_double_out_settled_ps param='min(5.1e-09-spx_clkbuf_4_double_out_settled_high, 6.1e-09-spx_clkbuf_4_double_out_settled_low)*1e12'
 .end

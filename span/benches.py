@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -12,10 +13,20 @@ from . import symbolic
 STANDARD_LOAD = {1: 11.5, 2: 22.7, 4: 44.9, 8: 89.8, 16: 174.2}
 CENTRAL = {"spx_inv_1": "sg13g2_inv_1", "spx_inv_4": "sg13g2_inv_4",
            "spx_buf_2": "sg13g2_buf_2", "spx_clkbuf_4": "sg13g2_buf_4"}
+CLOCK_BUFFERS = {"spx_clkbuf_2": "sg13g2_buf_2", "spx_clkbuf_4": "sg13g2_buf_4", "spx_clkbuf_8": "sg13g2_buf_8"}
 LOADS = (("std", 1.0), ("half", 0.5), ("double", 2.0))
+SUFFIX = {"std": "", "half": "_half", "double": "_double"}
 CORNERS = {"typ_1p20V_25C": ("mos_tt", 1.20, 25), "slow_1p08V_125C": ("mos_ss", 1.08, 125)}
 
-PERIOD = 1e-9
+# input edges of the slew bench: the driving copy's, then ideal ramps of 20% to 80% slew in ps
+RAMPS_PS = (20, 80, 200)
+EDGES = ("copy",) + tuple(f"ramp{ramp}" for ramp in RAMPS_PS)
+
+# the chain bench runs at the clock rate whose distortion it reports; the
+# balance and slew benches run at a period at which every edge settles
+CLOCK_PERIOD = 1e-9
+SETTLED_PERIOD = 2e-9
+SETTLED = 0.01
 EDGE = 20e-12
 START = 0.1e-9
 CYCLE = 3
@@ -44,6 +55,10 @@ class Cell:
         return f"x{label} {' '.join(pins[port] for port in self.ports)} {self.name}"
 
 
+def is_clock_buffer(name):
+    return name in CLOCK_BUFFERS
+
+
 def drive_of(name):
     match = re.search(r"_(\d+)$", name)
     if match is None or int(match.group(1)) not in STANDARD_LOAD:
@@ -65,6 +80,19 @@ def kit_cell(name, pdk_root=None):
     if match is None:
         raise BenchError(f"{path} has no subcircuit {name}")
     return Cell(name, tuple(match.group(1).split()), drive_of(name))
+
+
+def kit_width(name, pdk_root=None):
+    """Width of a kit cell in um, from the SIZE of its macro in the kit's LEF."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    match = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", path.read_text(), re.M | re.S)
+    size = match and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.M)
+    if not size:
+        raise BenchError(f"{path} has no SIZE for {name}")
+    return float(size.group(1))
 
 
 def seconds(value):
@@ -107,12 +135,56 @@ def energy_lines(cell, prefix, supply, farads, period):
             f".meas tran {cell.name}_efall_fj param='(-{prefix}_qfall*vdd + {stored})*1e15'"]
 
 
-def balance(cells, period=PERIOD, step="5p", reltol=1e-3, load=None):
+def settle_lines(prefix, node, follows_clock, period):
+    """The time at which NODE comes within SETTLED of each rail on cycle
+    CYCLE. A node that does not get there before the clock's next edge has
+    no crossing in its window, so the measurement fails, and with it the
+    margin that names it."""
+    start = START + (CYCLE - 1) * period
+    middle, end = start + period / 2, start + period
+    first, second = ("high", "low") if follows_clock else ("low", "high")
+    level = {"high": f"{1 - SETTLED:g}*vdd", "low": f"{SETTLED:g}*vdd"}
+    name = f"{prefix}_{node}_settled"
+    return [f".meas tran {name}_{first} when v({prefix}_{node})='{level[first]}' cross=1 from={start:g} to={middle:g}",
+            f".meas tran {name}_{second} when v({prefix}_{node})='{level[second]}' cross=1 from={middle:g} to={end:g}",
+            f".meas tran {name}_ps param='min({middle:g}-{name}_{first}, {end:g}-{name}_{second})*1e12'"]
+
+
+def mismatch_name(cell, edge, load):
+    if edge == "copy":
+        return f"{cell}_mismatch{SUFFIX[load]}_ps"
+    return f"{cell}_{edge}_mismatch{SUFFIX[load]}_ps"
+
+
+def copy_rows(cell, standard, period):
+    """The cell driven by a copy of itself at each load. The driving copy
+    carries the standard load, so that the input edge is the one the cell
+    gives itself in a chain."""
+    body, measures = [], []
+    for label, factor in LOADS:
+        prefix = f"{cell.name}_{label}"
+        node_in, node_out, supply = f"{prefix}_in", f"{prefix}_out", f"v{prefix}"
+        farads = standard * factor * 1e-15
+        body += [cell.instance(f"{prefix}_drive", "clock", node_in),
+                 f"c{prefix}_drive {node_in} 0 {STANDARD_LOAD[cell.drive] * 1e-15:g}",
+                 f"{supply} {prefix}_vdd 0 {{vdd}}",
+                 cell.instance(f"{prefix}_dut", node_in, node_out, f"{prefix}_vdd"),
+                 cell.instance(f"{prefix}_load", node_out, f"{prefix}_end"),
+                 f"c{prefix} {node_out} 0 {farads:g}"]
+        measures += delay_lines(cell, prefix, node_in, node_out)
+        measures.append(f".meas tran {mismatch_name(cell.name, 'copy', label)} param='({prefix}_lh-{prefix}_hl)*1e12'")
+        measures += settle_lines(prefix, "in", not cell.inverting, period) + settle_lines(prefix, "out", True, period)
+        if label == "std":
+            measures += [f".meas tran {cell.name}_tplh_ps param='{prefix}_lh*1e12'",
+                         f".meas tran {cell.name}_tphl_ps param='{prefix}_hl*1e12'"]
+            measures += energy_lines(cell, prefix, supply, farads, period)
+    return body, measures
+
+
+def balance(cells, period=SETTLED_PERIOD, step="5p", reltol=1e-3, load=None):
     """Each cell driven by a copy of itself, loaded by a further copy and a
     capacitor of its standard load, and of half and twice that capacitor.
-    The driving copy also carries the standard load, so that the input edge
-    is the one the cell gives itself in a chain. `load` replaces the standard
-    load of the cell under test only."""
+    `load` replaces the standard load of the cell under test only."""
     # a whole period after the last measured rise, so that a slow falling
     # edge at twice the load still ends inside the run
     lines = header("balance bench: tpLH - tpHL and edge energy of each cell driven by a copy of itself",
@@ -121,25 +193,118 @@ def balance(cells, period=PERIOD, step="5p", reltol=1e-3, load=None):
     for cell in cells:
         standard = STANDARD_LOAD[cell.drive] if load is None else load
         body.append(f"* {cell.name}, standard load {standard:g} fF")
-        for label, factor in LOADS:
-            prefix = f"{cell.name}_{label}"
-            node_in, node_out, supply = f"{prefix}_in", f"{prefix}_out", f"v{prefix}"
-            farads = standard * factor * 1e-15
-            body += [cell.instance(f"{prefix}_drive", "clock", node_in),
-                     f"c{prefix}_drive {node_in} 0 {STANDARD_LOAD[cell.drive] * 1e-15:g}",
-                     f"{supply} {prefix}_vdd 0 {{vdd}}",
-                     cell.instance(f"{prefix}_dut", node_in, node_out, f"{prefix}_vdd"),
-                     cell.instance(f"{prefix}_load", node_out, f"{prefix}_end"),
-                     f"c{prefix} {node_out} 0 {farads:g}"]
-            measures += delay_lines(cell, prefix, node_in, node_out)
-            suffix = "" if label == "std" else f"_{label}"
-            measures.append(f".meas tran {cell.name}_mismatch{suffix}_ps param='({prefix}_lh-{prefix}_hl)*1e12'")
-            if label == "std":
-                measures += [f".meas tran {cell.name}_tplh_ps param='{prefix}_lh*1e12'",
-                             f".meas tran {cell.name}_tphl_ps param='{prefix}_hl*1e12'"]
-                measures += energy_lines(cell, prefix, supply, farads, period)
-        body.append("")
+        rows, lines_of_cell = copy_rows(cell, standard, period)
+        body += rows + [""]
+        measures += lines_of_cell
     return "\n".join(lines[:6] + body + lines[6:] + measures + [".end"]) + "\n"
+
+
+# slew bench
+
+def ramp_source(name, node, slew_ps, period):
+    """An ideal clock whose edges take SLEW_PS from 20% to 80% of the supply."""
+    full = slew_ps * 1e-12 / 0.6
+    return (f"v{name} {node} 0 pulse(0 {{vdd}} {seconds(START)} {seconds(full)} {seconds(full)} "
+            f"{seconds(period / 2 - full)} {seconds(period)})")
+
+
+def ramp_rows(cell, ramp, period):
+    body, measures = [], []
+    for label, factor in LOADS:
+        prefix = f"{cell.name}_ramp{ramp}_{label}"
+        node_in, node_out = f"{prefix}_in", f"{prefix}_out"
+        body += [ramp_source(f"{prefix}_source", node_in, ramp, period),
+                 cell.instance(f"{prefix}_dut", node_in, node_out),
+                 cell.instance(f"{prefix}_load", node_out, f"{prefix}_end"),
+                 f"c{prefix} {node_out} 0 {STANDARD_LOAD[cell.drive] * factor * 1e-15:g}"]
+        measures += delay_lines(cell, prefix, node_in, node_out)
+        measures.append(f".meas tran {mismatch_name(cell.name, f'ramp{ramp}', label)} "
+                        f"param='({prefix}_lh-{prefix}_hl)*1e12'")
+        measures += settle_lines(prefix, "out", not cell.inverting, period)
+    return body, measures
+
+
+def input_capacitance_lines(cell, period):
+    """Charge that the 80 ps ramp gives the input at the standard load over its rising half, over the swing."""
+    prefix = f"{cell.name}_ramp80_std"
+    start = START + (CYCLE - 1) * period
+    return [f".meas tran {prefix}_charge integ i(v{prefix}_source) from={start:g} to={start + period / 2:g}",
+            f".meas tran {cell.name}_cin_ff param='-{prefix}_charge/vdd*1e15'"]
+
+
+def worst_lines(name, figures):
+    """NAME is the largest magnitude among FIGURES, which are measurement names."""
+    expression = f"abs({figures[-1]})"
+    for figure in reversed(figures[:-1]):
+        expression = f"max(abs({figure}), {expression})"
+    return [f".meas tran {name} param='{expression}'"]
+
+
+def slew(cells, period=SETTLED_PERIOD, step="5p", reltol=1e-3):
+    """Each clock buffer driven by a copy of itself and by ramps of 20, 80 and
+    200 ps, into half, one and twice its standard load."""
+    lines = header("slew bench: tpLH - tpHL of each clock buffer over its input edge and load",
+                   START + (CYCLE + 1) * period, step, reltol, period)
+    body, measures = [], []
+    for cell in cells:
+        body.append(f"* {cell.name}, standard load {STANDARD_LOAD[cell.drive]:g} fF")
+        rows, lines_of_cell = copy_rows(cell, STANDARD_LOAD[cell.drive], period)
+        body += rows
+        measures += lines_of_cell
+        for ramp in RAMPS_PS:
+            rows, lines_of_cell = ramp_rows(cell, ramp, period)
+            body += rows
+            measures += lines_of_cell
+        body.append("")
+        measures += input_capacitance_lines(cell, period)
+        measures += worst_lines(f"{cell.name}_slew_mismatch_ps",
+                                [mismatch_name(cell.name, edge, label) for edge in EDGES for label, _ in LOADS])
+    return "\n".join(lines[:6] + body + lines[6:] + measures + [".end"]) + "\n"
+
+
+def point_keys(name):
+    """(key, edge, load) of every point that a cell is scored on: the three
+    loads of the balance bench, and for a clock buffer also each ramp at each
+    load. The balance bench's loads keep their plain names."""
+    keys = [(label, "copy", label) for label, _ in LOADS]
+    if is_clock_buffer(name):
+        keys += [(f"{edge}_{label}", edge, label) for edge in EDGES[1:] for label, _ in LOADS]
+    return keys
+
+
+def settle_names(name):
+    names = [f"{name}_{label}_{node}_settled_ps" for label, _ in LOADS for node in ("in", "out")]
+    if is_clock_buffer(name):
+        names += [f"{name}_{edge}_{label}_out_settled_ps" for edge in EDGES[1:] for label, _ in LOADS]
+    return names
+
+
+def check_settled(figures, name):
+    """Every node of the cell's points reached its rail before the next edge."""
+    for figure in settle_names(name):
+        try:
+            number(figures, figure)
+        except BenchError as error:
+            raise BenchError(f"{error}: a node of {name} is not within {SETTLED:.0%} of its rail "
+                             "before the next clock edge") from None
+
+
+def slew_figures(figures, cell):
+    """The twelve signed mismatches of a cell in one slew run, by (edge, load).
+    A figure that failed or was not printed raises with its point named."""
+    found = {}
+    for edge in EDGES:
+        for label, _ in LOADS:
+            try:
+                found[edge, label] = number(figures, mismatch_name(cell, edge, label))
+            except BenchError as error:
+                raise BenchError(f"{describe(cell, edge, label)}: {error}") from None
+    return found
+
+
+def describe(cell, edge, load):
+    source = "driving copy" if edge == "copy" else f"{edge[4:]} ps ramp"
+    return f"{cell}, {source}, {load} load"
 
 
 # chain bench
@@ -159,7 +324,7 @@ def distortion_lines(name, first, last):
             [f".meas tran {name}_dcd_pct param='abs({name}_duty_out-{name}_duty_in)*100'"])
 
 
-def chain(cells, period=PERIOD, step="5p", reltol=1e-3, stages=4):
+def chain(cells, period=CLOCK_PERIOD, step="5p", reltol=1e-3, stages=4):
     """One cell shapes the clock, then `stages` cells in series, each loaded
     by the next cell and the capacitor of its standard load."""
     lines = header("chain bench: duty-cycle distortion after four cells in series",
@@ -226,9 +391,12 @@ def number(figures, name):
     if text is None:
         raise BenchError(f"{name} was not printed")
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise BenchError(f"{name} = {text}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {text}")
+    return value
 
 
 # tables for the manual
@@ -274,9 +442,13 @@ def decks(cells_folder="cells", pdk_root=None):
     cells = []
     for name, kit in CENTRAL.items():
         cells += [spx_cell(name, cells_folder), kit_cell(kit, pdk_root)]
+    clock = []
+    for name, kit in CLOCK_BUFFERS.items():
+        if (Path(cells_folder) / f"{name}.sym").is_file():
+            clock += [spx_cell(name, cells_folder), kit_cell(kit, pdk_root)]
     # the same balance bench at a 1 ps step and reltol 1e-4, to show what the coarser settings cost
     fine = [cell for cell in cells if cell.name in ("spx_inv_1", "spx_clkbuf_4")]
-    return {"balance.sp": balance(cells), "chain.sp": chain(cells),
+    return {"balance.sp": balance(cells), "chain.sp": chain(cells), "slew.sp": slew(clock),
             "balance_fine.sp": balance(fine, step="1p", reltol=1e-4)}
 
 

@@ -96,6 +96,88 @@ def test_missing_crossing_fails(tmp_path):
         benches.number(figures, "spx_inv_1_mismatch_ps")
 
 
+def test_unsettled_output_fails_the_settle_measurement(tmp_path):
+    # at 300 ps the half period is shorter than the inverter needs to reach 1% of its rails at twice its load
+    deck = benches.balance([inverter()], period=300e-12)
+    figures = benches.run(benches.standalone(deck, [netlist(tmp_path, "spx_inv_1")], TYPICAL), tmp_path / "run")
+    benches.number(figures, "spx_inv_1_mismatch_double_ps")
+    with pytest.raises(benches.BenchError, match="spx_inv_1_std_in_settled_ps = failed: a node of spx_inv_1 "
+                                                 "is not within 1% of its rail"):
+        benches.check_settled(figures, "spx_inv_1")
+
+
+@pytest.mark.parametrize("half, settled", [(480e-12, True), (460e-12, False)])
+def test_settle_limit_on_an_rc_node(tmp_path, half, settled):
+    # 100 ps of RC reaches 1% of the rail 4.6 time constants, about 470 ps, after the source's edge
+    lines = ["* rc settling", ".param vdd=1.2", benches.clock(2 * half), "r1 clock rc_out 1k", "c1 rc_out 0 100f",
+             f".tran 1p {(benches.START + (benches.CYCLE + 1) * 2 * half) * 1e12:g}p 0 1p"]
+    lines += benches.settle_lines("rc", "out", True, 2 * half) + [".end"]
+    figures = benches.run("\n".join(lines) + "\n", tmp_path)
+    if settled:
+        assert 0 < benches.number(figures, "rc_out_settled_ps") < 20
+    else:
+        with pytest.raises(benches.BenchError, match="rc_out_settled_ps = failed"):
+            benches.number(figures, "rc_out_settled_ps")
+
+
+def test_settled_period_passes_the_settle_measurement(tmp_path):
+    deck = benches.balance([inverter()])
+    figures = benches.run(benches.standalone(deck, [netlist(tmp_path, "spx_inv_1")], "slow_1p08V_125C"), tmp_path / "run")
+    benches.check_settled(figures, "spx_inv_1")
+    assert min(benches.number(figures, name) for name in benches.settle_names("spx_inv_1")) > 0
+
+
+# slew bench
+
+def test_ramp_source_has_its_slew_from_20_to_80_percent(tmp_path):
+    lines = ["* ramp", ".param vdd=1.2", benches.ramp_source("ramp", "node", 80, benches.SETTLED_PERIOD),
+             ".tran 1p 4.2n 0 1p",
+             ".meas tran rise_slew trig v(node) val='0.2*vdd' rise=2 targ v(node) val='0.8*vdd' rise=2",
+             ".meas tran fall_slew trig v(node) val='0.8*vdd' fall=2 targ v(node) val='0.2*vdd' fall=2",
+             ".meas tran high when v(node)='vdd/2' fall=2", ".meas tran low when v(node)='vdd/2' rise=2", ".end"]
+    figures = benches.run("\n".join(lines) + "\n", tmp_path)
+    assert benches.number(figures, "rise_slew") == pytest.approx(80e-12, abs=1e-12)
+    assert benches.number(figures, "fall_slew") == pytest.approx(80e-12, abs=1e-12)
+    # a 50% duty cycle at the bench's period
+    assert benches.number(figures, "high") - benches.number(figures, "low") == pytest.approx(1e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("values, worst", [((-6.5, 4.0, 1.0), 6.5), ((4.0, -6.5, 1.0), 6.5),
+                                           ((6.5, -4.0, 1.0), 6.5), ((1.0, -4.0, 6.5), 6.5), ((-1.0, -0.5, -3.0), 3.0)])
+def test_slew_figure_is_the_largest_magnitude(tmp_path, values, worst):
+    names = [f"point{index}" for index in range(len(values))]
+    lines = ["* worst of three", "v1 a 0 1", "r1 a 0 1", ".tran 1p 10p", ".meas tran level find v(a) at=5p"]
+    lines += [f".meas tran {name} param='{value}'" for name, value in zip(names, values)]
+    lines += benches.worst_lines("cell_slew_mismatch_ps", names) + [".end"]
+    figures = benches.run("\n".join(lines) + "\n", tmp_path)
+    assert benches.number(figures, "cell_slew_mismatch_ps") == pytest.approx(worst)
+
+
+def test_missing_crossing_of_a_ramp_point_fails_with_the_point_named():
+    figures = {benches.mismatch_name("spx_clkbuf_4", edge, load): "1.0" for _, edge, load in benches.point_keys("spx_clkbuf_4")}
+    figures["spx_clkbuf_4_ramp200_mismatch_double_ps"] = "failed"
+    with pytest.raises(benches.BenchError, match="spx_clkbuf_4, 200 ps ramp, double load: "
+                                                 "spx_clkbuf_4_ramp200_mismatch_double_ps = failed"):
+        benches.slew_figures(figures, "spx_clkbuf_4")
+    del figures["spx_clkbuf_4_ramp200_mismatch_double_ps"]
+    with pytest.raises(benches.BenchError, match="200 ps ramp, double load: .* was not printed"):
+        benches.slew_figures(figures, "spx_clkbuf_4")
+
+
+def test_slew_bench_measures_twelve_points_of_a_clock_buffer(tmp_path):
+    cell = benches.spx_cell("spx_clkbuf_4", CELLS)
+    deck = benches.slew([cell])
+    figures = benches.run(benches.standalone(deck, [netlist(tmp_path, "spx_clkbuf_4")], TYPICAL), tmp_path / "run")
+    points = benches.slew_figures(figures, "spx_clkbuf_4")
+    benches.check_settled(figures, "spx_clkbuf_4")
+    assert len(points) == 12
+    assert benches.number(figures, "spx_clkbuf_4_slew_mismatch_ps") == pytest.approx(max(abs(v) for v in points.values()), abs=1e-3)
+    # the driving copy's points are those of the balance bench
+    assert points["copy", "std"] == pytest.approx(benches.number(figures, "spx_clkbuf_4_tplh_ps")
+                                                  - benches.number(figures, "spx_clkbuf_4_tphl_ps"), abs=0.01)
+    assert 2.0 < benches.number(figures, "spx_clkbuf_4_cin_ff") < 5.0
+
+
 def test_unprinted_figure_fails():
     with pytest.raises(benches.BenchError, match="was not printed"):
         benches.number({}, "spx_inv_1_mismatch_ps")
