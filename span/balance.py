@@ -63,11 +63,12 @@ def laid_out(point):
 
 def worst(point):
     """The largest tpLH - tpHL in magnitude over both corners and all loads,
-    with its sign. Equal magnitudes keep the first in corner and load order."""
+    and for a clock buffer all input edges, with its sign. Equal magnitudes
+    keep the first in corner, edge and load order."""
     laid_out(point)
     found = None
     for corner in benches.CORNERS:
-        for load, _ in benches.LOADS:
+        for load, _, _ in benches.point_keys(point.cell):
             value = mismatch(point, corner, load)
             if found is None or abs(value) > abs(found[0]):
                 found = (value, corner, load)

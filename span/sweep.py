@@ -15,9 +15,10 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import balance, benches, cdl, cli, deltaw, grid, lef, library, rules, symbolic
+from . import balance, benches, cdl, deltaw, grid, lef, library, rules, symbolic
 from . import range as shift_range
 from .benches import list_table
+from .generate import generate
 from .grid import um
 
 SHORT = {"typ_1p20V_25C": "typ", "slow_1p08V_125C": "slow"}
@@ -27,7 +28,7 @@ SUFFIX = {"half": "_half", "std": "", "double": "_double"}
 # the inputs whose change makes the committed choice stale: the modules that
 # shape the layout and netlist, the bench and the score, the rule table, the
 # library file and the cell sources
-DIGEST_FILES = ["span/symbolic.py", "span/rules.py", "span/library.py", "span/grid.py", "span/router.py",
+DIGEST_FILES = ["span/generate.py", "span/symbolic.py", "span/rules.py", "span/library.py", "span/grid.py", "span/router.py",
                 "span/compact.py", "span/exceptions.py", "span/devices.py", "span/draw.py", "span/cdl.py",
                 "span/benches.py", "span/balance.py", "tech/sg13g2.rds", "tech/library.toml"]
 DIGEST_GLOBS = ["cells/*.sym", "cells/*.sp"]
@@ -66,35 +67,61 @@ def kit_views(root):
     return _loaded[root]
 
 
+def extract(cell, folder, root, label):
+    """Extract one generated point with signoff extract; returns its netlist."""
+    folder = Path(folder)
+    command = ["signoff", "extract", "signoff/sweep.toml", cell, "-D", f"point={folder.resolve()}",
+               "--to", str((folder / "extracted").resolve()), "--out", str((folder / "signoff").resolve()), "-j", "1"]
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise SweepError(f"{label}: signoff extract ran past 600 s") from None
+    (folder / "extract.log").write_text(result.stdout + result.stderr)
+    netlist = folder / "extracted" / f"{cell}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        raise SweepError(f"{label}: signoff extract failed, see {folder / 'extract.log'}")
+    return netlist
+
+
+def wider_than_kit(name, width):
+    """Why a clock buffer is refused for its width, or None."""
+    if not benches.is_clock_buffer(name):
+        return None
+    kit = benches.CLOCK_BUFFERS[name]
+    limit = benches.kit_width(kit)
+    if width > limit + 1e-6:
+        return f"width: {width:.2f} um is wider than {kit} ({limit:.2f} um)"
+    return None
+
+
+def bench_deck(cell):
+    """A clock buffer is scored on the slew bench, every other cell on the balance bench."""
+    return benches.slew([cell]) if benches.is_clock_buffer(cell.name) else benches.balance([cell])
+
+
 def evaluate(task):
     """Generate, extract and simulate one point. A point whose layout the
-    generator refuses is returned with its message; any other failure raises."""
+    generator refuses, or a clock buffer wider than its kit buffer, is
+    returned with its reason; any other failure raises."""
     started = time.monotonic()
     root, folder = Path(task.root), Path(task.folder)
     shutil.rmtree(folder, ignore_errors=True)
     rule_table, lib = kit_views(task.root)
     try:
-        template, layout = cli.generate(task.cell, task.shift, rule_table, lib, folder, root / "cells")
+        template, layout = generate(task.cell, task.shift, rule_table, lib, folder, root / "cells")
     except ValueError as error:
         return balance.Point(task.cell, task.shift, None, str(error), {}, {}, time.monotonic() - started)
+    refused = wider_than_kit(task.cell, um(layout.width))
+    if refused:
+        return balance.Point(task.cell, task.shift, um(layout.width), refused, {}, {}, time.monotonic() - started)
     cdl.write(template, task.shift, folder / "cdl" / f"{task.cell}.cdl")
     lef.write(layout, lib.site_name, folder / "lef" / f"{task.cell}.lef")
-
-    command = ["signoff", "extract", "signoff/sweep.toml", task.cell, "-D", f"point={folder.resolve()}",
-               "--to", str((folder / "extracted").resolve()), "--out", str((folder / "signoff").resolve()), "-j", "1"]
-    try:
-        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise SweepError(f"{task.label}: signoff extract ran past 600 s") from None
-    (folder / "extract.log").write_text(result.stdout + result.stderr)
-    netlist = folder / "extracted" / f"{task.cell}.spice"
-    if result.returncode != 0 or not netlist.is_file():
-        raise SweepError(f"{task.label}: signoff extract failed, see {folder / 'extract.log'}")
+    netlist = extract(task.cell, folder, root, task.label)
 
     cell = benches.spx_cell(task.cell, root / "cells")
     printed = {}
     for corner in benches.CORNERS:
-        deck = benches.standalone(benches.balance([cell]), [netlist], corner)
+        deck = benches.standalone(bench_deck(cell), [netlist], corner)
         try:
             printed[corner] = benches.run(deck, folder / corner)
         except (benches.BenchError, subprocess.TimeoutExpired) as error:
@@ -113,29 +140,31 @@ class Unswitched(ValueError):
 
 def follows_clock(task, log, corner, load):
     """Raises Unswitched where ngspice found no target crossing of a delay
-    measurement of this load within the run: the output made fewer edges
+    measurement of this point within the run: the output made fewer edges
     than the clock, so the point has no delay to score."""
     for edge, word in (("lh", "rising"), ("hl", "falling")):
         if re.search(rf"error: measure\s+{task.cell}_{load}_{edge}\s+trig\(targ\)\s*:\s*out of interval", log, re.I):
             raise Unswitched(f"bench: at {corner} and {load} load the output makes no third {word} edge "
-                             "within the run, so it does not follow the 1 GHz clock")
+                             "within the run, so it does not follow the bench's clock")
 
 
 def measured(task, printed, logs=None):
-    """Mismatch at each corner and load, and ED at the standard load, from
-    the figures that the balance bench printed at each corner. A mismatch
-    that failed because the output made too few edges raises Unswitched."""
+    """Mismatch at each corner and point, and ED at the standard load, from
+    the figures that the bench printed at each corner. A mismatch that failed
+    because the output made too few edges raises Unswitched; a node that has
+    not settled before the next edge fails the point."""
     mismatch, ed = {}, {}
     for corner in benches.CORNERS:
         try:
             figures = printed[corner]
-            for load in LOADS:
-                name = f"{task.cell}_mismatch{SUFFIX[load]}_ps"
+            for key, edge, load in benches.point_keys(task.cell):
+                name = benches.mismatch_name(task.cell, edge, load)
                 try:
-                    mismatch[corner, load] = benches.number(figures, name)
+                    mismatch[corner, key] = benches.number(figures, name)
                 except benches.BenchError:
-                    follows_clock(task, (logs or {}).get(corner, ""), corner, load)
+                    follows_clock(task, (logs or {}).get(corner, ""), corner, key)
                     raise
+            benches.check_settled(figures, task.cell)
             ed[corner] = (benches.number(figures, f"{task.cell}_erise_fj") * benches.number(figures, f"{task.cell}_tplh_ps")
                           + benches.number(figures, f"{task.cell}_efall_fj") * benches.number(figures, f"{task.cell}_tphl_ps"))
         except (KeyError, benches.BenchError) as error:
@@ -298,14 +327,25 @@ def check_digest(root="."):
 
 # committed results
 
+def ramp_columns(cell):
+    """Columns of a clock buffer's ramp-driven points, after those of the balance bench."""
+    return [f"mismatch_{SHORT[corner]}_{key}_ps" for corner in SHORT
+            for key, edge, _ in benches.point_keys(cell) if edge != "copy"]
+
+
+def columns_of(cell):
+    return COLUMNS + ramp_columns(cell)
+
+
 def figures_row(point):
+    columns = columns_of(point.cell)
     row = {"shift_um": f"{um(point.shift):+.2f}", "refused": point.refused or ""}
     if point.refused:
-        return {column: row.get(column, "") for column in COLUMNS}
+        return {column: row.get(column, "") for column in columns}
     row["width_um"] = f"{point.width:.2f}"
     for corner, short in SHORT.items():
-        for load in LOADS:
-            row[f"mismatch_{short}_{load}_ps"] = f"{point.mismatch[corner, load]:.2f}"
+        for key, _, _ in benches.point_keys(point.cell):
+            row[f"mismatch_{short}_{key}_ps"] = f"{point.mismatch[corner, key]:.2f}"
         row[f"slope_{short}_ps_per_ff"] = f"{balance.slope(point, corner):.3f}"
         row[f"ed_{short}_fj_ps"] = f"{point.ed[corner]:.0f}"
     row["score_ps"] = f"{balance.score(point):.2f}"
@@ -313,30 +353,48 @@ def figures_row(point):
 
 
 def table_csv(points):
+    cells = {point.cell for point in points}
+    if len(cells) != 1:
+        raise SweepError(f"one cell a table, not {', '.join(sorted(cells)) or 'none'}")
     text = io.StringIO()
-    writer = csv.DictWriter(text, COLUMNS, lineterminator="\n")
+    writer = csv.DictWriter(text, columns_of(cells.pop()), lineterminator="\n")
     writer.writeheader()
     for point in points:
         writer.writerow(figures_row(point))
     return text.getvalue()
 
 
+def refusal(point):
+    if point.refused.startswith("bench:"):
+        return "no edge in the bench"
+    if point.refused.startswith("width:"):
+        return "wider than the kit cell"
+    return "no layout"
+
+
 def search_table(points, chosen):
     header = (["ΔW (um)", "width (um)"] + [f"{SHORT[corner]} {load} (ps)" for corner in SHORT for load in LOADS]
-              + [f"{SHORT[corner]} slope (ps/fF)" for corner in SHORT] + [f"{SHORT[corner]} ED (fJ·ps)" for corner in SHORT])
+              + [f"{SHORT[corner]} slope (ps/fF)" for corner in SHORT] + [f"{SHORT[corner]} ED (fJ·ps)" for corner in SHORT]
+              + ["score (ps)"])
     rows = []
     for point in points:
         row = figures_row(point)
         mark = " (chosen)" if point is chosen else ""
         if point.refused:
-            reason = "no edge at 1 GHz" if point.refused.startswith("bench:") else "no layout"
-            rows.append([row["shift_um"] + mark, reason] + [""] * (len(header) - 2))
+            rows.append([row["shift_um"] + mark, refusal(point)] + [""] * (len(header) - 2))
             continue
         rows.append([row["shift_um"] + mark, row["width_um"]]
                     + [row[f"mismatch_{SHORT[corner]}_{load}_ps"] for corner in SHORT for load in LOADS]
                     + [row[f"slope_{SHORT[corner]}_ps_per_ff"] for corner in SHORT]
-                    + [row[f"ed_{SHORT[corner]}_fj_ps"] for corner in SHORT])
+                    + [row[f"ed_{SHORT[corner]}_fj_ps"] for corner in SHORT] + [row["score_ps"]])
     return list_table(header, rows)
+
+
+def where(worst):
+    """A worst point in words: corner, input edge and load."""
+    edge, _, load = worst.load.rpartition("_")
+    source = f"{edge[4:]} ps ramp, " if edge else ""
+    return f"{SHORT[worst.corner]}, {source}{load} load, {worst.edge}"
 
 
 def report(searched, brute_forced, current):
@@ -346,7 +404,9 @@ def report(searched, brute_forced, current):
              "and ``span sweep`` (the brute force) on the cells of ``cells/`` and writes this page, "
              "``doc/sweep/CELL.csv`` and ``cells/deltaw.toml``. Every point is generated, extracted with "
              "``signoff extract`` and simulated with the balance bench at both corners and at half, one and twice "
-             "the standard load. The score of a point is its worst \\|tpLH − tpHL\\|, points within 0.2 ps of the "
+             "the standard load. A clock buffer is simulated with the slew bench, which adds ramps of 20, 80 and "
+             "200 ps at its input to the driving copy, and a step at which it is wider than its kit buffer is "
+             "excluded. The score of a point is its worst \\|tpLH − tpHL\\|, points within 0.2 ps of the "
              "best are tied, and ties go to the narrowest cell, then the least ED (each corner's ED divided by its "
              "value at ΔW = 0, summed), then the smallest \\|ΔW\\|.", "",
              f"Digest of the inputs: ``{current}``.", "",
@@ -354,8 +414,7 @@ def report(searched, brute_forced, current):
                          "brute-force points", "brute force agrees"],
                         [[cell, f"{um(chosen.shift):+.2f}", f"{chosen.width:.2f}",
                           f"{balance.worst(chosen).value:+.2f}",
-                          f"{SHORT[balance.worst(chosen).corner]}, {balance.worst(chosen).load} load, "
-                          f"{balance.worst(chosen).edge}",
+                          where(balance.worst(chosen)),
                           str(len(points)), str(len(brute_forced[cell][0])),
                           "yes" if brute_forced[cell][1].shift == chosen.shift else "no"]
                          for cell, (points, chosen) in searched.items()])]
@@ -364,7 +423,9 @@ def report(searched, brute_forced, current):
                   f"The search evaluated {len(points)} points and chose {um(chosen.shift):+.2f} um. "
                   f"Mismatch is tpLH − tpHL at half, one and twice the standard load of "
                   f"{benches.STANDARD_LOAD[benches.drive_of(cell)]:g} fF; the slope is the change of mismatch per fF "
-                  "of load from half to twice the standard load. ED is at the standard load.", "",
+                  "of load from half to twice the standard load. ED is at the standard load. "
+                  + ("The score also covers the ramp-driven points, which the CSV table lists. "
+                     if benches.is_clock_buffer(cell) else ""), "",
                   search_table(points, chosen),
                   f"The brute-force table of every 10 nm step is ``doc/sweep/{cell}.csv``.", ""]
     return "\n".join(lines)
@@ -444,8 +505,10 @@ def sweep_command(arguments):
 
 
 def report_command(arguments):
+    from . import sizing
     write_results(load(arguments.search), load(arguments.brute))
-    print("wrote cells/deltaw.toml, doc/sweep.rst and doc/sweep/*.csv")
+    sizing.render()
+    print("wrote cells/deltaw.toml, doc/sweep.rst, doc/sweep/*.csv and doc/sizing.rst")
 
 
 def digest_command(arguments):

@@ -15,6 +15,9 @@ def task(shift=-240, cell="spx_inv_1"):
 def printed(cell="spx_inv_1", **changes):
     figures = {f"{cell}_mismatch_half_ps": "1.5", f"{cell}_mismatch_ps": "2.5", f"{cell}_mismatch_double_ps": "4.5",
                f"{cell}_tplh_ps": "30", f"{cell}_tphl_ps": "28", f"{cell}_erise_fj": "10", f"{cell}_efall_fj": "5"}
+    for key, edge, load in benches.point_keys(cell):
+        figures.setdefault(benches.mismatch_name(cell, edge, load), "-3.5")
+    figures.update({name: "400" for name in benches.settle_names(cell)})
     figures.update(changes)
     return {name.lower(): value for name, value in figures.items() if value is not None}
 
@@ -32,6 +35,25 @@ def test_measured_reads_every_corner_and_load():
     mismatch, ed = sweep.measured(task(), {TYPICAL: printed(), SLOW: printed()})
     assert mismatch[SLOW, "double"] == 4.5 and mismatch[TYPICAL, "half"] == 1.5
     assert ed[TYPICAL] == 10 * 30 + 5 * 28
+
+
+def test_clock_buffer_reads_every_input_edge():
+    changes = {"spx_clkbuf_4_ramp20_mismatch_double_ps": "-6.5", "spx_clkbuf_4_ramp200_mismatch_half_ps": "7.5"}
+    mismatch, _ = sweep.measured(task(0, "spx_clkbuf_4"), {TYPICAL: printed("spx_clkbuf_4"),
+                                                            SLOW: printed("spx_clkbuf_4", **changes)})
+    assert len(mismatch) == 24
+    assert mismatch[SLOW, "ramp20_double"] == -6.5 and mismatch[SLOW, "ramp200_half"] == 7.5
+    assert mismatch[TYPICAL, "double"] == 4.5
+    worst = balance.worst(balance.Point("spx_clkbuf_4", 0, 3.84, None, mismatch, {}))
+    assert (worst.value, worst.corner, worst.load) == (7.5, SLOW, "ramp200_half")
+    assert sweep.where(worst) == "slow, 200 ps ramp, half load, rise"
+
+
+def test_unsettled_node_fails_the_point():
+    figures = printed(spx_inv_1_double_out_settled_ps="failed")
+    with pytest.raises(sweep.SweepError, match=r"spx_inv_1 at -0.24 um, slow_1p08V_125C: .*double_out_settled_ps "
+                                               r"= failed: a node of spx_inv_1 is not within 1% of its rail"):
+        sweep.measured(task(), {TYPICAL: printed(), SLOW: figures})
 
 
 def test_missing_bench_output_fails_with_the_point_named():
