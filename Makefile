@@ -107,9 +107,19 @@ RANGE_VARIANTS := spx_clkbuf_4=-0.10
 
 # the balance sweep: make sweep searches and brute-forces every central cell
 # and rewrites cells/deltaw.toml, doc/sweep.rst and doc/sweep/*.csv; CI
-# checks the digest, searches again and brute-forces a fixed pair of cells
+# checks the digests, searches again and brute-forces a fixed pair of cells.
+# A clock buffer's point runs the slew bench, so its brute force is left to
+# make sweep
 SWEEP_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
-BRUTE_CELLS := spx_inv_1 spx_clkbuf_4
+BRUTE_CELLS := spx_inv_1 spx_buf_2
+
+# the clock-buffer sizing study rewrites the widths of each cell's template
+# netlist, doc/sizing.rst and doc/sizing/CELL.*; run make sweep after it
+SIZE_CELLS := spx_clkbuf_4
+
+.PHONY: size
+size: install
+	$(call timed,for cell in $(SIZE_CELLS); do $(SPAN) size -j $$(nproc) $$cell || exit 1; done,size)
 
 sweep: install
 	$(call timed,$(SPAN) balance -j $$(nproc) $(SWEEP_CELLS),sweep search)
@@ -118,6 +128,7 @@ sweep: install
 
 check-sweep: install
 	$(SPAN) digest
+	$(SPAN) size-digest $(SIZE_CELLS)
 	$(call timed,$(SPAN) balance -j $$(nproc) --check cells/deltaw.toml $(SWEEP_CELLS),sweep search)
 	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(BRUTE_CELLS),sweep brute force)
 
