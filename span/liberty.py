@@ -10,7 +10,7 @@ committed files and not the writer's memory.
 import re
 from dataclasses import dataclass, field
 
-from . import characterise
+from . import benches, characterise
 
 HEIGHT_UM = 3.78
 
@@ -99,28 +99,33 @@ def cell_group(cell, width_um, figures):
     rise, fall = figures["rise"], figures["fall"]
     capacitance, leakage = figures["capacitance"], figures["leakage"]
     function = "!A" if inverting else "A"
+    # a clock buffer has a footprint of its own, so that the resizer never swaps it for a data buffer
+    clock = benches.is_clock_buffer(cell.name)
+    footprint = "clkbuf" if clock else "inv" if inverting else "buf"
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {number(width_um * HEIGHT_UM)};",
-             f"    cell_footprint : \"{'inv' if inverting else 'buf'}\";",
-             f"    cell_leakage_power : {number((leakage['low'] + leakage['high']) / 2)};",
-             "    leakage_power () {", f"      value : {number(leakage['low'])};", '      when : "!A";', "    }",
-             "    leakage_power () {", f"      value : {number(leakage['high'])};", '      when : "A";', "    }",
-             "    pin (A) {",
-             '      direction : "input";',
-             f"      max_transition : {number(slews[-1])};",
-             f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
-             f"      rise_capacitance : {number(capacitance['rise'])};",
-             f"      fall_capacitance : {number(capacitance['fall'])};",
-             "    }",
-             f"    pin ({out}) {{",
-             '      direction : "output";',
-             f'      function : "{function}";',
-             f"      min_capacitance : {number(loads[0])};",
-             f"      max_capacitance : {number(loads[-1])};",
-             "      timing () {",
-             '        related_pin : "A";',
-             f"        timing_sense : {'negative_unate' if inverting else 'positive_unate'};",
-             "        timing_type : combinational;"]
+             f"    cell_footprint : \"{footprint}\";"]
+    if clock:
+        lines.append("    is_clock_cell : true;")
+    lines += [f"    cell_leakage_power : {number((leakage['low'] + leakage['high']) / 2)};",
+              "    leakage_power () {", f"      value : {number(leakage['low'])};", '      when : "!A";', "    }",
+              "    leakage_power () {", f"      value : {number(leakage['high'])};", '      when : "A";', "    }",
+              "    pin (A) {",
+              '      direction : "input";',
+              f"      max_transition : {number(slews[-1])};",
+              f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
+              f"      rise_capacitance : {number(capacitance['rise'])};",
+              f"      fall_capacitance : {number(capacitance['fall'])};",
+              "    }",
+              f"    pin ({out}) {{",
+              '      direction : "output";',
+              f'      function : "{function}";',
+              f"      min_capacitance : {number(loads[0])};",
+              f"      max_capacitance : {number(loads[-1])};",
+              "      timing () {",
+              '        related_pin : "A";',
+              f"        timing_sense : {'negative_unate' if inverting else 'positive_unate'};",
+              "        timing_type : combinational;"]
     lines += table("cell_rise", "delay_7x7", rise["delay"], slews, loads, 8)
     lines += table("rise_transition", "delay_7x7", rise["slew"], slews, loads, 8)
     lines += table("cell_fall", "delay_7x7", fall["delay"], slews, loads, 8)

@@ -252,6 +252,20 @@ def test_liberty_round_trip_keeps_each_table_in_its_place():
     assert group.one("pin", "X").one("timing").attributes["timing_sense"] == "positive_unate"
 
 
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+def test_clock_buffers_are_clock_cells_with_a_footprint_of_their_own(corner):
+    library = committed(corner)
+    for group in library.all("cell"):
+        name = group.args[0]
+        if name.startswith("spx_clkbuf_"):
+            assert group.attributes.get("is_clock_cell") == "true", name
+            assert group.attributes.get("cell_footprint") == "clkbuf", name
+        else:
+            assert "is_clock_cell" not in group.attributes, name
+            assert group.attributes.get("cell_footprint") in ("inv", "buf"), name
+    assert library.one("cell", "spx_clkbuf_4")
+
+
 def test_garbled_liberty_fails():
     with pytest.raises(liberty.LibertyError):
         liberty.parse("library (x) { cell (a) { area : 1; }")
