@@ -17,6 +17,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
+import numpy
+
 from . import benches, cdl, grid, lef, sweep, symbolic
 from .benches import list_table
 from .generate import generate
@@ -27,6 +29,7 @@ ROUND_OFF = 1e-9
 SLOWER_LIMIT = 0.05
 AXIS_POINTS = 4
 REFINEMENT = 60
+DIFFERENCE = 20
 LIMIT = AXIS_POINTS ** 3 + REFINEMENT
 TYPICAL = "typ_1p20V_25C"
 
@@ -259,25 +262,78 @@ class Budget:
         self.used += count
 
 
-def neighbours(centre, steps, ranges, known):
-    """Candidates one step from CENTRE along each variable, inside its range and not yet evaluated."""
-    values = [centre.first_nmos, centre.first_pmos, centre.output_nmos]
-    found = []
-    for index, step in enumerate(steps):
-        for sign in (-1, 1):
-            moved = list(values)
-            moved[index] = min(max(values[index] + sign * step, grid.up(ranges[index][0], STEP)),
-                               grid.down(ranges[index][1], STEP))
-            if moved[index] != values[index]:
-                found.append(tuple(moved))
-    return [triple for triple in dict.fromkeys(found) if triple not in known]
+def triple(candidate):
+    return (candidate.first_nmos, candidate.first_pmos, candidate.output_nmos)
+
+
+def signed(result):
+    """The 24 signed figures in FIGURES order, or None where any is missing."""
+    if result.refused or any(key not in result.mismatch for key in FIGURES):
+        return None
+    return numpy.array([result.mismatch[key] for key in FIGURES])
+
+
+def slopes(centre, results, ranges):
+    """Change of the 24 figures per nm of each variable, by a forward (or,
+    at the top of a range, backward) difference of DIFFERENCE nm. A variable
+    whose neighbour has no figures gets no slope and is held."""
+    base = signed(results[centre])
+    columns = []
+    for index in range(3):
+        found = None
+        for sign in (1, -1):
+            moved = list(triple(centre))
+            moved[index] += sign * DIFFERENCE
+            if not ranges[index][0] <= moved[index] <= ranges[index][1]:
+                continue
+            neighbour = next((result for candidate, result in results.items() if triple(candidate) == tuple(moved)), None)
+            figures = None if neighbour is None else signed(neighbour)
+            if figures is not None:
+                found = (figures - base) / (sign * DIFFERENCE)
+                break
+        columns.append(found)
+    return columns
+
+
+def difference_points(centre, ranges):
+    """The points that slopes() reads around CENTRE."""
+    points = []
+    for index in range(3):
+        moved = list(triple(centre))
+        moved[index] += DIFFERENCE if moved[index] + DIFFERENCE <= ranges[index][1] else -DIFFERENCE
+        points.append(tuple(moved))
+    return points
+
+
+def predict(centre, base, columns, radius, ranges):
+    """The 10 nm point within RADIUS of CENTRE whose linear model of the 24
+    figures has the least largest magnitude; nearer points win ties."""
+    values = []
+    for index in range(3):
+        reach = radius[index] if columns[index] is not None else 0
+        low = max(grid.up(ranges[index][0], STEP), centre[index] - reach)
+        high = min(grid.down(ranges[index][1], STEP), centre[index] + reach)
+        values.append(numpy.arange(low, high + 1, STEP))
+    mesh = numpy.stack(numpy.meshgrid(*values, indexing="ij"), axis=-1).reshape(-1, 3)
+    moves = mesh - numpy.array(centre)
+    model = base[None, :].copy()
+    for index, column in enumerate(columns):
+        if column is not None:
+            model = model + moves[:, index:index + 1] * column[None, :]
+    worst_of = numpy.abs(model).max(axis=1)
+    distance = numpy.abs(moves).sum(axis=1)
+    best = numpy.lexsort((distance, numpy.round(worst_of, 6)))[0]
+    return tuple(int(value) for value in mesh[best]), float(worst_of[best])
 
 
 def search(box, evaluate_all, budget=None, report=print):
-    """The AXIS_POINTS cube over the three ranges, then a compass search from
-    its best point: each variable is moved by a step either way, the best
-    move is taken, and the steps halve down to 10 nm where no move is
-    better. EVALUATE_ALL takes a list of candidates and returns their results."""
+    """The AXIS_POINTS cube over the three ranges, then a model search from
+    its best point. The 24 signed figures are taken as linear in the three
+    widths around the best point, with slopes from differences of 20 nm, and
+    the point of least predicted worst figure within a trust radius is tried
+    together with its own difference points. A better point becomes the
+    centre; otherwise the radius halves, down to 10 nm. EVALUATE_ALL takes a
+    list of candidates and returns their results."""
     budget = budget or Budget()
     ranges = [box.first_nmos, box.first_pmos, box.output_nmos]
     axes = [axis(*span_) for span_ in ranges]
@@ -287,22 +343,33 @@ def search(box, evaluate_all, budget=None, report=print):
     best = choose(results.values())
     report(f"grid of {len(cube)}: best {best.candidate.label}, {score(best):.2f} ps")
 
-    steps = [max(STEP, grid.down((values[-1] - values[0]) // (2 * (len(values) - 1)), STEP)) for values in axes]
+    def run(points):
+        known = {triple(candidate) for candidate in results}
+        fresh = [point for point in dict.fromkeys(points) if point not in known][:budget.left]
+        if fresh:
+            budget.take(len(fresh))
+            results.update((result.candidate, result) for result in evaluate_all([box.candidate(*point) for point in fresh]))
+
+    radius = [grid.down((values[-1] - values[0]) // (len(values) - 1), STEP) for values in axes]
+    run(difference_points(best.candidate, ranges))
     while budget.left:
-        known = {(c.first_nmos, c.first_pmos, c.output_nmos) for c in results}
-        trial = neighbours(best.candidate, steps, ranges, known)[:budget.left]
-        if trial:
-            batch = [box.candidate(*triple) for triple in trial]
-            budget.take(len(batch))
-            results.update((result.candidate, result) for result in evaluate_all(batch))
+        columns = slopes(best.candidate, results, ranges)
+        point, expected = predict(triple(best.candidate), signed(best), columns, radius, ranges)
+        if point == triple(best.candidate):
+            if all(reach <= STEP for reach in radius):
+                break
+            radius = [max(STEP, grid.down(reach // 2, STEP)) for reach in radius]
+            continue
+        run([point] + difference_points(box.candidate(*point), ranges))
         chosen = choose(results.values())
         if chosen.candidate != best.candidate:
             best = chosen
-            report(f"moved to {best.candidate.label}, {score(best):.2f} ps, {budget.used} candidates")
+            report(f"moved to {best.candidate.label}, {score(best):.2f} ps (model {expected:.2f} ps), "
+                   f"{budget.used} candidates")
             continue
-        if all(step == STEP for step in steps):
+        if all(reach <= STEP for reach in radius):
             break
-        steps = [max(STEP, grid.down(step // 2, STEP)) for step in steps]
+        radius = [max(STEP, grid.down(reach // 2, STEP)) for reach in radius]
     report(f"search ended on {best.candidate.label}, {score(best):.2f} ps, after {budget.used} candidates")
     return list(results.values()), best
 

@@ -123,22 +123,33 @@ def test_figures_of_a_candidate():
 
 # bounded search
 
-def bowl(centre=(770, 1010, 730), floor=2.0):
-    """A smooth score with its least value at CENTRE, 1 ps for each 10 nm, so that no neighbour is tied."""
+def linear(centre=(770, 1010, 730), floor=2.0):
+    """24 signed figures linear in the widths, in pairs of opposite offset, so
+    that the least largest magnitude is FLOOR at CENTRE and every 10 nm away
+    from it costs at least 0.5 ps."""
+    generator = random.Random(3)
+    rows = [(0.05, 0, 0), (0, 0.05, 0), (0, 0, 0.05)]
+    rows += [tuple(generator.uniform(-0.08, 0.08) for _ in range(3)) for _ in range(9)]
+
     def evaluate_all(candidates):
         found = []
         for candidate in candidates:
-            distance = ((candidate.first_nmos - centre[0]) ** 2 + (candidate.first_pmos - centre[1]) ** 2
-                        + 4 * (candidate.output_nmos - centre[2]) ** 2) ** 0.5
-            found.append(result(candidate.first_nmos, candidate.first_pmos, candidate.output_nmos,
-                                worst=floor + distance / 10))
+            move = (candidate.first_nmos - centre[0], candidate.first_pmos - centre[1],
+                    candidate.output_nmos - centre[2])
+            result = sizing.Result(candidate, 3.84, None, None, {}, {TYPICAL: 115.0, SLOW: 185.0},
+                                   {TYPICAL: 3.0, SLOW: 3.0}, {TYPICAL: 100.0, SLOW: 100.0})
+            for index, key in enumerate(sizing.FIGURES):
+                row = rows[index // 2]
+                result.mismatch[key] = (floor if index % 2 else -floor) + sum(a * b for a, b in zip(row, move))
+            found.append(result)
         return found
     return evaluate_all
 
 
 def test_search_reaches_the_least_point_on_the_10_nm_step():
-    results, best = sizing.search(BOX, bowl(), report=lambda line: None)
+    results, best = sizing.search(BOX, linear(), report=lambda line: None)
     assert (best.candidate.first_nmos, best.candidate.first_pmos, best.candidate.output_nmos) == (770, 1010, 730)
+    assert sizing.score(best) == pytest.approx(2.0)
     assert best.candidate.output_pmos == 1130
     assert len(results) <= sizing.LIMIT
 
@@ -154,7 +165,7 @@ def test_candidate_limit():
 
 def test_search_stops_at_its_budget():
     budget = sizing.Budget(70)
-    results, _ = sizing.search(BOX, bowl(), budget, report=lambda line: None)
+    results, _ = sizing.search(BOX, linear(), budget, report=lambda line: None)
     assert len(results) == budget.used == 70
 
 
@@ -207,7 +218,7 @@ def test_report_renders_from_the_committed_record(tmp_path):
     for name in sizing.DIGEST_FILES + ["cells/spx_clkbuf_4.sym", "cells/spx_clkbuf_4.sp"]:
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
-    results, best = sizing.search(BOX, bowl(), report=lambda line: None)
+    results, best = sizing.search(BOX, linear(), report=lambda line: None)
     reference = result(worst=41.7, cin=4.1, delay=(114.7, 184.8))
     reference.width = 3.84
     sizing.write_results("spx_clkbuf_4", results, best, reference, BOX, 300, 2, tmp_path)
