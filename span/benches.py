@@ -429,11 +429,22 @@ def tables(folder, names):
                        for corner in corners for figure in ("tplh_ps", "tphl_ps", "erise_fj", "efall_fj")]
              for name in names]
     chain = [[name] + [value("chain", corner, f"{name}_dcd_pct", 2) for corner in corners] for name in names]
-    return "\n".join([
-        list_table(["cell"] + [f"{short[corner]} {load}" for corner in corners for load in ("0.5x", "1x", "2x")], mismatch),
-        list_table(["cell"] + [f"{short[corner]} {figure}" for corner in corners
-                               for figure in ("tpLH (ps)", "tpHL (ps)", "Erise (fJ)", "Efall (fJ)")], edges),
-        list_table(["cell"] + [f"{short[corner]} (points)" for corner in corners], chain)])
+    parts = [list_table(["cell"] + [f"{short[corner]} {load}" for corner in corners for load in ("0.5x", "1x", "2x")], mismatch),
+             list_table(["cell"] + [f"{short[corner]} {figure}" for corner in corners
+                                    for figure in ("tpLH (ps)", "tpHL (ps)", "Erise (fJ)", "Efall (fJ)")], edges),
+             list_table(["cell"] + [f"{short[corner]} (points)" for corner in corners], chain)]
+    clock = [name for pair in CLOCK_BUFFERS.items() for name in pair if pair[0] in names]
+    if clock:
+        for corner in corners:
+            found[("slew", corner)] = logged(Path(folder) / "spec" / "slew" / corner / "run.log")
+        loads = [label for label, _ in sorted(LOADS, key=lambda item: item[1])]
+        slew = [[name, short[corner]] + [value("slew", corner, mismatch_name(name, edge, load))
+                                         for edge in EDGES for load in loads]
+                + [value("slew", corner, f"{name}_slew_mismatch_ps")] for name in clock for corner in corners]
+        parts.append(list_table(["cell", "corner"] + [f"{'copy' if edge == 'copy' else edge[4:] + ' ps'} {factor}"
+                                                      for edge in EDGES for factor in ("0.5x", "1x", "2x")]
+                                + ["worst"], slew))
+    return "\n".join(parts)
 
 
 # committed decks

@@ -191,7 +191,7 @@ def test_cell_without_a_standard_load_fails():
 # tables for the manual
 
 def run_folder(root, text):
-    for bench in ("balance", "chain"):
+    for bench in ("balance", "chain", "slew"):
         for corner in benches.CORNERS:
             folder = root / "spec" / bench / corner
             folder.mkdir(parents=True)
@@ -206,6 +206,21 @@ def test_table_reads_the_run_logs(tmp_path):
     text = benches.tables(run_folder(tmp_path, "\n".join(lines) + "\n"), ["spx_inv_1"])
     assert "     - -3.8\n     - -2.6\n     - 1.8\n" in text
     assert "     - 0.21\n" in text
+
+
+def test_slew_table_gives_the_twelve_points_and_the_worst(tmp_path):
+    lines = []
+    for cell in ("spx_clkbuf_4", "sg13g2_buf_4"):
+        lines += [f"{cell}_{figure} = 1.0" for figure in ("tplh_ps", "tphl_ps", "erise_fj", "efall_fj", "dcd_pct")]
+        lines += [f"{benches.mismatch_name(cell, edge, load)} = {index - 6}"
+                  for index, (_, edge, load) in enumerate(benches.point_keys("spx_clkbuf_4"))]
+        lines.append(f"{cell}_slew_mismatch_ps = 6")
+    text = benches.tables(run_folder(tmp_path, "\n".join(lines) + "\n"), ["spx_clkbuf_4", "sg13g2_buf_4"])
+    slew = text[text.rindex(".. list-table::"):]
+    assert "   * - spx_clkbuf_4\n     - typ\n" in slew and "   * - sg13g2_buf_4\n     - slow\n" in slew
+    # the half load comes first, and the driving copy's std point is the first key
+    assert "     - typ\n     - -5.0\n     - -6.0\n     - -4.0\n" in slew
+    assert slew.rstrip().endswith("- 6.0")
 
 
 def test_table_with_a_failed_figure_fails(tmp_path):

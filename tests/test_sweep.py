@@ -187,3 +187,15 @@ def test_failed_measurement_without_that_cause_fails_the_sweep():
     other = "Error: measure  spx_inv_1_std_hl  trig(TARG) : out of interval\n"
     with pytest.raises(sweep.SweepError, match="mismatch_double_ps = failed"):
         sweep.measured(task(), {TYPICAL: printed(), SLOW: figures}, {TYPICAL: "", SLOW: other})
+
+
+def test_clock_buffer_wider_than_its_kit_buffer_is_excluded():
+    assert sweep.wider_than_kit("spx_clkbuf_4", 3.84) is None
+    reason = sweep.wider_than_kit("spx_clkbuf_4", 4.32)
+    assert reason == "width: 4.32 um is wider than sg13g2_buf_4 (3.84 um)"
+    # a plain buffer may grow by sites outside its free window
+    assert sweep.wider_than_kit("spx_buf_2", 4.32) is None
+    wide = balance.Point("spx_clkbuf_4", 300, 4.32, reason, {}, {})
+    assert sweep.refusal(wide) == "wider than the kit cell"
+    assert ",width: 4.32 um is wider than sg13g2_buf_4" in sweep.table_csv([wide])
+    assert len(sweep.table_csv([wide]).splitlines()[0].split(",")) == len(sweep.COLUMNS) + 18
