@@ -101,7 +101,7 @@ clean:
 # the boundary-shift range of the central cells, one signoff/range/dwSHIFT.toml
 # per shift, written by span.range from the cells' template netlists
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
-RANGE_VARIANTS := spx_clkbuf_4=-0.10
+RANGE_VARIANTS := spx_buf_2=-0.10
 
 .PHONY: range-points range-cells signoff-range range-faults block sweep check-sweep
 
@@ -188,7 +188,7 @@ signoff-range: range-points
 	echo "stage signoff range: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# the sign fault is judged on the spx_clkbuf_4 variant at -0.10 um
+# the sign fault is judged on the spx_buf_2 variant at -0.10 um
 range-faults: install
 	$(MAKE) --no-print-directory range-cells RANGE_SHIFT=-0.10
 	signoff run signoff/range.toml --only lvs,faults -D shift=dw-0.10

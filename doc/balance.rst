@@ -1,12 +1,12 @@
 Balance and edge benches
 ========================
 
-Two benches measure what the library exists for, the balance of the rising and falling edges of each cell as it is drawn. Both are plain ngspice decks written by ``python -m span.benches`` into ``benches/``, and ``signoff`` runs them on the extracted netlists of the cells at the typical corner (tt, 1.20 V, 25 °C) and the slow corner (ss, 1.08 V, 125 °C). The nearest kit cells are instantiated in the same decks, and ``signoff`` extracts them from the kit's layout in the same way.
+Three benches measure what the library exists for, the balance of the rising and falling edges of each cell as it is drawn. All are plain ngspice decks written by ``python -m span.benches`` into ``benches/``, and ``signoff`` runs them on the extracted netlists of the cells at the typical corner (tt, 1.20 V, 25 °C) and the slow corner (ss, 1.08 V, 125 °C). The nearest kit cells are instantiated in the same decks, and ``signoff`` extracts them from the kit's layout in the same way.
 
 Benches
 -------
 
-An ideal 1 GHz clock with 20 ps edges and a 50% duty cycle drives every circuit, and every figure is taken on its third cycle. Every stage drives the next cell and a capacitor of the standard load of its drive, which is four times the input capacitance of the kit's inverter of that drive.
+An ideal clock with 20 ps edges and a 50% duty cycle drives every circuit, and every figure is taken on its third cycle. The chain bench runs at 1 GHz, because its figure is the distortion at that clock rate. The balance and slew benches run at 500 MHz, a period at which every node that they measure settles within 1% of its rail before the next clock edge, at the slow corner and twice the standard load. At 1 GHz the output of twice the load had not settled at the slow corner, so the next delay read short and the mismatch depended on the period (spx_inv_1 at twice its load read +4.6 ps at 1 GHz and +2.5 ps at 2 and 4 ns, with the cells of commit dd8344c in ``span.benches.balance`` decks at the three periods, a run outside CI). Each deck checks this itself: for every point it measures when the driven input and the output cross 99% and 1% of the supply within the half period after each clock edge, and prints the least margin as NAME_LOAD_in_settled_ps and NAME_LOAD_out_settled_ps. A node that does not settle has no crossing in its window, so the measurement fails, and ``signoff`` voids a run whose failed measurement another line uses. Every stage drives the next cell and a capacitor of the standard load of its drive, which is four times the input capacitance of the kit's inverter of that drive.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +39,14 @@ An ideal 1 GHz clock with 20 ps edges and a 50% duty cycle drives every circuit,
      - cell under test, own supply
      - driving copy
      - a further copy and 0.5, 1 or 2 times the standard load
+   * - slew
+     - driving copy, as in the balance bench
+     - clock
+     - cell under test and the standard load
+   * - slew
+     - clock buffer under test
+     - the driving copy, or an ideal ramp of 20, 80 or 200 ps from 20% to 80% of the supply
+     - a further copy and 0.5, 1 or 2 times the standard load
    * - chain
      - shaping copy
      - clock
@@ -68,6 +76,15 @@ The driving copy carries the standard load, so that the input edge of the cell u
    * - NAME_erise_fj, NAME_efall_fj
      - fJ
      - energy dissipated on each output edge: the energy that the cell's own supply gives over the half period of the edge, less the change of ½CV² on the load capacitor
+   * - NAME_rampR_mismatch_ps, NAME_rampR_mismatch_half_ps, NAME_rampR_mismatch_double_ps
+     - ps
+     - tpLH − tpHL of a clock buffer driven by an ideal ramp of R ps (20, 80, 200) at each load
+   * - NAME_slew_mismatch_ps
+     - ps
+     - the largest magnitude of the twelve mismatch figures of a clock buffer at one corner
+   * - NAME_cin_ff
+     - fF
+     - charge that the 80 ps ramp gives the input of a clock buffer at the standard load over its rising half period, over the supply
    * - NAME_dcd_pct
      - points
      - magnitude of the duty cycle after stage 4 less the duty cycle after the shaping copy, at each corner

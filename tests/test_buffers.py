@@ -14,8 +14,8 @@ def compacted(name, folder=CELLS, shift=0, rule_table=None, lib=None):
     return compact.compact(cell, template, rule_table, lib, shift)
 
 
-@pytest.mark.parametrize("name", ["spx_buf_2", "spx_clkbuf_4"])
-@pytest.mark.parametrize("shift", [-100, 0, 100])
+@pytest.mark.parametrize("name, shift", [("spx_buf_2", -100), ("spx_buf_2", 0), ("spx_buf_2", 100),
+                                         ("spx_clkbuf_4", 0), ("spx_clkbuf_4", 100)])
 def test_inner_node_runs_through_the_channel(rule_table, lib, tmp_path, name, shift):
     result = compacted(name, shift=shift, rule_table=rule_table, lib=lib)
     channel = [(segment, y) for zone, segment, y in result.placed if zone == "channel" and segment.net == "net1"]

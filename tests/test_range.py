@@ -94,7 +94,7 @@ def setback(rule_table, lib, nmos_top, pmos_bottom):
 
 def test_central_cells_and_variant_are_those_of_the_makefile():
     assert makefile_list("RANGE_CELLS") == CENTRAL
-    assert makefile_list("RANGE_VARIANTS") == ["spx_clkbuf_4=-0.10"]
+    assert makefile_list("RANGE_VARIANTS") == ["spx_buf_2=-0.10"]
 
 
 @pytest.mark.parametrize("name", CENTRAL)
@@ -105,7 +105,7 @@ def test_points_hold_range_ends_and_window_edges(rule_table, lib, name):
     assert shifts[0] == low and shifts[-1] == high
     for shift in edges:
         assert shift in shifts
-    assert (-100 in shifts) == (name == "spx_clkbuf_4")
+    assert (-100 in shifts) == (name == "spx_buf_2")
 
 
 def test_points_move_with_the_template_widths(rule_table, lib):
@@ -161,7 +161,7 @@ def test_inner_nwell_edge_stops_at_the_ceiling(rule_table, lib, tmp_path, shift)
 
 def arguments(out, *extra):
     return ["--out", str(out), "--source", str(CELLS), "--rules", str(ROOT / "tech" / "sg13g2.rds"),
-            "--library", str(ROOT / "tech" / "library.toml"), "--variant", "spx_clkbuf_4=-0.10", *extra, *CENTRAL]
+            "--library", str(ROOT / "tech" / "library.toml"), "--variant", "spx_buf_2=-0.10", *extra, *CENTRAL]
 
 
 def test_committed_files_are_current(tmp_path, capsys):
@@ -234,7 +234,7 @@ def test_missing_template_fails(tmp_path, capsys):
     ("spx_clkbuf_4=inf", "is not a shift"),
     ("spx_clkbuf_4", "must be CELL=DW"),
     ("spx_nand2_1=-0.10", "must be CELL=DW"),
-    ("spx_clkbuf_4=-0.105", "not on the 10 nm step"),
+    ("spx_buf_2=-0.105", "not on the 10 nm step"),
     ("spx_buf_2=-0.40", "outside the range"),
 ])
 def test_garbled_variant_fails(tmp_path, capsys, variant, message):

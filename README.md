@@ -11,14 +11,15 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
 | `make block` | places and routes the counter block with the OpenROAD flow scripts into `build/block/`, lists the spx cells on its clock path and simulates it at gate level |
 | `make check` | runs the unit tests, `make block` and `signoff run signoff/spx.toml` |
-| `make sweep` | searches and brute-forces the boundary shift of every central cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst` and `doc/sweep/*.csv` |
-| `make check-sweep` | checks the digest of those files, searches the four central cells again and brute-forces spx_inv_1 and spx_clkbuf_4, and fails where any choice differs |
+| `make size` | sizes the stages of spx_clkbuf_4 over load and input edge and rewrites the widths of `cells/spx_clkbuf_4.sp`, `doc/sizing.rst` and `doc/sizing/*` |
+| `make sweep` | searches and brute-forces the boundary shift of every central cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst`, `doc/sweep/*.csv` and the shipped-step figures of `doc/sizing.rst` |
+| `make check-sweep` | checks the digests of the sweep and the sizing study, searches the four central cells again and brute-forces spx_inv_1 and spx_buf_2, and fails where any choice differs |
 | `make check-drift` | simulates the shipped cells and spx_inv_1 at ΔW = -0.24 um with `signoff sim` and compares each mismatch with the sweep report within 1 ps |
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
 | `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
 | `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
 | `make signoff-range` | builds every central cell at the ends of its ΔW range and around the edges of its free window, and runs `signoff` on them with `--only drc,lvs,abutment` |
-| `make range-faults` | plants the ΔW sign fault and checks that LVS catches it on spx_clkbuf_4 at ΔW = -0.10 um |
+| `make range-faults` | plants the ΔW sign fault and checks that LVS catches it on spx_buf_2 at ΔW = -0.10 um |
 
 The test command is `make check`. Every target creates the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
 
