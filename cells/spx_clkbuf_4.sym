@@ -1,10 +1,13 @@
-# stage 1 on its own diffusion at the left; the inner node leaves its
-# drain column through the channel to a pad on the first output gate,
-# which leaves its column toward the output stage's source. the two
-# output drains are joined on the gate-contact track, as in spx_inv_4
+# two first-stage fingers share their drain column with the inner node and
+# their outer source column with the first output finger, so the cell keeps
+# one diffusion from side to side. the inner node leaves its drain column
+# through the channel to a pad on the first output gate; the two output
+# drains are joined on the gate-contact track, as in spx_inv_4
 @TEMPLATE spx_clkbuf_4
 NMOS2 1.5 2.0 wn01
+NMOS2 2.5 2.0 wn06
 PMOS2 1.5 7.0 wp01
+PMOS2 2.5 7.0 wp06
 NMOS2 3.5 2.0 wn02
 NMOS2 4.5 2.0 wn03
 NMOS2 5.5 2.0 wn04
@@ -17,10 +20,10 @@ NDCONT_MIPOWERL 1.0 0.0
 PDCONT_MIPOWERL 1.0 9.0
 NDCONTH 2.0 1.0
 PDCONTH 2.0 8.0
-NDCONT_MIPOWERR 3.0 0.0
+NDCONT_MIPOWERL 3.0 0.0
+PDCONT_MIPOWERL 3.0 9.0
 NDCONT_MIPOWERL 5.0 0.0
 NDCONT_MIPOWERL 7.0 0.0
-PDCONT_MIPOWERR 3.0 9.0
 PDCONT_MIPOWERL 5.0 9.0
 PDCONT_MIPOWERL 7.0 9.0
 NDCONTH 4.0 1.0
@@ -28,6 +31,8 @@ NDCONTH 6.0 1.0
 PDCONTH 4.0 8.0
 PDCONTH 6.0 8.0
 POLY 1.5 2.5 1.5 6.5
+POLY 2.5 2.5 2.5 6.5
+POLY 1.5 4.5 2.5 4.5
 PLCONTV_OFFSETL 1.5 4.5
 M1 2.0 1.0 2.0 8.0
 M1 2.0 4.5 3.5 4.5
