@@ -295,4 +295,4 @@ Every point of the sweep is generated, extracted with ``signoff extract`` and si
 
 Every cell is scored by its worst edge mismatch, the largest magnitude of tpLH − tpHL over the two corners and the three loads (``span/balance.py``). Points within 0.2 ps of the best score are tied, and a tie goes to the narrowest cell, then the least ED summed over the corners with each corner divided by its value at ΔW = 0, then the smallest \|ΔW\|. ED alone would pick a P/N ratio near the square root of the mobility ratio and leave tpLH well above tpHL. Two stages that share one shift cancel their imbalance at one load only, so a point balanced at the standard load alone is not enough. The locked specification rows stay at the standard load.
 
-The search takes every multiple of 100 nm in the cell's range and then every 10 nm step within 100 nm of the coarse choice. The brute force takes every 10 nm step of the range. A point that the generator refuses takes no part in the choice and keeps its message. So does a point whose output makes fewer edges than the 1 GHz clock in the bench, which ngspice reports as a delay target out of the run's interval: spx_clkbuf_4 at +0.81 um has no third falling edge at twice its load at the slow corner. ``doc/sweep.rst`` gives the choice of every central cell and the table of its search, and ``doc/sweep/CELL.csv`` the brute force.
+The search takes every multiple of 100 nm in the cell's range and then every 10 nm step within 100 nm of the coarse choice. The brute force takes every 10 nm step of the range. A point that the generator refuses takes no part in the choice and keeps its message. So does a point whose output makes fewer edges than the clock in the bench, which ngspice reports as a delay target out of the run's interval. At 1 GHz spx_clkbuf_4 at +0.81 um, with the widths it had before ``make size``, had no third falling edge at twice its load at the slow corner. A point at which a node does not settle before the next clock edge fails the sweep. ``doc/sweep.rst`` gives the choice of every central cell and the table of its search, and ``doc/sweep/CELL.csv`` the brute force.

@@ -144,11 +144,11 @@ The ceiling must also keep NW.d (0.31 um) from the widest NMOS finger. With 0.74
 * Both ends of the range.
 * Each edge of the free window and 10 nm to either side of it. The window is computed for the widest finger of each row, because the side setback is set by the widest finger.
 * The highest shift under the well ceiling, where the ceiling cuts the range short.
-* spx_clkbuf_4 at ΔW = -0.10 um, the variant on which the geometry sign fault is judged.
+* spx_buf_2 at ΔW = -0.10 um, the variant on which the geometry sign fault is judged.
 
 ``python -m span.range`` computes the points from the template netlists with the generator's own range, window and ceiling functions, so they move when a width changes. It writes one include per shift, ``signoff/range/dwSHIFT.toml``, listing the cells built there, and lists the refused points in ``signoff/range/refused``. The target checks that each refused point is refused with the rule named there. The includes are committed because ``signoff`` reads them. ``make range-points`` writes them again, and a unit test fails when the committed files differ from what it writes. The cells and the variant are ``RANGE_CELLS`` and ``RANGE_VARIANTS`` in the Makefile.
 
-The table gives the cell width at each point, from ``python -m span.range --table --variant spx_clkbuf_4=-0.10 spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4``. A blank entry is not a point of that cell.
+The table gives the cell width at each point, from ``python -m span.range --table --variant spx_buf_2=-0.10 spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4``. A blank entry is not a point of that cell.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      -
      -
      - 3.84
-     - 4.80
+     -
    * - -0.13
      - window low edge -10 nm
      - 1.92
@@ -178,11 +178,11 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 3.36
      -
    * - -0.12
-     - window low edge
+     - window low edge, range low end
      - 1.44
      - 2.88
      - 2.88
-     -
+     - 4.80
    * - -0.11
      - window low edge +10 nm
      - 1.44
@@ -193,21 +193,21 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - fixed variant
      -
      -
+     - 2.88
      -
-     - 4.80
-   * - -0.06
+   * - -0.07
      - window low edge -10 nm
      -
      -
      -
-     - 4.32
-   * - -0.05
+     - 4.80
+   * - -0.06
      - window low edge
      -
      -
      -
      - 3.84
-   * - -0.04
+   * - -0.05
      - window low edge +10 nm
      -
      -
@@ -248,7 +248,13 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      -
      -
      -
-     - 4.32
+     - 4.80
+   * - +0.43
+     - range high end
+     -
+     -
+     -
+     - 4.80
    * - +0.70
      - range high end
      -
@@ -261,21 +267,9 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 3.84
      -
      -
-   * - +0.81
-     - highest shift under the well ceiling
-     -
-     -
-     -
-     - 4.80
    * - +0.82
      - range high end
      - refused (NBL.b)
      - refused (NBL.b)
      -
      -
-   * - +0.84
-     - range high end
-     -
-     -
-     -
-     - refused (NBL.b)
