@@ -16,7 +16,7 @@ MACRO spx_inv_1
     ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.405 1.545 0.665 1.895 ;
+        RECT 0.405 1.555 0.665 1.905 ;
     END
   END A
   PIN Y
@@ -25,8 +25,8 @@ MACRO spx_inv_1
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.845 0.55 1.105 1.17 ;
-        RECT 0.845 2.27 1.105 3.23 ;
+        RECT 0.845 0.55 1.105 1.18 ;
+        RECT 0.845 2.28 1.105 3.23 ;
         RECT 0.845 0.55 1.105 3.23 ;
     END
   END Y
@@ -36,7 +36,7 @@ MACRO spx_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 2.27 0.595 3.23 ;
+        RECT 0.335 2.28 0.595 3.23 ;
         RECT 0 3.56 1.44 4 ;
         RECT 0.335 3.23 0.595 3.78 ;
     END
@@ -47,7 +47,7 @@ MACRO spx_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 0.55 0.595 1.17 ;
+        RECT 0.335 0.55 0.595 1.18 ;
         RECT 0 -0.22 1.44 0.22 ;
         RECT 0.335 0 0.595 0.55 ;
     END

@@ -161,22 +161,23 @@ library (spx_slow_1p08V_125C) {
   }
   cell (spx_clkbuf_4) {
     area : 14.5152;
-    cell_footprint : "buf";
-    cell_leakage_power : 1539.35;
+    cell_footprint : "clkbuf";
+    is_clock_cell : true;
+    cell_leakage_power : 1605.01;
     leakage_power () {
-      value : 2122.77;
+      value : 2119.9;
       when : "!A";
     }
     leakage_power () {
-      value : 955.934;
+      value : 1090.13;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00290646;
-      rise_capacitance : 0.00290835;
-      fall_capacitance : 0.00290457;
+      capacitance : 0.00395592;
+      rise_capacitance : 0.00395853;
+      fall_capacitance : 0.00395331;
     }
     pin (X) {
       direction : "output";
@@ -191,52 +192,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0987042, 0.207824, 0.27181, 0.377067, 0.552959, 0.845888, 1.33396", \
-            "0.134442, 0.243402, 0.30743, 0.412728, 0.58865, 0.881596, 1.36968", \
-            "0.1707, 0.279459, 0.343515, 0.44886, 0.62482, 0.917796, 1.4059", \
-            "0.234876, 0.346695, 0.410544, 0.515804, 0.691736, 0.984714, 1.47283", \
-            "0.327903, 0.452083, 0.515512, 0.619946, 0.795269, 1.08788, 1.57579", \
-            "0.457193, 0.604364, 0.667918, 0.77163, 0.946065, 1.23749, 1.72441", \
-            "0.634791, 0.818315, 0.885841, 0.989155, 1.16189, 1.45201, 1.93766" \
+            "0.0836741, 0.190027, 0.254382, 0.360405, 0.537673, 0.832962, 1.32501", \
+            "0.119655, 0.225802, 0.290221, 0.396299, 0.573608, 0.868921, 1.36099", \
+            "0.155735, 0.26175, 0.326196, 0.432314, 0.609667, 0.90501, 1.39709", \
+            "0.214709, 0.324976, 0.389117, 0.495115, 0.672424, 0.967723, 1.4598", \
+            "0.299364, 0.421066, 0.484835, 0.590202, 0.766856, 1.0618, 1.55366", \
+            "0.417064, 0.560218, 0.623696, 0.728233, 0.9042, 1.19821, 1.68915", \
+            "0.580066, 0.757859, 0.824066, 0.927704, 1.10212, 1.39499, 1.88494" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0297514, 0.155298, 0.245225, 0.395133, 0.646629, 1.06594, 1.76486", \
-            "0.029908, 0.155331, 0.245236, 0.395141, 0.646634, 1.06594, 1.76486", \
-            "0.030603, 0.155369, 0.245248, 0.395152, 0.646638, 1.06595, 1.76486", \
-            "0.040375, 0.156191, 0.245424, 0.395163, 0.646653, 1.06595, 1.76487", \
-            "0.0583019, 0.163061, 0.248616, 0.396245, 0.646865, 1.06595, 1.76487", \
-            "0.0866862, 0.181463, 0.259845, 0.402102, 0.649725, 1.06724, 1.76516", \
-            "0.130286, 0.222143, 0.288029, 0.418322, 0.658356, 1.07247, 1.7681" \
+            "0.0246166, 0.15327, 0.24442, 0.395761, 0.649374, 1.07214, 1.77681", \
+            "0.0248339, 0.153281, 0.244428, 0.395769, 0.649379, 1.07214, 1.77681", \
+            "0.0268381, 0.153384, 0.244469, 0.395766, 0.649388, 1.07215, 1.77681", \
+            "0.0371154, 0.154398, 0.244674, 0.395788, 0.649385, 1.07216, 1.77682", \
+            "0.0539089, 0.160622, 0.247725, 0.39705, 0.649785, 1.07215, 1.77681", \
+            "0.0801548, 0.176284, 0.257001, 0.401994, 0.652594, 1.07365, 1.77724", \
+            "0.120366, 0.212485, 0.281039, 0.415392, 0.659894, 1.07852, 1.78015" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.101753, 0.215255, 0.279065, 0.383444, 0.557549, 0.847317, 1.33001", \
-            "0.136545, 0.249909, 0.313767, 0.418186, 0.592321, 0.882108, 1.36482", \
-            "0.171367, 0.284589, 0.348499, 0.452966, 0.627146, 0.916966, 1.3997", \
-            "0.23123, 0.347263, 0.411057, 0.515475, 0.689632, 0.979457, 1.4622", \
-            "0.314177, 0.441169, 0.505043, 0.608926, 0.782439, 1.07187, 1.55439", \
-            "0.421086, 0.567618, 0.632242, 0.735866, 0.908863, 1.19733, 1.67873", \
-            "0.550476, 0.728383, 0.796619, 0.900532, 1.07227, 1.35961, 1.84011" \
+            "0.0849686, 0.193338, 0.256735, 0.360885, 0.534853, 0.824535, 1.30718", \
+            "0.120036, 0.228245, 0.29171, 0.395916, 0.56992, 0.859626, 1.34228", \
+            "0.154319, 0.262529, 0.326049, 0.430305, 0.604352, 0.89409, 1.37677", \
+            "0.207997, 0.320336, 0.383643, 0.48777, 0.66176, 0.951475, 1.43415", \
+            "0.281, 0.403167, 0.466536, 0.570407, 0.743698, 1.03299, 1.51541", \
+            "0.372958, 0.513304, 0.576804, 0.680042, 0.853039, 1.14176, 1.62313", \
+            "0.481059, 0.651328, 0.71735, 0.820197, 0.991868, 1.27944, 1.76026" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0310784, 0.150512, 0.233388, 0.372134, 0.605495, 0.994801, 1.64376", \
-            "0.0312135, 0.150548, 0.233402, 0.372141, 0.605498, 0.994803, 1.64376", \
-            "0.031928, 0.150625, 0.233427, 0.372157, 0.605508, 0.99481, 1.64377", \
-            "0.0407795, 0.151751, 0.233819, 0.372239, 0.605518, 0.994807, 1.64377", \
-            "0.0580131, 0.159879, 0.238286, 0.374077, 0.606004, 0.994821, 1.64377", \
-            "0.0861145, 0.178219, 0.250799, 0.381668, 0.610127, 0.996842, 1.64437", \
-            "0.129229, 0.216119, 0.278566, 0.399169, 0.620398, 1.00346, 1.64838" \
+            "0.0251604, 0.145492, 0.229068, 0.368264, 0.601789, 0.991142, 1.64013", \
+            "0.0253387, 0.145524, 0.22908, 0.368271, 0.601791, 0.991144, 1.64013", \
+            "0.0273553, 0.145647, 0.229128, 0.36829, 0.601799, 0.991144, 1.64013", \
+            "0.0371576, 0.147154, 0.229594, 0.368355, 0.601808, 0.991148, 1.64014", \
+            "0.0531037, 0.154387, 0.233936, 0.370382, 0.602548, 0.991166, 1.64014", \
+            "0.0792276, 0.169974, 0.243973, 0.376567, 0.606468, 0.993469, 1.64096", \
+            "0.118884, 0.203468, 0.267482, 0.390775, 0.614743, 0.999344, 1.64486" \
           );
         }
       }
@@ -246,26 +247,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0106199, 0.0118166, 0.0119402, 0.0120191, 0.0120681, 0.0120973, 0.012114", \
-            "0.0104479, 0.0115336, 0.0116881, 0.0117899, 0.0118998, 0.0119289, 0.0119834", \
-            "0.0103794, 0.0113493, 0.0115366, 0.0116889, 0.0117704, 0.0118776, 0.0119572", \
-            "0.0105623, 0.0111822, 0.0113735, 0.0115422, 0.0116835, 0.0117779, 0.0118325", \
-            "0.0111709, 0.011276, 0.0114488, 0.0116315, 0.0118004, 0.0119285, 0.0120196", \
-            "0.0127772, 0.0118683, 0.0119954, 0.0121485, 0.012319, 0.0124701, 0.0125899", \
-            "0.0162536, 0.0136049, 0.013615, 0.0136905, 0.0138175, 0.01396, 0.0140887" \
+            "0.00978236, 0.0110743, 0.0111719, 0.0112302, 0.0112639, 0.0112829, 0.0112913", \
+            "0.00952482, 0.0106747, 0.0108188, 0.0108996, 0.011043, 0.0110509, 0.011134", \
+            "0.0094783, 0.0104483, 0.0106312, 0.0107794, 0.0108477, 0.0109603, 0.011047", \
+            "0.00962739, 0.0103232, 0.0105229, 0.0106796, 0.0108246, 0.0109134, 0.0109635", \
+            "0.0102493, 0.0104638, 0.010648, 0.0108293, 0.0109972, 0.0111195, 0.0111977", \
+            "0.0119185, 0.0111962, 0.0113431, 0.0115007, 0.0116772, 0.0118257, 0.0119403", \
+            "0.0155627, 0.0132362, 0.0132798, 0.0133768, 0.0135197, 0.0136682, 0.0137951" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0138978, 0.0152013, 0.015324, 0.0154035, 0.0154532, 0.0154837, 0.0155015", \
-            "0.0137251, 0.014934, 0.0150884, 0.0151837, 0.015302, 0.0153276, 0.0153867", \
-            "0.013744, 0.0147737, 0.0149755, 0.0151496, 0.0151585, 0.015341, 0.0154588", \
-            "0.0138655, 0.0146206, 0.0147877, 0.0150013, 0.0151041, 0.015198, 0.0152587", \
-            "0.0144821, 0.0146411, 0.0148265, 0.0150465, 0.0151984, 0.0153269, 0.0154154", \
-            "0.0160773, 0.0151723, 0.0153142, 0.0155027, 0.0156794, 0.0158342, 0.0159505", \
-            "0.0194657, 0.0168251, 0.0168401, 0.0169478, 0.0170909, 0.0172482, 0.0173837" \
+            "0.0143408, 0.0157364, 0.015831, 0.015889, 0.0159245, 0.0159454, 0.0159574", \
+            "0.0140839, 0.0153645, 0.0155042, 0.0155782, 0.0157241, 0.0157302, 0.0158111", \
+            "0.0139896, 0.01518, 0.0153663, 0.015512, 0.0155549, 0.0156625, 0.0157266", \
+            "0.014204, 0.0150554, 0.0152149, 0.0154244, 0.0155155, 0.0156035, 0.0156613", \
+            "0.014845, 0.0151269, 0.0153169, 0.0155371, 0.0156801, 0.0158014, 0.015884", \
+            "0.0164883, 0.0157935, 0.0159497, 0.016148, 0.0163231, 0.0164736, 0.0165843", \
+            "0.0200512, 0.0177438, 0.0177931, 0.0179278, 0.018082, 0.0182421, 0.0183763" \
           );
         }
       }
@@ -274,21 +275,21 @@ library (spx_slow_1p08V_125C) {
   cell (spx_inv_1) {
     area : 5.4432;
     cell_footprint : "inv";
-    cell_leakage_power : 301.686;
+    cell_leakage_power : 300.807;
     leakage_power () {
-      value : 136.498;
+      value : 138.805;
       when : "!A";
     }
     leakage_power () {
-      value : 466.874;
+      value : 462.808;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00303551;
-      rise_capacitance : 0.00303541;
-      fall_capacitance : 0.00303561;
+      capacitance : 0.00304009;
+      rise_capacitance : 0.00303998;
+      fall_capacitance : 0.00304019;
     }
     pin (Y) {
       direction : "output";
@@ -303,52 +304,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0271196, 0.12706, 0.195645, 0.308951, 0.498591, 0.814605, 1.34126", \
-            "0.0561586, 0.162043, 0.230835, 0.344323, 0.534101, 0.850209, 1.37693", \
-            "0.0736501, 0.197227, 0.266021, 0.379554, 0.569396, 0.885568, 1.41233", \
-            "0.0967742, 0.268163, 0.337145, 0.450624, 0.64047, 0.9567, 1.48353", \
-            "0.125737, 0.382127, 0.475394, 0.593725, 0.783446, 1.09957, 1.62636", \
-            "0.159579, 0.537744, 0.680099, 0.854381, 1.06973, 1.38573, 1.91222", \
-            "0.195793, 0.739079, 0.954669, 1.22142, 1.55044, 1.95227, 2.48531" \
+            "0.0272933, 0.128139, 0.197337, 0.311654, 0.502983, 0.821811, 1.35316", \
+            "0.056447, 0.163106, 0.23252, 0.347023, 0.538494, 0.857418, 1.38883", \
+            "0.0740694, 0.198288, 0.267708, 0.382254, 0.573794, 0.892781, 1.42423", \
+            "0.0974704, 0.269304, 0.338828, 0.453336, 0.644876, 0.963943, 1.49545", \
+            "0.126938, 0.383878, 0.477435, 0.596461, 0.787868, 1.10682, 1.6383", \
+            "0.161826, 0.540627, 0.683362, 0.858124, 1.07425, 1.39304, 1.92422", \
+            "0.200096, 0.744001, 0.960066, 1.2275, 1.55743, 1.96049, 2.49747" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0188096, 0.159584, 0.257637, 0.419799, 0.691325, 1.14387, 1.89811", \
-            "0.0345404, 0.159603, 0.257642, 0.419796, 0.691315, 1.14386, 1.8981", \
-            "0.0510552, 0.161959, 0.257678, 0.419815, 0.691318, 1.14384, 1.89809", \
-            "0.0773178, 0.185677, 0.266987, 0.420046, 0.691338, 1.14386, 1.89808", \
-            "0.117941, 0.263325, 0.32489, 0.450014, 0.695577, 1.14385, 1.89808", \
-            "0.181479, 0.403965, 0.482839, 0.584778, 0.777911, 1.16682, 1.89808", \
-            "0.286015, 0.623536, 0.745015, 0.892296, 1.07793, 1.37324, 1.98358" \
+            "0.0189805, 0.161008, 0.259932, 0.423536, 0.697475, 1.15404, 1.91498", \
+            "0.0346403, 0.161029, 0.259936, 0.423535, 0.697465, 1.15403, 1.91498", \
+            "0.0512327, 0.163302, 0.259968, 0.423553, 0.697472, 1.15402, 1.91497", \
+            "0.0774662, 0.186761, 0.269001, 0.423745, 0.697471, 1.15402, 1.91495", \
+            "0.118065, 0.264113, 0.326354, 0.453124, 0.701415, 1.15402, 1.91496", \
+            "0.181628, 0.404984, 0.484223, 0.586965, 0.782662, 1.17609, 1.91495", \
+            "0.286056, 0.624758, 0.746797, 0.894771, 1.08129, 1.38043, 1.99822" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0244412, 0.105356, 0.160945, 0.252801, 0.406553, 0.662774, 1.08979", \
-            "0.0530601, 0.14145, 0.197183, 0.289154, 0.442989, 0.699264, 1.12631", \
-            "0.0706043, 0.177655, 0.233357, 0.325343, 0.479206, 0.735506, 1.16257", \
-            "0.0948921, 0.24904, 0.306518, 0.398332, 0.552129, 0.808411, 1.23548", \
-            "0.126795, 0.359167, 0.442843, 0.545585, 0.698891, 0.954914, 1.38182", \
-            "0.167034, 0.513779, 0.642058, 0.798573, 0.99125, 1.24884, 1.67497", \
-            "0.216228, 0.721615, 0.917519, 1.15844, 1.45436, 1.81456, 2.26409" \
+            "0.0242357, 0.103987, 0.158781, 0.249324, 0.400877, 0.653435, 1.07434", \
+            "0.052684, 0.140084, 0.195015, 0.285671, 0.437305, 0.689916, 1.11086", \
+            "0.0700374, 0.176296, 0.231189, 0.321852, 0.473514, 0.726151, 1.14711", \
+            "0.0940104, 0.247414, 0.304342, 0.394838, 0.546424, 0.799036, 1.22", \
+            "0.125277, 0.356643, 0.439909, 0.54205, 0.69316, 0.945504, 1.3663", \
+            "0.164331, 0.509671, 0.637389, 0.793189, 0.98487, 1.23936, 1.65937", \
+            "0.211132, 0.714737, 0.909825, 1.1497, 1.44427, 1.80268, 2.24834" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0142865, 0.12132, 0.195873, 0.319172, 0.525625, 0.869713, 1.44319", \
-            "0.029795, 0.121332, 0.195885, 0.319184, 0.525625, 0.869707, 1.44319", \
-            "0.0453553, 0.125582, 0.196009, 0.319202, 0.525636, 0.86971, 1.44318", \
-            "0.0707756, 0.152889, 0.209724, 0.321035, 0.525657, 0.869724, 1.44318", \
-            "0.110745, 0.230276, 0.274198, 0.359423, 0.535908, 0.869732, 1.44319", \
-            "0.174798, 0.362386, 0.426016, 0.505416, 0.633471, 0.90863, 1.44434", \
-            "0.279895, 0.574005, 0.674098, 0.793659, 0.941597, 1.14301, 1.56598" \
+            "0.01409, 0.11958, 0.193055, 0.314571, 0.51804, 0.857154, 1.42234", \
+            "0.0296929, 0.11961, 0.193065, 0.314579, 0.518037, 0.857148, 1.42234", \
+            "0.0451486, 0.12406, 0.193228, 0.314609, 0.518062, 0.857158, 1.42233", \
+            "0.0705209, 0.151783, 0.207312, 0.316703, 0.518073, 0.857178, 1.42234", \
+            "0.110475, 0.229187, 0.272644, 0.355976, 0.529002, 0.857168, 1.42233", \
+            "0.174515, 0.361002, 0.42416, 0.50297, 0.628246, 0.897804, 1.42391", \
+            "0.279771, 0.57216, 0.671569, 0.790342, 0.93721, 1.13536, 1.54914" \
           );
         }
       }
@@ -358,26 +359,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00315618, 0.00338164, 0.00339786, 0.0034083, 0.00341523, 0.00341879, 0.0034192", \
-            "0.00302158, 0.00325773, 0.00330798, 0.003343, 0.00338342, 0.0033956, 0.00340893", \
-            "0.00307901, 0.00320462, 0.00326148, 0.00331423, 0.00334209, 0.0033753, 0.00339273", \
-            "0.00321184, 0.00318363, 0.00320183, 0.00326399, 0.00329582, 0.00333344, 0.0033612", \
-            "0.00361347, 0.00329362, 0.00325589, 0.00326761, 0.00328145, 0.00331475, 0.00334531", \
-            "0.00456071, 0.00374974, 0.00359663, 0.00348807, 0.00340917, 0.00337668, 0.00337151", \
-            "0.00667025, 0.00503962, 0.00466125, 0.00431676, 0.0040103, 0.00377686, 0.00361955" \
+            "0.00315763, 0.00338542, 0.00340196, 0.00341261, 0.00341952, 0.00342302, 0.00342434", \
+            "0.00302309, 0.00325978, 0.00331068, 0.00334628, 0.0033876, 0.00339978, 0.00341288", \
+            "0.00308077, 0.00320603, 0.00326353, 0.0033167, 0.00334531, 0.00337841, 0.00339567", \
+            "0.00321452, 0.00318508, 0.00320352, 0.00326583, 0.00329802, 0.00333666, 0.00336533", \
+            "0.00361731, 0.00329617, 0.00325831, 0.00326959, 0.00328363, 0.00331687, 0.00334836", \
+            "0.00456729, 0.00375488, 0.00360128, 0.0034918, 0.00341134, 0.0033788, 0.00337458", \
+            "0.00668331, 0.00505005, 0.00467087, 0.00432515, 0.00401786, 0.00378223, 0.00362374" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000242287, -4.16665e-05, -2.89941e-05, -2.10492e-05, -1.62413e-05, -1.3382e-05, -1.17279e-05", \
-            "-0.000387202, -0.000141458, -9.75087e-05, -6.63556e-05, -3.90011e-05, -2.73742e-05, -1.57391e-05", \
-            "-0.000365697, -0.000198874, -0.000147328, -0.000106263, -6.65382e-05, -4.75986e-05, -3.03019e-05", \
-            "-0.00020213, -0.000224552, -0.000178207, -0.000139602, -9.13079e-05, -6.12241e-05, -4.18709e-05", \
-            "0.000217206, -0.000114638, -0.000127689, -0.000124517, -9.82577e-05, -7.32252e-05, -5.2265e-05", \
-            "0.00119798, 0.000376448, 0.000230387, 0.000113079, 4.37117e-05, 7.03538e-06, -7.9043e-06", \
-            "0.00335144, 0.00176268, 0.00137585, 0.00100751, 0.000693984, 0.000450095, 0.00027999" \
+            "-0.000241532, -4.21807e-05, -2.96162e-05, -2.17419e-05, -1.6979e-05, -1.41472e-05, -1.25077e-05", \
+            "-0.000386227, -0.000141063, -9.74603e-05, -6.66011e-05, -3.94583e-05, -2.79614e-05, -1.6399e-05", \
+            "-0.000364354, -0.000197903, -0.000146719, -0.000106012, -6.67061e-05, -4.79675e-05, -3.08459e-05", \
+            "-0.000200331, -0.000223086, -0.000177104, -0.000138762, -9.10227e-05, -6.13005e-05, -4.22098e-05", \
+            "0.000220821, -0.00011251, -0.000125754, -0.000122789, -9.71054e-05, -7.25777e-05, -5.20929e-05", \
+            "0.00120561, 0.000380511, 0.000233884, 0.000116162, 4.63016e-05, 8.99714e-06, -6.63693e-06", \
+            "0.00336726, 0.00177223, 0.00138376, 0.00101415, 0.000699538, 0.000454696, 0.000283573" \
           );
         }
       }
@@ -386,21 +387,21 @@ library (spx_slow_1p08V_125C) {
   cell (spx_inv_4) {
     area : 10.8864;
     cell_footprint : "inv";
-    cell_leakage_power : 1206.47;
+    cell_leakage_power : 1202.95;
     leakage_power () {
-      value : 545.47;
+      value : 554.692;
       when : "!A";
     }
     leakage_power () {
-      value : 1867.46;
+      value : 1851.2;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0114169;
-      rise_capacitance : 0.0114243;
-      fall_capacitance : 0.0114094;
+      capacitance : 0.0114351;
+      rise_capacitance : 0.0114426;
+      fall_capacitance : 0.0114277;
     }
     pin (Y) {
       direction : "output";
@@ -415,52 +416,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0208528, 0.124584, 0.193167, 0.306471, 0.496108, 0.812121, 1.33878", \
-            "0.0442422, 0.159597, 0.228381, 0.34186, 0.53163, 0.847732, 1.37444", \
-            "0.0565351, 0.194807, 0.263584, 0.377109, 0.566937, 0.883097, 1.40985", \
-            "0.0723039, 0.265628, 0.33474, 0.448198, 0.638028, 0.954229, 1.48106", \
-            "0.0911631, 0.378382, 0.472591, 0.59132, 0.781024, 1.09713, 1.62391", \
-            "0.111948, 0.532207, 0.675923, 0.85124, 1.06732, 1.38332, 1.90978", \
-            "0.13154, 0.730893, 0.948424, 1.21674, 1.54695, 1.94965, 2.48291" \
+            "0.0209649, 0.12564, 0.194835, 0.309149, 0.500476, 0.819303, 1.35065", \
+            "0.044503, 0.160643, 0.230042, 0.344534, 0.535999, 0.854917, 1.38632", \
+            "0.0569408, 0.195852, 0.265242, 0.379779, 0.571308, 0.890287, 1.42174", \
+            "0.0729342, 0.266753, 0.336408, 0.45088, 0.642408, 0.961426, 1.49296", \
+            "0.0923358, 0.380146, 0.474615, 0.594042, 0.78543, 1.10436, 1.63582", \
+            "0.114175, 0.535065, 0.679155, 0.854984, 1.07183, 1.39061, 1.92176", \
+            "0.1359, 0.735801, 0.953804, 1.22279, 1.55392, 1.95786, 2.49504" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0110294, 0.156509, 0.254562, 0.416724, 0.68825, 1.14079, 1.89503", \
-            "0.0282081, 0.156528, 0.254565, 0.416721, 0.68824, 1.14079, 1.89503", \
-            "0.0420555, 0.159139, 0.254597, 0.416729, 0.688254, 1.14077, 1.89501", \
-            "0.0633966, 0.183505, 0.264262, 0.41706, 0.688258, 1.14078, 1.89501", \
-            "0.0966668, 0.261407, 0.322925, 0.447526, 0.692672, 1.14079, 1.895", \
-            "0.150916, 0.40115, 0.480755, 0.583031, 0.775578, 1.16405, 1.89501", \
-            "0.243638, 0.619112, 0.741847, 0.890011, 1.07621, 1.37112, 1.98095" \
+            "0.0111382, 0.157905, 0.25683, 0.420433, 0.694372, 1.15094, 1.91188", \
+            "0.0282662, 0.157928, 0.256836, 0.420433, 0.694362, 1.15093, 1.91187", \
+            "0.0421642, 0.160408, 0.256859, 0.420447, 0.694375, 1.15092, 1.91186", \
+            "0.0634635, 0.184519, 0.266296, 0.420669, 0.694388, 1.15093, 1.91186", \
+            "0.096814, 0.26226, 0.324397, 0.450582, 0.698469, 1.15093, 1.91185", \
+            "0.151018, 0.402215, 0.48218, 0.585121, 0.780304, 1.17331, 1.91185", \
+            "0.24373, 0.62032, 0.743601, 0.89244, 1.07957, 1.37826, 1.99557" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.019269, 0.103319, 0.158906, 0.25076, 0.404511, 0.660731, 1.08774", \
-            "0.0423618, 0.139432, 0.195157, 0.287123, 0.440953, 0.697225, 1.12427", \
-            "0.0551321, 0.17566, 0.23135, 0.32332, 0.477178, 0.733474, 1.16054", \
-            "0.0724768, 0.24674, 0.30454, 0.396336, 0.550111, 0.806392, 1.23345", \
-            "0.0946159, 0.35579, 0.440291, 0.543614, 0.696905, 0.95291, 1.37979", \
-            "0.121971, 0.508689, 0.63825, 0.795735, 0.989108, 1.24686, 1.67297", \
-            "0.154504, 0.714074, 0.911799, 1.15417, 1.45119, 1.81218, 2.26211" \
+            "0.0191385, 0.101979, 0.156772, 0.247312, 0.398865, 0.651422, 1.07233", \
+            "0.0420353, 0.138096, 0.193024, 0.28367, 0.4353, 0.687907, 1.10885", \
+            "0.0546436, 0.174325, 0.229205, 0.319865, 0.471517, 0.724147, 1.1451", \
+            "0.0717086, 0.245142, 0.302386, 0.392865, 0.544439, 0.797047, 1.21799", \
+            "0.0932413, 0.353307, 0.437366, 0.540107, 0.691196, 0.943527, 1.3643", \
+            "0.119377, 0.504636, 0.633628, 0.790349, 0.982749, 1.23741, 1.6574", \
+            "0.149617, 0.707228, 0.904142, 1.14546, 1.44111, 1.80032, 2.24639" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00840756, 0.118986, 0.193538, 0.316837, 0.52329, 0.867378, 1.44086", \
-            "0.0247472, 0.119008, 0.193549, 0.316849, 0.52329, 0.867372, 1.44085", \
-            "0.0378934, 0.123583, 0.193706, 0.316865, 0.523311, 0.867382, 1.44084", \
-            "0.0589748, 0.151455, 0.207753, 0.318845, 0.523331, 0.8674, 1.44085", \
-            "0.0921674, 0.228813, 0.272973, 0.357764, 0.533807, 0.867401, 1.44085", \
-            "0.146774, 0.36028, 0.424461, 0.504258, 0.63193, 0.906658, 1.44207", \
-            "0.239658, 0.570474, 0.671606, 0.791893, 0.940283, 1.14167, 1.56415" \
+            "0.00832897, 0.117279, 0.190752, 0.312269, 0.515738, 0.854852, 1.42004", \
+            "0.024678, 0.117308, 0.190767, 0.312275, 0.515736, 0.854846, 1.42004", \
+            "0.0378166, 0.122108, 0.190995, 0.312283, 0.515752, 0.854855, 1.42003", \
+            "0.0589041, 0.150306, 0.205562, 0.314545, 0.51578, 0.854865, 1.42004", \
+            "0.0920736, 0.227769, 0.271464, 0.354266, 0.52693, 0.85487, 1.42004", \
+            "0.146633, 0.358835, 0.422623, 0.501796, 0.626758, 0.895873, 1.42166", \
+            "0.239736, 0.56861, 0.669101, 0.788562, 0.935911, 1.13406, 1.54736" \
           );
         }
       }
@@ -470,26 +471,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0106806, 0.0118746, 0.0119391, 0.0119806, 0.0120053, 0.0120196, 0.0120289", \
-            "0.0104583, 0.0113967, 0.0115933, 0.011728, 0.0118869, 0.0119334, 0.0119814", \
-            "0.0107648, 0.0111973, 0.0114177, 0.0116208, 0.0117246, 0.0118532, 0.0119187", \
-            "0.0114922, 0.0111301, 0.011197, 0.0114326, 0.0115496, 0.0116956, 0.0118034", \
-            "0.0133135, 0.011595, 0.0114336, 0.0114651, 0.0115105, 0.0116306, 0.0117485", \
-            "0.0174441, 0.0134492, 0.0128189, 0.0123672, 0.0120366, 0.0118946, 0.0118619", \
-            "0.0263371, 0.0186509, 0.0171082, 0.0157081, 0.0144669, 0.013518, 0.0128692" \
+            "0.0106765, 0.0118811, 0.0119466, 0.0119881, 0.0120138, 0.0120279, 0.0120279", \
+            "0.0104557, 0.0113956, 0.0115944, 0.0117314, 0.0118917, 0.0119393, 0.0119908", \
+            "0.0107626, 0.0111947, 0.0114162, 0.0116214, 0.0117278, 0.0118581, 0.0119283", \
+            "0.0114942, 0.0111263, 0.0111951, 0.0114312, 0.0115508, 0.0116988, 0.0118027", \
+            "0.0133196, 0.0115959, 0.0114337, 0.0114638, 0.0115095, 0.0116315, 0.0117478", \
+            "0.0174624, 0.0134609, 0.0128275, 0.0123735, 0.0120399, 0.0118955, 0.0118613", \
+            "0.0263831, 0.0186831, 0.0171374, 0.0157317, 0.0144852, 0.0135308, 0.0128795" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00213276, -0.00100165, -0.000951974, -0.000921257, -0.000902546, -0.00089144, -0.000885039", \
-            "-0.00242998, -0.0013867, -0.00121497, -0.00109397, -0.000988885, -0.000944435, -0.000899498", \
-            "-0.00219578, -0.00160701, -0.00140715, -0.00124897, -0.00109366, -0.0010222, -0.000955823", \
-            "-0.00140694, -0.00169314, -0.00151069, -0.0013712, -0.00118328, -0.00106992, -0.000997544", \
-            "0.000497039, -0.001222, -0.00128816, -0.00129236, -0.00119741, -0.00110802, -0.00103237", \
-            "0.00472649, 0.000775507, 0.000170007, -0.000317684, -0.000610208, -0.000771411, -0.000843372", \
-            "0.0137231, 0.00636527, 0.00478609, 0.00328849, 0.00201466, 0.00102201, 0.00032559" \
+            "-0.00211996, -0.000994598, -0.000945353, -0.000914905, -0.000896372, -0.000885371, -0.000879025", \
+            "-0.00241698, -0.00137611, -0.00120575, -0.00108588, -0.000981641, -0.000937684, -0.000893029", \
+            "-0.00218064, -0.00159424, -0.00139577, -0.00123898, -0.00108527, -0.00101459, -0.000948898", \
+            "-0.00138991, -0.00167839, -0.00149734, -0.00135892, -0.00117314, -0.00106118, -0.000989814", \
+            "0.000521889, -0.00120456, -0.00127157, -0.00127675, -0.00118386, -0.00109631, -0.00102257", \
+            "0.00476785, 0.000800855, 0.000192886, -0.000296456, -0.000591009, -0.000754658, -0.000829318", \
+            "0.0137964, 0.00641258, 0.00482671, 0.00332394, 0.00204574, 0.00104928, 0.00034883" \
           );
         }
       }

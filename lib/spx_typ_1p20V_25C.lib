@@ -161,22 +161,23 @@ library (spx_typ_1p20V_25C) {
   }
   cell (spx_clkbuf_4) {
     area : 14.5152;
-    cell_footprint : "buf";
-    cell_leakage_power : 285.969;
+    cell_footprint : "clkbuf";
+    is_clock_cell : true;
+    cell_leakage_power : 300.075;
     leakage_power () {
-      value : 349.697;
+      value : 354.611;
       when : "!A";
     }
     leakage_power () {
-      value : 222.241;
+      value : 245.539;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00301813;
-      rise_capacitance : 0.0030199;
-      fall_capacitance : 0.00301636;
+      capacitance : 0.00410108;
+      rise_capacitance : 0.00410332;
+      fall_capacitance : 0.00409884;
     }
     pin (X) {
       direction : "output";
@@ -191,52 +192,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0628973, 0.132619, 0.17345, 0.240588, 0.352764, 0.539566, 0.850808", \
-            "0.0979562, 0.167455, 0.208327, 0.275512, 0.387729, 0.574561, 0.885821", \
-            "0.129582, 0.200167, 0.240973, 0.308125, 0.420352, 0.60719, 0.918485", \
-            "0.1763, 0.252625, 0.293156, 0.359914, 0.471911, 0.65862, 0.969819", \
-            "0.242095, 0.328832, 0.369257, 0.435665, 0.547152, 0.733291, 1.04412", \
-            "0.332913, 0.436547, 0.478093, 0.543898, 0.654587, 0.840136, 1.15029", \
-            "0.459727, 0.587062, 0.634122, 0.701285, 0.811117, 0.995648, 1.30487" \
+            "0.0535544, 0.121442, 0.162503, 0.230131, 0.343192, 0.531517, 0.845327", \
+            "0.0883732, 0.156028, 0.197145, 0.264833, 0.377943, 0.566301, 0.880131", \
+            "0.116984, 0.186467, 0.227464, 0.29511, 0.408206, 0.596564, 0.910396", \
+            "0.158307, 0.233246, 0.274021, 0.341328, 0.454175, 0.642391, 0.956146", \
+            "0.216214, 0.300828, 0.341312, 0.408294, 0.520785, 0.708516, 1.02193", \
+            "0.2963, 0.396937, 0.438033, 0.504278, 0.616053, 0.803299, 1.11623", \
+            "0.408442, 0.532332, 0.578173, 0.64526, 0.756325, 0.942885, 1.25502" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0185173, 0.0999412, 0.158085, 0.255024, 0.417674, 0.68886, 1.14088", \
-            "0.0189636, 0.0999862, 0.158109, 0.255028, 0.417676, 0.688861, 1.14089", \
-            "0.0236774, 0.100294, 0.158184, 0.255043, 0.417698, 0.688875, 1.14089", \
-            "0.0325592, 0.103266, 0.159462, 0.255448, 0.417711, 0.688883, 1.1409", \
-            "0.0468188, 0.111564, 0.164186, 0.257778, 0.418791, 0.689285, 1.14091", \
-            "0.0681182, 0.129426, 0.175804, 0.264076, 0.422048, 0.691232, 1.14202", \
-            "0.100879, 0.164943, 0.20364, 0.28148, 0.431349, 0.696425, 1.14536" \
+            "0.0152831, 0.0986336, 0.157584, 0.255467, 0.419501, 0.692942, 1.14871", \
+            "0.0163703, 0.0986774, 0.157601, 0.255481, 0.419504, 0.692946, 1.14871", \
+            "0.022062, 0.0990756, 0.157698, 0.255509, 0.419519, 0.692957, 1.14872", \
+            "0.0301493, 0.101876, 0.158995, 0.255984, 0.419618, 0.692956, 1.14872", \
+            "0.0431047, 0.108742, 0.162777, 0.258094, 0.420714, 0.693489, 1.14875", \
+            "0.0625044, 0.124362, 0.172531, 0.263085, 0.423536, 0.695337, 1.14993", \
+            "0.0928242, 0.156721, 0.197013, 0.27808, 0.431704, 0.700241, 1.15313" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0673329, 0.13722, 0.17552, 0.237935, 0.341924, 0.514933, 0.803091", \
-            "0.100598, 0.170309, 0.208662, 0.271133, 0.37516, 0.548193, 0.836369", \
-            "0.130164, 0.200883, 0.239219, 0.301671, 0.405706, 0.578749, 0.86693", \
-            "0.172129, 0.248268, 0.286674, 0.348825, 0.452618, 0.625513, 0.913611", \
-            "0.226864, 0.31247, 0.351305, 0.413492, 0.517074, 0.689373, 0.977012", \
-            "0.294366, 0.394908, 0.435365, 0.497639, 0.600566, 0.772502, 1.05976", \
-            "0.372395, 0.494492, 0.540108, 0.604801, 0.707763, 0.878941, 1.16524" \
+            "0.0567096, 0.123055, 0.161013, 0.223246, 0.327129, 0.500073, 0.788191", \
+            "0.0899278, 0.156144, 0.194167, 0.256449, 0.360374, 0.533346, 0.821484", \
+            "0.116566, 0.184591, 0.222556, 0.284811, 0.388722, 0.561691, 0.849831", \
+            "0.153263, 0.2264, 0.264455, 0.32657, 0.430194, 0.602921, 0.890958", \
+            "0.200569, 0.282353, 0.32049, 0.382401, 0.485964, 0.658355, 0.945956", \
+            "0.257928, 0.353972, 0.393163, 0.454817, 0.557691, 0.729741, 1.01717", \
+            "0.322826, 0.439928, 0.483555, 0.546866, 0.649657, 0.821178, 1.10779" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0197586, 0.09175, 0.141363, 0.224647, 0.364998, 0.599295, 0.989902", \
-            "0.0199696, 0.0918002, 0.141394, 0.224658, 0.365002, 0.599296, 0.989904", \
-            "0.0243001, 0.0922825, 0.14156, 0.224697, 0.365013, 0.599311, 0.989911", \
-            "0.0333202, 0.0962715, 0.14375, 0.225542, 0.365161, 0.599324, 0.989918", \
-            "0.0468759, 0.105494, 0.150022, 0.229367, 0.367135, 0.600163, 0.990026", \
-            "0.0685992, 0.123394, 0.163046, 0.237473, 0.371928, 0.603234, 0.991914", \
-            "0.101343, 0.157646, 0.191507, 0.257362, 0.384025, 0.61016, 0.996536" \
+            "0.0159868, 0.0882915, 0.138403, 0.222066, 0.362586, 0.596929, 0.987556", \
+            "0.0167125, 0.0883557, 0.138437, 0.222079, 0.362591, 0.59693, 0.987559", \
+            "0.0220694, 0.0891222, 0.138677, 0.222142, 0.362612, 0.596935, 0.987559", \
+            "0.0304149, 0.0927505, 0.140759, 0.223077, 0.362857, 0.596943, 0.987561", \
+            "0.0428515, 0.10031, 0.145801, 0.226253, 0.364757, 0.597967, 0.987808", \
+            "0.0623682, 0.115994, 0.156513, 0.232619, 0.368492, 0.6007, 0.98965", \
+            "0.0924707, 0.147082, 0.181472, 0.249457, 0.378825, 0.606807, 0.993846" \
           );
         }
       }
@@ -246,26 +247,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0132988, 0.0147944, 0.0149671, 0.0150797, 0.0151501, 0.0151927, 0.0152134", \
-            "0.0130786, 0.0142927, 0.0145293, 0.0146835, 0.0149496, 0.0149848, 0.0151341", \
-            "0.0133718, 0.0140524, 0.0143043, 0.0145262, 0.0146843, 0.0148236, 0.0149231", \
-            "0.014077, 0.0141832, 0.0144025, 0.0146382, 0.0148551, 0.0150121, 0.0151255", \
-            "0.0160959, 0.0148358, 0.015013, 0.0152116, 0.0154258, 0.0156139, 0.0157568", \
-            "0.0203, 0.0168499, 0.0168715, 0.0169753, 0.0171418, 0.0173236, 0.0174824", \
-            "0.0285804, 0.0217622, 0.0215047, 0.0213992, 0.0214308, 0.0215368, 0.0216813" \
+            "0.0122086, 0.0138548, 0.013995, 0.0140812, 0.0141324, 0.0141618, 0.0141811", \
+            "0.01192, 0.013197, 0.0134263, 0.0135553, 0.0138833, 0.0138857, 0.0140848", \
+            "0.012185, 0.0130224, 0.0132707, 0.0134771, 0.0136523, 0.0137516, 0.0138311", \
+            "0.0130116, 0.0132115, 0.0134422, 0.0136739, 0.0138919, 0.0140417, 0.0141438", \
+            "0.0150593, 0.0140612, 0.014266, 0.0144731, 0.0146927, 0.0148772, 0.0150137", \
+            "0.0195318, 0.0165318, 0.0166009, 0.016733, 0.0169207, 0.0171095, 0.0172787", \
+            "0.028526, 0.0224259, 0.0222515, 0.0222108, 0.0222892, 0.0224226, 0.0225694" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0174396, 0.0190644, 0.0192349, 0.0193463, 0.0194172, 0.0194611, 0.0194878", \
-            "0.0172344, 0.0185904, 0.0188336, 0.0190252, 0.0191227, 0.0192142, 0.0192754", \
-            "0.0176211, 0.0184718, 0.0187449, 0.0189727, 0.0190936, 0.0192308, 0.0193108", \
-            "0.0183118, 0.0185476, 0.0187489, 0.0190509, 0.019209, 0.019361, 0.0194676", \
-            "0.0203959, 0.0191716, 0.0193648, 0.0196255, 0.0198293, 0.0200159, 0.020152", \
-            "0.0246624, 0.0211803, 0.021234, 0.0214029, 0.0215892, 0.0217857, 0.0219468", \
-            "0.0329957, 0.026092, 0.0258661, 0.0258332, 0.0259074, 0.0260494, 0.0262037" \
+            "0.0179606, 0.0197385, 0.0198746, 0.0199595, 0.0200118, 0.0200432, 0.0200621", \
+            "0.0176293, 0.0191603, 0.0193836, 0.0194698, 0.0198798, 0.0198444, 0.020076", \
+            "0.0180144, 0.0190708, 0.0193363, 0.0195497, 0.0196602, 0.0197759, 0.0198365", \
+            "0.0188111, 0.019216, 0.019427, 0.0197255, 0.0198667, 0.0200144, 0.0201142", \
+            "0.0209363, 0.0200495, 0.0202599, 0.0205293, 0.0207293, 0.020909, 0.0210382", \
+            "0.0254737, 0.022502, 0.0225996, 0.0228, 0.0229965, 0.0231955, 0.0233535", \
+            "0.0344887, 0.028369, 0.0282272, 0.0282586, 0.0283729, 0.0285372, 0.0287002" \
           );
         }
       }
@@ -274,21 +275,21 @@ library (spx_typ_1p20V_25C) {
   cell (spx_inv_1) {
     area : 5.4432;
     cell_footprint : "inv";
-    cell_leakage_power : 58.172;
+    cell_leakage_power : 58.2597;
     leakage_power () {
-      value : 37.791;
+      value : 37.9477;
       when : "!A";
     }
     leakage_power () {
-      value : 78.553;
+      value : 78.5717;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00315427;
-      rise_capacitance : 0.00315407;
-      fall_capacitance : 0.00315447;
+      capacitance : 0.00315906;
+      rise_capacitance : 0.00315887;
+      fall_capacitance : 0.00315926;
     }
     pin (Y) {
       direction : "output";
@@ -303,52 +304,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0196726, 0.083651, 0.127474, 0.199827, 0.320891, 0.522607, 0.858765", \
-            "0.0408121, 0.117083, 0.161014, 0.233493, 0.354674, 0.556478, 0.892699", \
-            "0.0518011, 0.150759, 0.194663, 0.267123, 0.388304, 0.590143, 0.926397", \
-            "0.0658902, 0.208355, 0.262014, 0.335007, 0.456132, 0.657928, 0.994216", \
-            "0.0832316, 0.287381, 0.36679, 0.465484, 0.592496, 0.794211, 1.13034", \
-            "0.102482, 0.38956, 0.506645, 0.653747, 0.837967, 1.06684, 1.40302", \
-            "0.120755, 0.516779, 0.684669, 0.900616, 1.1756, 1.51793, 1.94163" \
+            "0.0197785, 0.0843447, 0.128565, 0.20157, 0.323724, 0.527257, 0.866441", \
+            "0.0410685, 0.117766, 0.162095, 0.235228, 0.357506, 0.561129, 0.90038", \
+            "0.0521768, 0.151458, 0.195751, 0.268864, 0.391143, 0.5948, 0.934081", \
+            "0.0665363, 0.209369, 0.263191, 0.336757, 0.458963, 0.662595, 1.00191", \
+            "0.0843861, 0.288975, 0.368614, 0.46762, 0.595377, 0.798893, 1.13805", \
+            "0.104719, 0.392216, 0.509586, 0.657096, 0.841907, 1.07164, 1.4108", \
+            "0.125159, 0.521461, 0.689684, 0.906166, 1.18189, 1.52526, 1.95036" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0122065, 0.10302, 0.166463, 0.271394, 0.447091, 0.739919, 1.22796", \
-            "0.0296519, 0.103893, 0.166477, 0.271394, 0.44708, 0.739908, 1.22796", \
-            "0.0427177, 0.114374, 0.16967, 0.271427, 0.447103, 0.739911, 1.22794", \
-            "0.0625945, 0.151095, 0.194923, 0.281992, 0.447505, 0.739919, 1.22793", \
-            "0.0938715, 0.223654, 0.272514, 0.341652, 0.479062, 0.744654, 1.22793", \
-            "0.144803, 0.334874, 0.40726, 0.497169, 0.614655, 0.828889, 1.25189", \
-            "0.231975, 0.502913, 0.611727, 0.747047, 0.91531, 1.12735, 1.46025" \
+            "0.012296, 0.103942, 0.167954, 0.273823, 0.45109, 0.746534, 1.23894", \
+            "0.0297174, 0.104774, 0.167975, 0.273825, 0.45108, 0.746522, 1.23893", \
+            "0.0427676, 0.115114, 0.171019, 0.273849, 0.451086, 0.746527, 1.23892", \
+            "0.0626612, 0.151617, 0.195984, 0.28416, 0.451448, 0.746521, 1.2389", \
+            "0.0939057, 0.224336, 0.273371, 0.34325, 0.482407, 0.750983, 1.23891", \
+            "0.144788, 0.335642, 0.408401, 0.49876, 0.617122, 0.834053, 1.26197", \
+            "0.231901, 0.503621, 0.612982, 0.748957, 0.918025, 1.13118, 1.46819" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0177611, 0.0663221, 0.0995931, 0.154547, 0.246514, 0.399762, 0.655156", \
-            "0.0388673, 0.101597, 0.134935, 0.189969, 0.281994, 0.435283, 0.690705", \
-            "0.0505241, 0.136533, 0.170283, 0.225278, 0.317294, 0.470591, 0.726013", \
-            "0.0662093, 0.192093, 0.238281, 0.29656, 0.388421, 0.541638, 0.797031", \
-            "0.0867555, 0.270675, 0.339987, 0.425337, 0.531624, 0.684501, 0.939625", \
-            "0.112396, 0.376627, 0.480573, 0.609583, 0.769539, 0.96639, 1.22555", \
-            "0.143211, 0.51524, 0.667709, 0.860686, 1.10303, 1.40136, 1.76712" \
+            "0.0176467, 0.0655175, 0.0983192, 0.152498, 0.24317, 0.39426, 0.646058", \
+            "0.0385766, 0.1008, 0.133667, 0.18792, 0.278648, 0.429778, 0.681603", \
+            "0.0500426, 0.135639, 0.16902, 0.223227, 0.313946, 0.465082, 0.716906", \
+            "0.0654601, 0.190771, 0.236709, 0.294507, 0.385073, 0.536127, 0.787914", \
+            "0.0854334, 0.268576, 0.337566, 0.422513, 0.52818, 0.678959, 0.930491", \
+            "0.109901, 0.373246, 0.476712, 0.605134, 0.764302, 0.960091, 1.21637", \
+            "0.138505, 0.509385, 0.661264, 0.853433, 1.09469, 1.39158, 1.75544" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00898572, 0.073033, 0.117995, 0.192369, 0.316898, 0.524447, 0.87036", \
-            "0.0252243, 0.0750698, 0.118012, 0.192385, 0.31691, 0.524443, 0.870353", \
-            "0.0374827, 0.0876897, 0.123811, 0.192784, 0.31692, 0.524458, 0.870359", \
-            "0.0570641, 0.12552, 0.153147, 0.208828, 0.319793, 0.524472, 0.870382", \
-            "0.0883794, 0.191751, 0.228734, 0.275821, 0.361402, 0.537198, 0.870385", \
-            "0.139717, 0.296815, 0.353017, 0.421538, 0.508116, 0.639366, 0.914639", \
-            "0.227756, 0.461095, 0.548232, 0.65407, 0.783216, 0.942772, 1.15537" \
+            "0.00889385, 0.0720027, 0.116326, 0.18964, 0.312399, 0.516996, 0.85799", \
+            "0.0251464, 0.0741633, 0.116362, 0.189652, 0.312407, 0.516995, 0.857983", \
+            "0.0373376, 0.0870027, 0.122397, 0.190187, 0.312434, 0.517018, 0.857984", \
+            "0.0569044, 0.124911, 0.152072, 0.206556, 0.315594, 0.51702, 0.858014", \
+            "0.0881551, 0.190967, 0.227615, 0.274259, 0.357937, 0.530459, 0.857999", \
+            "0.139663, 0.295759, 0.351485, 0.419502, 0.505456, 0.634175, 0.904007", \
+            "0.227625, 0.45985, 0.546375, 0.651429, 0.779664, 0.938036, 1.14769" \
           );
         }
       }
@@ -358,26 +359,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00386438, 0.00421205, 0.00424574, 0.00426814, 0.0042826, 0.00429209, 0.00429671", \
-            "0.00385094, 0.00401844, 0.00408996, 0.00414849, 0.00421901, 0.00424585, 0.00427653", \
-            "0.00407184, 0.00399996, 0.00404979, 0.00411258, 0.0041556, 0.00421008, 0.00424381", \
-            "0.00454788, 0.00414878, 0.00408878, 0.00411617, 0.00412672, 0.00416837, 0.00420592", \
-            "0.00572208, 0.00471705, 0.00451859, 0.00438635, 0.0042853, 0.00424888, 0.00424503", \
-            "0.00829247, 0.00632755, 0.00584993, 0.00541765, 0.00502899, 0.00474155, 0.00454901", \
-            "0.013715, 0.0103176, 0.0093407, 0.00835686, 0.00738854, 0.00651991, 0.00580498" \
+            "0.0038648, 0.00421517, 0.00424946, 0.00427234, 0.0042874, 0.00429569, 0.0043015", \
+            "0.00385223, 0.00401928, 0.0040914, 0.00415095, 0.00422125, 0.00424937, 0.00427993", \
+            "0.00407329, 0.00400085, 0.0040506, 0.00411398, 0.00415681, 0.00421241, 0.00424731", \
+            "0.00455085, 0.00415057, 0.00409058, 0.00411735, 0.00412802, 0.00417085, 0.00420958", \
+            "0.00572794, 0.00472214, 0.00452282, 0.00438963, 0.00428776, 0.00425013, 0.00424747", \
+            "0.008305, 0.00633854, 0.00586016, 0.00542638, 0.00503622, 0.00474637, 0.00455383", \
+            "0.0137419, 0.0103398, 0.00936232, 0.00837747, 0.00740655, 0.00653432, 0.00581579" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "-0.000511495, -0.000189384, -0.000164381, -0.000148182, -0.000138079, -0.000131896, -0.00012816", \
-            "-0.000564464, -0.000347599, -0.000281122, -0.000230556, -0.00017833, -0.000157973, -0.000133823", \
-            "-0.000400514, -0.000387927, -0.000331856, -0.000277173, -0.000220973, -0.000187975, -0.000159115", \
-            "9.27025e-05, -0.000288194, -0.000285287, -0.000270105, -0.000227396, -0.000194344, -0.00017028", \
-            "0.00124928, 0.000234051, 8.06155e-05, -3.72759e-05, -9.49798e-05, -0.000121694, -0.000130176", \
-            "0.00380785, 0.00177996, 0.00132695, 0.000909992, 0.000574916, 0.000324946, 0.000156672", \
-            "0.0092244, 0.00570141, 0.00470896, 0.00371652, 0.00278604, 0.00197295, 0.00132074" \
+            "-0.000509116, -0.00018875, -0.000163979, -0.000147938, -0.000137926, -0.000131803, -0.000128105", \
+            "-0.00056205, -0.000345465, -0.000279488, -0.000229408, -0.000177607, -0.00015752, -0.00013356", \
+            "-0.0003973, -0.000385087, -0.00032936, -0.000275181, -0.000219662, -0.000187057, -0.000158566", \
+            "9.81943e-05, -0.000284786, -0.000282061, -0.000267162, -0.000225233, -0.000192793, -0.000169226", \
+            "0.00125885, 0.000239204, 8.52493e-05, -3.30022e-05, -9.12953e-05, -0.000118749, -0.000128003", \
+            "0.00382573, 0.00179036, 0.00133555, 0.000917344, 0.000581332, 0.000330438, 0.000161121", \
+            "0.00925851, 0.00572677, 0.00472947, 0.0037329, 0.00279931, 0.001984, 0.00133002" \
           );
         }
       }
@@ -386,21 +387,21 @@ library (spx_typ_1p20V_25C) {
   cell (spx_inv_4) {
     area : 10.8864;
     cell_footprint : "inv";
-    cell_leakage_power : 232.687;
+    cell_leakage_power : 233.039;
     leakage_power () {
-      value : 151.164;
+      value : 151.791;
       when : "!A";
     }
     leakage_power () {
-      value : 314.211;
+      value : 314.287;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0118917;
-      rise_capacitance : 0.0118988;
-      fall_capacitance : 0.0118846;
+      capacitance : 0.011911;
+      rise_capacitance : 0.0119181;
+      fall_capacitance : 0.0119038;
     }
     pin (Y) {
       direction : "output";
@@ -415,52 +416,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0159129, 0.0821887, 0.126009, 0.19836, 0.319421, 0.521136, 0.857293", \
-            "0.0311839, 0.115648, 0.159571, 0.232042, 0.353216, 0.555016, 0.891231", \
-            "0.0386511, 0.149335, 0.193229, 0.265682, 0.38686, 0.588689, 0.924934", \
-            "0.0480428, 0.206386, 0.260496, 0.333585, 0.454701, 0.656482, 0.992761", \
-            "0.0589992, 0.284553, 0.364622, 0.463825, 0.59108, 0.792783, 1.1289", \
-            "0.0699673, 0.385502, 0.503506, 0.651327, 0.836138, 1.06542, 1.40159", \
-            "0.0779514, 0.511088, 0.680167, 0.897124, 1.17292, 1.51591, 1.94009" \
+            "0.0159853, 0.0828685, 0.127086, 0.200089, 0.322241, 0.525772, 0.864955", \
+            "0.0314114, 0.116322, 0.160643, 0.233768, 0.356033, 0.559653, 0.898896", \
+            "0.0390039, 0.150011, 0.194308, 0.267414, 0.389682, 0.593329, 0.932603", \
+            "0.0486807, 0.207386, 0.261679, 0.335326, 0.457525, 0.661127, 1.00044", \
+            "0.0601797, 0.286125, 0.366429, 0.465952, 0.593951, 0.797454, 1.1366", \
+            "0.0722268, 0.388126, 0.506424, 0.654682, 0.840065, 1.0702, 1.40936", \
+            "0.0823413, 0.515778, 0.68518, 0.902646, 1.17921, 1.52322, 1.94881" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00825945, 0.10119, 0.164634, 0.269566, 0.445262, 0.73809, 1.22613", \
-            "0.0238918, 0.102179, 0.164656, 0.269574, 0.44526, 0.73808, 1.22613", \
-            "0.0347327, 0.112872, 0.167979, 0.269609, 0.445258, 0.738082, 1.22612", \
-            "0.0509452, 0.150006, 0.193602, 0.280432, 0.44568, 0.73809, 1.22611", \
-            "0.0774224, 0.222036, 0.271309, 0.340416, 0.47759, 0.742926, 1.2261", \
-            "0.122267, 0.332493, 0.405486, 0.495849, 0.613526, 0.827464, 1.25025", \
-            "0.202492, 0.499279, 0.609028, 0.745043, 0.913835, 1.12626, 1.45894" \
+            "0.00830331, 0.102098, 0.166108, 0.271977, 0.449244, 0.744689, 1.2371", \
+            "0.0239228, 0.103019, 0.166114, 0.271982, 0.449238, 0.744679, 1.23709", \
+            "0.0347823, 0.113619, 0.169356, 0.272004, 0.449257, 0.744677, 1.23708", \
+            "0.0509037, 0.150521, 0.194675, 0.282534, 0.449643, 0.744695, 1.23706", \
+            "0.0775514, 0.222706, 0.272204, 0.34203, 0.480885, 0.749232, 1.23706", \
+            "0.122227, 0.333218, 0.40657, 0.49741, 0.615966, 0.832621, 1.26029", \
+            "0.202545, 0.500021, 0.610225, 0.746911, 0.916551, 1.13007, 1.46687" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0146567, 0.0651924, 0.0984619, 0.153414, 0.24538, 0.398628, 0.654021", \
-            "0.0303674, 0.10049, 0.133829, 0.188847, 0.280866, 0.434153, 0.689574", \
-            "0.0386234, 0.135317, 0.169187, 0.224165, 0.316176, 0.469459, 0.724882", \
-            "0.0497503, 0.190367, 0.236961, 0.295469, 0.387318, 0.540523, 0.795901", \
-            "0.0639459, 0.268136, 0.338066, 0.423896, 0.53051, 0.683399, 0.938514", \
-            "0.0812154, 0.372959, 0.477752, 0.607455, 0.767937, 0.965178, 1.22445", \
-            "0.101566, 0.509968, 0.663607, 0.857553, 1.10066, 1.39959, 1.76578" \
+            "0.0145637, 0.0644041, 0.0972041, 0.151382, 0.242053, 0.393142, 0.644939", \
+            "0.0301117, 0.0997052, 0.132576, 0.186813, 0.277537, 0.428663, 0.680487", \
+            "0.038232, 0.134437, 0.167937, 0.222127, 0.312847, 0.463967, 0.71579", \
+            "0.0490283, 0.189038, 0.235404, 0.293428, 0.383983, 0.535027, 0.7868", \
+            "0.0627262, 0.266068, 0.335669, 0.421071, 0.527079, 0.677875, 0.929394", \
+            "0.0788232, 0.369547, 0.473924, 0.603026, 0.762711, 0.958883, 1.21529", \
+            "0.0969909, 0.504145, 0.657194, 0.850307, 1.09233, 1.38982, 1.75411" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00646314, 0.071739, 0.116702, 0.191074, 0.315603, 0.523152, 0.869066", \
-            "0.0208395, 0.0739484, 0.116736, 0.191093, 0.31561, 0.52315, 0.869059", \
-            "0.0311123, 0.0868613, 0.122746, 0.191563, 0.315624, 0.523172, 0.86906", \
-            "0.0473276, 0.124775, 0.152362, 0.207744, 0.318557, 0.523189, 0.869079", \
-            "0.0740254, 0.190666, 0.227884, 0.275139, 0.360451, 0.536025, 0.86909", \
-            "0.119234, 0.295008, 0.351662, 0.420558, 0.507393, 0.638534, 0.913548", \
-            "0.199959, 0.458266, 0.546137, 0.65256, 0.782135, 0.941982, 1.15462" \
+            "0.00643125, 0.0707251, 0.115049, 0.188364, 0.311123, 0.51572, 0.856714", \
+            "0.0207371, 0.0730517, 0.115076, 0.188385, 0.311135, 0.515715, 0.856706", \
+            "0.0309909, 0.0861492, 0.121307, 0.188964, 0.311142, 0.515741, 0.856713", \
+            "0.047212, 0.124119, 0.151279, 0.205604, 0.314424, 0.515757, 0.856739", \
+            "0.0740407, 0.18984, 0.226716, 0.273601, 0.357059, 0.529323, 0.856733", \
+            "0.119325, 0.293931, 0.350213, 0.41859, 0.504744, 0.633361, 0.902953", \
+            "0.200107, 0.456977, 0.544283, 0.649952, 0.778599, 0.937252, 1.14694" \
           );
         }
       }
@@ -470,26 +471,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0132708, 0.0149205, 0.0150524, 0.0151399, 0.015196, 0.0152316, 0.01525", \
-            "0.0136547, 0.0141818, 0.0144567, 0.0146816, 0.0149536, 0.0150574, 0.0151718", \
-            "0.0146572, 0.0141265, 0.0143128, 0.0145512, 0.0147096, 0.0149189, 0.0150504", \
-            "0.0168982, 0.0147492, 0.0144993, 0.0145866, 0.0146153, 0.0147671, 0.0149111", \
-            "0.0219552, 0.01706, 0.0162458, 0.0156939, 0.0152714, 0.0151084, 0.0150796", \
-            "0.032683, 0.0235492, 0.0216055, 0.0198495, 0.0182772, 0.0171032, 0.0163219", \
-            "0.0548941, 0.0395866, 0.0356224, 0.0316473, 0.0277446, 0.0242464, 0.021365" \
+            "0.0132627, 0.0149229, 0.0150572, 0.015147, 0.0152032, 0.0152387, 0.015262", \
+            "0.0136491, 0.0141758, 0.0144519, 0.0146806, 0.0149553, 0.0150607, 0.015183", \
+            "0.0146518, 0.01412, 0.0143063, 0.014547, 0.0147085, 0.0149199, 0.0150501", \
+            "0.0169023, 0.0147451, 0.0144962, 0.0145813, 0.0146121, 0.0147674, 0.0149113", \
+            "0.0219681, 0.0170705, 0.016252, 0.015696, 0.0152716, 0.0151074, 0.0150797", \
+            "0.0327256, 0.0235838, 0.0216368, 0.0198745, 0.0182953, 0.0171141, 0.016322", \
+            "0.0549961, 0.0396644, 0.0356992, 0.0317192, 0.027807, 0.0242968, 0.0214011" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "-0.00329072, -0.00165716, -0.00155907, -0.00149642, -0.00145727, -0.00143345, -0.00141898", \
-            "-0.00305546, -0.00226228, -0.00200498, -0.00180918, -0.00160993, -0.00153148, -0.00143819", \
-            "-0.0021953, -0.00240772, -0.00219603, -0.00198866, -0.00176951, -0.00164605, -0.00153542", \
-            "3.36793e-05, -0.0019758, -0.00197601, -0.00194074, -0.0017777, -0.0016581, -0.00157118", \
-            "0.00506805, 0.000154829, -0.000484434, -0.000979561, -0.00122626, -0.00135045, -0.00139833", \
-            "0.0157839, 0.00639214, 0.0045423, 0.00284558, 0.00148136, 0.000460582, -0.000231311", \
-            "0.0379896, 0.0221607, 0.0181292, 0.0141154, 0.0103616, 0.00708272, 0.00445147" \
+            "-0.00327134, -0.00164454, -0.00154737, -0.0014853, -0.00144653, -0.00142295, -0.00140863", \
+            "-0.00303526, -0.00224383, -0.00198846, -0.00179455, -0.00159704, -0.00151959, -0.00142703", \
+            "-0.00216898, -0.00238654, -0.00217623, -0.00197083, -0.00175428, -0.00163245, -0.00152317", \
+            "6.48037e-05, -0.0019521, -0.00195332, -0.00191917, -0.00175911, -0.0016419, -0.00155694", \
+            "0.00511863, 0.000185335, -0.000456082, -0.000952615, -0.00120168, -0.00132879, -0.0013797", \
+            "0.0158661, 0.00644384, 0.00458644, 0.00288485, 0.00151679, 0.000492353, -0.000203737", \
+            "0.0381353, 0.0222725, 0.0182215, 0.0141907, 0.0104246, 0.00713685, 0.00449838" \
           );
         }
       }

@@ -11,7 +11,7 @@ module spx_clkbuf_4 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.275512, 0.271133);
+    (A => X) = (0.264833, 0.256449);
   endspecify
 endmodule
 `endcelldefine

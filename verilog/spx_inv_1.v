@@ -11,7 +11,7 @@ module spx_inv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.233493, 0.189969);
+    (A => Y) = (0.235228, 0.18792);
   endspecify
 endmodule
 `endcelldefine

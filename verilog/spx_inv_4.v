@@ -11,7 +11,7 @@ module spx_inv_4 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.232042, 0.188847);
+    (A => Y) = (0.233768, 0.186813);
   endspecify
 endmodule
 `endcelldefine
