@@ -343,6 +343,15 @@ def chain(cells, period=CLOCK_PERIOD, step="5p", reltol=1e-3, stages=4):
     return "\n".join(lines[:6] + body + lines[6:] + measures + [".end"]) + "\n"
 
 
+def signed_distortion(figures, cell):
+    """Output duty less input duty of a cell's chain in points, with its sign."""
+    value = (number(figures, f"{cell}_duty_out") - number(figures, f"{cell}_duty_in")) * 100
+    magnitude = number(figures, f"{cell}_dcd_pct")
+    if abs(abs(value) - magnitude) > 1e-3 * max(1.0, magnitude):
+        raise BenchError(f"{cell}: the duty figures give {value:.4f} points and {cell}_dcd_pct {magnitude:.4f}")
+    return value
+
+
 # standalone runs, outside signoff
 
 def standalone(deck, netlists, corner):

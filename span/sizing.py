@@ -76,10 +76,12 @@ class Result:
     cin: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
     seconds: float = 0.0
+    chain: dict = field(default_factory=dict)
+    distorted: str | None = None
 
     @property
     def usable(self):
-        return self.refused is None and self.slow is None
+        return self.refused is None and self.slow is None and self.distorted is None
 
 
 @dataclass(frozen=True)
@@ -217,11 +219,26 @@ def judge_speed(result, kit_delay):
     return result
 
 
+def judge_chain(result, limit):
+    """Marks a candidate whose four-stage chain moves the duty cycle by more
+    than LIMIT points at either corner, the binding row of the specification."""
+    if result.refused or result.slow:
+        return result
+    for corner in benches.CORNERS:
+        distortion = value(result.chain, corner, result, f"chain distortion at {corner}")
+        if abs(distortion) > limit + ROUND_OFF:
+            result.distorted = (f"{SHORT[corner]} chain distortion {abs(distortion):.2f} points is above the "
+                                f"{limit:g} of the specification")
+            return result
+    return result
+
+
 def choose(results):
-    """The least score among candidates that are neither refused nor too
-    slow. Candidates within TIE_PS of it are tied and go to the least input
-    capacitance, then the least energy per cycle at the standard load (both
-    at the typical corner), then the smaller widths."""
+    """The least score among candidates that are neither refused, too slow
+    nor too distorted in the chain. Candidates within TIE_PS of it are tied
+    and go to the least input capacitance, then the least energy per cycle
+    at the standard load (both at the typical corner), then the smaller
+    widths."""
     results = list(results)
     seen = {}
     for result in results:
@@ -230,7 +247,8 @@ def choose(results):
         seen[result.candidate] = result
     usable = [result for result in results if result.usable]
     if not usable:
-        raise SizingError("no candidate is both drawn within the kit buffer's width and fast enough")
+        raise SizingError("no candidate is drawn within the kit buffer's width, fast enough and within the "
+                          "chain's distortion limit")
     scores = {result.candidate: score(result) for result in usable}
     best = min(scores.values())
     tied = [result for result in usable if scores[result.candidate] - best <= TIE_PS + ROUND_OFF]
@@ -267,10 +285,15 @@ def triple(candidate):
 
 
 def signed(result):
-    """The 24 signed figures in FIGURES order, or None where any is missing."""
+    """The 24 signed figures in FIGURES order followed by the signed chain
+    distortion at each corner where it was measured, or None where any is
+    missing."""
     if result.refused or any(key not in result.mismatch for key in FIGURES):
         return None
-    return numpy.array([result.mismatch[key] for key in FIGURES])
+    chain = [result.chain[corner] for corner in benches.CORNERS if corner in result.chain]
+    if chain and len(chain) != len(benches.CORNERS):
+        return None
+    return numpy.array([result.mismatch[key] for key in FIGURES] + chain)
 
 
 def slopes(centre, results, ranges):
@@ -288,7 +311,7 @@ def slopes(centre, results, ranges):
                 continue
             neighbour = next((result for candidate, result in results.items() if triple(candidate) == tuple(moved)), None)
             figures = None if neighbour is None else signed(neighbour)
-            if figures is not None:
+            if figures is not None and len(figures) == len(base):
                 found = (figures - base) / (sign * DIFFERENCE)
                 break
         columns.append(found)
@@ -305,9 +328,11 @@ def difference_points(centre, ranges):
     return points
 
 
-def predict(centre, base, columns, radius, ranges):
+def predict(centre, base, columns, radius, ranges, limit=None):
     """The 10 nm point within RADIUS of CENTRE whose linear model of the 24
-    figures has the least largest magnitude; nearer points win ties."""
+    figures has the least largest magnitude; nearer points win ties. Where
+    the chain distortion is modelled too, points whose model exceeds LIMIT
+    are left out, unless none is within it, when the least excess wins."""
     values = []
     for index in range(3):
         reach = radius[index] if columns[index] is not None else 0
@@ -320,20 +345,25 @@ def predict(centre, base, columns, radius, ranges):
     for index, column in enumerate(columns):
         if column is not None:
             model = model + moves[:, index:index + 1] * column[None, :]
-    worst_of = numpy.abs(model).max(axis=1)
+    count = len(FIGURES)
+    worst_of = numpy.abs(model[:, :count]).max(axis=1)
+    excess = numpy.zeros(len(mesh))
+    if limit is not None and model.shape[1] > count:
+        excess = numpy.maximum(numpy.abs(model[:, count:]).max(axis=1) - limit, 0)
     distance = numpy.abs(moves).sum(axis=1)
-    best = numpy.lexsort((distance, numpy.round(worst_of, 6)))[0]
+    best = numpy.lexsort((distance, numpy.round(worst_of, 6), numpy.round(excess, 6)))[0]
     return tuple(int(value) for value in mesh[best]), float(worst_of[best])
 
 
-def search(box, evaluate_all, budget=None, report=print):
+def search(box, evaluate_all, budget=None, report=print, limit=None):
     """The AXIS_POINTS cube over the three ranges, then a model search from
     its best point. The 24 signed figures are taken as linear in the three
     widths around the best point, with slopes from differences of 20 nm, and
     the point of least predicted worst figure within a trust radius is tried
     together with its own difference points. A better point becomes the
-    centre; otherwise the radius halves, down to 10 nm. EVALUATE_ALL takes a
-    list of candidates and returns their results."""
+    centre; otherwise the radius halves, down to 10 nm. The chain's
+    distortion is modelled in the same way and held within LIMIT.
+    EVALUATE_ALL takes a list of candidates and returns their results."""
     budget = budget or Budget()
     ranges = [box.first_nmos, box.first_pmos, box.output_nmos]
     axes = [axis(*span_) for span_ in ranges]
@@ -354,7 +384,7 @@ def search(box, evaluate_all, budget=None, report=print):
     run(difference_points(best.candidate, ranges))
     while budget.left:
         columns = slopes(best.candidate, results, ranges)
-        point, expected = predict(triple(best.candidate), signed(best), columns, radius, ranges)
+        point, expected = predict(triple(best.candidate), signed(best), columns, radius, ranges, limit)
         if point == triple(best.candidate):
             if all(reach <= STEP for reach in radius):
                 break
@@ -473,6 +503,12 @@ def evaluate(task):
     netlist = sweep.extract(task.cell, folder, root, where(result))
     cell = benches.spx_cell(task.cell, source)
     figures_of(result, simulate(cell, netlist, folder, where(result)), task.cell)
+    # a candidate too slow to settle at the slew bench's period has no chain figure at 1 GHz
+    if result.slow is None:
+        try:
+            result.chain = sweep.chain_distortion(cell, netlist, folder, where(result))
+        except sweep.SweepError as error:
+            raise SizingError(str(error)) from None
     result.seconds = time.monotonic() - started
     return result
 
@@ -507,6 +543,10 @@ def kit_reference(cell, runs, root):
         raise SizingError(f"{kit}: signoff extract failed, see {folder / 'extract.log'}")
     reference = Result(Candidate(0, 0, 0, 0), width=benches.kit_width(kit))
     printed = simulate(benches.kit_cell(kit), netlist, folder, kit)
+    try:
+        reference.chain = sweep.chain_distortion(benches.kit_cell(kit), netlist, folder, kit)
+    except sweep.SweepError as error:
+        raise SizingError(str(error)) from None
     for corner in benches.CORNERS:
         try:
             figures = printed[corner]
@@ -531,6 +571,7 @@ def study(cell, workers, runs="build/sizing", root=".", report=print):
     parts = stages(template)
     rule_table, lib = sweep.kit_views(str(root))
     box = space(rule_table, lib, len(parts.output_nmos), kit_output_pair(benches.CLOCK_BUFFERS[cell]))
+    limit = sweep.binding_limit(f"dcd_{cell}", root)
     reference = kit_reference(cell, Path(runs) / cell, root)
     report(f"{benches.CLOCK_BUFFERS[cell]}: mean delay " + ", ".join(
         f"{SHORT[corner]} {reference.delay[corner]:.1f} ps" for corner in benches.CORNERS))
@@ -546,15 +587,16 @@ def study(cell, workers, runs="build/sizing", root=".", report=print):
                 failures.append(error)
                 report(error)
                 continue
-            judge_speed(result, reference.delay)
+            judge_chain(judge_speed(result, reference.delay), limit)
             found.append(result)
-            report(progress(result) + (f", too slow ({result.slow})" if result.slow else ""))
+            report(progress(result) + (f", too slow ({result.slow})" if result.slow else "")
+                   + (f", {result.distorted}" if result.distorted else ""))
         if failures:
             raise SizingError(f"{len(failures)} candidates failed:\n" + "\n".join(failures))
         return found
 
     with pool:
-        results, chosen = search(box, evaluate_all, report=report)
+        results, chosen = search(box, evaluate_all, report=report, limit=limit)
     return results, chosen, reference, box
 
 
@@ -576,7 +618,7 @@ def encode(result):
 def decode(data):
     result = Result(Candidate(**data["candidate"]), data["width"], data["refused"], data["slow"],
                     {(corner, key): figure for corner, key, figure in data["mismatch"]},
-                    data["delay"], data["cin"], data["energy"], data["seconds"])
+                    data["delay"], data["cin"], data["energy"], data["seconds"], data["chain"], data["distorted"])
     return result
 
 
@@ -633,7 +675,7 @@ def csv_columns():
     return (["first_nmos_um", "first_pmos_um", "output_nmos_um", "output_pmos_um", "width_um", "status", "reason"]
             + [f"mismatch_{SHORT[corner]}_{key}_ps" for corner, key in FIGURES]
             + ["score_ps"] + [f"delay_{SHORT[corner]}_ps" for corner in benches.CORNERS]
-            + ["cin_typ_ff", "energy_typ_fj"])
+            + ["cin_typ_ff", "energy_typ_fj"] + [f"chain_{SHORT[corner]}_pct" for corner in benches.CORNERS])
 
 
 def csv_row(result):
@@ -641,8 +683,9 @@ def csv_row(result):
     row = {"first_nmos_um": f"{um(candidate.first_nmos):.2f}", "first_pmos_um": f"{um(candidate.first_pmos):.2f}",
            "output_nmos_um": f"{um(candidate.output_nmos):.2f}", "output_pmos_um": f"{um(candidate.output_pmos):.2f}",
            "width_um": "" if result.width is None else f"{result.width:.2f}",
-           "status": "refused" if result.refused else "too slow" if result.slow else "ok",
-           "reason": result.refused or result.slow or ""}
+           "status": ("refused" if result.refused else "too slow" if result.slow
+                      else "chain above its limit" if result.distorted else "ok"),
+           "reason": result.refused or result.slow or result.distorted or ""}
     if result.refused:
         return row
     # a candidate too slow to settle may lack figures, which stay empty
@@ -658,6 +701,9 @@ def csv_row(result):
         row["cin_typ_ff"] = f"{result.cin[TYPICAL]:.3f}"
     if TYPICAL in result.energy:
         row["energy_typ_fj"] = f"{result.energy[TYPICAL]:.2f}"
+    for corner in benches.CORNERS:
+        if corner in result.chain:
+            row[f"chain_{SHORT[corner]}_pct"] = f"{result.chain[corner]:+.2f}"
     return row
 
 
@@ -679,6 +725,7 @@ def summary(cell, results, chosen, reference, box, wall_seconds, cores, commit, 
              f"candidates = {len(results)}", f"grid = {AXIS_POINTS ** 3}",
              f"refused = {sum(1 for result in results if result.refused)}",
              f"too_slow = {sum(1 for result in results if result.slow)}",
+             f"distorted = {sum(1 for result in results if result.distorted)}",
              f"output_pair_um = {um(box.pair):.2f}", "",
              "[chosen]"]
     lines += [f"{name} = {um(getattr(chosen.candidate, name)):.2f}"
@@ -689,6 +736,8 @@ def summary(cell, results, chosen, reference, box, wall_seconds, cores, commit, 
         lines += [f"delay_{SHORT[corner]}_ps = {result.delay[corner]:.2f}" for corner in benches.CORNERS]
         lines += [f"cin_{SHORT[corner]}_ff = {result.cin[corner]:.3f}" for corner in benches.CORNERS]
         lines += [f"energy_{SHORT[corner]}_fj = {result.energy[corner]:.2f}" for corner in benches.CORNERS]
+        lines += [f"chain_{SHORT[corner]}_pct = {result.chain[corner]:.2f}" for corner in benches.CORNERS
+                  if corner in result.chain]
         lines += [f"mismatch_{SHORT[corner]}_{key}_ps = {result.mismatch[corner, key]:.2f}" for corner, key in FIGURES]
     if reference.width is not None:
         lines.insert(lines.index("[kit_figures]") + 1, f"width_um = {reference.width:.2f}")
@@ -748,7 +797,11 @@ def render(root="."):
              "\\|tpLH − tpHL\\| of the 24 points (two corners, the driving copy's edge and ramps of 20, 80 and 200 ps, "
              "half, one and twice the standard load). A candidate wider than the kit buffer is refused, and one "
              f"whose mean of tpLH and tpHL at the standard load lies more than {SLOWER_LIMIT:.0%} above the kit "
-             f"buffer's at either corner is too slow. Neither is chosen. Candidates within {TIE_PS} ps of the best "
+             f"buffer's at either corner is too slow. So is one that does not settle at the slew bench's period. "
+             "A candidate whose four-stage chain moves the duty cycle at 1 GHz by more than the binding row of the "
+             "specification (dcd_CELL) at either corner is above the chain's limit. None of these is chosen, and "
+             "the refinement models the chain's signed distortion beside the 24 figures and keeps its prediction "
+             f"within the limit. Candidates within {TIE_PS} ps of the best "
              "score are tied and go to the least input capacitance, then the least energy per cycle at the standard "
              "load, both at the typical corner. The chosen widths are written into the cell's template netlist.", ""]
     for path in sorted((root / "doc" / "sizing").glob("*.toml")):
@@ -773,22 +826,27 @@ def cell_section(root, path):
              f"Digest of the inputs of {cell}: ``{record['digest']}``.", "",
              f"``{record['command']}`` on commit ``{record['commit']}`` evaluated {record['candidates']} candidates "
              f"({record['grid']} on the grid) in {record['wall_seconds']} s on {record['cores']} cores. "
-             f"{record['refused']} were refused for their layout or width and {record['too_slow']} were too slow. "
+             f"{record['refused']} were refused for their layout or width, {record['too_slow']} were too slow and "
+             f"{record['distorted']} were above the chain's limit. "
              f"The output finger pair is {record['output_pair_um']:.2f} um, as in {kit}. "
              f"The chosen widths score {chosen['score_ps']:.2f} ps at ΔW = 0.", "",
              list_table(["", "first stage N/P (um)", "output finger N/P (um)", "width (um)"]
                         + [f"{SHORT[corner]} delay (ps)" for corner in corners]
-                        + ["typ input (fF)", "typ energy (fJ)"],
+                        + ["typ input (fF)", "typ energy (fJ)"]
+                        + [f"{SHORT[corner]} chain (points)" for corner in corners],
                         [[cell, f"{chosen['first_nmos']:.2f}/{chosen['first_pmos']:.2f}",
                           f"{chosen['output_nmos']:.2f}/{chosen['output_pmos']:.2f}", f"{chosen['width_um']:.2f}"]
                          + [f"{own[f'delay_{SHORT[corner]}_ps']:.1f} ({share('delay', corner)})" for corner in corners]
-                         + [f"{own['cin_typ_ff']:.2f}", f"{own['energy_typ_fj']:.1f}"],
+                         + [f"{own['cin_typ_ff']:.2f}", f"{own['energy_typ_fj']:.1f}"]
+                         + [f"{own[f'chain_{SHORT[corner]}_pct']:+.2f}" for corner in corners],
                          [kit, "", "", f"{other.get('width_um', 0):.2f}"]
                          + [f"{other[f'delay_{SHORT[corner]}_ps']:.1f}" for corner in corners]
-                         + [f"{other['cin_typ_ff']:.2f}", f"{other['energy_typ_fj']:.1f}"]]),
+                         + [f"{other['cin_typ_ff']:.2f}", f"{other['energy_typ_fj']:.1f}"]
+                         + [f"{other[f'chain_{SHORT[corner]}_pct']:+.2f}" for corner in corners]]),
              "The delay is the mean of tpLH and tpHL at the standard load, driven by a copy, and the bracket gives "
              "its distance from the kit buffer's. The energy is drawn from VDD over a whole cycle at the standard "
-             "load.", ""]
+             "load. The chain figure is the output duty less the input duty of four cells in series at 1 GHz, "
+             "with its sign.", ""]
     header = ["input edge", "load"] + [f"{SHORT[corner]} ΔW = 0 (ps)" for corner in corners]
     if shipped is not None:
         header += [f"{SHORT[corner]} ΔW = {shift:+.2f} um (ps)" for corner in corners]

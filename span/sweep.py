@@ -26,11 +26,12 @@ LOADS = ("half", "std", "double")
 SUFFIX = {"half": "_half", "std": "", "double": "_double"}
 
 # the inputs whose change makes the committed choice stale: the modules that
-# shape the layout and netlist, the bench and the score, the rule table, the
-# library file and the cell sources
-DIGEST_FILES = ["span/generate.py", "span/symbolic.py", "span/rules.py", "span/library.py", "span/grid.py", "span/router.py",
-                "span/compact.py", "span/exceptions.py", "span/devices.py", "span/draw.py", "span/cdl.py",
-                "span/benches.py", "span/balance.py", "tech/sg13g2.rds", "tech/library.toml"]
+# shape the layout and netlist, the benches, the score and the exclusions,
+# the rule table, the library file and the cell sources
+DIGEST_FILES = ["span/generate.py", "span/symbolic.py", "span/rules.py", "span/library.py", "span/grid.py",
+                "span/router.py", "span/compact.py", "span/exceptions.py", "span/devices.py", "span/draw.py",
+                "span/cdl.py", "span/benches.py", "span/balance.py", "span/sweep.py", "tech/sg13g2.rds",
+                "tech/library.toml"]
 DIGEST_GLOBS = ["cells/*.sym", "cells/*.sp"]
 
 COLUMNS = (["shift_um", "width_um", "refused"]
@@ -94,6 +95,40 @@ def wider_than_kit(name, width):
     return None
 
 
+def binding_limit(row, root="."):
+    """The max of a binding row of the locked specification."""
+    path = Path(root) / "signoff" / "spx.limits.toml"
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: unreadable ({error})") from None
+    found = [entry for entry in rows if entry.get("name") == row and not entry.get("stretch")]
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
+        raise SweepError(f"{path}: no binding row {row} with a max")
+    return float(found[0]["max"])
+
+
+def chain_distortion(cell, netlist, folder, label):
+    """Signed duty-cycle distortion of the cell's four-stage chain at 1 GHz at each corner."""
+    found = {}
+    for corner in benches.CORNERS:
+        deck = benches.standalone(benches.chain([cell]), [netlist], corner)
+        try:
+            found[corner] = benches.signed_distortion(benches.run(deck, Path(folder) / f"chain_{corner}"), cell.name)
+        except (benches.BenchError, subprocess.TimeoutExpired) as error:
+            raise SweepError(f"{label}, chain at {corner}: {error}") from None
+    return found
+
+
+def too_distorted(name, chain, limit):
+    """Why a clock buffer's chain fails the binding distortion row, or None."""
+    for corner, distortion in chain.items():
+        if abs(distortion) > limit + 1e-9:
+            return (f"chain: {abs(distortion):.2f} points at {SHORT[corner]} is above the {limit:g} of "
+                    f"dcd_{name}")
+    return None
+
+
 def bench_deck(cell):
     """A clock buffer is scored on the slew bench, every other cell on the balance bench."""
     return benches.slew([cell]) if benches.is_clock_buffer(cell.name) else benches.balance([cell])
@@ -131,6 +166,13 @@ def evaluate(task):
         mismatch, ed = measured(task, printed, logs)
     except Unswitched as error:
         return balance.Point(task.cell, task.shift, um(layout.width), str(error), {}, {}, time.monotonic() - started)
+    # a clock buffer's step must also keep the binding row of its chain
+    if benches.is_clock_buffer(task.cell):
+        chain = chain_distortion(cell, netlist, folder, task.label)
+        refused = too_distorted(task.cell, chain, binding_limit(f"dcd_{task.cell}", root))
+        if refused:
+            return balance.Point(task.cell, task.shift, um(layout.width), refused, mismatch, ed,
+                                 time.monotonic() - started)
     return balance.Point(task.cell, task.shift, um(layout.width), None, mismatch, ed, time.monotonic() - started)
 
 
@@ -369,6 +411,8 @@ def refusal(point):
         return "no edge in the bench"
     if point.refused.startswith("width:"):
         return "wider than the kit cell"
+    if point.refused.startswith("chain:"):
+        return "chain above its limit"
     return "no layout"
 
 

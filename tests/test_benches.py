@@ -231,3 +231,15 @@ def test_table_with_a_failed_figure_fails(tmp_path):
 def test_table_without_a_run_fails(tmp_path):
     with pytest.raises(OSError):
         benches.tables(tmp_path, ["spx_inv_1"])
+
+
+@pytest.mark.parametrize("duty_in, duty_out, points", [(0.5, 0.487, -1.3), (0.5, 0.513, 1.3)])
+def test_signed_chain_distortion(duty_in, duty_out, points):
+    figures = {"c_duty_in": str(duty_in), "c_duty_out": str(duty_out), "c_dcd_pct": str(abs(points))}
+    assert benches.signed_distortion(figures, "c") == pytest.approx(points)
+    figures["c_dcd_pct"] = "2.6"
+    with pytest.raises(benches.BenchError, match="the duty figures give"):
+        benches.signed_distortion(figures, "c")
+    del figures["c_duty_out"]
+    with pytest.raises(benches.BenchError, match="c_duty_out was not printed"):
+        benches.signed_distortion(figures, "c")

@@ -17,7 +17,8 @@ def result(first_nmos=640, first_pmos=1140, output_nmos=680, worst=3.0, cin=3.0,
     mismatch = {key: 0.5 for key in sizing.FIGURES}
     mismatch[SLOW, "ramp20_double"] = -worst
     return sizing.Result(candidate, 3.84, refused, None, {} if refused else mismatch,
-                         dict(zip((TYPICAL, SLOW), delay)), {TYPICAL: cin, SLOW: cin}, {TYPICAL: energy, SLOW: energy})
+                         dict(zip((TYPICAL, SLOW), delay)), {TYPICAL: cin, SLOW: cin}, {TYPICAL: energy, SLOW: energy},
+                         chain={TYPICAL: 0.3, SLOW: -0.5})
 
 
 # score and choice
@@ -65,7 +66,7 @@ def test_refused_and_slow_candidates_never_win():
     assert slow.slow.startswith("typ delay 120.5 ps is 5.1% above")
     fair = result(320, worst=4.0)
     assert sizing.choose([wide, slow, fair]) is fair
-    with pytest.raises(sizing.SizingError, match="no candidate is both drawn"):
+    with pytest.raises(sizing.SizingError, match="no candidate is drawn within the kit buffer's width, fast enough"):
         sizing.choose([wide, slow])
 
 
@@ -123,7 +124,7 @@ def test_figures_of_a_candidate():
 
 # bounded search
 
-def linear(centre=(770, 1010, 730), floor=2.0):
+def linear(centre=(770, 1010, 730), floor=2.0, chain_zero=770, limit=None):
     """24 signed figures linear in the widths, in pairs of opposite offset, so
     that the least largest magnitude is FLOOR at CENTRE and every 10 nm away
     from it costs at least 0.5 ps."""
@@ -141,6 +142,11 @@ def linear(centre=(770, 1010, 730), floor=2.0):
             for index, key in enumerate(sizing.FIGURES):
                 row = rows[index // 2]
                 result.mismatch[key] = (floor if index % 2 else -floor) + sum(a * b for a, b in zip(row, move))
+            # the chain follows the first variable alone, 0.01 points a nm from CHAIN_ZERO
+            result.chain = {TYPICAL: (candidate.first_nmos - chain_zero) * 0.01,
+                            SLOW: (candidate.first_nmos - chain_zero) * 0.012}
+            if limit is not None:
+                sizing.judge_chain(result, limit)
             found.append(result)
         return found
     return evaluate_all
@@ -152,6 +158,23 @@ def test_search_reaches_the_least_point_on_the_10_nm_step():
     assert sizing.score(best) == pytest.approx(2.0)
     assert best.candidate.output_pmos == 1130
     assert len(results) <= sizing.LIMIT
+
+
+def test_search_keeps_the_chain_within_its_limit():
+    # the chain is 0.6 points at the least score, so the search must stop 20 nm short of it, at 0.36 points
+    results, best = sizing.search(BOX, linear(chain_zero=720, limit=0.36), report=lambda line: None, limit=0.36)
+    assert best.candidate.first_nmos == 750 and best.usable
+    assert sizing.score(best) == min(sizing.score(result) for result in results if result.usable)
+    assert abs(best.chain[SLOW]) <= 0.36
+    assert all(not result.usable for result in results if abs(result.chain[SLOW]) > 0.36)
+
+
+@pytest.mark.parametrize("typical, slow, distorted", [(1.0, -1.0, False), (1.01, 0.2, True), (0.2, -1.01, True)])
+def test_chain_limit_at_each_corner_and_sign(typical, slow, distorted):
+    found = result()
+    found.chain = {TYPICAL: typical, SLOW: slow}
+    assert (sizing.judge_chain(found, 1.0).distorted is not None) == distorted
+    assert (sizing.choose([found, result(650, worst=20.0)]) is found) != distorted
 
 
 def test_candidate_limit():

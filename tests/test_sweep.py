@@ -199,3 +199,21 @@ def test_clock_buffer_wider_than_its_kit_buffer_is_excluded():
     assert sweep.refusal(wide) == "wider than the kit cell"
     assert ",width: 4.32 um is wider than sg13g2_buf_4" in sweep.table_csv([wide])
     assert len(sweep.table_csv([wide]).splitlines()[0].split(",")) == len(sweep.COLUMNS) + 18
+
+
+def test_binding_limit_of_the_chain_row(tmp_path):
+    assert sweep.binding_limit("dcd_spx_clkbuf_4", ROOT) == 1.0
+    with pytest.raises(sweep.SweepError, match="no binding row dcd_spx_clkbuf_4_goal"):
+        sweep.binding_limit("dcd_spx_clkbuf_4_goal", ROOT)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "spx.limits.toml").write_text("[[spec]\nname = 1\n")
+    with pytest.raises(sweep.SweepError, match="unreadable"):
+        sweep.binding_limit("dcd_spx_clkbuf_4", tmp_path)
+
+
+@pytest.mark.parametrize("typical, slow, refused", [(1.0, -1.0, False), (-1.01, 0.1, True), (0.1, 1.01, True)])
+def test_clock_buffer_step_above_the_chain_row_is_excluded(typical, slow, refused):
+    reason = sweep.too_distorted("spx_clkbuf_4", {TYPICAL: typical, SLOW: slow}, 1.0)
+    assert (reason is not None) == refused
+    if refused:
+        assert reason.startswith("chain: 1.01 points at") and reason.endswith("above the 1 of dcd_spx_clkbuf_4")
