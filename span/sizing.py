@@ -222,7 +222,7 @@ def judge_speed(result, kit_delay):
 def judge_chain(result, limit):
     """Marks a candidate whose four-stage chain moves the duty cycle by more
     than LIMIT points at either corner, the binding row of the specification."""
-    if result.refused or result.slow:
+    if result.refused or result.slow or result.distorted:
         return result
     for corner in benches.CORNERS:
         distortion = value(result.chain, corner, result, f"chain distortion at {corner}")
@@ -503,12 +503,14 @@ def evaluate(task):
     netlist = sweep.extract(task.cell, folder, root, where(result))
     cell = benches.spx_cell(task.cell, source)
     figures_of(result, simulate(cell, netlist, folder, where(result)), task.cell)
-    # a candidate too slow to settle at the slew bench's period has no chain figure at 1 GHz
+    # a candidate too slow to settle at the slew bench's period has no chain
+    # figure at 1 GHz, and one whose chain does not follow the clock is
+    # excluded with the failed measurement named
     if result.slow is None:
         try:
             result.chain = sweep.chain_distortion(cell, netlist, folder, where(result))
         except sweep.SweepError as error:
-            raise SizingError(str(error)) from None
+            result.distorted = f"chain: {error}"
     result.seconds = time.monotonic() - started
     return result
 

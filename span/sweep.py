@@ -168,8 +168,14 @@ def evaluate(task):
         return balance.Point(task.cell, task.shift, um(layout.width), str(error), {}, {}, time.monotonic() - started)
     # a clock buffer's step must also keep the binding row of its chain
     if benches.is_clock_buffer(task.cell):
-        chain = chain_distortion(cell, netlist, folder, task.label)
-        refused = too_distorted(task.cell, chain, binding_limit(f"dcd_{task.cell}", root))
+        try:
+            chain = chain_distortion(cell, netlist, folder, task.label)
+            refused = too_distorted(task.cell, chain, binding_limit(f"dcd_{task.cell}", root))
+        except SweepError as error:
+            if "duty" not in str(error):
+                raise
+            # a chain whose duty cycle cannot be measured does not follow the clock
+            refused = f"chain: {error}"
         if refused:
             return balance.Point(task.cell, task.shift, um(layout.width), refused, mismatch, ed,
                                  time.monotonic() - started)
