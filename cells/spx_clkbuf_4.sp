@@ -5,7 +5,7 @@
 * the cell to stay within 5% of the kit buffer's delay; a single finger is
 * held to 1.24 um by the inner well edge. the output stage keeps the gate
 * width of the kit's buffer of drive 4, split evenly over four finger pairs
-.param wn01=0.42 wn06=0.42 wp01=0.73 wp06=0.73
+.param wn01=0.50 wn06=0.50 wp01=0.86 wp06=0.86
 .param wn02=0.68 wn03=0.68 wn04=0.68 wn05=0.68
 .param wp02=1.18 wp03=1.18 wp04=1.18 wp05=1.18
 .subckt spx_clkbuf_4 A X VDD VSS
