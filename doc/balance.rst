@@ -293,6 +293,8 @@ Choice of ΔW
 
 Every point of the sweep is generated, extracted with ``signoff extract`` and simulated at the typical and slow corners with the balance bench of that cell alone, written by the same generator as ``benches/balance.sp`` (``span/sweep.py``). Each point runs in a folder of its own under ``build/sweep/`` with one ngspice thread, and the points go through a process pool of ``-j`` workers.
 
-Every cell is scored by its worst edge mismatch, the largest magnitude of tpLH − tpHL over the two corners and the three loads (``span/balance.py``). Points within 0.2 ps of the best score are tied, and a tie goes to the narrowest cell, then the least ED summed over the corners with each corner divided by its value at ΔW = 0, then the smallest \|ΔW\|. ED alone would pick a P/N ratio near the square root of the mobility ratio and leave tpLH well above tpHL. Two stages that share one shift cancel their imbalance at one load only, so a point balanced at the standard load alone is not enough. The locked specification rows stay at the standard load.
+A clock buffer is simulated with the slew bench instead, which holds the balance bench's three points and adds the ramp-driven ones, and with the chain bench. A step at which a clock buffer is wider than its kit buffer, or at which its chain moves the duty cycle by more than the binding row ``dcd_CELL`` of the specification at either corner, is excluded with the reason in its row, because the sizing study has already set the cell's template for balance over load and input edge and the shift only trims it (``doc/sizing.rst``).
+
+Every cell is scored by its worst edge mismatch, the largest magnitude of tpLH − tpHL over the two corners and the three loads, and for a clock buffer also over the three ramps (``span/balance.py``). Points within 0.2 ps of the best score are tied, and a tie goes to the narrowest cell, then the least ED summed over the corners with each corner divided by its value at ΔW = 0, then the smallest \|ΔW\|. ED alone would pick a P/N ratio near the square root of the mobility ratio and leave tpLH well above tpHL. Two stages that share one shift cancel their imbalance at one load only, so a point balanced at the standard load alone is not enough. The locked specification rows stay at the standard load.
 
 The search takes every multiple of 100 nm in the cell's range and then every 10 nm step within 100 nm of the coarse choice. The brute force takes every 10 nm step of the range. A point that the generator refuses takes no part in the choice and keeps its message. So does a point whose output makes fewer edges than the clock in the bench, which ngspice reports as a delay target out of the run's interval. At 1 GHz spx_clkbuf_4 at +0.81 um, with the widths it had before ``make size``, had no third falling edge at twice its load at the slow corner. A point at which a node does not settle before the next clock edge fails the sweep. ``doc/sweep.rst`` gives the choice of every central cell and the table of its search, and ``doc/sweep/CELL.csv`` the brute force.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The SPAN architecture had two design reviews, one before the first cells were drawn and one after. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
+The SPAN architecture had three design reviews, one before the first cells were drawn, one after them and one after a clock tree of spx_clkbuf_4 was routed. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The third reported findings 21 to 28. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
 
 First review
 ------------
@@ -44,7 +44,7 @@ First review
      - The ΔW sign fault could not fail LVS, because the CDL took its widths from the grid code.
      - medium
      - ``span/cdl.py`` computes each width from the template netlist and ``cells/deltaw.toml`` alone. The layout takes its finger widths from ``grid.finger_width``.
-     - ``tests/test_cells.py`` moves ΔW by ±0.10 um and checks that the gates in the GDS and the widths in the CDL move the same way. The planted fault ``tests/faults/deltaw_sign_flipped.patch`` negates ΔW in ``grid.finger_width`` and is caught by LVS on the range variant of spx_clkbuf_4 at ΔW = -0.10 um (``make range-faults`` in CI).
+     - ``tests/test_cells.py`` moves ΔW by ±0.10 um and checks that the gates in the GDS and the widths in the CDL move the same way. The planted fault ``tests/faults/deltaw_sign_flipped.patch`` negates ΔW in ``grid.finger_width`` and is caught by LVS on the range variant of spx_buf_2 at ΔW = -0.10 um (``make range-faults`` in CI).
    * - 7
      - One added site did not clear the side strips near the ends of the ΔW range.
      - medium
@@ -117,7 +117,7 @@ Second review
      - A flip of the chosen shift may be invisible where the chosen shift is near zero.
      - medium
      - The geometry flip is judged on a range variant at -0.10 um, the everywhere flip on the drift check at -0.24 um.
-     - The geometry flip is planted (``deltaw_sign_flipped``) and caught by LVS on spx_clkbuf_4 at -0.10 um (``make range-faults``). The everywhere flip (``tests/faults/deltaw_sign_everywhere.patch``, negating ΔW in ``span.deltaw.load``) is a command fault of ``signoff/spx.toml`` whose command is ``make check-drift``; the flipped reader builds spx_inv_1 at +0.24 um, whose mismatch differs from the report's -0.24 um figures by 11.6 to 87.2 ps in a trial run of the fault.
+     - The geometry flip is planted (``deltaw_sign_flipped``) and caught by LVS on spx_buf_2 at -0.10 um (``make range-faults``). The everywhere flip (``tests/faults/deltaw_sign_everywhere.patch``, negating ΔW in ``span.deltaw.load``) is a command fault of ``signoff/spx.toml`` whose command is ``make check-drift``; the flipped reader builds spx_inv_1 at +0.24 um, whose mismatch differs from the report's -0.24 um figures by 11.6 to 87.2 ps in a trial run of the fault.
    * - 19
      - The CI budget priced every cell as spx_inv_1.
      - medium
@@ -128,6 +128,61 @@ Second review
      - medium
      - Every cell is scored over half, one and twice the standard load at both corners.
      - As finding 12: every cell is scored over half, one and twice the standard load at both corners (``tests/test_balance.py::test_findings_12_and_20_worse_load_scores``). spx_inv_1 is chosen at +0.02 um, where its worst mismatch is 5.69 ps (slow corner, half load), against 6.25 ps at ΔW = 0.
+
+Third review
+------------
+
+The third design review followed a routed design from outside the project whose clock tree was built from spx_clkbuf_4 and whose root saw a sharper edge than the cell's own bench gives. It reported findings 21 to 28. Findings 21 and 23 concern the tiers of CI and the distortion of a routed tree, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - A DRC fault in a cell that is not central would fail the routed block, and with it the first CI tier that judges the central cells.
+     - medium
+     - Open. The first tier routes a counter of the four central cells alone, and the counter of every cell is judged after it.
+     - Nothing yet. The counter holds one instance of every built cell, and every built cell is central, so the tiers do not differ yet.
+   * - 22
+     - The 24-point score of a clock buffer makes a CI brute force of spx_clkbuf_4 overrun the budget.
+     - high
+     - CI brute-forces spx_inv_1 and spx_buf_2 (``BRUTE_CELLS``), and spx_clkbuf_4 is brute-forced by ``make sweep``, whose report the digest check holds to the current inputs. The twelve transients of a corner run in one ngspice process.
+     - CLOCK_POINT_COST. README, Continuous integration, gives the stage times of a two-core run.
+   * - 23
+     - The routed block's figure included the chain ahead of the clock-tree root and came from Liberty alone.
+     - medium
+     - Open (``library:study:tree_distortion``).
+     - Nothing yet.
+   * - 24
+     - The ΔW sweep could ship a clock buffer wider than its kit buffer, or re-tune the threshold that the sizing set.
+     - medium
+     - The sweep of a clock buffer scores the same 24 points as the sizing study and excludes every step at which the cell is wider than its kit buffer, with the reason in its row. The sizing report gives the 24 figures at the shipped step beside those at ΔW = 0.
+     - ``tests/test_sweep.py::test_clock_buffer_wider_than_its_kit_buffer_is_excluded`` and ``test_clock_buffer_reads_every_input_edge``. SHIPPED_STEP
+   * - 25
+     - ``span size`` had no bounded cost.
+     - medium
+     - The study evaluates a 4 by 4 by 4 grid and at most 60 candidates of refinement, 124 in all, and its digest covers the generator sources, the rule table, the library file, the bench generator, the study's own module and the cell's symbolic source.
+     - ``tests/test_sizing.py::test_candidate_limit`` (124 taken, the 125th refused with a message) and ``test_search_stops_at_its_budget``. ``make check-sweep`` in CI runs ``span size-digest``, and ``test_digest_follows_the_source_and_fails_when_stale`` checks the message. The committed study evaluated 91 candidates in 385 s on eight cores (``doc/sizing.rst``).
+   * - 26
+     - The balance bench measured edges that had not settled, so the mismatch depended on the period.
+     - high
+     - The balance and slew benches run at 2 ns, and every point measures when its driven input and output come within 1% of each rail before the next clock edge. A node that has not settled fails the measurement, and the run with it. The chain bench stays at 1 GHz. ``make sweep`` was run again.
+     - ``tests/test_benches.py::test_settle_limit_on_an_rc_node`` passes a 100 ps RC node at a 480 ps half period and fails it at 460 ps. ``test_unsettled_output_fails_the_settle_measurement`` fails spx_inv_1 at a 300 ps period, and ``tests/test_sweep.py::test_unsettled_node_fails_the_point`` fails a sweep point whose node has not settled. The balance and slew benches pass in ``signoff run signoff/spx.toml``.
+   * - 27
+     - spx_clkbuf_4 was balanced at the cost of speed, 11% slower than sg13g2_buf_4 at the typical corner.
+     - high
+     - A sizing candidate whose mean of tpLH and tpHL at the standard load lies more than 5% above the kit buffer's at either corner is recorded as too slow and never chosen. The report gives delay, input capacitance and energy beside the kit buffer's.
+     - ``tests/test_sizing.py::test_speed_limit_at_each_corner`` (5.0% passes, 5.1% fails at each corner) and ``test_refused_and_slow_candidates_never_win``. The sized cell is 114.5 ps and 185.2 ps against 114.7 ps and 184.8 ps for sg13g2_buf_4, with 4.10 against 4.13 fF of input capacitance (``doc/sizing.rst``).
+   * - 28
+     - A 2 ps limit over input edges lies below what two stages reach.
+     - medium
+     - The locked row holds the slew mismatch within 5 ps at each corner, and 2 ps stands as a stretch goal.
+     - SLEW_ROW
 
 Cases found while building
 --------------------------
