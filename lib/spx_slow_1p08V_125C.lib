@@ -163,21 +163,21 @@ library (spx_slow_1p08V_125C) {
     area : 14.5152;
     cell_footprint : "clkbuf";
     is_clock_cell : true;
-    cell_leakage_power : 1605.01;
+    cell_leakage_power : 1677.64;
     leakage_power () {
-      value : 2119.9;
+      value : 2152.7;
       when : "!A";
     }
     leakage_power () {
-      value : 1090.13;
+      value : 1202.59;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00395592;
-      rise_capacitance : 0.00395853;
-      fall_capacitance : 0.00395331;
+      capacitance : 0.0045059;
+      rise_capacitance : 0.00450879;
+      fall_capacitance : 0.00450301;
     }
     pin (X) {
       direction : "output";
@@ -192,52 +192,52 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0836741, 0.190027, 0.254382, 0.360405, 0.537673, 0.832962, 1.32501", \
-            "0.119655, 0.225802, 0.290221, 0.396299, 0.573608, 0.868921, 1.36099", \
-            "0.155735, 0.26175, 0.326196, 0.432314, 0.609667, 0.90501, 1.39709", \
-            "0.214709, 0.324976, 0.389117, 0.495115, 0.672424, 0.967723, 1.4598", \
-            "0.299364, 0.421066, 0.484835, 0.590202, 0.766856, 1.0618, 1.55366", \
-            "0.417064, 0.560218, 0.623696, 0.728233, 0.9042, 1.19821, 1.68915", \
-            "0.580066, 0.757859, 0.824066, 0.927704, 1.10212, 1.39499, 1.88494" \
+            "0.0756344, 0.179872, 0.244156, 0.350132, 0.527372, 0.822642, 1.31468", \
+            "0.111514, 0.21552, 0.279882, 0.385927, 0.563211, 0.858507, 1.35056", \
+            "0.146578, 0.250648, 0.315032, 0.421123, 0.598441, 0.89377, 1.38585", \
+            "0.201061, 0.309652, 0.373743, 0.479641, 0.656896, 0.952188, 1.44425", \
+            "0.278306, 0.397627, 0.461339, 0.566847, 0.743485, 1.03841, 1.53025", \
+            "0.384708, 0.524298, 0.587618, 0.692244, 0.868383, 1.1626, 1.6536", \
+            "0.530983, 0.704318, 0.769709, 0.873429, 1.04826, 1.34147, 1.83174" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0246166, 0.15327, 0.24442, 0.395761, 0.649374, 1.07214, 1.77681", \
-            "0.0248339, 0.153281, 0.244428, 0.395769, 0.649379, 1.07214, 1.77681", \
-            "0.0268381, 0.153384, 0.244469, 0.395766, 0.649388, 1.07215, 1.77681", \
-            "0.0371154, 0.154398, 0.244674, 0.395788, 0.649385, 1.07216, 1.77682", \
-            "0.0539089, 0.160622, 0.247725, 0.39705, 0.649785, 1.07215, 1.77681", \
-            "0.0801548, 0.176284, 0.257001, 0.401994, 0.652594, 1.07365, 1.77724", \
-            "0.120366, 0.212485, 0.281039, 0.415392, 0.659894, 1.07852, 1.78015" \
+            "0.0218434, 0.151846, 0.243182, 0.394588, 0.648224, 1.07101, 1.77568", \
+            "0.0220498, 0.151868, 0.24319, 0.394594, 0.648229, 1.07101, 1.77568", \
+            "0.0253846, 0.151923, 0.243205, 0.394616, 0.64824, 1.07102, 1.77568", \
+            "0.035218, 0.153121, 0.243518, 0.394647, 0.648255, 1.07102, 1.77568", \
+            "0.0506335, 0.158608, 0.246301, 0.395944, 0.648735, 1.07103, 1.77569", \
+            "0.0753292, 0.172292, 0.25425, 0.400272, 0.651397, 1.07257, 1.77619", \
+            "0.112533, 0.205105, 0.275405, 0.411921, 0.65786, 1.07707, 1.77895" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0849686, 0.193338, 0.256735, 0.360885, 0.534853, 0.824535, 1.30718", \
-            "0.120036, 0.228245, 0.29171, 0.395916, 0.56992, 0.859626, 1.34228", \
-            "0.154319, 0.262529, 0.326049, 0.430305, 0.604352, 0.89409, 1.37677", \
-            "0.207997, 0.320336, 0.383643, 0.48777, 0.66176, 0.951475, 1.43415", \
-            "0.281, 0.403167, 0.466536, 0.570407, 0.743698, 1.03299, 1.51541", \
-            "0.372958, 0.513304, 0.576804, 0.680042, 0.853039, 1.14176, 1.62313", \
-            "0.481059, 0.651328, 0.71735, 0.820197, 0.991868, 1.27944, 1.76026" \
+            "0.0779337, 0.184051, 0.24731, 0.351381, 0.525299, 0.814951, 1.29758", \
+            "0.112804, 0.218772, 0.282114, 0.386246, 0.560205, 0.849883, 1.33252", \
+            "0.14594, 0.252138, 0.31552, 0.419708, 0.593707, 0.883415, 1.36607", \
+            "0.195418, 0.306192, 0.369307, 0.473343, 0.647261, 0.936932, 1.41958", \
+            "0.261926, 0.381921, 0.445141, 0.549095, 0.722362, 1.01161, 1.49401", \
+            "0.344472, 0.481896, 0.54511, 0.648353, 0.821454, 1.11039, 1.59181", \
+            "0.440434, 0.607054, 0.672406, 0.775236, 0.947227, 1.23511, 1.71622" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0251604, 0.145492, 0.229068, 0.368264, 0.601789, 0.991142, 1.64013", \
-            "0.0253387, 0.145524, 0.22908, 0.368271, 0.601791, 0.991144, 1.64013", \
-            "0.0273553, 0.145647, 0.229128, 0.36829, 0.601799, 0.991144, 1.64013", \
-            "0.0371576, 0.147154, 0.229594, 0.368355, 0.601808, 0.991148, 1.64014", \
-            "0.0531037, 0.154387, 0.233936, 0.370382, 0.602548, 0.991166, 1.64014", \
-            "0.0792276, 0.169974, 0.243973, 0.376567, 0.606468, 0.993469, 1.64096", \
-            "0.118884, 0.203468, 0.267482, 0.390775, 0.614743, 0.999344, 1.64486" \
+            "0.0227673, 0.14364, 0.227449, 0.366765, 0.600329, 0.989697, 1.63869", \
+            "0.0230316, 0.143658, 0.227457, 0.36677, 0.600334, 0.989697, 1.63869", \
+            "0.0259599, 0.143758, 0.227478, 0.366787, 0.600342, 0.989706, 1.6387", \
+            "0.0350743, 0.145641, 0.228147, 0.366865, 0.600357, 0.989713, 1.6387", \
+            "0.0504975, 0.152053, 0.232187, 0.369002, 0.60124, 0.989733, 1.6387", \
+            "0.0744949, 0.165997, 0.240947, 0.374435, 0.60495, 0.992117, 1.63964", \
+            "0.111281, 0.196667, 0.262027, 0.387096, 0.612313, 0.997543, 1.64336" \
           );
         }
       }
@@ -247,26 +247,26 @@ library (spx_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.00978236, 0.0110743, 0.0111719, 0.0112302, 0.0112639, 0.0112829, 0.0112913", \
-            "0.00952482, 0.0106747, 0.0108188, 0.0108996, 0.011043, 0.0110509, 0.011134", \
-            "0.0094783, 0.0104483, 0.0106312, 0.0107794, 0.0108477, 0.0109603, 0.011047", \
-            "0.00962739, 0.0103232, 0.0105229, 0.0106796, 0.0108246, 0.0109134, 0.0109635", \
-            "0.0102493, 0.0104638, 0.010648, 0.0108293, 0.0109972, 0.0111195, 0.0111977", \
-            "0.0119185, 0.0111962, 0.0113431, 0.0115007, 0.0116772, 0.0118257, 0.0119403", \
-            "0.0155627, 0.0132362, 0.0132798, 0.0133768, 0.0135197, 0.0136682, 0.0137951" \
+            "0.00971237, 0.0110201, 0.0111025, 0.0111499, 0.0111769, 0.0111913, 0.0111926", \
+            "0.00938256, 0.0105556, 0.0106934, 0.0107598, 0.010946, 0.0109356, 0.0110432", \
+            "0.00924792, 0.0103114, 0.0104884, 0.0106282, 0.0106973, 0.0108011, 0.0108757", \
+            "0.00947969, 0.0102513, 0.0104515, 0.0106016, 0.010747, 0.0108323, 0.0108883", \
+            "0.0101963, 0.0104878, 0.0106766, 0.0108549, 0.0110211, 0.0111399, 0.0112185", \
+            "0.0119934, 0.011452, 0.0116077, 0.011766, 0.0119437, 0.0120896, 0.0121983", \
+            "0.0159909, 0.0140007, 0.0140613, 0.0141704, 0.0143182, 0.0144685, 0.0146034" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0143408, 0.0157364, 0.015831, 0.015889, 0.0159245, 0.0159454, 0.0159574", \
-            "0.0140839, 0.0153645, 0.0155042, 0.0155782, 0.0157241, 0.0157302, 0.0158111", \
-            "0.0139896, 0.01518, 0.0153663, 0.015512, 0.0155549, 0.0156625, 0.0157266", \
-            "0.014204, 0.0150554, 0.0152149, 0.0154244, 0.0155155, 0.0156035, 0.0156613", \
-            "0.014845, 0.0151269, 0.0153169, 0.0155371, 0.0156801, 0.0158014, 0.015884", \
-            "0.0164883, 0.0157935, 0.0159497, 0.016148, 0.0163231, 0.0164736, 0.0165843", \
-            "0.0200512, 0.0177438, 0.0177931, 0.0179278, 0.018082, 0.0182421, 0.0183763" \
+            "0.0149528, 0.0163557, 0.0164376, 0.0164871, 0.016517, 0.016534, 0.0165438", \
+            "0.014624, 0.015925, 0.0160577, 0.0161108, 0.0163241, 0.0163029, 0.0164204", \
+            "0.0146285, 0.0157574, 0.015938, 0.016077, 0.0161192, 0.0162134, 0.0162661", \
+            "0.0147726, 0.0156675, 0.0158203, 0.0160296, 0.0161123, 0.0161978, 0.0162545", \
+            "0.0154504, 0.0158335, 0.0160221, 0.0162423, 0.0163789, 0.0164962, 0.0165763", \
+            "0.0172349, 0.0167197, 0.0168815, 0.0170833, 0.017255, 0.0174025, 0.0175102", \
+            "0.0211367, 0.0191594, 0.0192264, 0.0193746, 0.0195329, 0.0196942, 0.019827" \
           );
         }
       }

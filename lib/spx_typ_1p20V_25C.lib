@@ -163,21 +163,21 @@ library (spx_typ_1p20V_25C) {
     area : 14.5152;
     cell_footprint : "clkbuf";
     is_clock_cell : true;
-    cell_leakage_power : 300.075;
+    cell_leakage_power : 313.426;
     leakage_power () {
-      value : 354.611;
+      value : 363.952;
       when : "!A";
     }
     leakage_power () {
-      value : 245.539;
+      value : 262.901;
       when : "A";
     }
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00410108;
-      rise_capacitance : 0.00410332;
-      fall_capacitance : 0.00409884;
+      capacitance : 0.00467834;
+      rise_capacitance : 0.00468099;
+      fall_capacitance : 0.00467568;
     }
     pin (X) {
       direction : "output";
@@ -192,52 +192,52 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0535544, 0.121442, 0.162503, 0.230131, 0.343192, 0.531517, 0.845327", \
-            "0.0883732, 0.156028, 0.197145, 0.264833, 0.377943, 0.566301, 0.880131", \
-            "0.116984, 0.186467, 0.227464, 0.29511, 0.408206, 0.596564, 0.910396", \
-            "0.158307, 0.233246, 0.274021, 0.341328, 0.454175, 0.642391, 0.956146", \
-            "0.216214, 0.300828, 0.341312, 0.408294, 0.520785, 0.708516, 1.02193", \
-            "0.2963, 0.396937, 0.438033, 0.504278, 0.616053, 0.803299, 1.11623", \
-            "0.408442, 0.532332, 0.578173, 0.64526, 0.756325, 0.942885, 1.25502" \
+            "0.0488969, 0.115498, 0.156513, 0.224112, 0.337153, 0.525466, 0.839269", \
+            "0.0832911, 0.149728, 0.190802, 0.258469, 0.371561, 0.55991, 0.873733", \
+            "0.109836, 0.178319, 0.21928, 0.28688, 0.399959, 0.5883, 0.902122", \
+            "0.147876, 0.221389, 0.262206, 0.329534, 0.442378, 0.630583, 0.944333", \
+            "0.200965, 0.28351, 0.323946, 0.390964, 0.503551, 0.691372, 1.00481", \
+            "0.274164, 0.372171, 0.412937, 0.479327, 0.591271, 0.778689, 1.09179", \
+            "0.376667, 0.497933, 0.542894, 0.60992, 0.721522, 0.908521, 1.22096" \
           );
         }
         rise_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0152831, 0.0986336, 0.157584, 0.255467, 0.419501, 0.692942, 1.14871", \
-            "0.0163703, 0.0986774, 0.157601, 0.255481, 0.419504, 0.692946, 1.14871", \
-            "0.022062, 0.0990756, 0.157698, 0.255509, 0.419519, 0.692957, 1.14872", \
-            "0.0301493, 0.101876, 0.158995, 0.255984, 0.419618, 0.692956, 1.14872", \
-            "0.0431047, 0.108742, 0.162777, 0.258094, 0.420714, 0.693489, 1.14875", \
-            "0.0625044, 0.124362, 0.172531, 0.263085, 0.423536, 0.695337, 1.14993", \
-            "0.0928242, 0.156721, 0.197013, 0.27808, 0.431704, 0.700241, 1.15313" \
+            "0.0136616, 0.0978148, 0.156884, 0.254809, 0.418856, 0.692305, 1.14808", \
+            "0.0152447, 0.09787, 0.156896, 0.254816, 0.418863, 0.692307, 1.14808", \
+            "0.0209549, 0.0983661, 0.156981, 0.254837, 0.418881, 0.692316, 1.14809", \
+            "0.0282506, 0.100809, 0.158221, 0.255396, 0.419011, 0.692331, 1.14808", \
+            "0.0403756, 0.10662, 0.161447, 0.257179, 0.420095, 0.692882, 1.14817", \
+            "0.0582488, 0.120405, 0.169768, 0.261466, 0.422564, 0.694599, 1.14926", \
+            "0.0864935, 0.150584, 0.192063, 0.275045, 0.430237, 0.699372, 1.15233" \
           );
         }
         cell_fall (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0567096, 0.123055, 0.161013, 0.223246, 0.327129, 0.500073, 0.788191", \
-            "0.0899278, 0.156144, 0.194167, 0.256449, 0.360374, 0.533346, 0.821484", \
-            "0.116566, 0.184591, 0.222556, 0.284811, 0.388722, 0.561691, 0.849831", \
-            "0.153263, 0.2264, 0.264455, 0.32657, 0.430194, 0.602921, 0.890958", \
-            "0.200569, 0.282353, 0.32049, 0.382401, 0.485964, 0.658355, 0.945956", \
-            "0.257928, 0.353972, 0.393163, 0.454817, 0.557691, 0.729741, 1.01717", \
-            "0.322826, 0.439928, 0.483555, 0.546866, 0.649657, 0.821178, 1.10779" \
+            "0.052177, 0.116969, 0.154819, 0.216992, 0.320839, 0.493759, 0.781864", \
+            "0.0848271, 0.149595, 0.18751, 0.249745, 0.353636, 0.526585, 0.814709", \
+            "0.109334, 0.176283, 0.214108, 0.2763, 0.380161, 0.553105, 0.841227", \
+            "0.142712, 0.214461, 0.252406, 0.314499, 0.418074, 0.59084, 0.878859", \
+            "0.185168, 0.265234, 0.303172, 0.365066, 0.468693, 0.641159, 0.928765", \
+            "0.23615, 0.330093, 0.368977, 0.43059, 0.533578, 0.70578, 0.99333", \
+            "0.292658, 0.407793, 0.450799, 0.514014, 0.617248, 0.789259, 1.07618" \
           );
         }
         fall_transition (delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0159868, 0.0882915, 0.138403, 0.222066, 0.362586, 0.596929, 0.987556", \
-            "0.0167125, 0.0883557, 0.138437, 0.222079, 0.362591, 0.59693, 0.987559", \
-            "0.0220694, 0.0891222, 0.138677, 0.222142, 0.362612, 0.596935, 0.987559", \
-            "0.0304149, 0.0927505, 0.140759, 0.223077, 0.362857, 0.596943, 0.987561", \
-            "0.0428515, 0.10031, 0.145801, 0.226253, 0.364757, 0.597967, 0.987808", \
-            "0.0623682, 0.115994, 0.156513, 0.232619, 0.368492, 0.6007, 0.98965", \
-            "0.0924707, 0.147082, 0.181472, 0.249457, 0.378825, 0.606807, 0.993846" \
+            "0.0144476, 0.0870314, 0.137324, 0.221096, 0.361654, 0.596011, 0.986646", \
+            "0.0159068, 0.0871243, 0.137357, 0.22111, 0.361662, 0.596013, 0.986647", \
+            "0.0210343, 0.0880192, 0.137631, 0.22116, 0.361671, 0.596024, 0.98665", \
+            "0.0289855, 0.0914052, 0.139752, 0.222211, 0.362038, 0.596042, 0.986656", \
+            "0.0402958, 0.0982297, 0.14407, 0.224963, 0.363825, 0.597117, 0.98696", \
+            "0.0581804, 0.112335, 0.15365, 0.230499, 0.367082, 0.599642, 0.988753", \
+            "0.0861395, 0.141597, 0.176761, 0.24641, 0.377131, 0.605739, 0.992819" \
           );
         }
       }
@@ -247,26 +247,26 @@ library (spx_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0122086, 0.0138548, 0.013995, 0.0140812, 0.0141324, 0.0141618, 0.0141811", \
-            "0.01192, 0.013197, 0.0134263, 0.0135553, 0.0138833, 0.0138857, 0.0140848", \
-            "0.012185, 0.0130224, 0.0132707, 0.0134771, 0.0136523, 0.0137516, 0.0138311", \
-            "0.0130116, 0.0132115, 0.0134422, 0.0136739, 0.0138919, 0.0140417, 0.0141438", \
-            "0.0150593, 0.0140612, 0.014266, 0.0144731, 0.0146927, 0.0148772, 0.0150137", \
-            "0.0195318, 0.0165318, 0.0166009, 0.016733, 0.0169207, 0.0171095, 0.0172787", \
-            "0.028526, 0.0224259, 0.0222515, 0.0222108, 0.0222892, 0.0224226, 0.0225694" \
+            "0.0120672, 0.0137467, 0.013869, 0.013942, 0.0139835, 0.0140069, 0.0140249", \
+            "0.0116814, 0.0130229, 0.0132445, 0.0133607, 0.0137073, 0.0136973, 0.013905", \
+            "0.0119796, 0.012923, 0.0131684, 0.0133694, 0.013542, 0.013636, 0.0137087", \
+            "0.0127764, 0.0132017, 0.0134322, 0.0136598, 0.0138733, 0.014018, 0.0141074", \
+            "0.0150443, 0.0142974, 0.0145131, 0.014722, 0.0149422, 0.0151231, 0.0152545", \
+            "0.0198805, 0.017336, 0.0174295, 0.0175746, 0.0177733, 0.0179609, 0.018119", \
+            "0.0298705, 0.0244555, 0.0243279, 0.0243186, 0.0244183, 0.0245636, 0.0247175" \
           );
         }
         fall_power (energy_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0179606, 0.0197385, 0.0198746, 0.0199595, 0.0200118, 0.0200432, 0.0200621", \
-            "0.0176293, 0.0191603, 0.0193836, 0.0194698, 0.0198798, 0.0198444, 0.020076", \
-            "0.0180144, 0.0190708, 0.0193363, 0.0195497, 0.0196602, 0.0197759, 0.0198365", \
-            "0.0188111, 0.019216, 0.019427, 0.0197255, 0.0198667, 0.0200144, 0.0201142", \
-            "0.0209363, 0.0200495, 0.0202599, 0.0205293, 0.0207293, 0.020909, 0.0210382", \
-            "0.0254737, 0.022502, 0.0225996, 0.0228, 0.0229965, 0.0231955, 0.0233535", \
-            "0.0344887, 0.028369, 0.0282272, 0.0282586, 0.0283729, 0.0285372, 0.0287002" \
+            "0.0187015, 0.0205036, 0.0206243, 0.0206983, 0.0207433, 0.0207701, 0.0207861", \
+            "0.0183883, 0.0198957, 0.0201059, 0.0202312, 0.0204766, 0.0204955, 0.0206272", \
+            "0.0186781, 0.0198551, 0.0201149, 0.0203212, 0.0204238, 0.0205325, 0.0205855", \
+            "0.0195617, 0.0201158, 0.0203231, 0.0206256, 0.020756, 0.0208946, 0.020992", \
+            "0.0218294, 0.0212121, 0.0214254, 0.0216979, 0.0218901, 0.022068, 0.0221936", \
+            "0.0267603, 0.0242395, 0.0243589, 0.024574, 0.0247719, 0.0249709, 0.0251282", \
+            "0.0367815, 0.0313443, 0.0312468, 0.0313121, 0.0314433, 0.0316175, 0.0317847" \
           );
         }
       }

@@ -11,7 +11,7 @@ module spx_clkbuf_4 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.264833, 0.256449);
+    (A => X) = (0.258469, 0.249745);
   endspecify
 endmodule
 `endcelldefine
