@@ -49,7 +49,7 @@ First review
      - One added site did not clear the side strips near the ends of the ΔW range.
      - medium
      - The outer Activ keeps NW.c, NW.d, pSD.c, pSD.d, pSD.i and pSD.j from the strip corner, measured as a Euclidean distance, and the cell width is rounded up to whole sites.
-     - ``tests/test_range.py`` works out the width at every point of the range from the rule values. ``make signoff-range`` passes DRC, LVS and abutment at every point (2.40 um for spx_inv_1 at -0.44 um and 4.80 um for spx_clkbuf_4 at -0.12 um, the low ends of their ranges). The NBL.b that an earlier probe found between spx_inv_4 at +0.82 um and sg13g2_dfrbpq_1 comes from the nBuLay that the kit's deck draws under NWell at least 2.99 um across. The inner NWell edge now stops at 2.28 um, and a shift whose NMOS Activ needs it higher for NW.d is refused with NBL.b named: +0.76 to +0.82 um for spx_inv_1 and spx_inv_4, whose NMOS fingers are 0.74 um (``miss:range_above_well_ceiling``).
+     - ``tests/test_range.py`` works out the width at every point of the range from the rule values. ``make signoff-range`` passes DRC, LVS and abutment at every point (2.40 um for spx_inv_1 at -0.44 um and 4.80 um for spx_clkbuf_4 at -0.20 um, the low ends of their ranges). The NBL.b that an earlier probe found between spx_inv_4 at +0.82 um and sg13g2_dfrbpq_1 comes from the nBuLay that the kit's deck draws under NWell at least 2.99 um across. The inner NWell edge now stops at 2.28 um, and a shift whose NMOS Activ needs it higher for NW.d is refused with NBL.b named: +0.76 to +0.82 um for spx_inv_1 and spx_inv_4, whose NMOS fingers are 0.74 um (``miss:range_above_well_ceiling``).
    * - 8
      - Search and brute force could disagree on a flat ED minimum.
      - medium

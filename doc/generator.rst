@@ -171,6 +171,12 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      -
      - 3.84
      -
+   * - -0.20
+     - range low end
+     -
+     -
+     -
+     - 4.80
    * - -0.13
      - window low edge -10 nm
      - 1.92
@@ -178,11 +184,11 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - 3.36
      -
    * - -0.12
-     - window low edge, range low end
+     - window low edge
      - 1.44
      - 2.88
      - 2.88
-     - 4.80
+     -
    * - -0.11
      - window low edge +10 nm
      - 1.44
@@ -249,12 +255,12 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      -
      -
      - 4.80
-   * - +0.43
+   * - +0.56
      - range high end
      -
      -
      -
-     - 4.80
+     - 5.28
    * - +0.70
      - range high end
      -

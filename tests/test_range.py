@@ -120,8 +120,8 @@ def test_refused_points_lie_above_the_well_ceiling(rule_table, lib):
     for point in points:
         assert (point.refused == "NBL.b") == above_ceiling(rule_table, lib, point.cell, point.shift)
     highest = {point.cell: point.shift for point in points if not point.refused}
-    # the range of spx_clkbuf_4 ends at +0.43 um, where its 0.73 um first-stage PMOS fingers reach the contacted minimum, below the ceiling
-    assert highest == {"spx_inv_1": 750, "spx_inv_4": 750, "spx_buf_2": 700, "spx_clkbuf_4": 430}
+    # the range of spx_clkbuf_4 ends at +0.56 um, where its 0.86 um first-stage PMOS fingers reach the contacted minimum, below the ceiling
+    assert highest == {"spx_inv_1": 750, "spx_inv_4": 750, "spx_buf_2": 700, "spx_clkbuf_4": 560}
 
 
 # widths at each point
