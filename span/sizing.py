@@ -832,7 +832,7 @@ def cell_section(root, path):
              f"{record['distorted']} were above the chain's limit. "
              f"The output finger pair is {record['output_pair_um']:.2f} um, as in {kit}. "
              f"The chosen widths score {chosen['score_ps']:.2f} ps at ΔW = 0.", "",
-             list_table(["", "first stage N/P (um)", "output finger N/P (um)", "width (um)"]
+             list_table(["", "first-stage finger N/P (um)", "output finger N/P (um)", "width (um)"]
                         + [f"{SHORT[corner]} delay (ps)" for corner in corners]
                         + ["typ input (fF)", "typ energy (fJ)"]
                         + [f"{SHORT[corner]} chain (points)" for corner in corners],
@@ -860,6 +860,10 @@ def cell_section(root, path):
         if shipped is not None:
             row += [f"{shipped[corner, key]:+.2f}" for corner in corners]
         rows.append(row + [f"{other[f'mismatch_{SHORT[corner]}_{key}_ps']:+.2f}" for corner in corners])
+    copy = [own[f"mismatch_{SHORT[corner]}_{key}_ps"] for corner, key in FIGURES if key in ("std", "half", "double")]
+    ramps = [own[f"mismatch_{SHORT[corner]}_{key}_ps"] for corner, key in FIGURES if key.startswith("ramp")]
+    lines += [f"At ΔW = 0 the points driven by a copy lie between {min(copy):+.2f} and {max(copy):+.2f} ps and the "
+              f"ramp-driven points between {min(ramps):+.2f} and {max(ramps):+.2f} ps.", ""]
     lines += [f"The 24 signed figures of tpLH − tpHL of the chosen widths, "
               + (f"at ΔW = 0 and at the shipped shift of {shift:+.2f} um from ``doc/sweep/{cell}.csv``, "
                  if shipped is not None else "at ΔW = 0 (the sweep report holds no ramp figures at the shipped shift), ")

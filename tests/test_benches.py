@@ -3,6 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
+from test_characterise import EPSILON_0, oxide
 from span import benches, cdl, symbolic
 
 CELLS = ROOT / "cells"
@@ -175,7 +176,13 @@ def test_slew_bench_measures_twelve_points_of_a_clock_buffer(tmp_path):
     # the driving copy's points are those of the balance bench
     assert points["copy", "std"] == pytest.approx(benches.number(figures, "spx_clkbuf_4_tplh_ps")
                                                   - benches.number(figures, "spx_clkbuf_4_tphl_ps"), abs=0.01)
-    assert 2.0 < benches.number(figures, "spx_clkbuf_4_cin_ff") < 5.0
+    # the input charge against the first stage's oxide capacitance Cox*W*L, as for the inverter's pin
+    template = symbolic.read_template(CELLS / "spx_clkbuf_4.sp")
+    first = {kind: sum(template.params[device.width_var] for device in template.devices
+                       if device.gate == "A" and kind in device.model) for kind in ("nmos", "pmos")}
+    hand = sum(3.9 * EPSILON_0 / oxide(kind) * first[kind] * 0.13 * 1e3 for kind in ("nmos", "pmos"))
+    measured = benches.number(figures, "spx_clkbuf_4_cin_ff")
+    assert 0.6 < measured / hand < 1.2, (measured, hand)
 
 
 def test_unprinted_figure_fails():
