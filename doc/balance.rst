@@ -94,7 +94,7 @@ The output rises in the half period after the clock rises and falls in the other
 Measured figures
 ----------------
 
-The tables come from ``signoff run signoff/spx.toml`` on commit 71859b2, printed by ``python -m span.benches --table build/signoff/spx``. Every cell is at ΔW = 0. Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
+The tables come from the ``signoff run signoff/spx.toml`` of ``make check`` on commit d9e9c7e, printed by ``python -m span.benches --table build/signoff/spx``. Every cell is at its shipped ΔW (``cells/deltaw.toml``). Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
 
 .. list-table::
    :header-rows: 1
@@ -107,61 +107,62 @@ The tables come from ``signoff run signoff/spx.toml`` on commit 71859b2, printed
      - slow 1x
      - slow 2x
    * - spx_inv_1
-     - -3.8
-     - -2.6
-     - 1.8
-     - -6.2
-     - -5.3
-     - 1.5
+     - -3.1
+     - -1.3
+     - 4.7
+     - -5.4
+     - -3.4
+     - 4.0
    * - sg13g2_inv_1
      - -3.8
      - -2.6
      - 1.8
      - -6.2
-     - -5.2
-     - 1.4
+     - -5.3
+     - -0.5
    * - spx_inv_4
-     - -3.6
-     - -2.4
-     - 1.9
-     - -5.9
-     - -4.9
-     - 1.1
+     - -3.0
+     - -1.2
+     - 4.6
+     - -5.1
+     - -3.2
+     - 4.1
    * - sg13g2_inv_4
      - -3.6
      - -2.5
-     - 1.9
+     - 1.8
      - -5.9
      - -5.0
-     - 1.2
+     - -0.3
    * - spx_buf_2
-     - 4.1
-     - 6.4
-     - 12.3
-     - 6.4
-     - 8.9
-     - 17.0
+     - 4.0
+     - 3.7
+     - 3.7
+     - 5.7
+     - 3.9
+     - 1.0
    * - sg13g2_buf_2
      - 3.6
      - 5.8
      - 11.5
      - 5.7
      - 8.1
-     - 16.2
+     - 14.7
    * - spx_clkbuf_4
-     - -0.3
-     - -0.5
-     - 0.6
-     - 0.6
-     - -0.6
-     - -0.6
+     - 1.5
+     - 1.9
+     - 3.8
+     - 2.5
+     - 2.0
+     - 2.3
    * - sg13g2_buf_4
      - 19.8
      - 22.4
      - 28.3
      - 31.7
-     - 34.9
-     - 44.9
+     - 34.8
+     - 41.7
+
 Delays and edge energies at the standard load:
 
 .. list-table::
@@ -177,12 +178,12 @@ Delays and edge energies at the standard load:
      - slow Erise (fJ)
      - slow Efall (fJ)
    * - spx_inv_1
-     - 74.0
-     - 76.6
+     - 74.3
+     - 75.6
      - 16.9
      - 7.9
-     - 119.6
-     - 124.9
+     - 119.9
+     - 123.3
      - 13.5
      - 6.5
    * - sg13g2_inv_1
@@ -195,13 +196,13 @@ Delays and edge energies at the standard load:
      - 13.3
      - 6.5
    * - spx_inv_4
-     - 70.0
-     - 72.4
+     - 70.3
+     - 71.5
      - 63.8
      - 30.1
-     - 112.8
-     - 117.8
-     - 50.8
+     - 113.1
+     - 116.3
+     - 50.9
      - 24.7
    * - sg13g2_inv_4
      - 70.5
@@ -213,14 +214,14 @@ Delays and edge energies at the standard load:
      - 51.6
      - 24.6
    * - spx_buf_2
-     - 109.9
-     - 103.4
-     - 27.5
-     - 27.5
-     - 176.8
-     - 167.9
+     - 110.3
+     - 106.6
+     - 27.3
+     - 27.2
+     - 178.1
+     - 174.2
+     - 22.0
      - 21.8
-     - 22.4
    * - sg13g2_buf_2
      - 114.6
      - 108.8
@@ -228,26 +229,27 @@ Delays and edge energies at the standard load:
      - 28.3
      - 184.7
      - 176.6
-     - 22.5
-     - 23.3
+     - 23.0
+     - 22.8
    * - spx_clkbuf_4
-     - 127.1
-     - 127.6
-     - 50.7
-     - 50.7
-     - 204.9
-     - 205.5
-     - 39.1
-     - 42.5
+     - 109.2
+     - 107.2
+     - 52.0
+     - 52.1
+     - 175.9
+     - 173.9
+     - 41.7
+     - 41.9
    * - sg13g2_buf_4
      - 125.9
      - 103.5
      - 51.3
      - 52.7
      - 202.2
-     - 167.3
-     - 39.2
-     - 44.4
+     - 167.4
+     - 41.2
+     - 42.4
+
 Duty-cycle distortion after four cells in series, in points:
 
 .. list-table::
@@ -257,36 +259,117 @@ Duty-cycle distortion after four cells in series, in points:
      - typ (points)
      - slow (points)
    * - spx_inv_1
-     - 0.21
-     - 0.31
+     - 0.24
+     - 0.37
    * - sg13g2_inv_1
      - 0.20
      - 0.31
    * - spx_inv_4
-     - 0.19
-     - 0.28
+     - 0.23
+     - 0.34
    * - sg13g2_inv_4
      - 0.19
      - 0.29
    * - spx_buf_2
-     - 2.57
-     - 3.58
+     - 1.47
+     - 1.59
    * - sg13g2_buf_2
      - 2.32
      - 3.26
    * - spx_clkbuf_4
-     - 0.18
-     - 0.24
+     - 0.77
+     - 0.82
    * - sg13g2_buf_4
      - 8.97
      - 14.10
 
-spx_inv_1 and spx_inv_4 have the kit's finger widths. Their mismatch agrees with that of sg13g2_inv_1 and sg13g2_inv_4 within 0.1 ps, and their delays within 1 ps. At the slow corner an inverter's mismatch moves from about -6 ps at half the load to about +1.5 ps at twice it, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths and, like sg13g2_buf_2, loses 2.6 and 3.6 points over four stages, above the 2.0 points of its stretch row. spx_clkbuf_4 stays within 0.62 ps of balance at every load and corner, with its rising edge within 3 ps of that of sg13g2_buf_4, and moves the duty cycle by 0.18 and 0.24 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points.
+Slew bench: tpLH − tpHL in ps of the clock buffer and its kit buffer, driven by a copy and by ramps of 20, 80 and 200 ps, at 0.5, 1 and 2 times the standard load, and the largest magnitude of the twelve:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - copy 0.5x
+     - copy 1x
+     - copy 2x
+     - 20 ps 0.5x
+     - 20 ps 1x
+     - 20 ps 2x
+     - 80 ps 0.5x
+     - 80 ps 1x
+     - 80 ps 2x
+     - 200 ps 0.5x
+     - 200 ps 1x
+     - 200 ps 2x
+     - worst
+   * - spx_clkbuf_4
+     - typ
+     - 1.4
+     - 1.9
+     - 3.8
+     - -3.8
+     - -3.3
+     - -1.4
+     - -2.6
+     - -2.2
+     - -0.3
+     - 1.0
+     - 1.2
+     - 2.7
+     - 3.8
+   * - spx_clkbuf_4
+     - slow
+     - 2.5
+     - 2.0
+     - 2.3
+     - -4.1
+     - -4.5
+     - -4.1
+     - -3.4
+     - -3.8
+     - -3.5
+     - -0.4
+     - -0.9
+     - -0.7
+     - 4.5
+   * - sg13g2_buf_4
+     - typ
+     - 19.8
+     - 22.4
+     - 28.3
+     - 9.9
+     - 12.6
+     - 18.6
+     - 11.1
+     - 13.7
+     - 19.5
+     - 19.0
+     - 21.2
+     - 26.6
+     - 28.3
+   * - sg13g2_buf_4
+     - slow
+     - 31.7
+     - 34.8
+     - 41.7
+     - 18.2
+     - 21.4
+     - 28.4
+     - 18.2
+     - 21.3
+     - 28.2
+     - 22.1
+     - 25.1
+     - 31.9
+     - 41.7
+
+spx_inv_1 and spx_inv_4 have the kit's finger widths, moved by +0.03 um. Their worst mismatch is 5.4 and 5.1 ps at the slow corner and half the load, against 6.2 and 5.9 ps for sg13g2_inv_1 and sg13g2_inv_4. At the slow corner the mismatch of spx_inv_1 moves from -5.4 ps at half the load to +4.0 ps at twice it, and that of sg13g2_inv_1 from -6.2 to -0.5 ps, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths, moved by -0.09 um, and loses 1.47 and 1.59 points over four stages, where sg13g2_buf_2 loses 2.32 and 3.26. spx_clkbuf_4 (``doc/sizing.rst``) stays within 3.9 and 4.5 ps of balance over all twelve points of the slew bench at the typical and slow corners, where sg13g2_buf_4 is 28.3 and 41.7 ps off, and moves the duty cycle by 0.77 and 0.82 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points. Its mean delay at the standard load is 108.2 and 174.9 ps, against 114.7 and 184.8 ps for sg13g2_buf_4.
 
 Step and tolerance
 ------------------
 
-``signoff sim signoff/spx.toml balance_fine`` runs the balance bench of spx_inv_1 and spx_clkbuf_4 with a 1 ps maximum step and reltol 1e-4 (``benches/balance_fine.sp``). On commit 71859b2 it moved every delay by less than 0.05 ps and every mismatch by less than 0.04 ps from the figures above, at both corners, and took about three times as long for each cell.
+``signoff sim signoff/spx.toml balance_fine`` runs the balance bench of spx_inv_1 and spx_clkbuf_4 with a 1 ps maximum step and reltol 1e-4 (``benches/balance_fine.sp``). On commit d9e9c7e, at the 2 ns period, it moved every delay and every mismatch by less than 0.07 ps from the figures above, at both corners. On commit 71859b2, at 1 GHz, it took about three times as long for each cell as the coarser deck.
 
 Choice of ΔW
 ------------
