@@ -152,7 +152,7 @@ The third design review followed a routed design from outside the project whose 
      - The 24-point score of a clock buffer makes a CI brute force of spx_clkbuf_4 overrun the budget.
      - high
      - CI brute-forces spx_inv_1 and spx_buf_2 (``BRUTE_CELLS``), and spx_clkbuf_4 is brute-forced by ``make sweep``, whose report the digest check holds to the current inputs. The twelve transients of a corner run in one ngspice process.
-     - CLOCK_POINT_COST. README, Continuous integration, gives the stage times of a two-core run.
+     - In the ``make sweep`` run that wrote commit 6dbd299 on eight cores, a point of spx_clkbuf_4 cost 17.4 s of one core in the search (slew and chain benches at both corners), against 2.3 s for spx_inv_1 and 4.4 s for spx_buf_2. ``Makefile`` (``BRUTE_CELLS``), and README, Continuous integration, for the stage times of a two-core run.
    * - 23
      - The routed block's figure included the chain ahead of the clock-tree root and came from Liberty alone.
      - medium
@@ -162,7 +162,7 @@ The third design review followed a routed design from outside the project whose 
      - The ΔW sweep could ship a clock buffer wider than its kit buffer, or re-tune the threshold that the sizing set.
      - medium
      - The sweep of a clock buffer scores the same 24 points as the sizing study and excludes every step at which the cell is wider than its kit buffer, with the reason in its row. The sizing report gives the 24 figures at the shipped step beside those at ΔW = 0.
-     - ``tests/test_sweep.py::test_clock_buffer_wider_than_its_kit_buffer_is_excluded`` and ``test_clock_buffer_reads_every_input_edge``. SHIPPED_STEP
+     - ``tests/test_sweep.py::test_clock_buffer_wider_than_its_kit_buffer_is_excluded``, ``test_clock_buffer_step_above_the_chain_row_is_excluded`` and ``test_clock_buffer_reads_every_input_edge``. In the ``make sweep`` run that wrote commit 6dbd299, spx_clkbuf_4 was excluded for its width from -0.20 to -0.07 um and from +0.29 to +0.56 um and for its chain from +0.05 to +0.19 um, and the search and the brute force both chose 0.00 um. ``doc/sizing.rst`` gives the 24 figures at that step beside those at ΔW = 0.
    * - 25
      - ``span size`` had no bounded cost.
      - medium
@@ -177,17 +177,17 @@ The third design review followed a routed design from outside the project whose 
      - spx_clkbuf_4 was balanced at the cost of speed, 11% slower than sg13g2_buf_4 at the typical corner.
      - high
      - A sizing candidate whose mean of tpLH and tpHL at the standard load lies more than 5% above the kit buffer's at either corner is recorded as too slow and never chosen. The report gives delay, input capacitance and energy beside the kit buffer's.
-     - ``tests/test_sizing.py::test_speed_limit_at_each_corner`` (5.0% passes, 5.1% fails at each corner) and ``test_refused_and_slow_candidates_never_win``. The sized cell is 114.5 ps and 185.2 ps against 114.7 ps and 184.8 ps for sg13g2_buf_4, with 4.10 against 4.13 fF of input capacitance (``doc/sizing.rst``).
+     - ``tests/test_sizing.py::test_speed_limit_at_each_corner`` (5.0% passes, 5.1% fails at each corner) and ``test_refused_and_slow_candidates_never_win``. The sized cell is 108.2 ps and 174.9 ps at its standard load against 114.7 ps and 184.8 ps for sg13g2_buf_4, with 4.68 against 4.13 fF of input capacitance (``doc/sizing.rst``).
    * - 28
      - A 2 ps limit over input edges lies below what two stages reach.
      - medium
      - The locked row holds the slew mismatch within 5 ps at each corner, and 2 ps stands as a stretch goal.
-     - SLEW_ROW
+     - ``signoff run signoff/spx.toml`` passes ``slew_mismatch_spx_clkbuf_4`` at 3.85 and 4.49 ps (typical and slow corners) in ``make check`` on commit d9e9c7e, and prints the stretch row ``slew_mismatch_spx_clkbuf_4_goal`` as missed. The rows of spx_clkbuf_2 and spx_clkbuf_8 stay pending until those cells are built.
 
 Cases found while building
 --------------------------
 
-The first three cases are findings 14 and 15 in more detail. The others were found while the fixes, the buffers and the range were built.
+The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were found while the fixes, the buffers and the range were built, and cases 9 to 12 while spx_clkbuf_4 was sized over its input edge.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,23 @@ The first three cases are findings 14 and 15 in more detail. The others were fou
      - medium
      - No diffusion cut lies beyond the row's own tracks, which are set by its narrowest finger and which the channel keeps its pads clear of.
      - ``tests/test_buffers.py`` builds spx_buf_2 with pSD.j removed and checks the two channel tracks and the highest cut. ``tests/test_faults.py`` builds every cell with the fault planted.
+   * - 9
+     - With a single first-stage finger, whose PMOS the inner well edge holds to 1.24 um, no candidate of spx_clkbuf_4 lay within 5% of the delay of sg13g2_buf_4 and near balance. In a ``make size`` run with that template, outside the committed results, the fast enough candidates scored 19.3 ps at best.
+     - high
+     - The first stage has two fingers that share their drain column and meet the output stage on a shared rail column, so the cell keeps one diffusion and the kit buffer's 3.84 um.
+     - ``signoff run signoff/spx.toml`` passes drc, lvs, abutment and lef on the sized cell, and ``make signoff-range`` at the ends of its range (-0.20 and +0.56 um) and at its window edges. ``doc/sizing.rst`` gives its delay beside that of sg13g2_buf_4.
+   * - 10
+     - Candidates at the ends of the ranges (a 0.30 um first-stage finger) did not settle within the slew bench's period or gave no duty cycle at the chain's 1 GHz, and the study stopped on them.
+     - medium
+     - Such a candidate is recorded with the failed measurement named, as too slow or above the chain's limit, and is never chosen. A sweep point of a shipped cell that does not settle still fails the sweep.
+     - ``tests/test_sizing.py::test_unsettled_candidate_is_too_slow_and_never_wins`` and ``test_chain_that_does_not_follow_the_clock_is_excluded``, and ``tests/test_sweep.py::test_unsettled_node_fails_the_point``.
+   * - 11
+     - A compass search from the grid's best point moved one width at a time and stopped at 9.17 ps, because the valley of the score runs across the three widths and is about 20 nm wide. A separate grid of 27 candidates around the kit-like ratio found 4.47 ps.
+     - medium
+     - The refinement takes the 24 signed figures as linear in the three widths, with slopes from 20 nm differences, and tries the point of least predicted worst figure within a trust radius that halves on each failure.
+     - ``tests/test_sizing.py::test_search_reaches_the_least_point_on_the_10_nm_step`` on figures that are linear in the widths, and ``test_search_stops_at_its_budget``. The committed study (``doc/sizing.rst``) reached 4.49 ps within the chain's row.
+   * - 12
+     - The widths of least slew mismatch (3.84 ps) left the copy-driven points 3.3 ps above balance at the slow corner, and four cells in series lost 1.32 points at 1 GHz, above the binding 1.0 of ``dcd_spx_clkbuf_4``.
+     - high
+     - The study and the sweep run the chain bench on every clock-buffer candidate and step, and a candidate or step above the binding row at either corner is not chosen. The model search holds its predicted chain distortion within the row.
+     - ``tests/test_sizing.py::test_chain_limit_at_each_corner_and_sign``, ``test_search_keeps_the_chain_within_its_limit``, and ``tests/test_sweep.py::test_clock_buffer_step_above_the_chain_row_is_excluded``. ``dcd_spx_clkbuf_4`` passes at 0.77 and 0.82 points in ``make check`` on commit d9e9c7e.

@@ -27,18 +27,18 @@ The project needs the `signoff` command installed on the machine, which judges D
 
 ## Cells
 
-Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the `signoff run` of the CI run on commit 20d9b8f given under Continuous integration, which runs the kit cells in the same decks.
+Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the `signoff run` of `make check` on commit d9e9c7e, which runs the kit cells in the same decks (`doc/balance.rst`).
 
 | cell | function | ΔW (um) | width (um) | worst mismatch (ps) | chain distortion (points) | kit cell | kit width (um) | kit worst mismatch (ps) | kit chain distortion (points) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| spx_inv_1 | Y = !A | +0.02 | 1.44 | -5.68 | 0.23, 0.35 | sg13g2_inv_1 | 1.44 | -6.20 | 0.20, 0.31 |
-| spx_inv_4 | Y = !A | +0.02 | 2.88 | -5.38 | 0.21, 0.32 | sg13g2_inv_4 | 2.88 | -5.93 | 0.19, 0.29 |
-| spx_buf_2 | X = A | -0.09 | 2.88 | +5.71 | 1.47, 1.59 | sg13g2_buf_2 | 2.40 | +16.24 | 2.32, 3.26 |
-| spx_clkbuf_4 | X = A | 0.00 | 3.84 | +0.62 | 0.18, 0.24 | sg13g2_buf_4 | 3.84 | +44.88 | 8.97, 14.10 |
+| spx_inv_1 | Y = !A | +0.03 | 1.44 | -5.41 | 0.24, 0.37 | sg13g2_inv_1 | 1.44 | -6.20 | 0.20, 0.31 |
+| spx_inv_4 | Y = !A | +0.03 | 2.88 | -5.13 | 0.23, 0.34 | sg13g2_inv_4 | 2.88 | -5.93 | 0.19, 0.29 |
+| spx_buf_2 | X = A | -0.09 | 2.88 | +5.71 | 1.47, 1.59 | sg13g2_buf_2 | 2.40 | +14.68 | 2.32, 3.26 |
+| spx_clkbuf_4 | X = A | 0.00 | 3.84 | +3.82 | 0.77, 0.82 | sg13g2_buf_4 | 3.84 | +41.68 | 8.97, 14.10 |
 
-Every worst mismatch above lies at the slow corner, at half the standard load for the spx cells and the kit inverters and at twice it for the kit buffers. An inverter's mismatch changes with its load, so one shift can only spread it across the loads: spx_inv_1 is 6.25 ps off at ΔW = 0 and 5.69 ps at +0.02 um in the sweep. The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. The buffers keep their two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs spx_buf_2 one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
+The worst mismatch of the inverters and of spx_buf_2 lies at the slow corner and half the standard load, that of spx_clkbuf_4 at the typical corner and twice the load, and that of the kit buffers at the slow corner and twice the load. An inverter's mismatch changes with its load, so one shift can only spread it across the loads: spx_inv_1 is 6.25 ps off at ΔW = 0 and 5.42 ps at +0.03 um in the sweep. The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. spx_buf_2 keeps its two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs it one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
 
-spx_clkbuf_4 is sized for balance over half to twice its standard load, because one shift moves both stages of a buffer and can null its mismatch at one load only, and the sweep leaves it at ΔW = 0. `doc/balance.rst` gives delays and edge energies of every cell beside the nearest kit cell from an earlier `signoff run` at ΔW = 0.
+A clock buffer is balanced over its input edge as well as its load. The slew bench drives it by a copy of itself and by ideal ramps of 20, 80 and 200 ps, into half, one and twice its standard load, and the locked specification holds the largest of the twelve mismatches within 5 ps at each corner. spx_clkbuf_4 reaches 3.85 and 4.49 ps at the typical and slow corners, where sg13g2_buf_4 reaches 28.3 and 41.7 ps, in the same run. Its stages were sized by `make size` (`doc/sizing.rst`): a two-finger first stage of 0.50 um NMOS and 0.86 um PMOS fingers, which shares a rail column with the output stage, and output fingers of 0.68 um and 1.18 um with the total gate width of sg13g2_buf_4. It is 108.2 and 174.9 ps at its standard load, against 114.7 and 184.8 ps for sg13g2_buf_4, with 4.68 against 4.13 fF of input capacitance at the typical corner. The study refuses a candidate more than 5% slower than the kit buffer, or whose four-stage chain breaks its 1.0 point row. A first study without the chain's row (commit 8a26ab0) chose widths that scored 3.84 ps, but the `signoff run` of `make check` on commit 7733a45 found that four of them in series lost 1.32 points at the slow corner, because their copy-driven points sat 3.3 ps above balance. The sweep leaves spx_clkbuf_4 at ΔW = 0, and excludes every step at which it would be wider than its kit buffer or break the chain's row. Its Liberty marks it `is_clock_cell : true` with a footprint of its own (`clkbuf`), and the counter's clock-tree step builds its tree from it.
 
 ## Characterisation
 
