@@ -617,28 +617,6 @@ def encode(result):
     return data
 
 
-def decode(data):
-    result = Result(Candidate(**data["candidate"]), data["width"], data["refused"], data["slow"],
-                    {(corner, key): figure for corner, key, figure in data["mismatch"]},
-                    data["delay"], data["cin"], data["energy"], data["seconds"], data["chain"], data["distorted"])
-    return result
-
-
-def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"{path}: no such file; run make size first")
-    try:
-        data = json.loads(path.read_text())
-        results = [decode(item) for item in data["results"]]
-        chosen = next(result for result in results if result.candidate == Candidate(**data["chosen"]))
-        reference = decode(data["reference"])
-        box = Space(**{name: tuple(value) if isinstance(value, list) else value for name, value in data["space"].items()})
-        return results, chosen, reference, box, data["wall_seconds"], data["cores"]
-    except (ValueError, KeyError, TypeError, StopIteration) as error:
-        raise SizingError(f"{path}: unreadable ({error})") from None
-
-
 # digest
 
 def digest(cell, root="."):
