@@ -71,11 +71,16 @@ def spx_cell(name, cells="cells"):
     return Cell(name, tuple(template.ports), drive_of(name))
 
 
-def kit_cell(name, pdk_root=None):
+def kit_file(kind, pdk_root=None):
+    """The kit's standard-cell SPICE ("spice") or LEF ("lef") file."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    return Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / kind / f"sg13g2_stdcell.{kind}"
+
+
+def kit_cell(name, pdk_root=None):
+    path = kit_file("spice", pdk_root)
     match = re.search(rf"^\.subckt {name} (.*)$", path.read_text(), re.M | re.I)
     if match is None:
         raise BenchError(f"{path} has no subcircuit {name}")
@@ -84,10 +89,7 @@ def kit_cell(name, pdk_root=None):
 
 def kit_width(name, pdk_root=None):
     """Width of a kit cell in um, from the SIZE of its macro in the kit's LEF."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    path = kit_file("lef", pdk_root)
     match = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", path.read_text(), re.M | re.S)
     size = match and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", match.group(1), re.M)
     if not size:

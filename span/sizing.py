@@ -3,7 +3,6 @@ widths and the output stage's P/N split, searched at deltaW = 0 on the
 slew bench's 24 points, and the committed report that it writes."""
 
 import csv
-import hashlib
 import io
 import json
 import math
@@ -113,10 +112,10 @@ def stages(template):
 
 def kit_output_pair(kit, pdk_root=None):
     """Total output gate width of a kit buffer (its devices not driven by A), in nm."""
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise SizingError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    try:
+        path = benches.kit_file("spice", pdk_root)
+    except benches.BenchError as error:
+        raise SizingError(str(error)) from None
     match = re.search(rf"^\.subckt {kit} .*?^\.ends", path.read_text(), re.M | re.S | re.I)
     if match is None:
         raise SizingError(f"{path} has no subcircuit {kit}")
@@ -509,7 +508,7 @@ def evaluate(task):
     if result.slow is None:
         try:
             result.chain = sweep.chain_distortion(cell, netlist, folder, where(result))
-        except sweep.SweepError as error:
+        except sweep.ChainUnmeasured as error:
             result.distorted = f"chain: {error}"
     result.seconds = time.monotonic() - started
     return result
@@ -621,13 +620,7 @@ def encode(result):
 
 def digest(cell, root="."):
     root = Path(root)
-    files = [root / name for name in DIGEST_FILES] + [root / "cells" / f"{cell}.sym"]
-    sha = hashlib.sha256()
-    for path in files:
-        if not path.is_file():
-            raise SizingError(f"{path}: a digest input is missing")
-        sha.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return sha.hexdigest()
+    return sweep.hashed(root, [root / name for name in DIGEST_FILES] + [root / "cells" / f"{cell}.sym"], SizingError)
 
 
 def committed(cell, root="."):

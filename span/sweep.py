@@ -44,6 +44,10 @@ class SweepError(RuntimeError):
     pass
 
 
+class ChainUnmeasured(SweepError):
+    """The chain's duty cycle could not be measured: it does not follow the clock."""
+
+
 # one point
 
 @dataclass(frozen=True)
@@ -114,9 +118,13 @@ def chain_distortion(cell, netlist, folder, label):
     for corner in benches.CORNERS:
         deck = benches.standalone(benches.chain([cell]), [netlist], corner)
         try:
-            found[corner] = benches.signed_distortion(benches.run(deck, Path(folder) / f"chain_{corner}"), cell.name)
+            printed = benches.run(deck, Path(folder) / f"chain_{corner}")
         except (benches.BenchError, subprocess.TimeoutExpired) as error:
             raise SweepError(f"{label}, chain at {corner}: {error}") from None
+        try:
+            found[corner] = benches.signed_distortion(printed, cell.name)
+        except benches.BenchError as error:
+            raise ChainUnmeasured(f"{label}, chain at {corner}: {error}") from None
     return found
 
 
@@ -171,10 +179,7 @@ def evaluate(task):
         try:
             chain = chain_distortion(cell, netlist, folder, task.label)
             refused = too_distorted(task.cell, chain, binding_limit(f"dcd_{task.cell}", root))
-        except SweepError as error:
-            if "duty" not in str(error):
-                raise
-            # a chain whose duty cycle cannot be measured does not follow the clock
+        except ChainUnmeasured as error:
             refused = f"chain: {error}"
         if refused:
             return balance.Point(task.cell, task.shift, um(layout.width), refused, mismatch, ed,
@@ -332,17 +337,22 @@ def load(path):
 
 # digest
 
+def hashed(root, files, error=None):
+    """SHA-256 over each file's path below ROOT and its bytes; a missing file raises ERROR."""
+    sha = hashlib.sha256()
+    for path in files:
+        if not path.is_file():
+            raise (error or SweepError)(f"{path}: a digest input is missing")
+        sha.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return sha.hexdigest()
+
+
 def digest(root="."):
     root = Path(root)
     files = [root / name for name in DIGEST_FILES]
     for pattern in DIGEST_GLOBS:
         files += sorted(root.glob(pattern))
-    sha = hashlib.sha256()
-    for path in files:
-        if not path.is_file():
-            raise SweepError(f"{path}: a digest input is missing")
-        sha.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes() + b"\0")
-    return sha.hexdigest()
+    return hashed(root, files)
 
 
 def committed_digests(root="."):

@@ -256,7 +256,7 @@ def test_report_renders_from_the_committed_record(tmp_path):
 
 def test_chain_that_does_not_follow_the_clock_is_excluded(monkeypatch, tmp_path):
     def failing(*arguments):
-        raise sizing.sweep.SweepError("candidate x, chain at slow_1p08V_125C: spx_clkbuf_4_duty_out = failed")
+        raise sizing.sweep.ChainUnmeasured("candidate x, chain at slow_1p08V_125C: spx_clkbuf_4_duty_out = failed")
     monkeypatch.setattr(sizing.sweep, "chain_distortion", failing)
     monkeypatch.setattr(sizing.sweep, "extract", lambda *arguments: tmp_path / "netlist.spice")
     monkeypatch.setattr(sizing, "simulate", lambda *arguments: {TYPICAL: bench_figures(), SLOW: bench_figures()})
@@ -264,3 +264,14 @@ def test_chain_that_does_not_follow_the_clock_is_excluded(monkeypatch, tmp_path)
     found = sizing.evaluate(sizing.Task("spx_clkbuf_4", BOX.candidate(300, 300, 620), parts, str(tmp_path / "run"), str(ROOT)))
     assert found.distorted.startswith("chain: candidate x, chain at slow_1p08V_125C: spx_clkbuf_4_duty_out = failed")
     assert not found.usable and sizing.judge_chain(found, 1.0) is found
+
+
+def test_chain_run_that_fails_stops_the_study(monkeypatch, tmp_path):
+    def failing(*arguments):
+        raise sizing.sweep.SweepError("candidate x, chain at slow_1p08V_125C: ngspice exited 1")
+    monkeypatch.setattr(sizing.sweep, "chain_distortion", failing)
+    monkeypatch.setattr(sizing.sweep, "extract", lambda *arguments: tmp_path / "netlist.spice")
+    monkeypatch.setattr(sizing, "simulate", lambda *arguments: {TYPICAL: bench_figures(), SLOW: bench_figures()})
+    parts = sizing.stages(symbolic.read_template(ROOT / "cells" / "spx_clkbuf_4.sp"))
+    with pytest.raises(sizing.sweep.SweepError, match="ngspice exited 1"):
+        sizing.evaluate(sizing.Task("spx_clkbuf_4", BOX.candidate(300, 300, 620), parts, str(tmp_path / "run"), str(ROOT)))

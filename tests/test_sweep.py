@@ -217,3 +217,18 @@ def test_clock_buffer_step_above_the_chain_row_is_excluded(typical, slow, refuse
     assert (reason is not None) == refused
     if refused:
         assert reason.startswith("chain: 1.01 points at") and reason.endswith("above the 1 of dcd_spx_clkbuf_4")
+
+
+def test_chain_without_a_duty_figure_is_unmeasured_and_a_failed_run_is_not(monkeypatch, tmp_path):
+    cell = benches.spx_cell("spx_clkbuf_4", ROOT / "cells")
+    monkeypatch.setattr(benches, "run", lambda deck, folder: {"spx_clkbuf_4_duty_in": "0.5",
+                                                              "spx_clkbuf_4_duty_out": "failed"})
+    with pytest.raises(sweep.ChainUnmeasured, match="chain at typ_1p20V_25C: spx_clkbuf_4_duty_out = failed"):
+        sweep.chain_distortion(cell, tmp_path / "netlist.spice", tmp_path, "spx_clkbuf_4 at +0.00 um")
+
+    def crashed(deck, folder):
+        raise benches.BenchError(f"ngspice exited 1 in {folder}")
+    monkeypatch.setattr(benches, "run", crashed)
+    with pytest.raises(sweep.SweepError, match="ngspice exited 1") as caught:
+        sweep.chain_distortion(cell, tmp_path / "netlist.spice", tmp_path, "spx_clkbuf_4 at +0.00 um")
+    assert not isinstance(caught.value, sweep.ChainUnmeasured)
