@@ -167,7 +167,7 @@ The third design review followed a routed design from outside the project whose 
      - ``span size`` had no bounded cost.
      - medium
      - The study evaluates a 4 by 4 by 4 grid and at most 60 candidates of refinement, 124 in all, and its digest covers the generator sources, the rule table, the library file, the bench generator, the study's own module and the cell's symbolic source.
-     - ``tests/test_sizing.py::test_candidate_limit`` (124 taken, the 125th refused with a message) and ``test_search_stops_at_its_budget``. ``make check-sweep`` in CI runs ``span size-digest``, and ``test_digest_follows_the_source_and_fails_when_stale`` checks the message. The committed study evaluated 94 candidates in 1434 s on two cores, on commit 00f826b (``doc/sizing.rst``).
+     - ``tests/test_sizing.py::test_candidate_limit`` (124 taken, the 125th refused with a message) and ``test_search_stops_at_its_budget``. ``make check-sweep`` in CI runs ``span size-digest``, and ``test_digest_follows_the_source_and_fails_when_stale`` checks the message. The committed study evaluated 94 candidates in 1356 s on two cores, recorded on commit 78446c5 (``doc/sizing.rst``).
    * - 26
      - The balance bench measured edges that had not settled, so the mismatch depended on the period.
      - high
