@@ -254,24 +254,26 @@ def test_report_renders_from_the_committed_record(tmp_path):
     assert symbolic.read_template(tmp_path / "cells" / "spx_clkbuf_4.sp").params["wn01"] == 0.77
 
 
-def test_chain_that_does_not_follow_the_clock_is_excluded(monkeypatch, tmp_path):
+def evaluate_with_chain_error(monkeypatch, tmp_path, error):
+    """One candidate evaluated with the extraction and the slew runs stubbed and the chain raising ERROR."""
     def failing(*arguments):
-        raise sizing.sweep.ChainUnmeasured("candidate x, chain at slow_1p08V_125C: spx_clkbuf_4_duty_out = failed")
+        raise error
     monkeypatch.setattr(sizing.sweep, "chain_distortion", failing)
     monkeypatch.setattr(sizing.sweep, "extract", lambda *arguments: tmp_path / "netlist.spice")
     monkeypatch.setattr(sizing, "simulate", lambda *arguments: {TYPICAL: bench_figures(), SLOW: bench_figures()})
     parts = sizing.stages(symbolic.read_template(ROOT / "cells" / "spx_clkbuf_4.sp"))
-    found = sizing.evaluate(sizing.Task("spx_clkbuf_4", BOX.candidate(300, 300, 620), parts, str(tmp_path / "run"), str(ROOT)))
+    return sizing.evaluate(sizing.Task("spx_clkbuf_4", BOX.candidate(300, 300, 620), parts, str(tmp_path / "run"),
+                                      str(ROOT)))
+
+
+def test_chain_that_does_not_follow_the_clock_is_excluded(monkeypatch, tmp_path):
+    found = evaluate_with_chain_error(monkeypatch, tmp_path, sizing.sweep.ChainUnmeasured(
+        "candidate x, chain at slow_1p08V_125C: spx_clkbuf_4_duty_out = failed"))
     assert found.distorted.startswith("chain: candidate x, chain at slow_1p08V_125C: spx_clkbuf_4_duty_out = failed")
     assert not found.usable and sizing.judge_chain(found, 1.0) is found
 
 
 def test_chain_run_that_fails_stops_the_study(monkeypatch, tmp_path):
-    def failing(*arguments):
-        raise sizing.sweep.SweepError("candidate x, chain at slow_1p08V_125C: ngspice exited 1")
-    monkeypatch.setattr(sizing.sweep, "chain_distortion", failing)
-    monkeypatch.setattr(sizing.sweep, "extract", lambda *arguments: tmp_path / "netlist.spice")
-    monkeypatch.setattr(sizing, "simulate", lambda *arguments: {TYPICAL: bench_figures(), SLOW: bench_figures()})
-    parts = sizing.stages(symbolic.read_template(ROOT / "cells" / "spx_clkbuf_4.sp"))
     with pytest.raises(sizing.sweep.SweepError, match="ngspice exited 1"):
-        sizing.evaluate(sizing.Task("spx_clkbuf_4", BOX.candidate(300, 300, 620), parts, str(tmp_path / "run"), str(ROOT)))
+        evaluate_with_chain_error(monkeypatch, tmp_path, sizing.sweep.SweepError(
+            "candidate x, chain at slow_1p08V_125C: ngspice exited 1"))
