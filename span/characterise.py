@@ -4,7 +4,7 @@ Each cell is simulated on the netlist that `signoff extract` wrote
 (build/extracted/CELL.spice), with the kit's device models, at the corners
 of the architecture's Characterisation section. One job is one ngspice
 process in a run folder of its own: the two timing arcs of a cell at a
-corner (output rising, output falling) each sweep the whole 7 by 7 table
+corner (output rising, output falling) each sweep the whole 8 by 8 table
 inside one process, and two more jobs measure the input capacitance and the
 leakage. A job that fails stops the run with the cell, corner and job named;
 no figure is ever taken as zero.
@@ -22,10 +22,14 @@ from pathlib import Path
 
 from . import benches
 
-# the kit's index of input slew (ns) and of load (pF) at drive 1; loads scale with drive
-SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-LOAD_STEPS_PF = (0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+# the kit's index leaves a clock buffer's working range between two points on
+# both axes, so the slews are dense up to 160 ps and the loads run in octaves
+# of the drive's standard load; the kit's largest slew and load of each drive
+# close the index, so max_transition and max_capacitance stay inside it
+SLEWS_NS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1.0, 2.5074)
+LOAD_FACTORS = (0.25, 0.5, 1, 2, 4, 8)
 LEAST_LOAD_PF = 0.001
+KIT_LARGEST_LOAD_PF = 0.3
 
 # slews are measured from 20% to 80% of the swing, delays at 50%
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -53,9 +57,14 @@ class Corner:
 CORNERS = {name: Corner(name, model, vdd, temp) for name, (model, vdd, temp) in benches.CORNERS.items()}
 
 
+def standard_load(drive):
+    return benches.STANDARD_LOAD[drive] * 1e-3
+
+
 def loads(drive):
     """The load index of a cell of this drive strength, in pF."""
-    return (LEAST_LOAD_PF,) + tuple(round(drive * step, 6) for step in LOAD_STEPS_PF)
+    return ((LEAST_LOAD_PF,) + tuple(round(standard_load(drive) * factor, 6) for factor in LOAD_FACTORS)
+            + (round(KIT_LARGEST_LOAD_PF * drive, 6),))
 
 
 def ramp_seconds(slew_ns):
@@ -81,6 +90,12 @@ class Job:
     kind: str
     netlist: Path
     runs: Path
+    # slews and loads of an arc job in place of the cell's own index
+    points: tuple = None
+
+    @property
+    def axes(self):
+        return self.points or (SLEWS_NS, loads(self.cell.drive))
 
     @property
     def label(self):
@@ -124,9 +139,10 @@ def arc_deck(job):
     slew_from, slew_to = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
     lines = header(job) + [f"vin a 0 pwl(0 {fmt(low)} {START:g} {fmt(low)} {START + 1e-12:g} {fmt(high)})",
                            dut(cell), f"cload y 0 {LEAST_LOAD_PF}p", "", ".control"]
-    for i, slew in enumerate(SLEWS_NS):
+    slews, load_index = job.axes
+    for i, slew in enumerate(slews):
         ramp = ramp_seconds(slew)
-        for j, load in enumerate(loads(cell.drive)):
+        for j, load in enumerate(load_index):
             stop = START + ramp + settle_seconds(cell.drive, load)
             # measured a picosecond before the last time point, which may fall short of stop
             end = stop - 1e-12
@@ -151,7 +167,7 @@ def capacitance_deck(job):
     each edge, over the swing, is the pin capacitance of that edge."""
     cell, vdd = job.cell, job.corner.vdd
     ramp = ramp_seconds(CAPACITANCE_SLEW_NS)
-    load = benches.STANDARD_LOAD[cell.drive] * 1e-3
+    load = standard_load(cell.drive)
     hold = ramp + settle_seconds(cell.drive, load)
     fall = START + hold
     stop = fall + hold
@@ -223,15 +239,17 @@ def read_arc(job, log):
     edge in pJ (supply energy less leakage, less the load's CV^2 where the
     output rises), and the raw supply energy beside it."""
     check_errors(log, job.label)
-    cell, vdd, edge = job.cell, job.corner.vdd, job.kind
+    vdd, edge = job.corner.vdd, job.kind
     blocks = re.split(r"^\s*span point (\d+) (\d+)\s*$", log, flags=re.M)
     if "span end" not in blocks[-1]:
         raise CharacteriseError(f"{job.label}: the run ended before the last table point")
-    size = (len(SLEWS_NS), len(loads(cell.drive)))
-    tables = {name: [[None] * size[1] for _ in range(size[0])] for name in ("delay", "slew", "energy", "supply")}
+    slews, load_index = job.axes
+    tables = {name: [[None] * len(load_index) for _ in slews] for name in ("delay", "slew", "energy", "supply")}
     for at in range(1, len(blocks), 3):
         i, j, text = int(blocks[at]), int(blocks[at + 1]), blocks[at + 2]
-        where = f"{job.label} at slew {SLEWS_NS[i]} ns, load {loads(cell.drive)[j]} pF"
+        if i >= len(slews) or j >= len(load_index):
+            raise CharacteriseError(f"{job.label}: point {i} {j} lies outside the table")
+        where = f"{job.label} at slew {slews[i]} ns, load {load_index[j]} pF"
         window = re.search(r"^\s*span window (\S+)\s*$", text, re.M)
         if window is None:
             raise CharacteriseError(f"{where}: no window line")
@@ -241,7 +259,7 @@ def read_arc(job, log):
         if abs(before - start_rail) > SETTLED * vdd or abs(after - end_rail) > SETTLED * vdd:
             raise CharacteriseError(f"{where}: the output went from {before:.4g} V to {after:.4g} V, "
                                     f"which is no {edge} from {start_rail:g} V to {end_rail:g} V")
-        load = loads(cell.drive)[j] * 1e-12
+        load = load_index[j] * 1e-12
         supply = -(need(found, "charge", where) - need(found, "current", where) * float(window.group(1))) * vdd
         stored = load * vdd * vdd if edge == "rise" else 0.0
         tables["delay"][i][j] = need(found, "delay", where) * 1e9
@@ -252,8 +270,8 @@ def read_arc(job, log):
         for i, row in enumerate(table):
             for j, value in enumerate(row):
                 if value is None:
-                    raise CharacteriseError(f"{job.label}: no {name} at slew {SLEWS_NS[i]} ns, "
-                                            f"load {loads(cell.drive)[j]} pF")
+                    raise CharacteriseError(f"{job.label}: no {name} at slew {slews[i]} ns, "
+                                            f"load {load_index[j]} pF")
     return tables
 
 
@@ -347,27 +365,34 @@ def jobs_of(cells, corners, netlists, runs):
             for cell in cells for corner in corners for kind in KINDS]
 
 
-def characterise(cells, corners, netlists, runs, workers, report=print):
-    """Every job through a pool of `workers` processes. Returns
-    {(cell, corner): {kind: figures}}; any failed job raises, naming all
-    that failed."""
-    jobs = jobs_of(cells, corners, netlists, runs)
+def run_jobs(jobs, workers, report=print):
+    """Jobs through a pool of `workers` processes. Returns {job: (figures,
+    seconds, peak MiB)}; any failed job raises, naming all that failed."""
     for job in jobs:
         if not job.netlist.is_file():
             raise CharacteriseError(f"{job.label}: no netlist {job.netlist}; run signoff extract first")
-    results, failures, costs = {}, [], {}
+    results, failures = {}, []
     with ProcessPoolExecutor(max_workers=workers) as pool:
         for job, outcome, error in pool.map(_work, jobs):
             if error is not None:
                 failures.append(error)
                 continue
-            figures, seconds, memory = outcome
-            results.setdefault((job.cell.name, job.corner.name), {})[job.kind] = figures
-            seconds_sum, memory_max = costs.get((job.cell.name, job.corner.name), (0.0, 0.0))
-            costs[job.cell.name, job.corner.name] = (seconds_sum + seconds, max(memory_max, memory))
-            report(f"{job.label}: {seconds:.1f} s")
+            results[job] = outcome
+            report(f"{job.label}: {outcome[1]:.1f} s")
     if failures:
         raise CharacteriseError("\n".join(failures))
+    return results
+
+
+def characterise(cells, corners, netlists, runs, workers, report=print):
+    """Every job of the cells at the corners. Returns {(cell, corner):
+    {kind: figures}}."""
+    results, costs = {}, {}
+    for job, (figures, seconds, memory) in run_jobs(jobs_of(cells, corners, netlists, runs), workers, report).items():
+        key = job.cell.name, job.corner.name
+        results.setdefault(key, {})[job.kind] = figures
+        seconds_sum, memory_max = costs.get(key, (0.0, 0.0))
+        costs[key] = (seconds_sum + seconds, max(memory_max, memory))
     for (cell, corner), (seconds, memory) in costs.items():
         report(f"{cell} {corner}: {seconds:.1f} s of ngspice, peak memory {memory:.0f} MiB")
     return results

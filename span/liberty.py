@@ -1,10 +1,11 @@
 """Liberty views of the characterised cells, and a reader for them.
 
-The writer follows the units, thresholds and 7 by 7 index style of the
-kit's Liberty: ns, pF, pW, energies in pF*V^2 (pJ), delays at 50%, slews
-from 20% to 80%. The reader parses any file in the group/attribute syntax
-that the writer uses, so that the Verilog writer and the tests read the
-committed files and not the writer's memory.
+The writer follows the units and thresholds of the kit's Liberty: ns, pF,
+pW, energies in pF*V^2 (pJ), delays at 50%, slews from 20% to 80%. Each
+drive has an 8 by 8 index of its own (characterise.SLEWS_NS and loads).
+The reader parses any file in the group/attribute syntax that the writer
+uses, so that the Verilog writer and the tests read the committed files
+and not the writer's memory.
 """
 
 import re
@@ -52,13 +53,16 @@ library ({name}) {{
     voltage : {vdd};
   }}
   default_operating_conditions : {name};
-  lu_table_template (delay_7x7) {{
+"""
+
+TEMPLATES = """\
+  lu_table_template ({delay}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
     index_2 ("{loads}");
   }}
-  power_lut_template (energy_7x7) {{
+  power_lut_template ({energy}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{slews}");
@@ -79,6 +83,17 @@ def library_name(corner):
     return f"spx_{corner}"
 
 
+def template_names(drive):
+    size = f"{len(characterise.SLEWS_NS)}x{len(characterise.loads(drive))}"
+    return f"delay_{size}_drive{drive}", f"energy_{size}_drive{drive}"
+
+
+def templates(drive):
+    delay, energy = template_names(drive)
+    return TEMPLATES.format(delay=delay, energy=energy, slews=row(characterise.SLEWS_NS),
+                            loads=row(characterise.loads(drive)))
+
+
 def table(kind, template, values, slews, loads, indent):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{",
@@ -97,6 +112,7 @@ def cell_group(cell, width_um, figures):
     loads = characterise.loads(cell.drive)
     slews = characterise.SLEWS_NS
     rise, fall = figures["rise"], figures["fall"]
+    delay, energy = template_names(cell.drive)
     capacitance, leakage = figures["capacitance"], figures["leakage"]
     function = "!A" if inverting else "A"
     # a clock buffer has a footprint of its own, so that the resizer never swaps it for a data buffer
@@ -126,13 +142,13 @@ def cell_group(cell, width_um, figures):
               '        related_pin : "A";',
               f"        timing_sense : {'negative_unate' if inverting else 'positive_unate'};",
               "        timing_type : combinational;"]
-    lines += table("cell_rise", "delay_7x7", rise["delay"], slews, loads, 8)
-    lines += table("rise_transition", "delay_7x7", rise["slew"], slews, loads, 8)
-    lines += table("cell_fall", "delay_7x7", fall["delay"], slews, loads, 8)
-    lines += table("fall_transition", "delay_7x7", fall["slew"], slews, loads, 8)
+    lines += table("cell_rise", delay, rise["delay"], slews, loads, 8)
+    lines += table("rise_transition", delay, rise["slew"], slews, loads, 8)
+    lines += table("cell_fall", delay, fall["delay"], slews, loads, 8)
+    lines += table("fall_transition", delay, fall["slew"], slews, loads, 8)
     lines += ["      }", "      internal_power () {", '        related_pin : "A";']
-    lines += table("rise_power", "energy_7x7", rise["energy"], slews, loads, 8)
-    lines += table("fall_power", "energy_7x7", fall["energy"], slews, loads, 8)
+    lines += table("rise_power", energy, rise["energy"], slews, loads, 8)
+    lines += table("fall_power", energy, fall["energy"], slews, loads, 8)
     lines += ["      }", "    }", "  }"]
     return lines
 
@@ -142,8 +158,8 @@ def write(corner, cells, widths, results):
     their widths in um and `results` {(cell, corner): {kind: figures}}."""
     info = characterise.CORNERS[corner]
     text = HEADER.format(name=library_name(corner), temp=number(info.temp), vdd=number(info.vdd),
-                         max_slew=number(characterise.SLEWS_NS[-1]),
-                         slews=row(characterise.SLEWS_NS), loads=row(characterise.loads(1)))
+                         max_slew=number(characterise.SLEWS_NS[-1]))
+    text += "".join(templates(drive) for drive in sorted({cell.drive for cell in cells}))
     lines = []
     for cell in cells:
         lines += cell_group(cell, widths[cell.name], results[cell.name, corner])

@@ -129,13 +129,13 @@ def point_block(i, j, before, after, delay=1e-10, slew=8e-11, charge=-1e-13, cur
 def arc_log(edge, vdd=1.2, **figures):
     before, after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     blocks = [point_block(i, j, before, after, **figures)
-              for i in range(len(characterise.SLEWS_NS)) for j in range(7)]
+              for i in range(len(characterise.SLEWS_NS)) for j in range(len(characterise.loads(1)))]
     return "".join(blocks) + "span end\n"
 
 
 def test_arc_log_fills_every_table_entry():
     tables = characterise.read_arc(job("rise"), arc_log("rise"))
-    assert tables["delay"][6][6] == pytest.approx(0.1)
+    assert tables["delay"][7][7] == pytest.approx(0.1)
     assert tables["slew"][0][0] == pytest.approx(0.08)
 
 
@@ -147,9 +147,9 @@ def test_load_energy_is_taken_off_the_rising_edge_only():
     charge = -(load * vdd * vdd + 5e-15) / vdd + leak
     rise = characterise.read_arc(job("rise"), arc_log("rise", charge=charge))
     fall = characterise.read_arc(job("fall"), arc_log("fall", charge=-5e-15 / vdd + leak))
-    assert rise["energy"][0][6] == pytest.approx(0.005, rel=1e-3)
-    assert fall["energy"][0][6] == pytest.approx(0.005, rel=1e-3)
-    assert rise["supply"][0][6] == pytest.approx(load * vdd * vdd * 1e12 + 0.005, rel=1e-5)
+    assert rise["energy"][0][7] == pytest.approx(0.005, rel=1e-3)
+    assert fall["energy"][0][7] == pytest.approx(0.005, rel=1e-3)
+    assert rise["supply"][0][7] == pytest.approx(load * vdd * vdd * 1e12 + 0.005, rel=1e-5)
 
 
 def test_swapped_measurements_fail():
@@ -231,7 +231,7 @@ def test_ngspice_error_fails_with_job_named(tmp_path):
 
 def figures_for(cell):
     loads = characterise.loads(cell.drive)
-    grid = [[(i + 1) * 0.01 + j * 0.001 for j in range(len(loads))] for i in range(7)]
+    grid = [[(i + 1) * 0.01 + j * 0.001 for j in range(len(loads))] for i in range(len(characterise.SLEWS_NS))]
     other = [[value * 2 for value in row] for row in grid]
     arc = {"delay": grid, "slew": other, "energy": grid, "supply": grid}
     return {"rise": arc, "fall": {name: [[value * 3 for value in row] for row in table] for name, table in arc.items()},
@@ -266,6 +266,38 @@ def test_clock_buffers_are_clock_cells_with_a_footprint_of_their_own(corner):
     assert library.one("cell", "spx_clkbuf_4")
 
 
+KIT_LIB = KIT_MODELS.parent.parent.parent / "libs.ref" / "sg13g2_stdcell" / "lib"
+
+
+def kit_limit(corner, cell, attribute):
+    """One attribute of a kit cell's output pin, from the kit's Liberty."""
+    text = (KIT_LIB / f"sg13g2_stdcell_{corner}.lib").read_text()
+    body = re.search(rf'cell \("?{cell}"?\) {{(.*?)\n  cell \(', text, re.S)
+    assert body, cell
+    return max(float(value) for value in re.findall(rf"{attribute} : ([\d.]+);", body.group(1)))
+
+
+@pytest.mark.parametrize("corner", [TYPICAL, SLOW])
+@pytest.mark.parametrize("name", list(benches.CENTRAL))
+def test_each_drive_has_its_own_dense_index(corner, name):
+    """Slews of 10 ps to 1 ns and the kit's largest; loads of 1 fF, a quarter
+    to eight times the standard load and the kit's largest of the drive, so
+    that the kit's max_transition and max_capacitance lie inside."""
+    drive = benches.drive_of(name)
+    standard = benches.STANDARD_LOAD[drive] * 1e-3
+    kit = f"sg13g2_inv_{drive}"
+    tables = liberty.timing_tables(committed(corner), name)
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        slews, loads, _ = tables[kind]
+        assert slews == [0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1.0, 2.5074], kind
+        assert loads[0] == 0.001
+        assert loads[1:7] == pytest.approx([standard * factor for factor in (0.25, 0.5, 1, 2, 4, 8)], abs=1e-6)
+        assert loads[7] == kit_limit(corner, kit, "max_capacitance")
+        assert slews[0] <= kit_limit(corner, kit, "max_transition") <= slews[-1]
+    pin = committed(corner).one("cell", name).one("pin", "Y" if name.startswith("spx_inv") else "X")
+    assert float(pin.attributes["max_capacitance"]) == loads[-1]
+
+
 def test_garbled_liberty_fails():
     with pytest.raises(liberty.LibertyError):
         liberty.parse("library (x) { cell (a) { area : 1; }")
@@ -276,22 +308,25 @@ def test_garbled_liberty_fails():
 # Verilog
 
 SPECIFY = re.compile(r"\(A => (\w+)\) = \(([\d.e+-]+), ([\d.e+-]+)\);")
-STATED = re.compile(r"at input slew index (\d) \(([\d.]+) ns\) and load index (\d) \(([\d.]+) pF\)")
+STATED = re.compile(r"at input slew index (\d) \(([\d.]+) ns\) and load index (\d) \(([\d.]+) pF, the standard load\)")
 
 
 @pytest.mark.parametrize("name", list(benches.CENTRAL))
 def test_specify_delays_are_the_stated_liberty_entries(name):
+    """Each delay is the typical cell_rise or cell_fall entry at the fourth
+    slew (80 ps) and the fourth load, the drive's standard load."""
     text = (ROOT / "verilog" / f"{name}.v").read_text()
     delays, stated = SPECIFY.search(text), STATED.search(text)
     assert delays and stated, text
     slew_index, load_index = int(stated.group(1)) - 1, int(stated.group(3)) - 1
+    assert (slew_index, load_index) == (3, 3)
     tables = liberty.timing_tables(committed(TYPICAL), name)
     slews, loads, rise = tables["cell_rise"]
     _, _, fall = tables["cell_fall"]
-    assert slews[slew_index] == float(stated.group(2))
-    assert loads[load_index] == float(stated.group(4))
-    assert float(delays.group(2)) == rise[slew_index][load_index]
-    assert float(delays.group(3)) == fall[slew_index][load_index]
+    assert slews[3] == float(stated.group(2)) == 0.08
+    assert loads[3] == float(stated.group(4)) == benches.STANDARD_LOAD[benches.drive_of(name)] * 1e-3
+    assert float(delays.group(2)) == rise[3][3]
+    assert float(delays.group(3)) == fall[3][3]
 
 
 @pytest.mark.parametrize("name", list(benches.CENTRAL))
