@@ -35,17 +35,41 @@ library (spx_slow_1p08V_125C) {
     voltage : 1.08;
   }
   default_operating_conditions : spx_slow_1p08V_125C;
-  lu_table_template (delay_7x7) {
+  lu_table_template (delay_8x8_drive1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
   }
-  power_lut_template (energy_7x7) {
+  power_lut_template (energy_8x8_drive1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
+  }
+  lu_table_template (delay_8x8_drive2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
+  }
+  power_lut_template (energy_8x8_drive2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
+  }
+  lu_table_template (delay_8x8_drive4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
+  }
+  power_lut_template (energy_8x8_drive4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
   }
   cell (spx_buf_2) {
     area : 10.8864;
@@ -75,85 +99,91 @@ library (spx_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        cell_rise (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0793929, 0.179708, 0.242447, 0.345879, 0.518863, 0.807046, 1.28728", \
-            "0.115018, 0.215142, 0.27796, 0.381454, 0.55448, 0.842688, 1.32293", \
-            "0.150224, 0.250418, 0.313267, 0.416795, 0.589863, 0.878102, 1.35837", \
-            "0.205582, 0.310263, 0.37285, 0.476241, 0.649236, 0.937477, 1.41773", \
-            "0.284474, 0.399657, 0.462007, 0.565122, 0.737584, 1.02547, 1.50554", \
-            "0.393719, 0.529163, 0.591357, 0.69373, 0.865857, 1.15321, 1.63253", \
-            "0.546194, 0.715481, 0.780262, 0.882149, 1.05322, 1.33974, 1.81854" \
+            "0.0757077, 0.0894604, 0.102849, 0.126995, 0.173191, 0.264431, 0.446311, 1.28359", \
+            "0.080001, 0.0937443, 0.107131, 0.131285, 0.17749, 0.268733, 0.450611, 1.28789", \
+            "0.0888725, 0.102593, 0.115949, 0.140098, 0.186322, 0.277584, 0.459473, 1.29675", \
+            "0.107259, 0.120899, 0.134214, 0.15834, 0.204602, 0.295924, 0.477855, 1.31517", \
+            "0.144153, 0.157818, 0.171094, 0.195165, 0.241419, 0.3328, 0.514798, 1.35218", \
+            "0.226159, 0.243909, 0.259123, 0.284232, 0.330444, 0.421323, 0.603039, 1.44028", \
+            "0.352263, 0.377371, 0.398094, 0.42836, 0.47655, 0.566981, 0.747929, 1.58363", \
+            "0.546194, 0.580696, 0.610492, 0.652972, 0.712323, 0.805642, 0.984996, 1.81854" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        rise_transition (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0228561, 0.148202, 0.237304, 0.385072, 0.632627, 1.04527, 1.73304", \
-            "0.0230693, 0.148227, 0.237312, 0.38508, 0.632631, 1.04527, 1.73304", \
-            "0.0256171, 0.148317, 0.237339, 0.385081, 0.632642, 1.04528, 1.73305", \
-            "0.0353598, 0.149534, 0.237668, 0.385141, 0.63265, 1.04527, 1.73304", \
-            "0.0505374, 0.154932, 0.240481, 0.386455, 0.633164, 1.04529, 1.73305", \
-            "0.0733278, 0.168391, 0.248203, 0.390521, 0.635719, 1.04685, 1.73359", \
-            "0.10753, 0.199853, 0.26875, 0.401859, 0.64181, 1.05108, 1.73628" \
+            "0.0228646, 0.0345991, 0.0493314, 0.0802384, 0.14422, 0.273942, 0.534058, 1.73304", \
+            "0.0228647, 0.0346014, 0.0493339, 0.0802388, 0.14422, 0.273943, 0.534058, 1.73304", \
+            "0.0228808, 0.0346267, 0.0493523, 0.0802486, 0.144219, 0.273943, 0.534058, 1.73304", \
+            "0.023027, 0.03478, 0.0494583, 0.0803032, 0.144235, 0.273949, 0.534062, 1.73304", \
+            "0.024773, 0.0357564, 0.0500982, 0.0805838, 0.144282, 0.273973, 0.534065, 1.73305", \
+            "0.0391645, 0.0487325, 0.0602195, 0.0865507, 0.146724, 0.274539, 0.534097, 1.73305", \
+            "0.0644092, 0.0753354, 0.0859465, 0.107145, 0.158758, 0.279947, 0.536459, 1.7331", \
+            "0.10753, 0.121913, 0.135228, 0.156236, 0.197029, 0.300146, 0.545197, 1.73628" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        cell_fall (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0764679, 0.183703, 0.250047, 0.35932, 0.542011, 0.846325, 1.35341", \
-            "0.111111, 0.218237, 0.284677, 0.394024, 0.576763, 0.881106, 1.38821", \
-            "0.143047, 0.250637, 0.317134, 0.426533, 0.609316, 0.913691, 1.42081", \
-            "0.189788, 0.301623, 0.36788, 0.477146, 0.65986, 0.964213, 1.47132", \
-            "0.251364, 0.371502, 0.437933, 0.54727, 0.729447, 1.03345, 1.54036", \
-            "0.325209, 0.461912, 0.528206, 0.636891, 0.81907, 1.12294, 1.62905", \
-            "0.405339, 0.571045, 0.639207, 0.747519, 0.92881, 1.23183, 1.73783" \
+            "0.0727903, 0.0875831, 0.102082, 0.12798, 0.177024, 0.273493, 0.465606, 1.34972", \
+            "0.0770725, 0.0918524, 0.106355, 0.132264, 0.181316, 0.277786, 0.469897, 1.35401", \
+            "0.0858314, 0.100554, 0.115036, 0.14096, 0.190043, 0.286534, 0.478656, 1.36278", \
+            "0.103691, 0.118292, 0.132735, 0.15868, 0.207836, 0.304403, 0.496574, 1.38074", \
+            "0.137824, 0.152524, 0.166979, 0.192939, 0.242147, 0.338814, 0.531066, 1.4153", \
+            "0.206417, 0.224381, 0.240482, 0.267599, 0.317213, 0.413648, 0.605607, 1.4897", \
+            "0.298759, 0.3231, 0.343509, 0.374441, 0.425618, 0.521927, 0.713642, 1.59643", \
+            "0.405339, 0.438592, 0.467175, 0.508294, 0.567806, 0.666196, 0.856553, 1.73783" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        fall_transition (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.022668, 0.148837, 0.237144, 0.383708, 0.629301, 1.03868, 1.72103", \
-            "0.0229178, 0.148864, 0.237151, 0.38371, 0.629304, 1.03869, 1.72103", \
-            "0.0258914, 0.148975, 0.237174, 0.383715, 0.629314, 1.03869, 1.72103", \
-            "0.034491, 0.150718, 0.237847, 0.383808, 0.629318, 1.03869, 1.72103", \
-            "0.0485412, 0.156283, 0.24136, 0.385798, 0.630193, 1.03872, 1.72103", \
-            "0.0706334, 0.168206, 0.24857, 0.390245, 0.633451, 1.04092, 1.72191", \
-            "0.103941, 0.19557, 0.266812, 0.400908, 0.639625, 1.0456, 1.7252" \
+            "0.02267, 0.035324, 0.0505142, 0.0814705, 0.144893, 0.273476, 0.531511, 1.72103", \
+            "0.0226705, 0.0353289, 0.0505168, 0.0814707, 0.144893, 0.273476, 0.531511, 1.72103", \
+            "0.022691, 0.0353666, 0.050543, 0.0814792, 0.144896, 0.273477, 0.531512, 1.72103", \
+            "0.0227912, 0.0355215, 0.0506364, 0.0815232, 0.14491, 0.273481, 0.531512, 1.72103", \
+            "0.025123, 0.0367767, 0.051485, 0.0818437, 0.145019, 0.273511, 0.531525, 1.72103", \
+            "0.0379925, 0.0484277, 0.0608783, 0.0881191, 0.148192, 0.274528, 0.531575, 1.72103", \
+            "0.0619979, 0.0725882, 0.0835116, 0.106231, 0.159428, 0.280284, 0.534854, 1.72121", \
+            "0.103941, 0.117662, 0.129906, 0.150169, 0.192646, 0.298846, 0.543591, 1.7252" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        rise_power (energy_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.00533906, 0.00596133, 0.00600227, 0.00602608, 0.00603891, 0.00604651, 0.00605028", \
-            "0.00514303, 0.0056975, 0.00576481, 0.00579292, 0.00590324, 0.00589189, 0.00596077", \
-            "0.00504889, 0.00557955, 0.00566796, 0.00574072, 0.00576629, 0.00583145, 0.00588275", \
-            "0.00517083, 0.00555979, 0.00566134, 0.00573213, 0.00580641, 0.00584893, 0.00587331", \
-            "0.00554005, 0.00572729, 0.0058227, 0.00591015, 0.00599411, 0.00605171, 0.0060907", \
-            "0.00647928, 0.00632861, 0.00640975, 0.00648787, 0.00657699, 0.00664977, 0.00670322", \
-            "0.00861846, 0.00787422, 0.00791113, 0.00796763, 0.00804311, 0.00811749, 0.00818183" \
+            "0.00538817, 0.00560112, 0.00576254, 0.00590792, 0.00600494, 0.00605695, 0.00608276, 0.00610214", \
+            "0.00533264, 0.00554406, 0.00570361, 0.00585125, 0.00595147, 0.00600385, 0.00602955, 0.00604005", \
+            "0.00526048, 0.00546585, 0.00561075, 0.00575591, 0.00585814, 0.00592179, 0.00593098, 0.00602436", \
+            "0.00516115, 0.00533621, 0.00546488, 0.00560735, 0.00572787, 0.00578861, 0.0058815, 0.00591027", \
+            "0.00509267, 0.00521414, 0.00531201, 0.00544783, 0.00558406, 0.00568765, 0.00576824, 0.00575668", \
+            "0.0052477, 0.00528412, 0.00535131, 0.00545527, 0.00557639, 0.0057022, 0.00580494, 0.00591236", \
+            "0.00606161, 0.00593572, 0.00592842, 0.0059615, 0.00604642, 0.00616037, 0.00627912, 0.00642736", \
+            "0.00861846, 0.00815074, 0.00798551, 0.00789077, 0.00787492, 0.00792316, 0.00801448, 0.00818183" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        fall_power (energy_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.00827963, 0.00896133, 0.00900108, 0.00902476, 0.00903892, 0.0090473, 0.00905192", \
-            "0.00808797, 0.00871603, 0.00878399, 0.00880806, 0.00893586, 0.00891991, 0.00899954", \
-            "0.00803638, 0.00863329, 0.00872635, 0.00879853, 0.00881618, 0.00886569, 0.00889162", \
-            "0.00811672, 0.00859439, 0.0086698, 0.00878075, 0.00881978, 0.00886396, 0.00889368", \
-            "0.00844801, 0.00871595, 0.00881136, 0.00892732, 0.00899602, 0.00905661, 0.0090983", \
-            "0.00934357, 0.00926729, 0.00935248, 0.00945982, 0.00954805, 0.00962472, 0.00968113", \
-            "0.0114177, 0.0107508, 0.0107923, 0.0108749, 0.010959, 0.0110439, 0.0111136" \
+            "0.00832101, 0.00857465, 0.00875867, 0.00890376, 0.00899716, 0.00904844, 0.00907461, 0.0091", \
+            "0.00827338, 0.00852909, 0.00870829, 0.0088564, 0.00895198, 0.00900336, 0.0090289, 0.00904157", \
+            "0.00821299, 0.00845696, 0.00861839, 0.00876946, 0.00887113, 0.00893181, 0.00894621, 0.00902861", \
+            "0.00811614, 0.00831638, 0.00846267, 0.00861763, 0.00874124, 0.00879909, 0.00890711, 0.00893807", \
+            "0.00810075, 0.00820661, 0.00829262, 0.00845201, 0.00860332, 0.00871339, 0.00880867, 0.00882959", \
+            "0.00815931, 0.00823056, 0.00830381, 0.00843808, 0.00858606, 0.00874325, 0.00884823, 0.00893077", \
+            "0.00894597, 0.00884527, 0.00883803, 0.00889299, 0.00899688, 0.00913972, 0.00927511, 0.00941713", \
+            "0.0114177, 0.0110003, 0.0108383, 0.0107532, 0.0107463, 0.0108196, 0.0109331, 0.0111136" \
           );
         }
       }
@@ -188,85 +218,91 @@ library (spx_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_rise (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0756344, 0.179872, 0.244156, 0.350132, 0.527372, 0.822642, 1.31468", \
-            "0.111514, 0.21552, 0.279882, 0.385927, 0.563211, 0.858507, 1.35056", \
-            "0.146578, 0.250648, 0.315032, 0.421123, 0.598441, 0.89377, 1.38585", \
-            "0.201061, 0.309652, 0.373743, 0.479641, 0.656896, 0.952188, 1.44425", \
-            "0.278306, 0.397627, 0.461339, 0.566847, 0.743485, 1.03841, 1.53025", \
-            "0.384708, 0.524298, 0.587618, 0.692244, 0.868383, 1.1626, 1.6536", \
-            "0.530983, 0.704318, 0.769709, 0.873429, 1.04826, 1.34147, 1.83174" \
+            "0.0718822, 0.0875027, 0.100973, 0.125383, 0.172188, 0.264651, 0.448958, 1.31093", \
+            "0.0762525, 0.0918591, 0.105326, 0.129744, 0.17656, 0.269028, 0.453333, 1.3153", \
+            "0.0852252, 0.100798, 0.114233, 0.138644, 0.185479, 0.277967, 0.462284, 1.32425", \
+            "0.103725, 0.119214, 0.1326, 0.156986, 0.203857, 0.296406, 0.480766, 1.34277", \
+            "0.140569, 0.156088, 0.169421, 0.193748, 0.240598, 0.333204, 0.517633, 1.37972", \
+            "0.221213, 0.241394, 0.256597, 0.281746, 0.328414, 0.420395, 0.60449, 1.46639", \
+            "0.344446, 0.372881, 0.393462, 0.423579, 0.47182, 0.563081, 0.746181, 1.60628", \
+            "0.530983, 0.569029, 0.598534, 0.640804, 0.700008, 0.793472, 0.974431, 1.83174" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0218434, 0.151846, 0.243182, 0.394588, 0.648224, 1.07101, 1.77568", \
-            "0.0220498, 0.151868, 0.24319, 0.394594, 0.648229, 1.07101, 1.77568", \
-            "0.0253846, 0.151923, 0.243205, 0.394616, 0.64824, 1.07102, 1.77568", \
-            "0.035218, 0.153121, 0.243518, 0.394647, 0.648255, 1.07102, 1.77568", \
-            "0.0506335, 0.158608, 0.246301, 0.395944, 0.648735, 1.07103, 1.77569", \
-            "0.0753292, 0.172292, 0.25425, 0.400272, 0.651397, 1.07257, 1.77619", \
-            "0.112533, 0.205105, 0.275405, 0.411921, 0.65786, 1.07707, 1.77895" \
+            "0.0218434, 0.034959, 0.0499344, 0.0813624, 0.146303, 0.277791, 0.541362, 1.77568", \
+            "0.0218444, 0.0349626, 0.0499371, 0.0813626, 0.146303, 0.277791, 0.541362, 1.77568", \
+            "0.0218714, 0.0349809, 0.0499604, 0.0813699, 0.146304, 0.277793, 0.541363, 1.77568", \
+            "0.0219583, 0.0351351, 0.0500776, 0.0814146, 0.14632, 0.2778, 0.541366, 1.77568", \
+            "0.0242607, 0.0362387, 0.0506341, 0.0816745, 0.146353, 0.277799, 0.54137, 1.77568", \
+            "0.0391192, 0.0495215, 0.0611571, 0.0878831, 0.14876, 0.278367, 0.541399, 1.77569", \
+            "0.0658969, 0.0777272, 0.0880682, 0.109317, 0.16135, 0.284028, 0.543857, 1.77572", \
+            "0.112533, 0.127231, 0.140275, 0.160894, 0.201239, 0.30509, 0.553136, 1.77895" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_fall (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0779337, 0.184051, 0.24731, 0.351381, 0.525299, 0.814951, 1.29758", \
-            "0.112804, 0.218772, 0.282114, 0.386246, 0.560205, 0.849883, 1.33252", \
-            "0.14594, 0.252138, 0.31552, 0.419708, 0.593707, 0.883415, 1.36607", \
-            "0.195418, 0.306192, 0.369307, 0.473343, 0.647261, 0.936932, 1.41958", \
-            "0.261926, 0.381921, 0.445141, 0.549095, 0.722362, 1.01161, 1.49401", \
-            "0.344472, 0.481896, 0.54511, 0.648353, 0.821454, 1.11039, 1.59181", \
-            "0.440434, 0.607054, 0.672406, 0.775236, 0.947227, 1.23511, 1.71622" \
+            "0.0742598, 0.0909565, 0.10512, 0.129999, 0.176494, 0.26746, 0.44837, 1.2939", \
+            "0.0785397, 0.0952221, 0.109389, 0.134277, 0.18078, 0.271746, 0.452655, 1.29818", \
+            "0.0873197, 0.103951, 0.118097, 0.142996, 0.189523, 0.280507, 0.461426, 1.30696", \
+            "0.105302, 0.121809, 0.135915, 0.160825, 0.207412, 0.298457, 0.479419, 1.32498", \
+            "0.140353, 0.156864, 0.170954, 0.19587, 0.242513, 0.333655, 0.51469, 1.36033", \
+            "0.213312, 0.233508, 0.249207, 0.275306, 0.322317, 0.413128, 0.593814, 1.43925", \
+            "0.314465, 0.341732, 0.361831, 0.391953, 0.440865, 0.531596, 0.711762, 1.55551", \
+            "0.440434, 0.47672, 0.504676, 0.545009, 0.602773, 0.696083, 0.874666, 1.71622" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0227673, 0.14364, 0.227449, 0.366765, 0.600329, 0.989697, 1.63869", \
-            "0.0230316, 0.143658, 0.227457, 0.36677, 0.600334, 0.989697, 1.63869", \
-            "0.0259599, 0.143758, 0.227478, 0.366787, 0.600342, 0.989706, 1.6387", \
-            "0.0350743, 0.145641, 0.228147, 0.366865, 0.600357, 0.989713, 1.6387", \
-            "0.0504975, 0.152053, 0.232187, 0.369002, 0.60124, 0.989733, 1.6387", \
-            "0.0744949, 0.165997, 0.240947, 0.374435, 0.60495, 0.992117, 1.63964", \
-            "0.111281, 0.196667, 0.262027, 0.387096, 0.612313, 0.997543, 1.64336" \
+            "0.0227621, 0.0360819, 0.0503202, 0.0792346, 0.138566, 0.259272, 0.501918, 1.63869", \
+            "0.0227634, 0.0360851, 0.0503226, 0.0792343, 0.138565, 0.259272, 0.501918, 1.63869", \
+            "0.0227798, 0.0361121, 0.0503455, 0.0792478, 0.138567, 0.259272, 0.501919, 1.63869", \
+            "0.0229216, 0.0362629, 0.0504285, 0.0793029, 0.13858, 0.259275, 0.501919, 1.63869", \
+            "0.024956, 0.0372771, 0.0511186, 0.0796148, 0.138663, 0.25931, 0.501934, 1.63869", \
+            "0.0385199, 0.0497705, 0.0613621, 0.0865063, 0.142101, 0.260385, 0.501986, 1.63869", \
+            "0.0651557, 0.0762539, 0.0861673, 0.106832, 0.155451, 0.267553, 0.505668, 1.6389", \
+            "0.111281, 0.124741, 0.136132, 0.15485, 0.193104, 0.289294, 0.516309, 1.64336" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.00971237, 0.0110201, 0.0111025, 0.0111499, 0.0111769, 0.0111913, 0.0111926", \
-            "0.00938256, 0.0105556, 0.0106934, 0.0107598, 0.010946, 0.0109356, 0.0110432", \
-            "0.00924792, 0.0103114, 0.0104884, 0.0106282, 0.0106973, 0.0108011, 0.0108757", \
-            "0.00947969, 0.0102513, 0.0104515, 0.0106016, 0.010747, 0.0108323, 0.0108883", \
-            "0.0101963, 0.0104878, 0.0106766, 0.0108549, 0.0110211, 0.0111399, 0.0112185", \
-            "0.0119934, 0.011452, 0.0116077, 0.011766, 0.0119437, 0.0120896, 0.0121983", \
-            "0.0159909, 0.0140007, 0.0140613, 0.0141704, 0.0143182, 0.0144685, 0.0146034" \
+            "0.0097879, 0.0102903, 0.0106104, 0.0108858, 0.011083, 0.011189, 0.011241, 0.0112832", \
+            "0.00970241, 0.0101949, 0.01051, 0.0107975, 0.0110006, 0.0111085, 0.0111591, 0.0111835", \
+            "0.00959044, 0.0100427, 0.010335, 0.0106286, 0.0108461, 0.0109747, 0.0110014, 0.011166", \
+            "0.00942749, 0.00981585, 0.0100754, 0.0103642, 0.0106184, 0.0107444, 0.0109137, 0.0109694", \
+            "0.00944576, 0.00957964, 0.00979506, 0.0100583, 0.010326, 0.0105703, 0.0106992, 0.0107095", \
+            "0.00963719, 0.00968601, 0.00982008, 0.0100145, 0.0102556, 0.0105148, 0.0107247, 0.0109408", \
+            "0.0111945, 0.0108042, 0.0107765, 0.010829, 0.010992, 0.0112139, 0.0114524, 0.0117564", \
+            "0.0159909, 0.0146765, 0.0142849, 0.0140572, 0.0140038, 0.0140817, 0.0142611, 0.0146034" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0149528, 0.0163557, 0.0164376, 0.0164871, 0.016517, 0.016534, 0.0165438", \
-            "0.014624, 0.015925, 0.0160577, 0.0161108, 0.0163241, 0.0163029, 0.0164204", \
-            "0.0146285, 0.0157574, 0.015938, 0.016077, 0.0161192, 0.0162134, 0.0162661", \
-            "0.0147726, 0.0156675, 0.0158203, 0.0160296, 0.0161123, 0.0161978, 0.0162545", \
-            "0.0154504, 0.0158335, 0.0160221, 0.0162423, 0.0163789, 0.0164962, 0.0165763", \
-            "0.0172349, 0.0167197, 0.0168815, 0.0170833, 0.017255, 0.0174025, 0.0175102", \
-            "0.0211367, 0.0191594, 0.0192264, 0.0193746, 0.0195329, 0.0196942, 0.019827" \
+            "0.0150243, 0.0156076, 0.0159567, 0.0162217, 0.0164145, 0.0165215, 0.0165765, 0.0166337", \
+            "0.0149425, 0.0155111, 0.0158542, 0.0161405, 0.0163365, 0.0164434, 0.0164968, 0.0165239", \
+            "0.0148434, 0.0153574, 0.0156808, 0.0159858, 0.0161986, 0.0163203, 0.0163612, 0.0164855", \
+            "0.0146757, 0.0151529, 0.0154285, 0.0157009, 0.0159951, 0.0160952, 0.0162769, 0.0163371", \
+            "0.0146783, 0.0148972, 0.0151803, 0.0154753, 0.0157127, 0.0160039, 0.0161036, 0.0161492", \
+            "0.0149194, 0.0149679, 0.0150859, 0.0153428, 0.0156156, 0.0159379, 0.0161434, 0.0163113", \
+            "0.0164478, 0.0160479, 0.0159961, 0.0160838, 0.0162689, 0.0165468, 0.0168066, 0.0170863", \
+            "0.0211367, 0.0198666, 0.0194392, 0.0192068, 0.0191488, 0.0192707, 0.0194799, 0.019827" \
           );
         }
       }
@@ -300,85 +336,91 @@ library (spx_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_rise (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.0272933, 0.128139, 0.197337, 0.311654, 0.502983, 0.821811, 1.35316", \
-            "0.056447, 0.163106, 0.23252, 0.347023, 0.538494, 0.857418, 1.38883", \
-            "0.0740694, 0.198288, 0.267708, 0.382254, 0.573794, 0.892781, 1.42423", \
-            "0.0974704, 0.269304, 0.338828, 0.453336, 0.644876, 0.963943, 1.49545", \
-            "0.126938, 0.383878, 0.477435, 0.596461, 0.787868, 1.10682, 1.6383", \
-            "0.161826, 0.540627, 0.683362, 0.858124, 1.07425, 1.39304, 1.92422", \
-            "0.200096, 0.744001, 0.960066, 1.2275, 1.55743, 1.96049, 2.49747" \
+            "0.0238278, 0.0326501, 0.045728, 0.0714552, 0.122547, 0.224484, 0.428212, 1.34922", \
+            "0.0278813, 0.0367414, 0.0499243, 0.0757834, 0.126985, 0.228993, 0.432762, 1.3538", \
+            "0.036659, 0.0453899, 0.0585813, 0.0845456, 0.135886, 0.238009, 0.441851, 1.36294", \
+            "0.0516165, 0.0630346, 0.0764828, 0.102403, 0.153833, 0.256089, 0.460042, 1.38123", \
+            "0.071296, 0.0890319, 0.109274, 0.138773, 0.190112, 0.292427, 0.496485, 1.41783", \
+            "0.10554, 0.136338, 0.172185, 0.224426, 0.296936, 0.402337, 0.606354, 1.52782", \
+            "0.14932, 0.199338, 0.259442, 0.350075, 0.478105, 0.651048, 0.882299, 1.80328", \
+            "0.200096, 0.277338, 0.372302, 0.5201, 0.737564, 1.04093, 1.44668, 2.49747" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.0189805, 0.161008, 0.259932, 0.423536, 0.697475, 1.15404, 1.91498", \
-            "0.0346403, 0.161029, 0.259936, 0.423535, 0.697465, 1.15403, 1.91498", \
-            "0.0512327, 0.163302, 0.259968, 0.423553, 0.697472, 1.15402, 1.91497", \
-            "0.0774662, 0.186761, 0.269001, 0.423745, 0.697471, 1.15402, 1.91495", \
-            "0.118065, 0.264113, 0.326354, 0.453124, 0.701415, 1.15402, 1.91496", \
-            "0.181628, 0.404984, 0.484223, 0.586965, 0.782662, 1.17609, 1.91495", \
-            "0.286056, 0.624758, 0.746797, 0.894771, 1.08129, 1.38043, 1.99822" \
+            "0.0189823, 0.0308691, 0.0490945, 0.0855521, 0.158472, 0.304321, 0.596016, 1.91498", \
+            "0.0189855, 0.0308665, 0.0490953, 0.0855521, 0.158471, 0.304321, 0.596016, 1.91498", \
+            "0.020655, 0.0311225, 0.049105, 0.0855586, 0.158473, 0.304317, 0.596014, 1.91498", \
+            "0.0305438, 0.0378628, 0.052125, 0.0856855, 0.158489, 0.304319, 0.596007, 1.91498", \
+            "0.0484585, 0.0582222, 0.069821, 0.0955639, 0.159855, 0.304339, 0.596018, 1.91497", \
+            "0.0877168, 0.105344, 0.125244, 0.154253, 0.200459, 0.316837, 0.596041, 1.91496", \
+            "0.156401, 0.18783, 0.224161, 0.276187, 0.347184, 0.445394, 0.654324, 1.91495", \
+            "0.286056, 0.337242, 0.398972, 0.491679, 0.62105, 0.791617, 1.01771, 1.99822" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_fall (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.0242357, 0.103987, 0.158781, 0.249324, 0.400877, 0.653435, 1.07434", \
-            "0.052684, 0.140084, 0.195015, 0.285671, 0.437305, 0.689916, 1.11086", \
-            "0.0700374, 0.176296, 0.231189, 0.321852, 0.473514, 0.726151, 1.14711", \
-            "0.0940104, 0.247414, 0.304342, 0.394838, 0.546424, 0.799036, 1.22", \
-            "0.125277, 0.356643, 0.439909, 0.54205, 0.69316, 0.945504, 1.3663", \
-            "0.164331, 0.509671, 0.637389, 0.793189, 0.98487, 1.23936, 1.65937", \
-            "0.211132, 0.714737, 0.909825, 1.1497, 1.44427, 1.80268, 2.24834" \
+            "0.0205932, 0.0275352, 0.0378473, 0.0581846, 0.0986256, 0.179357, 0.340733, 1.07031", \
+            "0.0248459, 0.0318638, 0.0422746, 0.062711, 0.103225, 0.184002, 0.345403, 1.075", \
+            "0.0338701, 0.0408268, 0.0512845, 0.0718208, 0.112437, 0.193287, 0.354731, 1.08436", \
+            "0.0480055, 0.05817, 0.0697451, 0.0902649, 0.130954, 0.211891, 0.373401, 1.10309", \
+            "0.0673679, 0.0831262, 0.101205, 0.127381, 0.168305, 0.249242, 0.410802, 1.14055", \
+            "0.10253, 0.130313, 0.162501, 0.209166, 0.273743, 0.362244, 0.523519, 1.25315", \
+            "0.150046, 0.196375, 0.251444, 0.333524, 0.448438, 0.602801, 0.80672, 1.53537", \
+            "0.211132, 0.284344, 0.373453, 0.510347, 0.708893, 0.9825, 1.34552, 2.24834" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_transition (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.01409, 0.11958, 0.193055, 0.314571, 0.51804, 0.857154, 1.42234", \
-            "0.0296929, 0.11961, 0.193065, 0.314579, 0.518037, 0.857148, 1.42234", \
-            "0.0451486, 0.12406, 0.193228, 0.314609, 0.518062, 0.857158, 1.42233", \
-            "0.0705209, 0.151783, 0.207312, 0.316703, 0.518073, 0.857178, 1.42234", \
-            "0.110475, 0.229187, 0.272644, 0.355976, 0.529002, 0.857168, 1.42233", \
-            "0.174515, 0.361002, 0.42416, 0.50297, 0.628246, 0.897804, 1.42391", \
-            "0.279771, 0.57216, 0.671569, 0.790342, 0.93721, 1.13536, 1.54914" \
+            "0.0140961, 0.0229178, 0.0364571, 0.063537, 0.117697, 0.226024, 0.442681, 1.42234", \
+            "0.0140955, 0.0229177, 0.036456, 0.0635354, 0.117696, 0.226024, 0.442681, 1.42234", \
+            "0.0163726, 0.0236167, 0.0364635, 0.0635425, 0.117702, 0.226021, 0.44268, 1.42234", \
+            "0.0260008, 0.031229, 0.0407522, 0.0643146, 0.117707, 0.226034, 0.442681, 1.42234", \
+            "0.0425978, 0.0504017, 0.0595663, 0.0763889, 0.120948, 0.22606, 0.442694, 1.42233", \
+            "0.0805308, 0.0950155, 0.11124, 0.134377, 0.167731, 0.245215, 0.443257, 1.42234", \
+            "0.14906, 0.1763, 0.206825, 0.249624, 0.306868, 0.384129, 0.520298, 1.42234", \
+            "0.279771, 0.326738, 0.381668, 0.461444, 0.569074, 0.707748, 0.8875, 1.54914" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_power (energy_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.00315763, 0.00338542, 0.00340196, 0.00341261, 0.00341952, 0.00342302, 0.00342434", \
-            "0.00302309, 0.00325978, 0.00331068, 0.00334628, 0.0033876, 0.00339978, 0.00341288", \
-            "0.00308077, 0.00320603, 0.00326353, 0.0033167, 0.00334531, 0.00337841, 0.00339567", \
-            "0.00321452, 0.00318508, 0.00320352, 0.00326583, 0.00329802, 0.00333666, 0.00336533", \
-            "0.00361731, 0.00329617, 0.00325831, 0.00326959, 0.00328363, 0.00331687, 0.00334836", \
-            "0.00456729, 0.00375488, 0.00360128, 0.0034918, 0.00341134, 0.0033788, 0.00337458", \
-            "0.00668331, 0.00505005, 0.00467087, 0.00432515, 0.00401786, 0.00378223, 0.00362374" \
+            "0.0032348, 0.003303, 0.00334931, 0.003383, 0.00340407, 0.0034161, 0.00342203, 0.0034262", \
+            "0.00314829, 0.00322666, 0.00328968, 0.00334385, 0.00338139, 0.00340407, 0.00341631, 0.00342234", \
+            "0.00308349, 0.00313079, 0.00321643, 0.0032916, 0.00335246, 0.00339221, 0.00341416, 0.00342864", \
+            "0.00303929, 0.00306242, 0.00312253, 0.00320278, 0.00328036, 0.00334175, 0.00338173, 0.00341296", \
+            "0.00305399, 0.00308392, 0.00307117, 0.00314105, 0.00319727, 0.00327392, 0.00333549, 0.0033906", \
+            "0.00329813, 0.00326032, 0.00322225, 0.00318674, 0.0031801, 0.00321582, 0.00327433, 0.00335971", \
+            "0.00415065, 0.00400757, 0.00386242, 0.00369281, 0.00353259, 0.00340667, 0.00334296, 0.00335367", \
+            "0.00668331, 0.00636006, 0.00600858, 0.00555868, 0.00505786, 0.00455357, 0.00410651, 0.00362374" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_power (energy_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "-0.000241532, -4.21807e-05, -2.96162e-05, -2.17419e-05, -1.6979e-05, -1.41472e-05, -1.25077e-05", \
-            "-0.000386227, -0.000141063, -9.74603e-05, -6.66011e-05, -3.94583e-05, -2.79614e-05, -1.6399e-05", \
-            "-0.000364354, -0.000197903, -0.000146719, -0.000106012, -6.67061e-05, -4.79675e-05, -3.08459e-05", \
-            "-0.000200331, -0.000223086, -0.000177104, -0.000138762, -9.10227e-05, -6.13005e-05, -4.22098e-05", \
-            "0.000220821, -0.00011251, -0.000125754, -0.000122789, -9.71054e-05, -7.25777e-05, -5.20929e-05", \
-            "0.00120561, 0.000380511, 0.000233884, 0.000116162, 4.63016e-05, 8.99714e-06, -6.63693e-06", \
-            "0.00336726, 0.00177223, 0.00138376, 0.00101415, 0.000699538, 0.000454696, 0.000283573" \
+            "-0.000165476, -0.000106268, -6.93034e-05, -4.30995e-05, -2.69937e-05, -1.79183e-05, -1.34432e-05, -8.88188e-06", \
+            "-0.000250806, -0.000174118, -0.000119016, -7.43401e-05, -4.48737e-05, -2.76964e-05, -1.87017e-05, -1.33022e-05", \
+            "-0.000314402, -0.000275563, -0.000180107, -0.00011517, -6.56113e-05, -3.42456e-05, -1.70953e-05, -5.78577e-06", \
+            "-0.000390094, -0.000338812, -0.000274313, -0.000197681, -0.000126381, -7.45925e-05, -4.26889e-05, -1.79908e-05", \
+            "-0.000364903, -0.000358577, -0.000320145, -0.000266104, -0.000186677, -0.000116696, -6.84631e-05, -3.18994e-05", \
+            "-0.00011214, -0.000165073, -0.000200179, -0.000217415, -0.00020927, -0.000165026, -0.000109877, -4.66823e-05", \
+            "0.000775448, 0.000627193, 0.00048341, 0.000317661, 0.000153287, 3.03416e-05, -2.91555e-05, -3.54437e-05", \
+            "0.00336726, 0.00306721, 0.00273805, 0.00230175, 0.00178849, 0.00126046, 0.000791905, 0.000283573" \
           );
         }
       }
@@ -412,85 +454,91 @@ library (spx_slow_1p08V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_rise (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0209649, 0.12564, 0.194835, 0.309149, 0.500476, 0.819303, 1.35065", \
-            "0.044503, 0.160643, 0.230042, 0.344534, 0.535999, 0.854917, 1.38632", \
-            "0.0569408, 0.195852, 0.265242, 0.379779, 0.571308, 0.890287, 1.42174", \
-            "0.0729342, 0.266753, 0.336408, 0.45088, 0.642408, 0.961426, 1.49296", \
-            "0.0923358, 0.380146, 0.474615, 0.594042, 0.78543, 1.10436, 1.63582", \
-            "0.114175, 0.535065, 0.679155, 0.854984, 1.07183, 1.39061, 1.92176", \
-            "0.1359, 0.735801, 0.953804, 1.22279, 1.55392, 1.95786, 2.49504" \
+            "0.0173873, 0.0297799, 0.042592, 0.0677252, 0.117603, 0.217105, 0.415962, 1.34671", \
+            "0.0215802, 0.033875, 0.0467865, 0.0720535, 0.122043, 0.221616, 0.420513, 1.35129", \
+            "0.0299382, 0.0425613, 0.0554589, 0.0808215, 0.130948, 0.230634, 0.429604, 1.36044", \
+            "0.0409874, 0.0597107, 0.0734052, 0.098701, 0.148906, 0.248719, 0.447797, 1.37873", \
+            "0.0550661, 0.083982, 0.10504, 0.135101, 0.185225, 0.285075, 0.484251, 1.41533", \
+            "0.0782702, 0.127696, 0.164838, 0.218103, 0.291122, 0.395023, 0.594128, 1.52534", \
+            "0.106484, 0.185295, 0.247183, 0.339202, 0.467968, 0.640766, 0.870123, 1.80082", \
+            "0.1359, 0.255766, 0.352946, 0.502278, 0.720227, 1.02292, 1.42665, 2.49504" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0111382, 0.157905, 0.25683, 0.420433, 0.694372, 1.15094, 1.91188", \
-            "0.0282662, 0.157928, 0.256836, 0.420433, 0.694362, 1.15093, 1.91187", \
-            "0.0421642, 0.160408, 0.256859, 0.420447, 0.694375, 1.15092, 1.91186", \
-            "0.0634635, 0.184519, 0.266296, 0.420669, 0.694388, 1.15093, 1.91186", \
-            "0.096814, 0.26226, 0.324397, 0.450582, 0.698469, 1.15093, 1.91185", \
-            "0.151018, 0.402215, 0.48218, 0.585121, 0.780304, 1.17331, 1.91185", \
-            "0.24373, 0.62032, 0.743601, 0.89244, 1.07957, 1.37826, 1.99557" \
+            "0.0111272, 0.0273324, 0.0451215, 0.0807071, 0.151881, 0.294242, 0.578963, 1.91188", \
+            "0.0111371, 0.0273311, 0.045121, 0.080707, 0.15188, 0.294243, 0.578963, 1.91188", \
+            "0.0151822, 0.0279235, 0.0451266, 0.0807129, 0.151885, 0.294238, 0.578961, 1.91188", \
+            "0.0248406, 0.0356066, 0.0488955, 0.0810445, 0.151886, 0.294244, 0.578954, 1.91187", \
+            "0.0397573, 0.0556661, 0.0674995, 0.0918417, 0.1537, 0.294268, 0.578967, 1.91187", \
+            "0.0718175, 0.100751, 0.121547, 0.150977, 0.196146, 0.308047, 0.578987, 1.91185", \
+            "0.129104, 0.179424, 0.217155, 0.270358, 0.341849, 0.439615, 0.640647, 1.91186", \
+            "0.24373, 0.323292, 0.386823, 0.481026, 0.611311, 0.781937, 1.0066, 1.99557" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_fall (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0191385, 0.101979, 0.156772, 0.247312, 0.398865, 0.651422, 1.07233", \
-            "0.0420353, 0.138096, 0.193024, 0.28367, 0.4353, 0.687907, 1.10885", \
-            "0.0546436, 0.174325, 0.229205, 0.319865, 0.471517, 0.724147, 1.1451", \
-            "0.0717086, 0.245142, 0.302386, 0.392865, 0.544439, 0.797047, 1.21799", \
-            "0.0932413, 0.353307, 0.437366, 0.540107, 0.691196, 0.943527, 1.3643", \
-            "0.119377, 0.504636, 0.633628, 0.790349, 0.982749, 1.23741, 1.6574", \
-            "0.149617, 0.707228, 0.904142, 1.14546, 1.44111, 1.80032, 2.24639" \
+            "0.0154572, 0.025238, 0.0353394, 0.0552045, 0.0946834, 0.173486, 0.331003, 1.0683", \
+            "0.0197641, 0.0295603, 0.039762, 0.0597304, 0.0992839, 0.178131, 0.335673, 1.07299", \
+            "0.0277459, 0.0385514, 0.048778, 0.0688426, 0.108499, 0.187417, 0.345003, 1.08235", \
+            "0.0385223, 0.0551974, 0.0672723, 0.0873031, 0.127024, 0.206028, 0.363675, 1.10108", \
+            "0.0527012, 0.0785962, 0.0973719, 0.124086, 0.164407, 0.243388, 0.401085, 1.13854", \
+            "0.0774811, 0.122521, 0.155817, 0.203539, 0.268518, 0.356439, 0.513827, 1.25115", \
+            "0.109919, 0.183389, 0.240215, 0.323673, 0.439325, 0.593611, 0.796535, 1.53339", \
+            "0.149617, 0.263827, 0.355256, 0.493842, 0.693092, 0.966296, 1.32762, 2.24639" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.00832897, 0.117279, 0.190752, 0.312269, 0.515738, 0.854852, 1.42004", \
-            "0.024678, 0.117308, 0.190767, 0.312275, 0.515736, 0.854846, 1.42004", \
-            "0.0378166, 0.122108, 0.190995, 0.312283, 0.515752, 0.854855, 1.42003", \
-            "0.0589041, 0.150306, 0.205562, 0.314545, 0.51578, 0.854865, 1.42004", \
-            "0.0920736, 0.227769, 0.271464, 0.354266, 0.52693, 0.85487, 1.42004", \
-            "0.146633, 0.358835, 0.422623, 0.501796, 0.626758, 0.895873, 1.42166", \
-            "0.239736, 0.56861, 0.669101, 0.788562, 0.935911, 1.13406, 1.54736" \
+            "0.00826343, 0.0202969, 0.033509, 0.0599397, 0.112804, 0.218541, 0.430017, 1.42004", \
+            "0.00848588, 0.020297, 0.0335082, 0.0599392, 0.112805, 0.218542, 0.430017, 1.42004", \
+            "0.0128647, 0.0213938, 0.0335243, 0.0599461, 0.112811, 0.21854, 0.430016, 1.42004", \
+            "0.0214398, 0.0298478, 0.0385839, 0.0610289, 0.112814, 0.21855, 0.430018, 1.42004", \
+            "0.0354945, 0.0485254, 0.0580259, 0.0739967, 0.116599, 0.218577, 0.430039, 1.42003", \
+            "0.0671356, 0.0913773, 0.108137, 0.131928, 0.165047, 0.239225, 0.430891, 1.42004", \
+            "0.124796, 0.169301, 0.201102, 0.244961, 0.30267, 0.379734, 0.511232, 1.42004", \
+            "0.239736, 0.314323, 0.371167, 0.452539, 0.561192, 0.700044, 0.87885, 1.54736" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0106765, 0.0118811, 0.0119466, 0.0119881, 0.0120138, 0.0120279, 0.0120279", \
-            "0.0104557, 0.0113956, 0.0115944, 0.0117314, 0.0118917, 0.0119393, 0.0119908", \
-            "0.0107626, 0.0111947, 0.0114162, 0.0116214, 0.0117278, 0.0118581, 0.0119283", \
-            "0.0114942, 0.0111263, 0.0111951, 0.0114312, 0.0115508, 0.0116988, 0.0118027", \
-            "0.0133196, 0.0115959, 0.0114337, 0.0114638, 0.0115095, 0.0116315, 0.0117478", \
-            "0.0174624, 0.0134609, 0.0128275, 0.0123735, 0.0120399, 0.0118955, 0.0118613", \
-            "0.0263831, 0.0186831, 0.0171374, 0.0157317, 0.0144852, 0.0135308, 0.0128795" \
+            "0.0109347, 0.0116057, 0.0119313, 0.0118608, 0.0119503, 0.0119993, 0.012025, 0.0120461", \
+            "0.0106489, 0.011253, 0.0115864, 0.0117084, 0.011861, 0.0119524, 0.0120011, 0.0120242", \
+            "0.0105349, 0.0108606, 0.0111508, 0.0114424, 0.0116781, 0.0118599, 0.0119111, 0.012056", \
+            "0.0104247, 0.0107203, 0.0108758, 0.0111074, 0.0114704, 0.0116633, 0.0118814, 0.0119845", \
+            "0.0107122, 0.0107003, 0.0107976, 0.0109511, 0.0111415, 0.0115123, 0.0117031, 0.0119058", \
+            "0.0118881, 0.0115066, 0.0112912, 0.0112014, 0.0111296, 0.0112987, 0.0115096, 0.0117846", \
+            "0.0156645, 0.0146026, 0.0139518, 0.0132755, 0.0125881, 0.0120839, 0.0117923, 0.0117733", \
+            "0.0263831, 0.0242141, 0.0227072, 0.0208636, 0.0187921, 0.0167479, 0.0149165, 0.0128795" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "-0.00211996, -0.000994598, -0.000945353, -0.000914905, -0.000896372, -0.000885371, -0.000879025", \
-            "-0.00241698, -0.00137611, -0.00120575, -0.00108588, -0.000981641, -0.000937684, -0.000893029", \
-            "-0.00218064, -0.00159424, -0.00139577, -0.00123898, -0.00108527, -0.00101459, -0.000948898", \
-            "-0.00138991, -0.00167839, -0.00149734, -0.00135892, -0.00117314, -0.00106118, -0.000989814", \
-            "0.000521889, -0.00120456, -0.00127157, -0.00127675, -0.00118386, -0.00109631, -0.00102257", \
-            "0.00476785, 0.000800855, 0.000192886, -0.000296456, -0.000591009, -0.000754658, -0.000829318", \
-            "0.0137964, 0.00641258, 0.00482671, 0.00332394, 0.00204574, 0.00104928, 0.00034883" \
+            "-0.00182576, -0.00118886, -0.000925593, -0.00100578, -0.000937085, -0.000901003, -0.000883109, -0.0008647", \
+            "-0.00215131, -0.00150976, -0.00121551, -0.00112779, -0.00100838, -0.000939536, -0.000903802, -0.00088219", \
+            "-0.00227569, -0.00192496, -0.0016173, -0.0013479, -0.001151, -0.00100715, -0.00097678, -0.000851524", \
+            "-0.00244381, -0.00217496, -0.00192542, -0.00159659, -0.00133065, -0.00113523, -0.000985306, -0.000899676", \
+            "-0.00224747, -0.00219035, -0.00209802, -0.00187606, -0.00155265, -0.00132878, -0.00111047, -0.000952961", \
+            "-0.000975778, -0.00135576, -0.00150259, -0.00163994, -0.00161406, -0.00148334, -0.00128127, -0.00100615", \
+            "0.00293368, 0.00192404, 0.00131571, 0.000584704, -0.000100699, -0.000640974, -0.000904866, -0.000949107", \
+            "0.0137964, 0.0118604, 0.0104832, 0.00865423, 0.00655288, 0.00438551, 0.00247026, 0.00034883" \
           );
         }
       }

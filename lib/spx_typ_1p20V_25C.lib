@@ -35,17 +35,41 @@ library (spx_typ_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : spx_typ_1p20V_25C;
-  lu_table_template (delay_7x7) {
+  lu_table_template (delay_8x8_drive1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
   }
-  power_lut_template (energy_7x7) {
+  power_lut_template (energy_8x8_drive1) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
+  }
+  lu_table_template (delay_8x8_drive2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
+  }
+  power_lut_template (energy_8x8_drive2) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
+  }
+  lu_table_template (delay_8x8_drive4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
+  }
+  power_lut_template (energy_8x8_drive4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+    index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
   }
   cell (spx_buf_2) {
     area : 10.8864;
@@ -75,85 +99,91 @@ library (spx_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        cell_rise (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0509709, 0.115015, 0.155032, 0.220986, 0.331279, 0.515014, 0.821188", \
-            "0.0853427, 0.149281, 0.189358, 0.255371, 0.365715, 0.549482, 0.855676", \
-            "0.11231, 0.178276, 0.218262, 0.284227, 0.394548, 0.578316, 0.884512", \
-            "0.151346, 0.222127, 0.262008, 0.327768, 0.437876, 0.621525, 0.927652", \
-            "0.205828, 0.285827, 0.325445, 0.390936, 0.500881, 0.684217, 0.990061", \
-            "0.282629, 0.378114, 0.418317, 0.48331, 0.59273, 0.775747, 1.08138", \
-            "0.393326, 0.512472, 0.557088, 0.623157, 0.732542, 0.915337, 1.22043" \
+            "0.0473253, 0.0561061, 0.0646686, 0.0801005, 0.109581, 0.167767, 0.283733, 0.817547", \
+            "0.0515724, 0.0603371, 0.0688892, 0.084322, 0.113813, 0.172008, 0.287978, 0.821792", \
+            "0.060375, 0.0690956, 0.0776211, 0.0930478, 0.122561, 0.180787, 0.296778, 0.830607", \
+            "0.07828, 0.086945, 0.0954291, 0.110827, 0.140358, 0.198628, 0.314665, 0.848533", \
+            "0.10805, 0.11785, 0.12681, 0.142332, 0.171719, 0.22989, 0.345924, 0.879807", \
+            "0.165509, 0.178601, 0.189748, 0.207, 0.236761, 0.294649, 0.410279, 0.943744", \
+            "0.253246, 0.270731, 0.285869, 0.307878, 0.340686, 0.398445, 0.513372, 1.04589", \
+            "0.393326, 0.41561, 0.436293, 0.467036, 0.510223, 0.573804, 0.688939, 1.22043" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        rise_transition (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0143355, 0.0954816, 0.153097, 0.248651, 0.408737, 0.67558, 1.12034", \
-            "0.0158824, 0.0955172, 0.153115, 0.24866, 0.408745, 0.675582, 1.12034", \
-            "0.0207113, 0.0960768, 0.15324, 0.248694, 0.40875, 0.675596, 1.12035", \
-            "0.029109, 0.0984987, 0.154386, 0.249188, 0.408899, 0.675601, 1.12035", \
-            "0.0397955, 0.104164, 0.15762, 0.250962, 0.409965, 0.676169, 1.12045", \
-            "0.0562517, 0.117678, 0.165697, 0.255097, 0.412283, 0.67782, 1.12155", \
-            "0.0820631, 0.146349, 0.187251, 0.268438, 0.419812, 0.682436, 1.12449" \
+            "0.0143375, 0.0219772, 0.0315263, 0.05153, 0.0929064, 0.176788, 0.344995, 1.12034", \
+            "0.0143399, 0.0219868, 0.0315349, 0.0515315, 0.0929068, 0.176789, 0.344995, 1.12034", \
+            "0.0143805, 0.0220333, 0.0315855, 0.0515562, 0.0929124, 0.176791, 0.344996, 1.12034", \
+            "0.014951, 0.0223754, 0.0318092, 0.0516496, 0.0929421, 0.1768, 0.344996, 1.12034", \
+            "0.0203123, 0.0265382, 0.0346598, 0.0530684, 0.0933206, 0.176829, 0.345004, 1.12035", \
+            "0.0315829, 0.0385082, 0.0452609, 0.0609193, 0.0972907, 0.178425, 0.345522, 1.12036", \
+            "0.0499509, 0.0582415, 0.0660152, 0.0795301, 0.109757, 0.18402, 0.347957, 1.12108", \
+            "0.0820631, 0.091707, 0.102072, 0.11808, 0.14467, 0.206153, 0.358363, 1.12449" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        cell_fall (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0508758, 0.115999, 0.155635, 0.220848, 0.329835, 0.511352, 0.813802", \
-            "0.0828387, 0.148067, 0.187783, 0.253065, 0.362097, 0.543647, 0.846119", \
-            "0.105664, 0.17315, 0.212773, 0.278075, 0.387025, 0.568569, 0.871042", \
-            "0.136287, 0.208113, 0.247903, 0.313121, 0.421893, 0.603291, 0.905678", \
-            "0.174036, 0.253624, 0.293334, 0.358379, 0.467307, 0.648532, 0.950538", \
-            "0.216249, 0.309676, 0.35017, 0.414965, 0.523336, 0.704336, 1.00647", \
-            "0.256528, 0.371753, 0.416153, 0.482461, 0.591349, 0.772437, 1.07404" \
+            "0.0473502, 0.0565984, 0.0655335, 0.0812628, 0.110693, 0.16831, 0.282931, 0.810276", \
+            "0.0514571, 0.0606804, 0.0696093, 0.0853462, 0.114789, 0.172413, 0.287037, 0.814384", \
+            "0.0598861, 0.0690451, 0.0779518, 0.0937005, 0.123178, 0.180833, 0.295478, 0.822841", \
+            "0.0765487, 0.0856563, 0.0945461, 0.110317, 0.139847, 0.197564, 0.312256, 0.83966", \
+            "0.102141, 0.112233, 0.121655, 0.137773, 0.167329, 0.22498, 0.339661, 0.867075", \
+            "0.14675, 0.159597, 0.170734, 0.188305, 0.218592, 0.276358, 0.391, 0.917812", \
+            "0.201578, 0.218461, 0.233159, 0.254638, 0.28754, 0.345534, 0.459541, 0.986013", \
+            "0.256528, 0.27816, 0.29809, 0.32766, 0.369548, 0.432949, 0.548034, 1.07404" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        fall_transition (delay_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0142668, 0.0899301, 0.142917, 0.231001, 0.378677, 0.624861, 1.0352", \
-            "0.0157491, 0.0900187, 0.14295, 0.231013, 0.378681, 0.624864, 1.0352", \
-            "0.0202042, 0.0908539, 0.143233, 0.231057, 0.378702, 0.624862, 1.0352", \
-            "0.0273782, 0.0939867, 0.145124, 0.232006, 0.379038, 0.624892, 1.03521", \
-            "0.0380655, 0.0996525, 0.148599, 0.234229, 0.380676, 0.6259, 1.0355", \
-            "0.0546476, 0.112244, 0.156928, 0.238987, 0.383391, 0.628144, 1.03713", \
-            "0.0800631, 0.139251, 0.178007, 0.253375, 0.392596, 0.633773, 1.04083" \
+            "0.0142738, 0.0219628, 0.0310998, 0.0496139, 0.0875656, 0.164743, 0.319873, 1.0352", \
+            "0.014274, 0.0219793, 0.0311101, 0.0496181, 0.087565, 0.164742, 0.319873, 1.0352", \
+            "0.0143177, 0.0220434, 0.0311474, 0.0496427, 0.087571, 0.164743, 0.319874, 1.0352", \
+            "0.0149335, 0.0224563, 0.0314244, 0.0497747, 0.0876154, 0.164755, 0.319878, 1.0352", \
+            "0.0198846, 0.0264861, 0.0344189, 0.05158, 0.088329, 0.164865, 0.319897, 1.0352", \
+            "0.0302817, 0.0371778, 0.0440179, 0.0591756, 0.0930084, 0.167314, 0.320868, 1.03521", \
+            "0.0482567, 0.056018, 0.0631837, 0.0760902, 0.104831, 0.173432, 0.323939, 1.03646", \
+            "0.0800631, 0.0891704, 0.0985062, 0.11282, 0.137805, 0.195672, 0.336144, 1.04083" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        rise_power (energy_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.00656747, 0.00737063, 0.00743091, 0.00746595, 0.00748613, 0.00749777, 0.00750437", \
-            "0.00640597, 0.00698313, 0.00709154, 0.00713973, 0.00734894, 0.00733064, 0.00745921", \
-            "0.00646597, 0.00694564, 0.00706647, 0.00716404, 0.00725179, 0.00729518, 0.00732978", \
-            "0.00687174, 0.00714151, 0.00725829, 0.0073675, 0.0074767, 0.00754677, 0.00759307", \
-            "0.0080226, 0.00782111, 0.00793294, 0.00803622, 0.00814686, 0.00823498, 0.00829994", \
-            "0.0106012, 0.00964704, 0.00970165, 0.00977717, 0.00987779, 0.00997147, 0.010051", \
-            "0.0160763, 0.0138844, 0.0138359, 0.0138412, 0.0138978, 0.013974, 0.014052" \
+            "0.00664788, 0.00689861, 0.00712243, 0.00731888, 0.0074534, 0.00752638, 0.00756243, 0.00760397", \
+            "0.00655712, 0.00680542, 0.00701489, 0.00721159, 0.00735357, 0.00743221, 0.00747019, 0.00748234", \
+            "0.00645487, 0.00669483, 0.00686173, 0.00704738, 0.00719193, 0.00730034, 0.00730885, 0.00753675", \
+            "0.00634543, 0.00651449, 0.00665845, 0.0068375, 0.00700835, 0.00708872, 0.00731463, 0.00737655", \
+            "0.00644438, 0.006545, 0.00655871, 0.00674316, 0.00693638, 0.00710661, 0.00721384, 0.00731435", \
+            "0.0071666, 0.00700658, 0.00706239, 0.00712121, 0.00726405, 0.00741684, 0.00756242, 0.00773359", \
+            "0.00949738, 0.00901588, 0.00887209, 0.0088075, 0.00883387, 0.00892958, 0.0090665, 0.00927642", \
+            "0.0160763, 0.0149878, 0.0144569, 0.0140892, 0.0138919, 0.0138283, 0.0138723, 0.014052" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+        fall_power (energy_8x8_drive2) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.005675, 0.01135, 0.0227, 0.0454, 0.0908, 0.1816, 0.6");
           values ( \
-            "0.0103185, 0.0112033, 0.0112619, 0.0112975, 0.011319, 0.0113318, 0.0113394", \
-            "0.0102281, 0.01087, 0.0109824, 0.0110463, 0.0111649, 0.0111751, 0.011241", \
-            "0.0102309, 0.0108621, 0.0109961, 0.011098, 0.0111523, 0.0112089, 0.0112355", \
-            "0.0106771, 0.011041, 0.0111459, 0.0113055, 0.0113687, 0.0114403, 0.0114909", \
-            "0.0117757, 0.0117215, 0.0118321, 0.0119767, 0.0120761, 0.0121672, 0.0122337", \
-            "0.0143627, 0.0135526, 0.0136211, 0.01374, 0.0138446, 0.0139494, 0.0140318", \
-            "0.01987, 0.0178075, 0.0177771, 0.0178259, 0.0179017, 0.0179971, 0.0180871" \
+            "0.0103893, 0.0107067, 0.0109479, 0.0111456, 0.0112755, 0.0113476, 0.0113846, 0.0114257", \
+            "0.0103085, 0.0106212, 0.0108481, 0.0110497, 0.0111872, 0.0112637, 0.0113026, 0.0113218", \
+            "0.0101481, 0.0104902, 0.0106894, 0.0108919, 0.0110478, 0.011148, 0.0111762, 0.0113335", \
+            "0.0101156, 0.0103192, 0.010489, 0.0106873, 0.0108718, 0.0109545, 0.0111801, 0.0112379", \
+            "0.010195, 0.0103307, 0.0103972, 0.0105913, 0.0108011, 0.0109781, 0.0111204, 0.011217", \
+            "0.010857, 0.0108442, 0.0108609, 0.0109816, 0.0111471, 0.0113536, 0.0115049, 0.0116427", \
+            "0.013237, 0.0128216, 0.012689, 0.0126636, 0.0127244, 0.0128724, 0.0130321, 0.0132397", \
+            "0.01987, 0.0188144, 0.0183054, 0.0179738, 0.0178074, 0.0177928, 0.0178768, 0.0180871" \
           );
         }
       }
@@ -188,85 +218,91 @@ library (spx_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_rise (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0488969, 0.115498, 0.156513, 0.224112, 0.337153, 0.525466, 0.839269", \
-            "0.0832911, 0.149728, 0.190802, 0.258469, 0.371561, 0.55991, 0.873733", \
-            "0.109836, 0.178319, 0.21928, 0.28688, 0.399959, 0.5883, 0.902122", \
-            "0.147876, 0.221389, 0.262206, 0.329534, 0.442378, 0.630583, 0.944333", \
-            "0.200965, 0.28351, 0.323946, 0.390964, 0.503551, 0.691372, 1.00481", \
-            "0.274164, 0.372171, 0.412937, 0.479327, 0.591271, 0.778689, 1.09179", \
-            "0.376667, 0.497933, 0.542894, 0.60992, 0.721522, 0.908521, 1.22096" \
+            "0.0452048, 0.0551947, 0.0638193, 0.0794318, 0.109314, 0.168301, 0.285851, 0.835582", \
+            "0.0495042, 0.0594776, 0.06809, 0.0837021, 0.113595, 0.172593, 0.290146, 0.839877", \
+            "0.0583608, 0.0682881, 0.0768725, 0.0924695, 0.122388, 0.181417, 0.298993, 0.84874", \
+            "0.0762781, 0.0861247, 0.0946591, 0.11023, 0.140157, 0.199233, 0.316858, 0.866647", \
+            "0.105517, 0.116792, 0.125762, 0.141401, 0.171128, 0.230087, 0.347702, 0.897503", \
+            "0.161867, 0.176691, 0.187791, 0.205044, 0.234992, 0.293547, 0.410679, 0.959995", \
+            "0.246301, 0.265793, 0.280888, 0.302879, 0.335675, 0.393822, 0.510098, 1.0582", \
+            "0.376667, 0.400669, 0.421039, 0.451641, 0.494848, 0.558496, 0.674409, 1.22096" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0136616, 0.0978148, 0.156884, 0.254809, 0.418856, 0.692305, 1.14808", \
-            "0.0152447, 0.09787, 0.156896, 0.254816, 0.418863, 0.692307, 1.14808", \
-            "0.0209549, 0.0983661, 0.156981, 0.254837, 0.418881, 0.692316, 1.14809", \
-            "0.0282506, 0.100809, 0.158221, 0.255396, 0.419011, 0.692331, 1.14808", \
-            "0.0403756, 0.10662, 0.161447, 0.257179, 0.420095, 0.692882, 1.14817", \
-            "0.0582488, 0.120405, 0.169768, 0.261466, 0.422564, 0.694599, 1.14926", \
-            "0.0864935, 0.150584, 0.192063, 0.275045, 0.430237, 0.699372, 1.15233" \
+            "0.0136698, 0.0222098, 0.0319132, 0.0522379, 0.0942296, 0.179267, 0.34974, 1.14808", \
+            "0.0136697, 0.0222151, 0.0319192, 0.0522409, 0.0942302, 0.179268, 0.34974, 1.14808", \
+            "0.0137176, 0.0222782, 0.031951, 0.0522629, 0.0942335, 0.17927, 0.349741, 1.14808", \
+            "0.0143443, 0.0225913, 0.0321751, 0.0523608, 0.0942645, 0.179272, 0.349746, 1.14808", \
+            "0.0195766, 0.0268932, 0.0349595, 0.0537425, 0.0946436, 0.179328, 0.349766, 1.14808", \
+            "0.0318768, 0.0392484, 0.046088, 0.0617594, 0.0987693, 0.180908, 0.350277, 1.14809", \
+            "0.0513958, 0.0599903, 0.0677344, 0.0812497, 0.111425, 0.186795, 0.352907, 1.1488", \
+            "0.0864935, 0.0962191, 0.106148, 0.121794, 0.148255, 0.209737, 0.363586, 1.15233" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_fall (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.052177, 0.116969, 0.154819, 0.216992, 0.320839, 0.493759, 0.781864", \
-            "0.0848271, 0.149595, 0.18751, 0.249745, 0.353636, 0.526585, 0.814709", \
-            "0.109334, 0.176283, 0.214108, 0.2763, 0.380161, 0.553105, 0.841227", \
-            "0.142712, 0.214461, 0.252406, 0.314499, 0.418074, 0.59084, 0.878859", \
-            "0.185168, 0.265234, 0.303172, 0.365066, 0.468693, 0.641159, 0.928765", \
-            "0.23615, 0.330093, 0.368977, 0.43059, 0.533578, 0.70578, 0.99333", \
-            "0.292658, 0.407793, 0.450799, 0.514014, 0.617248, 0.789259, 1.07618" \
+            "0.0486526, 0.0591623, 0.0679457, 0.0831393, 0.111133, 0.165544, 0.273587, 0.778345", \
+            "0.0527588, 0.0632446, 0.0720215, 0.0872204, 0.115224, 0.169641, 0.277687, 0.782446", \
+            "0.0612248, 0.0716503, 0.0804032, 0.0956077, 0.123639, 0.178081, 0.286143, 0.790916", \
+            "0.0782226, 0.0885554, 0.0972874, 0.112506, 0.140582, 0.195078, 0.303185, 0.807994", \
+            "0.105404, 0.116853, 0.126041, 0.141562, 0.16962, 0.224057, 0.332187, 0.837002", \
+            "0.154291, 0.168683, 0.179641, 0.196751, 0.225688, 0.280191, 0.38812, 0.892226", \
+            "0.217819, 0.236444, 0.250865, 0.272006, 0.303808, 0.358719, 0.465945, 0.969397", \
+            "0.292658, 0.31575, 0.335042, 0.363932, 0.404854, 0.465665, 0.573787, 1.07618" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0144476, 0.0870314, 0.137324, 0.221096, 0.361654, 0.596011, 0.986646", \
-            "0.0159068, 0.0871243, 0.137357, 0.22111, 0.361662, 0.596013, 0.986647", \
-            "0.0210343, 0.0880192, 0.137631, 0.22116, 0.361671, 0.596024, 0.98665", \
-            "0.0289855, 0.0914052, 0.139752, 0.222211, 0.362038, 0.596042, 0.986656", \
-            "0.0402958, 0.0982297, 0.14407, 0.224963, 0.363825, 0.597117, 0.98696", \
-            "0.0581804, 0.112335, 0.15365, 0.230499, 0.367082, 0.599642, 0.988753", \
-            "0.0861395, 0.141597, 0.176761, 0.24641, 0.377131, 0.605739, 0.992819" \
+            "0.0144423, 0.0225929, 0.031176, 0.048491, 0.0839926, 0.156447, 0.302425, 0.986646", \
+            "0.014448, 0.0226021, 0.0311841, 0.0484956, 0.0839932, 0.156447, 0.302425, 0.986645", \
+            "0.0144848, 0.0226577, 0.0312346, 0.0485181, 0.0839985, 0.156449, 0.302426, 0.986646", \
+            "0.0149497, 0.0230129, 0.0314597, 0.0486142, 0.0840397, 0.156462, 0.302427, 0.986647", \
+            "0.0196682, 0.0269453, 0.0343103, 0.0504788, 0.0847372, 0.156566, 0.302437, 0.986649", \
+            "0.0317137, 0.0387195, 0.0450426, 0.0589906, 0.0899667, 0.159385, 0.30349, 0.986658", \
+            "0.0511732, 0.058896, 0.0657497, 0.0778113, 0.103791, 0.166852, 0.307244, 0.987986", \
+            "0.0861395, 0.0948081, 0.10327, 0.116682, 0.139582, 0.191713, 0.32088, 0.992819" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0120672, 0.0137467, 0.013869, 0.013942, 0.0139835, 0.0140069, 0.0140249", \
-            "0.0116814, 0.0130229, 0.0132445, 0.0133607, 0.0137073, 0.0136973, 0.013905", \
-            "0.0119796, 0.012923, 0.0131684, 0.0133694, 0.013542, 0.013636, 0.0137087", \
-            "0.0127764, 0.0132017, 0.0134322, 0.0136598, 0.0138733, 0.014018, 0.0141074", \
-            "0.0150443, 0.0142974, 0.0145131, 0.014722, 0.0149422, 0.0151231, 0.0152545", \
-            "0.0198805, 0.017336, 0.0174295, 0.0175746, 0.0177733, 0.0179609, 0.018119", \
-            "0.0298705, 0.0244555, 0.0243279, 0.0243186, 0.0244183, 0.0245636, 0.0247175" \
+            "0.0121917, 0.012817, 0.0132402, 0.0135978, 0.0138732, 0.0140244, 0.014099, 0.0141822", \
+            "0.0120508, 0.0126477, 0.013049, 0.0134228, 0.0137129, 0.0138745, 0.013953, 0.0139781", \
+            "0.011786, 0.0123798, 0.012729, 0.0131094, 0.0134285, 0.0136504, 0.0136792, 0.0141088", \
+            "0.0116893, 0.0121107, 0.0123779, 0.0126973, 0.0131182, 0.0132659, 0.0136673, 0.0137953", \
+            "0.0119103, 0.0121017, 0.0122695, 0.0125503, 0.0129008, 0.0132154, 0.0134726, 0.0136787", \
+            "0.0133479, 0.0129121, 0.0130102, 0.0131144, 0.013392, 0.0136941, 0.0139904, 0.0143467", \
+            "0.0178207, 0.0164446, 0.0161181, 0.0159485, 0.0159796, 0.0161549, 0.0164247, 0.016848", \
+            "0.0298705, 0.0270313, 0.0257947, 0.0249374, 0.024479, 0.0243065, 0.0243712, 0.0247175" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0187015, 0.0205036, 0.0206243, 0.0206983, 0.0207433, 0.0207701, 0.0207861", \
-            "0.0183883, 0.0198957, 0.0201059, 0.0202312, 0.0204766, 0.0204955, 0.0206272", \
-            "0.0186781, 0.0198551, 0.0201149, 0.0203212, 0.0204238, 0.0205325, 0.0205855", \
-            "0.0195617, 0.0201158, 0.0203231, 0.0206256, 0.020756, 0.0208946, 0.020992", \
-            "0.0218294, 0.0212121, 0.0214254, 0.0216979, 0.0218901, 0.022068, 0.0221936", \
-            "0.0267603, 0.0242395, 0.0243589, 0.024574, 0.0247719, 0.0249709, 0.0251282", \
-            "0.0367815, 0.0313443, 0.0312468, 0.0313121, 0.0314433, 0.0316175, 0.0317847" \
+            "0.018821, 0.0195363, 0.0199842, 0.0203538, 0.0206235, 0.0207753, 0.0208543, 0.0209415", \
+            "0.0186849, 0.0193634, 0.0197949, 0.0201894, 0.0204709, 0.02063, 0.0207117, 0.0207549", \
+            "0.0186238, 0.019122, 0.0195061, 0.0199134, 0.0202302, 0.0204282, 0.0205009, 0.0207445", \
+            "0.0183737, 0.0189466, 0.0192067, 0.0193922, 0.0200085, 0.0199381, 0.0206112, 0.0207142", \
+            "0.0186436, 0.0188003, 0.0191221, 0.0194617, 0.0197482, 0.0201751, 0.0203539, 0.0205418", \
+            "0.0200634, 0.0197083, 0.0197342, 0.0199482, 0.0202527, 0.0206627, 0.0209603, 0.0212353", \
+            "0.0246698, 0.0232545, 0.0228861, 0.0227768, 0.0228536, 0.0231264, 0.0234315, 0.0238355", \
+            "0.0367815, 0.0339263, 0.0326334, 0.0317807, 0.0313463, 0.031264, 0.0313953, 0.0317847" \
           );
         }
       }
@@ -300,85 +336,91 @@ library (spx_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_rise (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.0197785, 0.0843447, 0.128565, 0.20157, 0.323724, 0.527257, 0.866441", \
-            "0.0410685, 0.117766, 0.162095, 0.235228, 0.357506, 0.561129, 0.90038", \
-            "0.0521768, 0.151458, 0.195751, 0.268864, 0.391143, 0.5948, 0.934081", \
-            "0.0665363, 0.209369, 0.263191, 0.336757, 0.458963, 0.662595, 1.00191", \
-            "0.0843861, 0.288975, 0.368614, 0.46762, 0.595377, 0.798893, 1.13805", \
-            "0.104719, 0.392216, 0.509586, 0.657096, 0.841907, 1.07164, 1.4108", \
-            "0.125159, 0.521461, 0.689684, 0.906166, 1.18189, 1.52526, 1.95036" \
+            "0.0162957, 0.0219815, 0.0304094, 0.0469131, 0.0795908, 0.144701, 0.27477, 0.862694", \
+            "0.0203668, 0.0259892, 0.0344407, 0.0510279, 0.0837994, 0.14898, 0.279093, 0.86705", \
+            "0.0279842, 0.0344717, 0.04284, 0.0594288, 0.0922752, 0.157549, 0.287732, 0.875752", \
+            "0.037933, 0.0478408, 0.0592898, 0.0766285, 0.109446, 0.174772, 0.305038, 0.893157", \
+            "0.0504392, 0.0652266, 0.082502, 0.107969, 0.144212, 0.209487, 0.339773, 0.927982", \
+            "0.0715639, 0.0952011, 0.123782, 0.167009, 0.228679, 0.313429, 0.444634, 1.03275", \
+            "0.0975613, 0.133887, 0.178531, 0.248063, 0.350974, 0.495819, 0.692448, 1.29543", \
+            "0.125159, 0.179372, 0.246912, 0.353986, 0.516562, 0.754268, 1.08857, 1.95036" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.012296, 0.103942, 0.167954, 0.273823, 0.45109, 0.746534, 1.23894", \
-            "0.0297174, 0.104774, 0.167975, 0.273825, 0.45108, 0.746522, 1.23893", \
-            "0.0427676, 0.115114, 0.171019, 0.273849, 0.451086, 0.746527, 1.23892", \
-            "0.0626612, 0.151617, 0.195984, 0.28416, 0.451448, 0.746521, 1.2389", \
-            "0.0939057, 0.224336, 0.273371, 0.34325, 0.482407, 0.750983, 1.23891", \
-            "0.144788, 0.335642, 0.408401, 0.49876, 0.617122, 0.834053, 1.26197", \
-            "0.231901, 0.503621, 0.612982, 0.748957, 0.918025, 1.13118, 1.46819" \
+            "0.0120499, 0.0197362, 0.0315285, 0.0551174, 0.102302, 0.196678, 0.385436, 1.23894", \
+            "0.0124702, 0.019732, 0.0315281, 0.0551177, 0.102301, 0.196678, 0.385436, 1.23894", \
+            "0.0169976, 0.0223448, 0.0323494, 0.0551209, 0.102302, 0.196675, 0.385433, 1.23894", \
+            "0.0265156, 0.0325625, 0.0399966, 0.0585061, 0.102377, 0.196686, 0.385423, 1.23894", \
+            "0.040517, 0.049648, 0.0601809, 0.0759866, 0.111249, 0.197288, 0.385451, 1.23892", \
+            "0.0703052, 0.0859466, 0.104202, 0.130801, 0.168685, 0.232706, 0.392995, 1.23891", \
+            "0.124372, 0.149491, 0.179564, 0.225311, 0.290425, 0.379182, 0.507237, 1.24315", \
+            "0.231901, 0.269889, 0.317373, 0.391268, 0.500393, 0.654035, 0.860953, 1.46819" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_fall (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.0176467, 0.0655175, 0.0983192, 0.152498, 0.24317, 0.39426, 0.646058", \
-            "0.0385766, 0.1008, 0.133667, 0.18792, 0.278648, 0.429778, 0.681603", \
-            "0.0500426, 0.135639, 0.16902, 0.223227, 0.313946, 0.465082, 0.716906", \
-            "0.0654601, 0.190771, 0.236709, 0.294507, 0.385073, 0.536127, 0.787914", \
-            "0.0854334, 0.268576, 0.337566, 0.422513, 0.52818, 0.678959, 0.930491", \
-            "0.109901, 0.373246, 0.476712, 0.605134, 0.764302, 0.960091, 1.21637", \
-            "0.138505, 0.509385, 0.661264, 0.853433, 1.09469, 1.39158, 1.75544" \
+            "0.0139513, 0.0181631, 0.0243855, 0.0365975, 0.0608217, 0.109135, 0.205682, 0.642133", \
+            "0.0182618, 0.0224693, 0.0287369, 0.0410186, 0.065303, 0.113656, 0.210227, 0.646696", \
+            "0.0255636, 0.031143, 0.0376334, 0.0499451, 0.0742925, 0.122702, 0.219309, 0.655809", \
+            "0.0353867, 0.0439207, 0.0537215, 0.0680596, 0.0923975, 0.140847, 0.237496, 0.674036", \
+            "0.0482808, 0.0612766, 0.0762237, 0.0981158, 0.128755, 0.17732, 0.27397, 0.710516", \
+            "0.07093, 0.0925504, 0.118005, 0.156075, 0.209588, 0.282185, 0.38395, 0.820209", \
+            "0.101048, 0.135153, 0.176453, 0.239731, 0.331385, 0.457989, 0.627332, 1.09539", \
+            "0.138505, 0.19054, 0.254775, 0.355222, 0.504913, 0.71893, 1.01337, 1.75544" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_transition (delay_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.00889385, 0.0720027, 0.116326, 0.18964, 0.312399, 0.516996, 0.85799", \
-            "0.0251464, 0.0741633, 0.116362, 0.189652, 0.312407, 0.516995, 0.857983", \
-            "0.0373376, 0.0870027, 0.122397, 0.190187, 0.312434, 0.517018, 0.857984", \
-            "0.0569044, 0.124911, 0.152072, 0.206556, 0.315594, 0.51702, 0.858014", \
-            "0.0881551, 0.190967, 0.227615, 0.274259, 0.357937, 0.530459, 0.857999", \
-            "0.139663, 0.295759, 0.351485, 0.419502, 0.505456, 0.634175, 0.904007", \
-            "0.227625, 0.45985, 0.546375, 0.651429, 0.779664, 0.938036, 1.14769" \
+            "0.0083724, 0.013689, 0.0218564, 0.038191, 0.0708668, 0.136218, 0.266934, 0.85799", \
+            "0.00910842, 0.0137801, 0.0218564, 0.0381905, 0.0708663, 0.136217, 0.266933, 0.85799", \
+            "0.0137634, 0.0170168, 0.0233298, 0.0382617, 0.0708714, 0.136225, 0.266931, 0.857989", \
+            "0.0220502, 0.026609, 0.0319441, 0.0431554, 0.0716627, 0.136229, 0.266944, 0.857985", \
+            "0.0353883, 0.0424065, 0.0502423, 0.0621345, 0.0833315, 0.138656, 0.26697, 0.857988", \
+            "0.064636, 0.0773584, 0.0915801, 0.111904, 0.140385, 0.181671, 0.281759, 0.857999", \
+            "0.118865, 0.140462, 0.165674, 0.202376, 0.252992, 0.320253, 0.411808, 0.874687", \
+            "0.227625, 0.262514, 0.30442, 0.367646, 0.457216, 0.578345, 0.736629, 1.14769" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_power (energy_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "0.0038648, 0.00421517, 0.00424946, 0.00427234, 0.0042874, 0.00429569, 0.0043015", \
-            "0.00385223, 0.00401928, 0.0040914, 0.00415095, 0.00422125, 0.00424937, 0.00427993", \
-            "0.00407329, 0.00400085, 0.0040506, 0.00411398, 0.00415681, 0.00421241, 0.00424731", \
-            "0.00455085, 0.00415057, 0.00409058, 0.00411735, 0.00412802, 0.00417085, 0.00420958", \
-            "0.00572794, 0.00472214, 0.00452282, 0.00438963, 0.00428776, 0.00425013, 0.00424747", \
-            "0.008305, 0.00633854, 0.00586016, 0.00542638, 0.00503622, 0.00474637, 0.00455383", \
-            "0.0137419, 0.0103398, 0.00936232, 0.00837747, 0.00740655, 0.00653432, 0.00581579" \
+            "0.0039575, 0.0040615, 0.00414216, 0.0042093, 0.0042538, 0.00428, 0.00429391, 0.00430844", \
+            "0.00385509, 0.0039501, 0.00404105, 0.00413473, 0.00420731, 0.0042541, 0.00428118, 0.00429925", \
+            "0.0038262, 0.00384064, 0.00394855, 0.00404942, 0.00415165, 0.00422911, 0.00427688, 0.00431505", \
+            "0.00383652, 0.00383612, 0.00387022, 0.00394734, 0.00404235, 0.00413893, 0.00421155, 0.00427937", \
+            "0.00401009, 0.00399372, 0.00394853, 0.00396043, 0.00397613, 0.00405462, 0.00414131, 0.00423837", \
+            "0.0048072, 0.00467488, 0.00453685, 0.00437499, 0.00424041, 0.00415033, 0.00414006, 0.00421068", \
+            "0.00719485, 0.00687826, 0.00653443, 0.00609183, 0.00560762, 0.00513375, 0.00474028, 0.00439021", \
+            "0.0137419, 0.0131814, 0.0125111, 0.0115547, 0.010365, 0.00904099, 0.00770287, 0.00581579" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_power (energy_8x8_drive1) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.002875, 0.00575, 0.0115, 0.023, 0.046, 0.092, 0.3");
           values ( \
-            "-0.000509116, -0.00018875, -0.000163979, -0.000147938, -0.000137926, -0.000131803, -0.000128105", \
-            "-0.00056205, -0.000345465, -0.000279488, -0.000229408, -0.000177607, -0.00015752, -0.00013356", \
-            "-0.0003973, -0.000385087, -0.00032936, -0.000275181, -0.000219662, -0.000187057, -0.000158566", \
-            "9.81943e-05, -0.000284786, -0.000282061, -0.000267162, -0.000225233, -0.000192793, -0.000169226", \
-            "0.00125885, 0.000239204, 8.52493e-05, -3.30022e-05, -9.12953e-05, -0.000118749, -0.000128003", \
-            "0.00382573, 0.00179036, 0.00133555, 0.000917344, 0.000581332, 0.000330438, 0.000161121", \
-            "0.00925851, 0.00572677, 0.00472947, 0.0037329, 0.00279931, 0.001984, 0.00133002" \
+            "-0.000406181, -0.000309502, -0.000241833, -0.000191129, -0.000158914, -0.000140519, -0.000130829, -0.000119627", \
+            "-0.000520346, -0.000415421, -0.000328584, -0.000249912, -0.000194184, -0.000160401, -0.000141743, -0.000130611", \
+            "-0.000575581, -0.000550849, -0.000410559, -0.000314511, -0.000229475, -0.000169343, -0.000132737, -0.000107115", \
+            "-0.000598666, -0.000557728, -0.000512341, -0.000425539, -0.000326665, -0.000242792, -0.000186166, -0.000137715", \
+            "-0.000422237, -0.000465269, -0.000458519, -0.000449107, -0.000381498, -0.000297105, -0.000225826, -0.000163533", \
+            "0.000345458, 0.000193271, 6.10281e-05, -7.20454e-05, -0.000181062, -0.000229742, -0.000218438, -0.000167132", \
+            "0.00271814, 0.00238093, 0.00202595, 0.00158279, 0.00109945, 0.000651083, 0.000306726, 9.33896e-06", \
+            "0.00925851, 0.00867426, 0.00798723, 0.00700457, 0.00576371, 0.00440335, 0.00308294, 0.00133002" \
           );
         }
       }
@@ -412,85 +454,91 @@ library (spx_typ_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_rise (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0159853, 0.0828685, 0.127086, 0.200089, 0.322241, 0.525772, 0.864955", \
-            "0.0314114, 0.116322, 0.160643, 0.233768, 0.356033, 0.559653, 0.898896", \
-            "0.0390039, 0.150011, 0.194308, 0.267414, 0.389682, 0.593329, 0.932603", \
-            "0.0486807, 0.207386, 0.261679, 0.335326, 0.457525, 0.661127, 1.00044", \
-            "0.0601797, 0.286125, 0.366429, 0.465952, 0.593951, 0.797454, 1.1366", \
-            "0.0722268, 0.388126, 0.506424, 0.654682, 0.840065, 1.0702, 1.40936", \
-            "0.0823413, 0.515778, 0.68518, 0.902646, 1.17921, 1.52322, 1.94881" \
+            "0.0123522, 0.0202695, 0.0285229, 0.0446491, 0.0765514, 0.140107, 0.267066, 0.861208", \
+            "0.0165727, 0.0242961, 0.0325618, 0.0487668, 0.0807621, 0.144388, 0.27139, 0.865565", \
+            "0.0221586, 0.0327613, 0.0409833, 0.0571794, 0.089244, 0.15296, 0.280031, 0.874267", \
+            "0.0292265, 0.0452158, 0.0570266, 0.0743965, 0.106431, 0.170194, 0.297343, 0.89167", \
+            "0.0378329, 0.061399, 0.0791555, 0.104986, 0.141219, 0.20493, 0.332088, 0.926506", \
+            "0.0519905, 0.0890058, 0.118267, 0.162096, 0.223944, 0.308424, 0.436964, 1.03129", \
+            "0.0681227, 0.124437, 0.169989, 0.240077, 0.343046, 0.487371, 0.682774, 1.29399", \
+            "0.0823413, 0.165344, 0.234012, 0.341681, 0.503934, 0.740245, 1.07207, 1.94881" \
           );
         }
-        rise_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.00830331, 0.102098, 0.166108, 0.271977, 0.449244, 0.744689, 1.2371", \
-            "0.0239228, 0.103019, 0.166114, 0.271982, 0.449238, 0.744679, 1.23709", \
-            "0.0347823, 0.113619, 0.169356, 0.272004, 0.449257, 0.744677, 1.23708", \
-            "0.0509037, 0.150521, 0.194675, 0.282534, 0.449643, 0.744695, 1.23706", \
-            "0.0775514, 0.222706, 0.272204, 0.34203, 0.480885, 0.749232, 1.23706", \
-            "0.122227, 0.333218, 0.40657, 0.49741, 0.615966, 0.832621, 1.26029", \
-            "0.202545, 0.500021, 0.610225, 0.746911, 0.916551, 1.13007, 1.46687" \
+            "0.00714135, 0.017611, 0.029119, 0.0521439, 0.0981995, 0.190318, 0.374563, 1.2371", \
+            "0.00865076, 0.0176109, 0.0291155, 0.052144, 0.0982002, 0.190318, 0.374563, 1.2371", \
+            "0.0138188, 0.0207976, 0.0302221, 0.0521514, 0.098204, 0.190318, 0.374559, 1.2371", \
+            "0.021372, 0.0310247, 0.0384589, 0.0560151, 0.0983898, 0.190327, 0.374555, 1.23709", \
+            "0.0328988, 0.0474345, 0.0582548, 0.0742631, 0.107915, 0.19115, 0.37458, 1.23708", \
+            "0.0576804, 0.0820177, 0.100754, 0.128, 0.165841, 0.227989, 0.383089, 1.23705", \
+            "0.104082, 0.143062, 0.173962, 0.220267, 0.285618, 0.37416, 0.499975, 1.24137", \
+            "0.202545, 0.260083, 0.308476, 0.383002, 0.492177, 0.645319, 0.851027, 1.46687" \
           );
         }
-        cell_fall (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        cell_fall (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0145637, 0.0644041, 0.0972041, 0.151382, 0.242053, 0.393142, 0.644939", \
-            "0.0301117, 0.0997052, 0.132576, 0.186813, 0.277537, 0.428663, 0.680487", \
-            "0.038232, 0.134437, 0.167937, 0.222127, 0.312847, 0.463967, 0.71579", \
-            "0.0490283, 0.189038, 0.235404, 0.293428, 0.383983, 0.535027, 0.7868", \
-            "0.0627262, 0.266068, 0.335669, 0.421071, 0.527079, 0.677875, 0.929394", \
-            "0.0788232, 0.369547, 0.473924, 0.603026, 0.762711, 0.958883, 1.21529", \
-            "0.0969909, 0.504145, 0.657194, 0.850307, 1.09233, 1.38982, 1.75411" \
+            "0.0109658, 0.0168701, 0.0229682, 0.0348999, 0.0585498, 0.105708, 0.199948, 0.641014", \
+            "0.0150503, 0.021182, 0.0273214, 0.039322, 0.0630316, 0.110231, 0.204493, 0.645578", \
+            "0.0205483, 0.0296092, 0.036235, 0.048255, 0.0720255, 0.119278, 0.213576, 0.654691", \
+            "0.0277863, 0.0416647, 0.0517995, 0.06637, 0.0901474, 0.137431, 0.231764, 0.67292", \
+            "0.0369379, 0.057785, 0.0733301, 0.0955897, 0.126333, 0.173923, 0.26824, 0.709401", \
+            "0.0528663, 0.0868447, 0.113158, 0.151759, 0.205472, 0.277888, 0.378245, 0.819099", \
+            "0.073089, 0.126263, 0.168545, 0.232517, 0.324333, 0.450643, 0.619034, 1.0943", \
+            "0.0969909, 0.177019, 0.242477, 0.343686, 0.493343, 0.706411, 0.998946, 1.75411" \
           );
         }
-        fall_transition (delay_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_transition (delay_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.00643125, 0.0707251, 0.115049, 0.188364, 0.311123, 0.51572, 0.856714", \
-            "0.0207371, 0.0730517, 0.115076, 0.188385, 0.311135, 0.515715, 0.856706", \
-            "0.0309909, 0.0861492, 0.121307, 0.188964, 0.311142, 0.515741, 0.856713", \
-            "0.047212, 0.124119, 0.151279, 0.205604, 0.314424, 0.515757, 0.856739", \
-            "0.0740407, 0.18984, 0.226716, 0.273601, 0.357059, 0.529323, 0.856733", \
-            "0.119325, 0.293931, 0.350213, 0.41859, 0.504744, 0.633361, 0.902953", \
-            "0.200107, 0.456977, 0.544283, 0.649952, 0.778599, 0.937252, 1.14694" \
+            "0.00497165, 0.0122202, 0.0201872, 0.036132, 0.0680266, 0.131815, 0.259405, 0.856714", \
+            "0.00676067, 0.0124609, 0.0201878, 0.036131, 0.0680257, 0.131815, 0.259405, 0.856714", \
+            "0.0111857, 0.0161162, 0.0219869, 0.0363189, 0.0680271, 0.131823, 0.259403, 0.856712", \
+            "0.018257, 0.025587, 0.03105, 0.041634, 0.0690116, 0.131835, 0.259416, 0.856709", \
+            "0.0293752, 0.0406343, 0.0488702, 0.0607746, 0.0812375, 0.134673, 0.25942, 0.856706", \
+            "0.0539006, 0.074235, 0.0889412, 0.109916, 0.138344, 0.178969, 0.275351, 0.85673", \
+            "0.100886, 0.135262, 0.16115, 0.198524, 0.249389, 0.316587, 0.407386, 0.87354", \
+            "0.200107, 0.253792, 0.296764, 0.36077, 0.450695, 0.571606, 0.729161, 1.14694" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        rise_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "0.0132627, 0.0149229, 0.0150572, 0.015147, 0.0152032, 0.0152387, 0.015262", \
-            "0.0136491, 0.0141758, 0.0144519, 0.0146806, 0.0149553, 0.0150607, 0.015183", \
-            "0.0146518, 0.01412, 0.0143063, 0.014547, 0.0147085, 0.0149199, 0.0150501", \
-            "0.0169023, 0.0147451, 0.0144962, 0.0145813, 0.0146121, 0.0147674, 0.0149113", \
-            "0.0219681, 0.0170705, 0.016252, 0.015696, 0.0152716, 0.0151074, 0.0150797", \
-            "0.0327256, 0.0235838, 0.0216368, 0.0198745, 0.0182953, 0.0171141, 0.016322", \
-            "0.0549961, 0.0396644, 0.0356992, 0.0317192, 0.027807, 0.0242968, 0.0214011" \
+            "0.0135002, 0.0144082, 0.0149554, 0.0148806, 0.0150682, 0.0151734, 0.0152293, 0.0152922", \
+            "0.0132403, 0.0139014, 0.0143776, 0.0145929, 0.0148845, 0.0150705, 0.0151771, 0.015253", \
+            "0.0132272, 0.0134774, 0.0137912, 0.0141738, 0.0145548, 0.0148877, 0.014989, 0.0153188", \
+            "0.0134706, 0.0135909, 0.0136496, 0.0138088, 0.0142548, 0.0145597, 0.0149348, 0.0151759", \
+            "0.0144701, 0.014124, 0.0140738, 0.0140021, 0.014007, 0.0143958, 0.0146619, 0.0150119", \
+            "0.0180289, 0.0169885, 0.0163451, 0.0157526, 0.0151539, 0.0148306, 0.0147392, 0.0149157", \
+            "0.0281211, 0.0259922, 0.0245083, 0.022726, 0.0207193, 0.0188125, 0.0171878, 0.0156603", \
+            "0.0549961, 0.0514664, 0.0486777, 0.0448058, 0.0399538, 0.0346151, 0.0292018, 0.0214011" \
           );
         }
-        fall_power (energy_7x7) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+        fall_power (energy_8x8_drive4) {
+          index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.4, 1, 2.5074");
+          index_2 ("0.001, 0.011225, 0.02245, 0.0449, 0.0898, 0.1796, 0.3592, 1.2");
           values ( \
-            "-0.00327134, -0.00164454, -0.00154737, -0.0014853, -0.00144653, -0.00142295, -0.00140863", \
-            "-0.00303526, -0.00224383, -0.00198846, -0.00179455, -0.00159704, -0.00151959, -0.00142703", \
-            "-0.00216898, -0.00238654, -0.00217623, -0.00197083, -0.00175428, -0.00163245, -0.00152317", \
-            "6.48037e-05, -0.0019521, -0.00195332, -0.00191917, -0.00175911, -0.0016419, -0.00155694", \
-            "0.00511863, 0.000185335, -0.000456082, -0.000952615, -0.00120168, -0.00132879, -0.0013797", \
-            "0.0158661, 0.00644384, 0.00458644, 0.00288485, 0.00151679, 0.000492353, -0.000203737", \
-            "0.0381353, 0.0222725, 0.0182215, 0.0141907, 0.0104246, 0.00713685, 0.00449838" \
+            "-0.00295098, -0.00196809, -0.00147686, -0.00166913, -0.0015318, -0.0014582, -0.00142009, -0.00137508", \
+            "-0.00330028, -0.00248804, -0.00201672, -0.0018956, -0.00167184, -0.00153664, -0.00146323, -0.00141862", \
+            "-0.00343531, -0.0030321, -0.00265154, -0.00226104, -0.00193204, -0.00166501, -0.00162749, -0.00132344", \
+            "-0.0031952, -0.00314133, -0.0029092, -0.00257143, -0.00218814, -0.00189203, -0.00161117, -0.00144442", \
+            "-0.00236116, -0.00261175, -0.00270655, -0.00264019, -0.00237155, -0.00210597, -0.00179957, -0.00154261", \
+            "0.00118232, 0.000130656, -0.00042643, -0.00105811, -0.00151784, -0.00177339, -0.00176072, -0.00154567", \
+            "0.0112641, 0.00907496, 0.00759194, 0.00571027, 0.00372529, 0.00185746, 0.000435171, -0.000818317", \
+            "0.0381353, 0.0345171, 0.0316925, 0.02765, 0.0226087, 0.0170784, 0.0117316, 0.00449838" \
           );
         }
       }

@@ -1,7 +1,7 @@
 // spx_buf_2: X = A
 // written by span.verilog (make views) from the typical Liberty; edit the generator, not this file
 // specify delays: cell_rise and cell_fall of spx_buf_2 in lib/spx_typ_1p20V_25C.lib
-// at input slew index 2 (0.0966 ns) and load index 4 (0.1296 pF)
+// at input slew index 4 (0.08 ns) and load index 4 (0.0227 pF, the standard load)
 `timescale 1ns/1ps
 `celldefine
 module spx_buf_2 (X, A);
@@ -11,7 +11,7 @@ module spx_buf_2 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.255371, 0.253065);
+    (A => X) = (0.110827, 0.110317);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 // spx_inv_1: Y = !A
 // written by span.verilog (make views) from the typical Liberty; edit the generator, not this file
 // specify delays: cell_rise and cell_fall of spx_inv_1 in lib/spx_typ_1p20V_25C.lib
-// at input slew index 2 (0.0966 ns) and load index 4 (0.0648 pF)
+// at input slew index 4 (0.08 ns) and load index 4 (0.0115 pF, the standard load)
 `timescale 1ns/1ps
 `celldefine
 module spx_inv_1 (Y, A);
@@ -11,7 +11,7 @@ module spx_inv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.235228, 0.18792);
+    (A => Y) = (0.0766285, 0.0680596);
   endspecify
 endmodule
 `endcelldefine

@@ -1,7 +1,7 @@
 // spx_inv_4: Y = !A
 // written by span.verilog (make views) from the typical Liberty; edit the generator, not this file
 // specify delays: cell_rise and cell_fall of spx_inv_4 in lib/spx_typ_1p20V_25C.lib
-// at input slew index 2 (0.0966 ns) and load index 4 (0.2592 pF)
+// at input slew index 4 (0.08 ns) and load index 4 (0.0449 pF, the standard load)
 `timescale 1ns/1ps
 `celldefine
 module spx_inv_4 (Y, A);
@@ -11,7 +11,7 @@ module spx_inv_4 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.233768, 0.186813);
+    (A => Y) = (0.0743965, 0.06637);
   endspecify
 endmodule
 `endcelldefine
