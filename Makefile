@@ -19,7 +19,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells characterise views test signoff check klvs cases signoff-cases klvs-cases clean bench-characterise
+.PHONY: all install cells extract characterise views test signoff check klvs cases signoff-cases klvs-cases clean bench-characterise libcheck
 
 all: views
 
@@ -37,8 +37,16 @@ cells: install
 # Verilog models take their delays from the committed typical Liberty
 TYPICAL_LIB := lib/spx_typ_1p20V_25C.lib
 
-characterise: cells
-	$(call timed,signoff extract signoff/spx.toml $(CELLS) && $(SPAN) characterise -j $$(nproc) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
+extract: cells
+	$(call timed,signoff extract signoff/spx.toml $(CELLS),extract)
+
+characterise: extract
+	$(call timed,$(SPAN) characterise -j $$(nproc) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
+
+# OpenSTA's interpolation of the committed Liberty between its table points
+# against ngspice on the extracted netlists
+libcheck: extract
+	$(call timed,$(VENV)/bin/python -m span.libcheck -j $$(nproc) $(CELLS),libcheck)
 
 # signoff extract matches the layout against the committed CDL, so the CDL
 # and LEF are copied before the cells are characterised
@@ -50,8 +58,7 @@ views: cells
 	$(SPAN) verilog --lib $(TYPICAL_LIB) --out verilog $(CELLS)
 
 # seconds and peak memory of each job, one ngspice run at a time
-bench-characterise: cells
-	signoff extract signoff/spx.toml $(CELLS)
+bench-characterise: extract
 	$(SPAN) characterise -j 1 --runs build/bench-char --out build/bench-char/lib $(CELLS)
 
 test: install
