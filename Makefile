@@ -44,9 +44,11 @@ characterise: extract
 	$(call timed,$(SPAN) characterise -j $$(nproc) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
 
 # OpenSTA's interpolation of the committed Liberty between its table points
-# against ngspice on the extracted netlists
+# against ngspice on the extracted netlists; two of its points are simulated
+# again by a deck of their own
 libcheck: extract
-	$(call timed,$(VENV)/bin/python -m span.libcheck -j $$(nproc) $(CELLS),libcheck)
+	$(call timed,signoff sim signoff/spx.toml libcheck_point && \
+	  $(VENV)/bin/python -m span.libcheck -j $$(nproc) --second build/signoff/spx.sim.libcheck_point $(CELLS),libcheck)
 
 # signoff extract matches the layout against the committed CDL, so the CDL
 # and LEF are copied before the cells are characterised

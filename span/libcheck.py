@@ -24,6 +24,13 @@ LOAD_SPAN = (0.25, 4)
 
 STA_TIMEOUT = 300
 
+# two points of the check simulated again by tests/cases/libcheck_point.sp,
+# a deck of its own that signoff sim runs: an inverter, so that a swapped edge
+# shows, and a clock buffer
+SECOND_BENCH = "libcheck_point"
+SECOND_POINTS = {"spx_clkbuf_4": (0.028284, 0.031749), "spx_inv_1": (0.056569, 0.008132)}
+SECOND_TOLERANCE_PS = 0.05
+
 
 class LibcheckError(RuntimeError):
     pass
@@ -278,6 +285,28 @@ def compare(cells, corners, grid, timed, simulated):
     return result
 
 
+def against_second(found, folder):
+    """The ngspice figure of each point of SECOND_POINTS against the deck
+    that signoff sim ran into `folder` (build/signoff/spx.sim.libcheck_point)."""
+    for corner in characterise.CORNERS:
+        log = Path(folder) / "spec" / SECOND_BENCH / corner / "run.log"
+        if not log.is_file():
+            raise LibcheckError(f"{log}: no such file; run signoff sim signoff/spx.toml {SECOND_BENCH}")
+        figures = benches.logged(log)
+        for cell, (slew, load) in SECOND_POINTS.items():
+            matches = [point for point in found if (point.cell, point.corner) == (cell, corner)
+                       and abs(point.slew_ns - slew) < 1e-9 and abs(point.load_pf - load) < 1e-9]
+            if len(matches) != 1:
+                raise LibcheckError(f"{cell} {corner}: the check has no point at {slew:g} ns into {load:g} pF")
+            second = benches.number(figures, f"{cell}_point_mismatch_ps")
+            if abs(matches[0].spice_ps - second) > SECOND_TOLERANCE_PS:
+                raise LibcheckError(f"{cell} {corner} at {slew:g} ns into {load:g} pF: ngspice gives "
+                                    f"{matches[0].spice_ps:+.3f} ps here and {second:+.3f} ps in {log}, more than "
+                                    f"{SECOND_TOLERANCE_PS:g} ps apart")
+            print(f"second simulation: {cell} {corner} at {slew * 1e3:.2f} ps into {load * 1e3:.2f} fF: "
+                  f"{matches[0].spice_ps:+.3f} ps here, {second:+.3f} ps in {SECOND_BENCH}")
+
+
 def write_report(found, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -297,6 +326,7 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted", help="folder of the netlists of signoff extract")
     parser.add_argument("--runs", default="build/libcheck", help="folder of the run folders and the report")
     parser.add_argument("--slews", help="input slews in ns, comma-separated, in place of the midpoints")
+    parser.add_argument("--second", help=f"signoff sim's folder of the {SECOND_BENCH} bench, to compare with")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at once; default the machine's cores")
     arguments = parser.parse_args(argv)
     try:
@@ -315,6 +345,8 @@ def main(argv=None):
         simulated = spice(cells, corners, grid, arguments.netlists, runs / "ngspice",
                           arguments.jobs or os.cpu_count() or 1, report=lambda line: None)
         found = compare(cells, corners, grid, timed, simulated)
+        if arguments.second:
+            against_second(found, arguments.second)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"libcheck: {error}", file=sys.stderr)
         return 1

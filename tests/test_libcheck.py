@@ -221,3 +221,59 @@ def test_missing_netlist_fails(tmp_path):
     with pytest.raises(characterise.CharacteriseError, match="no netlist"):
         libcheck.spice(cells(), [TYPICAL], grid((0.028,), (0.0317,)), tmp_path, tmp_path / "runs", 1,
                        report=lambda line: None)
+
+
+# the second simulation
+
+def second_folder(tmp_path, figures):
+    for corner in (TYPICAL, SLOW):
+        log = tmp_path / "spec" / libcheck.SECOND_BENCH / corner / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text("".join(f"{name}=  {value:e}\n" for name, value in figures.items()))
+    return tmp_path
+
+
+def second_points(spice):
+    return [libcheck.Point(cell, corner, slew, load, spice[cell] + 0.1, spice[cell])
+            for cell, (slew, load) in libcheck.SECOND_POINTS.items() for corner in (TYPICAL, SLOW)]
+
+
+def test_second_simulation_agrees(tmp_path):
+    folder = second_folder(tmp_path, {"spx_clkbuf_4_point_mismatch_ps": -3.69, "spx_inv_1_point_mismatch_ps": 6.59})
+    libcheck.against_second(second_points({"spx_clkbuf_4": -3.69 + 0.049, "spx_inv_1": 6.59 - 0.049}), folder)
+
+
+@pytest.mark.parametrize("spice", [{"spx_clkbuf_4": -3.69 + 0.051, "spx_inv_1": 6.59},
+                                   {"spx_clkbuf_4": -3.69, "spx_inv_1": 6.59 - 0.051},
+                                   {"spx_clkbuf_4": 3.69, "spx_inv_1": 6.59},
+                                   {"spx_clkbuf_4": -3.69, "spx_inv_1": 2 * 6.59}])
+def test_second_simulation_apart_fails(tmp_path, spice):
+    folder = second_folder(tmp_path, {"spx_clkbuf_4_point_mismatch_ps": -3.69, "spx_inv_1_point_mismatch_ps": 6.59})
+    with pytest.raises(libcheck.LibcheckError, match="apart"):
+        libcheck.against_second(second_points(spice), folder)
+
+
+def test_second_simulation_missing_or_garbled_fails(tmp_path):
+    found = second_points({"spx_clkbuf_4": -3.69, "spx_inv_1": 6.59})
+    with pytest.raises(libcheck.LibcheckError, match="no such file"):
+        libcheck.against_second(found, tmp_path)
+    folder = second_folder(tmp_path, {"spx_clkbuf_4_point_mismatch_ps": -3.69})
+    with pytest.raises(benches.BenchError, match="spx_inv_1_point_mismatch_ps was not printed"):
+        libcheck.against_second(found, folder)
+    with pytest.raises(libcheck.LibcheckError, match="no point"):
+        libcheck.against_second(found[1:], second_folder(tmp_path / "both", {
+            "spx_clkbuf_4_point_mismatch_ps": -3.69, "spx_inv_1_point_mismatch_ps": 6.59}))
+
+
+def test_second_deck_simulates_the_stated_points():
+    """The deck's ramps (20% to 80% over 0.6 of the ramp) and capacitors are SECOND_POINTS."""
+    text = (ROOT / "tests" / "cases" / "libcheck_point.sp").read_text()
+    for cell, label in (("spx_clkbuf_4", "clkbuf"), ("spx_inv_1", "inv")):
+        slew, load = libcheck.SECOND_POINTS[cell]
+        ramp = re.search(rf"^v{label} {label}_in 0 pulse\(0 {{vdd}} 100p ([\d.]+)p ([\d.]+)p", text, re.M)
+        capacitor = re.search(rf"^c{label} {label}_out 0 ([\d.]+)f$", text, re.M)
+        instance = re.search(rf"^x{label} {label}_in {label}_out vdd 0 (\w+)$", text, re.M)
+        assert ramp and capacitor and instance, label
+        assert instance.group(1) == cell
+        assert float(ramp.group(1)) == float(ramp.group(2)) == pytest.approx(slew * 1e3 / 0.6, abs=0.001)
+        assert float(capacitor.group(1)) == pytest.approx(load * 1e3, abs=1e-9)
