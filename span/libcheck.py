@@ -43,8 +43,8 @@ def limit_ps(cell_name):
 def midpoints(index, low, high):
     """Geometric means of the neighbouring entries of an index that both lie
     within low and high, rounded to the 1e-6 that OpenSTA prints."""
-    inside = [value for value in index if low - 1e-12 <= value <= high + 1e-12]
-    return tuple(round(math.sqrt(first * second), 6) for first, second in zip(inside, inside[1:]))
+    kept = [value for value in index if low - 1e-12 <= value <= high + 1e-12]
+    return tuple(round(math.sqrt(first * second), 6) for first, second in zip(kept, kept[1:]))
 
 
 def points(drive):
