@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The SPAN architecture had three design reviews, one before the first cells were drawn, one after them and one after a clock tree of spx_clkbuf_4 was routed. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The third reported findings 21 to 28. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
+The SPAN architecture had four design reviews, one before the first cells were drawn, one after them, one after a clock tree of spx_clkbuf_4 was routed and one after spx_clkbuf_4 was sized. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The third reported findings 21 to 28 and the fourth findings 29 to 32. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
 
 First review
 ------------
@@ -183,6 +183,41 @@ The third design review followed a routed design from outside the project whose 
      - medium
      - The locked row holds the slew mismatch within 5 ps at each corner, and 2 ps stands as a stretch goal.
      - ``signoff run signoff/spx.toml`` passes ``slew_mismatch_spx_clkbuf_4`` at 3.85 and 4.49 ps (typical and slow corners) in ``make check`` on commit d9e9c7e, and prints the stretch row ``slew_mismatch_spx_clkbuf_4_goal`` as missed. The rows of spx_clkbuf_2 and spx_clkbuf_8 stay pending until those cells are built.
+
+Fourth review
+-------------
+
+The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngspice between its table points, and read the plans for the routed tree's figure, the remaining clock buffers and the CI budget. It reported findings 29 to 32. Only finding 29 is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 29
+     - The Liberty copied the kit's 7 by 7 index, which has no load point between 1 fF and 93.6 fF for drive 4 and no slew point between 18.6 ps and 96.6 ps. Between its points a timer's bilinear tpLH − tpHL of spx_clkbuf_4 was off from ngspice by 1.2 to 1.5 ps, as much as the balance that the cell was sized for.
+     - high
+     - Each drive has an 8 by 8 template of its own, with slews of 10, 20, 40, 80, 160, 400 and 1000 ps and the kit's largest, and loads of 1 fF, a quarter to eight times the standard load and the kit's largest of the drive. The Verilog delays are read at 80 ps and the standard load.
+     - ``make libcheck`` in CI compares OpenSTA's interpolated tpLH − tpHL with ngspice at 12 points between the entries of every built cell at both corners, within 0.5 ps for a clock buffer and 1 ps for the other cells, and two of its points against a deck of their own within 0.05 ps. On commit 80b9d71 the largest error of spx_clkbuf_4 was 0.11 and 0.12 ps (typical and slow corners), against 1.26 and 1.52 ps for the kit's index at the same points (``doc/characterisation.rst``). ``tests/test_libcheck.py`` and ``tests/test_characterise.py::test_each_drive_has_its_own_dense_index``. ``signoff run signoff/spx.toml`` passes liberty, arcs and rebuilt on the new tables.
+   * - 30
+     - A check of the tree's figure by arrivals within 10% and the same sign cannot catch a swapped rising and falling edge or a factor of 2.
+     - high
+     - Open (``library:study:tree_distortion``).
+     - Nothing yet.
+   * - 31
+     - A two-finger first stage does not fit spx_clkbuf_2 within the width of sg13g2_buf_2.
+     - medium
+     - Open (``library:cell:spx_clkbuf_2``). The first stage's finger count is to be chosen per drive.
+     - Nothing yet.
+   * - 32
+     - CI with twelve cells was projected past 60 minutes on two cores.
+     - high
+     - Open. The kit twins are to run in ``make tree-study``, and the range stage is to grow with the shifts and not with the cells.
+     - Nothing yet. README, Continuous integration, gives the stage times of a two-core run with four cells.
 
 Cases found while building
 --------------------------

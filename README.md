@@ -9,6 +9,7 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make` | builds and characterises every cell into `build/` and writes its CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `make characterise` | extracts every cell with `signoff extract`, writes its Liberty at both corners into `build/lib/` and its Verilog model into `build/verilog/` (`doc/characterisation.rst`) |
 | `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
+| `make libcheck` | asks OpenSTA for tpLH − tpHL of every built cell between the table points of the committed Liberty and compares it with ngspice on the extracted netlist, within 0.5 ps for a clock buffer and 1 ps for the other cells (`doc/characterisation.rst`) |
 | `make block` | places and routes the counter block with the OpenROAD flow scripts into `build/block/`, lists the spx cells on its clock path and simulates it at gate level |
 | `make check` | runs the unit tests, `make block` and `signoff run signoff/spx.toml` |
 | `make size` | sizes the stages of spx_clkbuf_4 over load and input edge and rewrites the widths of `cells/spx_clkbuf_4.sp`, `doc/sizing.rst` and `doc/sizing/*` |
@@ -42,7 +43,7 @@ A clock buffer is balanced over its input edge as well as its load. The slew ben
 
 ## Characterisation
 
-`lib/spx_typ_1p20V_25C.lib` and `lib/spx_slow_1p08V_125C.lib` come from SPAN's own ngspice runs on the netlists that `signoff extract` writes, with the kit's units, thresholds and 7 by 7 index (loads scaled with drive). The Verilog models take their `specify` delays from the typical Liberty at 0.0966 ns and 0.0648 pF times the drive. `doc/characterisation.rst` gives the method, the hand calculations that the tests make and the cost: `make bench-characterise` took 77 s of ngspice for the four cells at both corners, at most 15 s and 36 MiB for one cell and corner (spx_clkbuf_4), in the run of 2026-12-19 that the manual names.
+`lib/spx_typ_1p20V_25C.lib` and `lib/spx_slow_1p08V_125C.lib` come from SPAN's own ngspice runs on the netlists that `signoff extract` writes, with the kit's units and thresholds. Each drive has an 8 by 8 table of its own, with slews of 10, 20, 40, 80, 160, 400 and 1000 ps and the kit's largest (2507.4 ps), and loads of 1 fF, a quarter to eight times the drive's standard load and the kit's largest load of that drive. The kit's 7 by 7 index has no point between 18.6 and 96.6 ps or, for drive 4, between 1 and 93.6 fF, where a clock tree works, and between its points OpenSTA misstated tpLH − tpHL of spx_clkbuf_4 by up to 1.5 ps. On the dense index `make libcheck` finds at most 0.12 ps for spx_clkbuf_4 and 0.34 ps for the other cells, at 12 points between the entries of each cell and corner (commit 80b9d71). The Verilog models take their `specify` delays from the typical Liberty at 80 ps and the standard load, which are table entries. `doc/characterisation.rst` gives the method, the hand calculations that the tests make and the cost: `make bench-characterise` took 242 s of ngspice for the four cells at both corners on commit 861f8b1, at most 46 s and 50 MiB for one cell and corner (spx_clkbuf_4), against 77 s in all on the kit's index.
 
 ## Routed block
 
