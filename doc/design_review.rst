@@ -202,7 +202,7 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
      - The Liberty copied the kit's 7 by 7 index, which has no load point between 1 fF and 93.6 fF for drive 4 and no slew point between 18.6 ps and 96.6 ps. Between its points a timer's bilinear tpLH − tpHL of spx_clkbuf_4 was off from ngspice by 1.2 to 1.5 ps, as much as the balance that the cell was sized for.
      - high
      - Each drive has an 8 by 8 template of its own, with slews of 10, 20, 40, 80, 160, 400 and 1000 ps and the kit's largest, and loads of 1 fF, a quarter to eight times the standard load and the kit's largest of the drive. The Verilog delays are read at 80 ps and the standard load.
-     - ``make libcheck`` in CI compares OpenSTA's interpolated tpLH − tpHL with ngspice at 12 points between the entries of every built cell at both corners, within 0.5 ps for a clock buffer and 1 ps for the other cells, and two of its points against a deck of their own within 0.05 ps. On commit 80b9d71 the largest error of spx_clkbuf_4 was 0.11 and 0.12 ps (typical and slow corners), against 1.26 and 1.52 ps for the kit's index at the same points (``doc/characterisation.rst``). ``tests/test_libcheck.py`` and ``tests/test_characterise.py::test_each_drive_has_its_own_dense_index``. ``signoff run signoff/spx.toml`` passes liberty, arcs and rebuilt on the new tables.
+     - ``make libcheck`` in CI compares OpenSTA's interpolated tpLH − tpHL with ngspice at 12 points between the entries of every built cell at both corners, within 0.5 ps for a clock buffer and 1 ps for the other cells, and two of its points against a deck of their own within 0.05 ps. On commit 80b9d71 the largest error of spx_clkbuf_4 was 0.11 and 0.12 ps (typical and slow corners), against 1.26 and 1.52 ps for the kit's index at the same points (``doc/characterisation.rst``). ``tests/test_libcheck.py`` and ``tests/test_characterise.py::test_each_drive_has_its_own_dense_index``. In the two-core CI run of commit 80b9d71, ``signoff run signoff/spx.toml`` passes liberty, arcs and rebuilt on the new tables, with every check that passed before.
    * - 30
      - A check of the tree's figure by arrivals within 10% and the same sign cannot catch a swapped rising and falling edge or a factor of 2.
      - high

@@ -57,25 +57,28 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 ## Continuous integration
 
-`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation, the counter block and `signoff run`), the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The search covers the four central cells. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources. A run on a clean clone of commit 00f826b, limited to two cores with `taskset -c 0,1` while `make size` ran on two other cores, took 2075 s:
+`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation, the counter block and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The search covers the four central cells. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
+
+A run on a clean clone of commit 80b9d71, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3425 s. The same stages of commit 00f826b took 2075 s on an earlier machine. The stages that this commit did not change took 1.6 to 1.7 times as long here as there (the search 791 s against 465 s, the range 674 s against 412 s), so most of the difference is the machine. The dense Liberty index raised the characterisation from 62 s to 177 s, and `make libcheck` adds 35 s.
 
 | stage | seconds |
 | --- | --- |
-| python environment | 16 |
-| `make check` | 597 |
-| of which unit tests | 44 |
-| of which characterisation, four cells at two corners | 62 |
-| of which the counter block's flow | 236 |
-| of which the two gate-level simulations | 4 |
-| of which `signoff run`, faults included | 251 |
-| balance sweep: search of four cells (117 points, 18.4 s of one core a point of spx_clkbuf_4) | 465 |
-| balance sweep: brute force of spx_inv_1 and spx_buf_2 (232 points) | 441 |
-| drift check | 59 |
-| kit's KLayout LVS | 13 |
-| reference cases, signoff and KLayout LVS | 71 |
-| boundary-shift range, signoff and planted fault | 412 |
+| python environment | 25 |
+| `make check` | 1013 |
+| of which unit tests | 87 |
+| of which extraction and characterisation, four cells at two corners | 181 |
+| of which the counter block's flow | 400 |
+| of which the two gate-level simulations | 8 |
+| of which `signoff run`, faults included | 336 |
+| `make libcheck` | 35 |
+| balance sweep: search of four cells | 791 |
+| balance sweep: brute force of spx_inv_1 and spx_buf_2 | 687 |
+| drift check | 79 |
+| kit's KLayout LVS | 16 |
+| reference cases, signoff and KLayout LVS | 104 |
+| boundary-shift range, signoff and planted fault | 674 |
 
-The counter's flow took 59 s on two cores before spx_clkbuf_4 was sized. Its detailed routing now spends most of its 236 s clearing one Metal3 spacing fault between the VDD stripe and a data net (`count[8]`), which it clears in the end.
+The counter's flow took 59 s on two cores before spx_clkbuf_4 was sized. In the run above its detailed routing took 283 s, most of it in clearing one Metal3 spacing fault, which it clears in the end.
 
 ## Layout of the repository
 
