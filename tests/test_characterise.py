@@ -14,7 +14,9 @@ from span import benches, characterise, liberty, verilog
 CELLS = ROOT / "cells"
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
 EPSILON_0 = 8.854e-12
-KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
+KIT_MODELS = KIT / "libs.tech" / "ngspice" / "models"
+KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib"
 
 
 def committed(corner):
@@ -266,9 +268,6 @@ def test_clock_buffers_are_clock_cells_with_a_footprint_of_their_own(corner):
     assert library.one("cell", "spx_clkbuf_4")
 
 
-KIT_LIB = KIT_MODELS.parent.parent.parent / "libs.ref" / "sg13g2_stdcell" / "lib"
-
-
 def kit_limit(corner, cell, attribute):
     """One attribute of a kit cell's output pin, from the kit's Liberty."""
     text = (KIT_LIB / f"sg13g2_stdcell_{corner}.lib").read_text()
@@ -295,7 +294,7 @@ def test_each_drive_has_its_own_dense_index(corner, name):
         assert loads[7] == kit_limit(corner, kit, "max_capacitance")
         assert slews[0] <= kit_limit(corner, kit, "max_transition") <= slews[-1]
     pin = committed(corner).one("cell", name).one("pin", "Y" if name.startswith("spx_inv") else "X")
-    assert float(pin.attributes["max_capacitance"]) == loads[-1]
+    assert float(pin.attributes["max_capacitance"]) == tables["cell_rise"][1][-1]
 
 
 def test_garbled_liberty_fails():
