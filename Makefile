@@ -19,7 +19,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells extract characterise views test signoff check klvs cases signoff-cases klvs-cases clean bench-characterise libcheck
+.PHONY: all install cells extract characterise views test check check-central check-all judge-central judge-all klvs cases signoff-cases klvs-cases clean bench-characterise libcheck
 
 all: views
 
@@ -48,7 +48,7 @@ characterise: extract
 # again by a deck of their own
 libcheck: extract
 	$(call timed,signoff sim signoff/spx.toml libcheck_point && \
-	  $(VENV)/bin/python -m span.libcheck -j $$(nproc) --second build/signoff/spx.sim.libcheck_point $(CELLS),libcheck)
+	  $(VENV)/bin/python -m span.libcheck -j $$(nproc) --second build/signoff/spx-all.sim.libcheck_point $(CELLS),libcheck)
 
 # signoff extract matches the layout against the committed CDL, so the CDL
 # and LEF are copied before the cells are characterised
@@ -66,10 +66,32 @@ bench-characterise: extract
 test: install
 	$(call timed,$(VENV)/bin/python -m pytest -q,unit tests)
 
-signoff: characterise block
-	$(call timed,signoff run signoff/spx.toml,signoff)
+# first tier: the central cells and the counter whose chain holds them alone,
+# with spx_clkbuf_4 as the only clock-tree buffer. The run leaves out the
+# specification, whose rows name cells that the tier does not hold, and the
+# planted faults, which the second tier's whole run plants
+CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt
 
-check: test signoff
+# second tier: every built cell and the counter of them all, whose whole run
+# is the one that a release needs
+check: test characterise
+	$(MAKE) --no-print-directory judge-central
+	$(MAKE) --no-print-directory judge-all
+
+check-central: test characterise
+	$(MAKE) --no-print-directory judge-central
+
+check-all: characterise
+	$(MAKE) --no-print-directory judge-all
+
+# the cells are taken as built and characterised
+judge-central:
+	$(MAKE) --no-print-directory route tree TIER=central
+	$(call timed,signoff run signoff/spx.toml -D tier=central --only $(CENTRAL_CHECKS),signoff central)
+
+judge-all:
+	$(MAKE) --no-print-directory route tree TIER=all
+	$(call timed,signoff run signoff/spx.toml,signoff)
 
 # only the library folder is rebuilt first, other folders are taken as built
 klvs: $(if $(filter build,$(KLVS_BUILD)),cells,install)
@@ -112,7 +134,7 @@ clean:
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
 RANGE_VARIANTS := spx_buf_2=-0.10
 
-.PHONY: range-points range-cells signoff-range range-faults block sweep check-sweep
+.PHONY: range-points range-cells signoff-range range-faults block route twin tree tree-figures tree-path tree-sign tree-study sweep check-sweep
 
 # the balance sweep: make sweep searches and brute-forces every central cell
 # and rewrites cells/deltaw.toml, doc/sweep.rst and doc/sweep/*.csv; CI
@@ -141,24 +163,92 @@ check-sweep: install
 	$(call timed,$(SPAN) balance -j $$(nproc) --check cells/deltaw.toml $(SWEEP_CELLS),sweep search)
 	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(BRUTE_CELLS),sweep brute force)
 
-# the counter block, placed and routed by the OpenROAD flow scripts with the
-# spx cells on its clock net; the flow writes under build/block/flow and the
-# final database and GDS are copied to build/block for signoff's routed check
-BLOCK := build/block
+# the counter block of one tier, placed and routed by the OpenROAD flow
+# scripts: its clock chain holds the cells of signoff/tier/TIER.toml, and
+# the clock-tree step may use only the tier's clock buffers. The flow writes
+# under build/block/TIER/flow, and the final database, GDS, netlist, SDC,
+# parasitics and report are copied to build/block/TIER
+TIER ?= all
+tier_cells = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/tier/$(1).toml)
+TIER_CELLS = $(call tier_cells,$(TIER))
+BLOCK = build/block/$(TIER)
 OR_SEED := 1
-BLOCK_FLOW = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/counter/config.mk \
-	ROOT=$(CURDIR) BLOCK_SRC=$(CURDIR)/$(BLOCK)/src WORK_HOME=$(CURDIR)/$(BLOCK)/flow \
-	NUM_CORES=$$(nproc) OR_SEED=$(OR_SEED)
-BLOCK_RESULTS = $(BLOCK)/flow/results/ihp-sg13g2/counter/base
+KIT_BUFFERS := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16
+
+# everything of the project's that the flow reads, so that a tier whose
+# inputs equal another's takes that tier's results instead of routing again
+flow_inputs = { cat $(1)/src/clock_chain.v; echo "cells $(3); buffers $(4); seed $(OR_SEED)"; \
+	sha256sum block/counter/* $(foreach cell,$(3),lef/$(cell).lef build/gds/$(cell).gds) $(if $(3),lib/*.lib); }
+
+# $(1) folder, $(2) chain cells and options, $(3) spx cells, $(4) clock-tree
+# buffers, $(5) a routed folder that may be reused
+define route_counter
+	rm -rf $(1)
+	$(VENV)/bin/python -m span.clock_chain --out $(1)/src/clock_chain.v $(2)
+	$(call flow_inputs,$(1),$(2),$(3),$(4)) > $(1)/inputs
+	$(call timed,if [ -n "$(5)" ] && [ -f $(5)/6_final.odb ] && cmp -s $(1)/inputs $(5)/inputs; then \
+	  echo "$(1): the inputs of the flow equal those of $(5): its results are taken"; \
+	  cp -r $(5)/flow $(1)/flow; \
+	else \
+	  $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/counter/config.mk \
+	  ROOT=$(CURDIR) BLOCK_SRC=$(CURDIR)/$(1)/src WORK_HOME=$(CURDIR)/$(1)/flow \
+	  NUM_CORES=$$(nproc) OR_SEED=$(OR_SEED) SPX_CELLS="$(3)" CLOCK_BUFFERS="$(4)" \
+	  finish > $(1)/flow.log 2>&1 || { tail -40 $(1)/flow.log; false; }; \
+	fi,block flow $(notdir $(1)))
+	cd $(1)/flow/results/ihp-sg13g2/counter/base && cp 6_final.odb 6_final.gds 6_final.v 6_final.sdc 6_final.spef $(CURDIR)/$(1)/
+	cp $(1)/flow/reports/ihp-sg13g2/counter/base/6_finish.rpt $(1)/
+endef
 
 block: cells
-	rm -rf $(BLOCK)
-	$(VENV)/bin/python -m span.clock_chain --out $(BLOCK)/src/clock_chain.v
-	$(call timed,$(BLOCK_FLOW) finish > $(BLOCK)/flow.log 2>&1 || { tail -40 $(BLOCK)/flow.log; false; },block flow)
-	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK)/
-	$(VENV)/bin/python -m span.clock_net $(BLOCK)/6_final.v --cells cells
+	$(MAKE) --no-print-directory route TIER=$(TIER)
+
+# the cells are taken as built
+route: install
+	$(call route_counter,$(BLOCK),$(TIER_CELLS),$(TIER_CELLS),$(filter spx_clkbuf_%,$(TIER_CELLS)),$(if $(filter all,$(TIER)),build/block/central))
+	$(VENV)/bin/python -m span.clock_net $(BLOCK)/6_final.v --cells $(TIER_CELLS)
 	$(call timed,$(VENV)/bin/python -m span.gate_sim $(BLOCK)/6_final.v --work $(BLOCK)/gate_sim,gate simulation)
 	$(call timed,$(VENV)/bin/python -m span.gate_sim $(BLOCK)/6_final.v --work $(BLOCK)/gate_sim_wrap --cycles 200000,gate simulation past a wrap)
+
+# the kit twin: the nearest kit cell of each cell of the second tier, and
+# only kit buffers in the clock tree, with the flow's other settings unchanged
+twin: install
+	$(call route_counter,build/block/kit,--kit $(call tier_cells,all),,$(KIT_BUFFERS))
+
+# the distortion that the tier's routed clock tree adds at each flip-flop, in
+# ngspice with OpenSTA beside it, and a deck of the worst sink's path that
+# tests/cases/tree_path.py assembles on its own, within 0.05 ps of it
+DESIGN ?= spx-$(TIER)
+TREE = build/tree/$(TIER)
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib
+
+tree: tree-figures
+	$(SPAN) tree-check --sta $(TREE)/figures.json
+	$(MAKE) --no-print-directory tree-path TIER=$(TIER)
+
+tree-figures: install
+	$(call timed,$(SPAN) tree --block $(BLOCK) --design $(DESIGN) --runs $(TREE) -j $$(nproc),tree $(TIER))
+
+tree-path: install
+	$(call timed,$(VENV)/bin/python tests/cases/tree_path.py --block $(BLOCK) \
+	  --sink "$$($(SPAN) tree-worst $(TREE)/figures.json)" --lib $(KIT_LIB) --lib lib/spx_CORNER.lib \
+	  --out $(TREE)/path,tree path $(TIER))
+	$(SPAN) tree-check --path $(TREE)/path/figures.json $(TREE)/figures.json
+
+# every sink of the kit twin keeps OpenSTA's sign
+tree-sign: install
+	$(SPAN) tree-check --sign build/tree/kit/figures.json
+
+# the kit twin beside the counter of every built cell: both routed and
+# simulated the same way, and doc/clock_tree.rst written from the figures
+tree-study: cells
+	$(MAKE) --no-print-directory route TIER=all
+	$(MAKE) --no-print-directory tree TIER=all
+	$(MAKE) --no-print-directory twin
+	$(MAKE) --no-print-directory tree-figures TIER=kit DESIGN=kit
+	$(SPAN) tree-check --sta build/tree/kit/figures.json
+	$(MAKE) --no-print-directory tree-sign
+	$(MAKE) --no-print-directory tree-path TIER=kit
+	$(SPAN) tree-report --out doc/clock_tree.rst build/tree/all build/tree/kit
 
 range-points: install
 	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)

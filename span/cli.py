@@ -76,9 +76,10 @@ def main(argv=None):
     command.add_argument("--source", default="cells", help="folder of the template netlists")
     command.add_argument("--lib", default="lib/spx_typ_1p20V_25C.lib")
     command.add_argument("--out", default="build/verilog")
-    from . import sizing, sweep
+    from . import sizing, sweep, tree
     sweep.add_commands(commands)
     sizing.add_commands(commands)
+    tree.add_commands(commands)
     arguments = parser.parse_args(argv)
     try:
         if hasattr(arguments, "run"):

@@ -1,28 +1,46 @@
-"""The clock chain of the counter block: one instance of every spx cell of
-the library in series, from the smallest drive to the largest, written as
-Verilog for the flow (make block)."""
+"""The clock chain of the counter block: one instance of each listed cell in
+series, from the smallest drive to the largest, written as Verilog for the
+flow (make block). The kit twin takes the nearest kit cell of each."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from . import benches
 
 
-def cells_of(folder):
-    """Every cell with a symbolic source, as benches.Cell."""
-    names = sorted(path.stem for path in Path(folder).glob("*.sym"))
+def nearest_kit(name):
+    """The kit cell that an spx cell is compared with."""
+    match = re.fullmatch(r"spx_(inv|buf|clkbuf)_(\d+)", name)
+    if match is None:
+        raise ValueError(f"{name}: no nearest kit cell")
+    kind = "inv" if match.group(1) == "inv" else "buf"
+    return f"sg13g2_{kind}_{match.group(2)}"
+
+
+def cells_of(names, folder="cells", kit=False):
+    """The listed cells as benches.Cell in chain order; each must have a
+    symbolic source and a template netlist in the folder."""
     if not names:
-        raise ValueError(f"{folder}: no symbolic sources")
-    cells = [benches.spx_cell(name, folder) for name in names]
+        raise ValueError("the clock chain needs at least one cell")
+    if len(set(names)) != len(names):
+        raise ValueError(f"a cell is listed twice: {' '.join(names)}")
+    cells = []
+    for name in names:
+        for suffix in (".sym", ".sp"):
+            if not (Path(folder) / f"{name}{suffix}").is_file():
+                raise ValueError(f"{name} has no source {Path(folder) / (name + suffix)}")
+        cell = benches.spx_cell(name, folder)
+        cells.append(benches.kit_cell(nearest_kit(name)) if kit else cell)
     return sorted(cells, key=lambda cell: (cell.drive, cell.name))
 
 
 def verilog(cells):
     inverting = sum(cell.inverting for cell in cells)
     nets = ["clk_in"] + [f"clk_{index}" for index in range(1, len(cells))] + ["clk_out"]
-    lines = ["// clock_chain: one instance of every spx cell in series",
-             "// written by span.clock_chain (make block) from cells/*.sym; edit the generator, not this file",
+    lines = [f"// clock_chain: {' '.join(cell.name for cell in cells)}",
+             "// written by span.clock_chain (make block); edit the generator, not this file",
              f"// {len(cells)} cells, {inverting} of them inverting; block/counter/dont_touch.tcl keeps them",
              "// from the flow's resizing and buffering"]
     if inverting % 2:
@@ -39,11 +57,13 @@ def verilog(cells):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m span.clock_chain", description=__doc__)
-    parser.add_argument("--cells", default="cells")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--sources", default="cells")
+    parser.add_argument("--kit", action="store_true", help="the nearest kit cell of each")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
     try:
-        text = verilog(cells_of(arguments.cells))
+        text = verilog(cells_of(arguments.cells, arguments.sources, arguments.kit))
     except (ValueError, OSError) as error:
         print(f"span.clock_chain: {error}", file=sys.stderr)
         return 1

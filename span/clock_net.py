@@ -246,21 +246,14 @@ def report(clock_net, module):
     return "\n".join(lines)
 
 
-def built_cells(folder):
-    names = sorted(path.stem for path in Path(folder).glob("*.sym"))
-    if not names:
-        raise NetlistError(f"{folder}: no symbolic sources")
-    return names
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m span.clock_net", description=__doc__)
     parser.add_argument("netlist")
-    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--cells", nargs="+", required=True, help="the cells that the clock chain must hold")
     parser.add_argument("--clock", default="clk")
     arguments = parser.parse_args(argv)
     try:
-        cells = built_cells(arguments.cells)
+        cells = arguments.cells
         netlist = parse(arguments.netlist)
         clock_net = trace(netlist, arguments.clock)
     except (NetlistError, OSError, UnicodeDecodeError) as error:

@@ -192,7 +192,7 @@ def main(argv=None):
                                      description="compare the built cells' balance runs with the sweep report")
     parser.add_argument("--deltaw", default="cells/deltaw.toml")
     parser.add_argument("--report", default="doc/sweep", help="folder of the sweep report tables, CELL.csv")
-    parser.add_argument("--runs", default="build/signoff/spx.sim.balance",
+    parser.add_argument("--runs", default="build/signoff/spx-all.sim.balance",
                         help="signoff sim folder of the shipped cells")
     parser.add_argument("--layouts", default="build/gds", help="GDS folder of the shipped cells")
     parser.add_argument("--variant-runs", default="build/signoff/drift.sim.balance",

@@ -287,7 +287,7 @@ def compare(cells, corners, grid, timed, simulated):
 
 def against_second(found, folder):
     """The ngspice figure of each point of SECOND_POINTS against the deck
-    that signoff sim ran into `folder` (build/signoff/spx.sim.libcheck_point)."""
+    that signoff sim ran into `folder` (build/signoff/spx-all.sim.libcheck_point)."""
     for corner in characterise.CORNERS:
         log = Path(folder) / "spec" / SECOND_BENCH / corner / "run.log"
         if not log.is_file():

@@ -8,16 +8,12 @@ CELLS = ["spx_inv_1", "spx_buf_2", "spx_clkbuf_4", "spx_inv_4"]
 
 
 @pytest.fixture
-def cells(tmp_path):
-    folder = tmp_path / "cells"
-    folder.mkdir()
-    for name in CELLS:
-        (folder / f"{name}.sym").write_text("")
-    return folder
+def cells():
+    return list(CELLS)
 
 
 def check_clock(netlist, cells):
-    return clock_net.main([str(netlist), "--cells", str(cells)])
+    return clock_net.main([str(netlist), "--cells"] + cells)
 
 
 # clock net
@@ -43,8 +39,7 @@ def test_cell_off_the_path_fails(cells, capsys):
 
 
 def test_absent_cell_fails(cells, capsys):
-    (cells / "spx_nand2_1.sym").write_text("")
-    assert check_clock(CASES / "chain_good.v", cells) == 1
+    assert check_clock(CASES / "chain_good.v", cells + ["spx_nand2_1"]) == 1
     assert "spx_nand2_1 is built but has no clock-chain instance" in capsys.readouterr().err
 
 

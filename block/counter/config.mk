@@ -1,6 +1,8 @@
 # OpenROAD flow scripts configuration of the counter block (make block).
 # Paths are absolute because the flow runs from $(FLOW_HOME); ROOT is the
 # project's root and BLOCK_SRC the folder of the generated clock chain.
+# SPX_CELLS names the spx cells of the tier's chain (none in the kit twin),
+# and CLOCK_BUFFERS the only cells that the clock-tree step may use.
 export DESIGN_NAME     = counter
 export DESIGN_NICKNAME = counter
 export PLATFORM        = ihp-sg13g2
@@ -12,10 +14,14 @@ export SDC_FILE             = $(ROOT)/block/counter/constraint.sdc
 # the spx cells: the committed LEF and Liberty, and the GDS built by make cells.
 # The platform reads extra Liberty from ADDITIONAL_TYP_LIBS and
 # ADDITIONAL_SLOW_LIBS only; the spx cells have no fast corner.
-export ADDITIONAL_LEFS      = $(sort $(wildcard $(ROOT)/lef/spx_*.lef))
+ifneq ($(strip $(SPX_CELLS)),)
+export ADDITIONAL_LEFS      = $(foreach cell,$(SPX_CELLS),$(ROOT)/lef/$(cell).lef)
 export ADDITIONAL_TYP_LIBS  = $(ROOT)/lib/spx_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ROOT)/lib/spx_slow_1p08V_125C.lib
-export ADDITIONAL_GDS       = $(sort $(wildcard $(ROOT)/build/gds/spx_*.gds))
+export ADDITIONAL_GDS       = $(foreach cell,$(SPX_CELLS),$(ROOT)/build/gds/$(cell).gds)
+endif
+
+export CTS_BUF_LIST = $(CLOCK_BUFFERS)
 
 export PRE_FLOORPLAN_TCL = $(ROOT)/block/counter/dont_touch.tcl
 

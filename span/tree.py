@@ -1,0 +1,800 @@
+"""The rise/fall distortion that a routed clock network adds at each
+flip-flop, from one ngspice deck of the whole network, with OpenSTA's
+figure beside it."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import characterise, clock_net, spef
+
+# the counter's constraints give clk an 80 ps transition from 20% to 80%
+INPUT_SLEW = 80e-12
+CLOCK_START = 0.5e-9
+# the deck's clock is faster than the block's, because the network settles
+# within a nanosecond and the run's time grows with the simulated time; the
+# second period is measured, once every flip-flop holds its state
+DECK_PERIOD = 2e-9
+WAVE = 1
+MAX_STEP = 2e-12
+OPTIONS = ".options reltol=1e-4"
+# a sink past this differs from OpenSTA and must stand in signoff/pending
+STA_LIMIT_PS = 0.5
+EDGES = ("rise", "fall")
+
+BUFFER = re.compile(r"(spx_(?:clk)?buf|sg13g2_buf)_\d+")
+INVERTER = re.compile(r"(spx|sg13g2)_inv_\d+")
+FLOP = re.compile(r"sg13g2_s?df\w+")
+# flip-flop pins other than the clock: data low, set and reset inactive
+FLOP_TIES = {"D": "0", "RESET_B": "vdd", "SET_B": "vdd"}
+FLOP_OUTPUTS = ("Q", "Q_N")
+
+
+class TreeError(RuntimeError):
+    pass
+
+
+@dataclass
+class Cell:
+    instance: str
+    cell: str
+    pins: dict
+    # inversions from clk to the cell's output
+    polarity: int = 0
+    chain: bool = False
+
+
+@dataclass
+class Network:
+    module: str
+    clock: str
+    stages: list
+    loads: list
+    sinks: list
+    nets: list
+    root: Cell
+
+    @property
+    def chain(self):
+        return [stage for stage in self.stages if stage.chain]
+
+    @property
+    def tree(self):
+        return [stage for stage in self.stages if not stage.chain]
+
+
+def kind(cell):
+    if BUFFER.fullmatch(cell):
+        return "buffer"
+    if INVERTER.fullmatch(cell):
+        return "inverter"
+    if FLOP.fullmatch(cell):
+        return "flop"
+    return None
+
+
+def output_pin(cell):
+    return "Y" if kind(cell) == "inverter" else "X"
+
+
+def trace(netlist, clock="clk"):
+    """The clock network from the port `clock`: every buffer and inverter
+    that it drives, every flip-flop clock pin that it reaches and every cell
+    that only loads it."""
+    if clock not in netlist.inputs:
+        raise TreeError(f"module {netlist.module} has no input {clock}")
+    loads = {}
+    for instance in netlist.instances:
+        for pin, net in instance.pins.items():
+            if net is not None:
+                loads.setdefault(netlist.net(net), []).append((instance, pin))
+
+    stages, dummies, sinks, nets = [], [], [], []
+    frontier = [(netlist.net(clock), 0, None)]
+    seen = {netlist.net(clock)}
+    while frontier:
+        net, polarity, driver = frontier.pop(0)
+        nets.append(net)
+        for instance, pin in loads.get(net, []):
+            if instance is driver and pin == output_pin(instance.cell):
+                continue
+            function = kind(instance.cell)
+            if function == "flop" and pin == "CLK":
+                sinks.append(Cell(instance.name, instance.cell, instance.pins, polarity))
+                continue
+            if function not in ("buffer", "inverter") or pin != "A":
+                raise TreeError(f"{instance.name} ({instance.cell}) pin {pin} is on the clock net {net}, "
+                                f"and is neither a buffer or inverter input nor a flip-flop clock")
+            turned = polarity + (function == "inverter")
+            cell = Cell(instance.name, instance.cell, instance.pins, turned,
+                        bool(clock_net.CHAIN.search(instance.name)))
+            output = instance.pins.get(output_pin(instance.cell))
+            if output is None:
+                dummies.append(cell)
+                continue
+            output = netlist.net(output)
+            if output in seen:
+                raise TreeError(f"the clock network loops back to {output} at {instance.name}")
+            seen.add(output)
+            stages.append(cell)
+            frontier.append((output, turned, instance))
+    if not sinks:
+        raise TreeError(f"the clock network of {netlist.module} reaches no flip-flop")
+
+    # the root is the first cell after the chain, or after clk where there is no chain
+    chain_nets = {netlist.net(stage.pins[output_pin(stage.cell)]) for stage in stages if stage.chain}
+    feeds = chain_nets or {netlist.net(clock)}
+    roots = [stage for stage in stages if not stage.chain and netlist.net(stage.pins["A"]) in feeds]
+    if len(roots) != 1:
+        names = ", ".join(stage.instance for stage in roots) or "none"
+        raise TreeError(f"the clock tree of {netlist.module} needs one root after the chain, found {names}")
+    return Network(netlist.module, clock, stages, dummies, sinks, nets, roots[0])
+
+
+# the deck
+
+@dataclass
+class Deck:
+    text: str
+    # measured name -> (what, node, edge, wave start)
+    measures: dict = field(default_factory=dict)
+    period: float = 0.0
+
+
+def clock_period(sdc):
+    text = Path(sdc).read_text()
+    match = re.search(r"create_clock\b[^\n]*-period\s+([\d.]+)", text)
+    if match is None:
+        raise TreeError(f"{sdc}: no create_clock with a period")
+    return float(match.group(1)) * 1e-9
+
+
+def subcircuit_ports(path, cell):
+    if not Path(path).is_file():
+        raise TreeError(f"no extracted netlist {path} for {cell}; run signoff extract")
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", Path(path).read_text(), re.M | re.I)
+    if match is None:
+        raise TreeError(f"{path} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def ramp():
+    return INPUT_SLEW / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+
+
+def wave_starts(period):
+    """Start of the clk ramp of the measured rising and falling wave."""
+    rise = CLOCK_START + WAVE * period
+    return {"rise": rise, "fall": rise + period / 2}
+
+
+def clock_source(node, vdd, period):
+    edge = ramp()
+    return (f"vclk {node} 0 pulse(0 {vdd:.6g} {CLOCK_START:.6g} {edge:.6g} {edge:.6g} "
+            f"{period / 2 - edge:.6g} {period:.6g})")
+
+
+def edge_of(polarity, wave):
+    """The edge that a node of this polarity makes in the clk wave."""
+    if polarity % 2 == 0:
+        return wave
+    return "fall" if wave == "rise" else "rise"
+
+
+def net_lines(net, node):
+    """A net's resistors and grounded capacitors; node() names a deck node."""
+    lines = []
+    for index, (first, second, ohms) in enumerate(net.resistors, 1):
+        lines.append(f"r{node(first)}_{index} {node(first)} {node(second)} {ohms:.6g}")
+    for where, farads in net.caps.items():
+        if farads > 0:
+            lines.append(f"c{node(where)} {node(where)} 0 {farads:.6g}")
+    for pin in net.pins:
+        node(pin)
+    return lines
+
+
+def write_deck(network, parasitics, netlists, corner, period, title):
+    """One deck of the whole clock network at a corner. Returns a Deck."""
+    nodes = {}
+
+    def node(name):
+        if name not in nodes:
+            nodes[name] = f"n{len(nodes) + 1}"
+        return nodes[name]
+
+    lines = [f"* {title}, {corner.name}: written by span tree",
+             f".lib cornerMOSlv.lib {corner.model}",
+             f".temp {corner.temp:.6g}", OPTIONS]
+    cells = sorted({cell.cell for cell in network.stages + network.loads + network.sinks})
+    ports = {}
+    for cell in cells:
+        path = Path(netlists) / f"{cell}.spice"
+        ports[cell] = subcircuit_ports(path, cell)
+        lines.append(f".include {path.resolve()}")
+    lines += [f"vsupply vdd 0 {corner.vdd:.6g}", clock_source(node(network.clock), corner.vdd, period), ""]
+
+    for name in network.nets:
+        lines.append(f"* net {name}")
+        lines += net_lines(spef.net(parasitics, name), node)
+
+    # cells
+    lines.append("")
+    floating = 0
+    for number, cell in enumerate(network.stages + network.loads + network.sinks, 1):
+        connections = []
+        for port in ports[cell.cell]:
+            if port == "VDD":
+                connections.append("vdd")
+            elif port == "VSS":
+                connections.append("0")
+            elif kind(cell.cell) == "flop" and port in FLOP_TIES:
+                connections.append(FLOP_TIES[port])
+            elif cell.pins.get(port) is not None and f"{cell.instance}:{port}" in nodes:
+                connections.append(nodes[f"{cell.instance}:{port}"])
+            elif port in FLOP_OUTPUTS or port == output_pin(cell.cell):
+                floating += 1
+                connections.append(f"open{floating}")
+            else:
+                raise TreeError(f"{cell.instance} ({cell.cell}) pin {port} is neither on the clock network "
+                                f"nor an output or a tied flip-flop input")
+        lines.append(f"* {cell.instance}")
+        lines.append(f"x{number} {' '.join(connections)} {cell.cell}")
+
+    # measurements
+    deck = Deck("", {}, period)
+    starts = wave_starts(period)
+    watched = [("clock", network.clock, 0), ("root", f"{network.root.instance}:A", network.root.polarity
+                                              - (kind(network.root.cell) == "inverter"))]
+    watched += [(sink.instance, f"{sink.instance}:CLK", sink.polarity) for sink in network.sinks]
+    lines.append("")
+    threshold = corner.vdd / 2
+    for index, (what, pin, polarity) in enumerate(watched):
+        if pin not in nodes:
+            raise TreeError(f"{pin} is not a node of the clock network's parasitics")
+        for wave, start in starts.items():
+            edge = edge_of(polarity, wave)
+            name = f"t{index}_{wave}"
+            deck.measures[name] = (what, pin, edge, start)
+            # timed from the wave's start, so that six digits resolve a femtosecond
+            lines.append(f".meas tran {name} trig at={start:.6g} "
+                         f"targ v({nodes[pin]}) val={threshold:.6g} {edge}=1 td={start:.6g}")
+    stop = starts["fall"] + period / 2
+    lines += [f".tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}", ".end", ""]
+    lines.insert(3, "* nodes: " + " ".join(f"{deck_node}={name}" for name, deck_node in nodes.items()))
+    deck.text = "\n".join(lines)
+    return deck
+
+
+# figures
+
+MEASURED = re.compile(r"^\s*(t\d+_(?:rise|fall))\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def read_measures(deck, text, label):
+    """Arrival of every watched edge, {what: {edge: seconds}}, each less the
+    start of its clk wave."""
+    values = {name: float(value) for name, value in MEASURED.findall(text)}
+    arrivals = {}
+    for name, (what, pin, edge, start) in deck.measures.items():
+        if name not in values:
+            raise TreeError(f"{label}: the {edge} edge at {pin} ({what}) never crosses 50% after {start * 1e9:.3f} ns")
+        delay = values[name]
+        if not 0 < delay < deck.period / 2:
+            raise TreeError(f"{label}: the {edge} edge at {pin} ({what}) comes {delay * 1e12:.1f} ps after its clk wave")
+        arrivals.setdefault(what, {})[edge] = (delay, edge_wave(deck, what, edge))
+    return arrivals
+
+
+def edge_wave(deck, what, edge):
+    for name, (other, pin, other_edge, start) in deck.measures.items():
+        if other == what and other_edge == edge:
+            return name.split("_")[1]
+    raise TreeError(f"no wave for the {edge} edge of {what}")
+
+
+def figures(arrivals, sinks):
+    """Per sink: arrival of its rising and falling edge from the root's
+    input, and their difference, in ps; and the chain's part."""
+    root = {wave: delay for delay, wave in arrivals["root"].values()}
+    clock = {wave: delay for delay, wave in arrivals["clock"].values()}
+    result = {"sinks": {}}
+    for sink in sinks:
+        if sink not in arrivals:
+            raise TreeError(f"no arrival at {sink}")
+        edges = {}
+        for edge in EDGES:
+            delay, wave = arrivals[sink][edge]
+            edges[edge] = (delay - root[wave]) * 1e12
+        result["sinks"][sink] = {"rise_ps": edges["rise"], "fall_ps": edges["fall"],
+                                 "distortion_ps": edges["rise"] - edges["fall"]}
+    # the chain: from clk to the root's input, in the waves that give a rising and a falling sink edge
+    rise_wave = arrivals[sinks[0]]["rise"][1]
+    fall_wave = arrivals[sinks[0]]["fall"][1]
+    chain_rise = (root[rise_wave] - clock[rise_wave]) * 1e12
+    chain_fall = (root[fall_wave] - clock[fall_wave]) * 1e12
+    result["chain"] = {"rise_ps": chain_rise, "fall_ps": chain_fall, "distortion_ps": chain_rise - chain_fall}
+    return result
+
+
+def worst(sinks, key="distortion_ps"):
+    """The sink of largest magnitude, the first of equals."""
+    if not sinks:
+        raise TreeError("no sinks")
+    return max(sinks, key=lambda name: abs(sinks[name][key]))
+
+
+def summary(values):
+    values = list(values)
+    return {"min": min(values), "max": max(values), "mean": sum(values) / len(values)}
+
+
+# running
+
+def run_deck(deck, folder, label, timeout=1800):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(characterise.spiceinit())
+    (folder / "deck.sp").write_text(deck.text)
+    started = time.monotonic()
+    try:
+        with open(folder / "run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                    env=dict(os.environ, PDK="ihp-sg13g2"), timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise TreeError(f"{label}: ngspice ran past {timeout} s") from None
+    except FileNotFoundError:
+        raise TreeError("ngspice is not on PATH") from None
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise TreeError(f"{label}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    return read_measures(deck, text, label), time.monotonic() - started
+
+
+def _corner_job(job):
+    deck, folder, label = job
+    try:
+        return run_deck(deck, folder, label), None
+    except TreeError as error:
+        return None, str(error)
+
+
+# OpenSTA
+
+def kit_liberty(corner):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise TreeError("PDK_ROOT is not set")
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    if not path.is_file():
+        raise TreeError(f"{path}: no such file")
+    return path
+
+
+def tcl_name(name):
+    return "{" + name + "}"
+
+
+def sta_script(block, libraries, pins):
+    lines = [f"read_liberty {path.resolve()}" for path in libraries]
+    lines += [f"read_verilog {(block / '6_final.v').resolve()}",
+              "link_design counter",
+              f"read_spef {(block / '6_final.spef').resolve()}",
+              f"read_sdc {(block / '6_final.sdc').resolve()}",
+              "set_propagated_clock [all_clocks]"]
+    for label, pin in pins:
+        finder = "get_ports" if ":" not in pin else "get_pins"
+        lines.append(f"puts {tcl_name('arrival ' + label)}")
+        lines.append(f"report_arrival -digits 6 [{finder} {tcl_name(pin.replace(':', '/'))}]")
+    return "\n".join(lines) + "\n"
+
+
+ARRIVAL = re.compile(r"^\((\S+) ([v^])\) r (\S+) f (\S+)$")
+
+
+def read_arrivals(text, period, label):
+    """OpenSTA's late arrivals, {what: {edge: (seconds from its clk edge, wave)}}."""
+    arrivals, what = {}, None
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("arrival "):
+            what = line.split(" ", 1)[1]
+            arrivals[what] = {}
+            continue
+        match = ARRIVAL.match(line)
+        if match is None or what is None:
+            continue
+        wave = "rise" if match.group(2) == "^" else "fall"
+        start = 0.0 if wave == "rise" else period / 2
+        for edge, value in zip(EDGES, match.group(3, 4)):
+            if value.startswith("---"):
+                continue
+            try:
+                late = float(value.split(":")[1]) * 1e-9
+            except (IndexError, ValueError):
+                raise TreeError(f"{label}: cannot read OpenSTA's arrival {value!r} at {what}") from None
+            if edge in arrivals[what]:
+                raise TreeError(f"{label}: OpenSTA gives {what} a {edge} edge in both clk waves")
+            arrivals[what][edge] = (late - start, wave)
+    for what, edges in arrivals.items():
+        for edge in EDGES:
+            if edge not in edges:
+                raise TreeError(f"{label}: OpenSTA gives no {edge} arrival at {what}")
+    return arrivals
+
+
+def run_sta(block, corner, network, folder, period):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    libraries = [kit_liberty(corner.name), Path("lib") / f"spx_{corner.name}.lib"]
+    for path in libraries:
+        if not path.is_file():
+            raise TreeError(f"{path}: no such file")
+    pins = [("clock", network.clock), ("root", f"{network.root.instance}:A")]
+    pins += [(sink.instance, f"{sink.instance}:CLK") for sink in network.sinks]
+    (folder / "arrivals.tcl").write_text(sta_script(Path(block), libraries, pins))
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "arrivals.tcl"], cwd=folder,
+                                capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise TreeError("sta (OpenSTA) is not on PATH") from None
+    (folder / "sta.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise TreeError(f"OpenSTA failed at {corner.name}, see {folder / 'sta.log'}")
+    arrivals = read_arrivals(result.stdout, period, f"OpenSTA {corner.name}")
+    missing = [label for label, pin in pins if label not in arrivals]
+    if missing:
+        raise TreeError(f"OpenSTA {corner.name}: no arrival at {', '.join(missing)}")
+    return arrivals
+
+
+# checks
+
+MISS = re.compile(r"^miss:tree_sta:(\S+):(\S+)\s")
+
+
+def listed_misses(pending, design):
+    """Sinks of this design that signoff/pending lists as OpenSTA misses."""
+    listed = set()
+    for line in Path(pending).read_text().splitlines():
+        match = MISS.match(line + " ")
+        if match and match.group(1) == design:
+            listed.add(match.group(2))
+    return listed
+
+
+def sta_problems(result, design, listed):
+    """Sinks past the limit that pending does not list, and listed sinks
+    that are within it at every corner."""
+    past = {}
+    for corner, figures in result["corners"].items():
+        for sink, values in figures["sinks"].items():
+            if abs(values["distortion_ps"] - values["sta_ps"]) > STA_LIMIT_PS:
+                past.setdefault(sink, []).append(
+                    f"{corner}: ngspice {values['distortion_ps']:+.3f} ps, OpenSTA {values['sta_ps']:+.3f} ps")
+    problems = [f"{sink} differs from OpenSTA by more than {STA_LIMIT_PS} ps ({'; '.join(text)}); "
+                f"list it as miss:tree_sta:{design}:{sink} in signoff/pending"
+                for sink, text in sorted(past.items()) if sink not in listed]
+    problems += [f"miss:tree_sta:{design}:{sink} is listed, but the sink is within {STA_LIMIT_PS} ps of OpenSTA"
+                 for sink in sorted(listed - set(past))]
+    return problems
+
+
+def sign_problems(result):
+    """Sinks whose ngspice figure has not OpenSTA's sign, at any corner."""
+    problems = []
+    for corner, figures in result["corners"].items():
+        for sink, values in figures["sinks"].items():
+            if math.copysign(1, values["distortion_ps"]) != math.copysign(1, values["sta_ps"]) \
+                    or (values["distortion_ps"] == 0) != (values["sta_ps"] == 0):
+                problems.append(f"{sink} at {corner}: ngspice {values['distortion_ps']:+.3f} ps, "
+                                f"OpenSTA {values['sta_ps']:+.3f} ps")
+    return problems
+
+
+def path_problems(result, path_figures, limit_ps=0.05):
+    """The separately assembled path deck against the whole network's deck."""
+    problems = []
+    sink = path_figures.get("sink")
+    if not sink:
+        raise TreeError("the path deck's figures name no sink")
+    for corner, figures in result["corners"].items():
+        if corner not in path_figures.get("corners", {}):
+            raise TreeError(f"the path deck has no figure at {corner}")
+        if sink not in figures["sinks"]:
+            raise TreeError(f"the path deck's sink {sink} is not a sink of the network")
+        whole = figures["sinks"][sink]["distortion_ps"]
+        alone = float(path_figures["corners"][corner])
+        if not abs(whole - alone) <= limit_ps:
+            problems.append(f"{sink} at {corner}: the network's deck gives {whole:+.3f} ps, "
+                            f"the path deck {alone:+.3f} ps, which differs from the path deck by more than {limit_ps} ps")
+    return problems
+
+
+# the whole run
+
+def measure(block, netlists, runs, corners, design, jobs=2):
+    """ngspice and OpenSTA figures of one block at the corners."""
+    block = Path(block)
+    for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
+        if not (block / name).is_file():
+            raise TreeError(f"{block / name}: no such file; route the block first")
+    netlist = clock_net.parse(block / "6_final.v")
+    network = trace(netlist)
+    parasitics = spef.read(block / "6_final.spef")
+    for name in network.nets:
+        check_pins(network, netlist, spef.net(parasitics, name), name)
+    period = clock_period(block / "6_final.sdc")
+    sinks = [sink.instance for sink in network.sinks]
+
+    decks = {corner.name: write_deck(network, parasitics, netlists, corner, DECK_PERIOD, f"clock network of {design}")
+             for corner in corners}
+    work = [(decks[corner.name], Path(runs) / corner.name, f"{design} {corner.name}") for corner in corners]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
+        outcomes = list(pool.map(_corner_job, work))
+    failures = [error for outcome, error in outcomes if error]
+    if failures:
+        raise TreeError("\n".join(failures))
+
+    result = {"design": design, "block": str(block), "root": network.root.instance, "sinks": sinks,
+              "tree_cells": cell_count(network.tree), "chain_cells": [stage.cell for stage in network.chain],
+              "loads": cell_count(network.loads), "corners": {}}
+    for corner, ((arrivals, seconds), _) in zip(corners, outcomes):
+        spice = figures(arrivals, sinks)
+        timer = figures(run_sta(block, corner, network, Path(runs) / corner.name / "sta", period), sinks)
+        for sink in sinks:
+            spice["sinks"][sink]["sta_ps"] = timer["sinks"][sink]["distortion_ps"]
+            spice["sinks"][sink]["sta_rise_ps"] = timer["sinks"][sink]["rise_ps"]
+            spice["sinks"][sink]["sta_fall_ps"] = timer["sinks"][sink]["fall_ps"]
+        spice["chain"]["sta_ps"] = timer["chain"]["distortion_ps"]
+        spice["seconds"] = seconds
+        result["corners"][corner.name] = spice
+    return result
+
+
+def cell_count(cells):
+    counts = {}
+    for cell in cells:
+        counts[cell.cell] = counts.get(cell.cell, 0) + 1
+    return dict(sorted(counts.items()))
+
+
+def check_pins(network, netlist, net, name):
+    """The SPEF net joins the pins that the netlist puts on it."""
+    expected = set()
+    for instance in netlist.instances:
+        for pin, connected in instance.pins.items():
+            if connected is not None and netlist.net(connected) == name:
+                expected.add(f"{instance.name}:{pin}")
+    if name == network.clock:
+        expected.add(name)
+    found = set(net.pins)
+    if found != expected:
+        extra = sorted(found - expected)[:3]
+        missing = sorted(expected - found)[:3]
+        raise TreeError(f"the SPEF net {name} does not join the netlist's pins "
+                        f"(only in the SPEF: {extra or 'none'}; only in the netlist: {missing or 'none'})")
+
+
+def report(result):
+    lines = [f"clock network of {result['design']}: root {result['root']}, "
+             f"tree cells {', '.join(f'{count} {cell}' for cell, count in result['tree_cells'].items())}"]
+    for corner, figures in result["corners"].items():
+        lines.append("")
+        lines.append(f"{corner}: rise and fall arrival from the root's input, their difference, and OpenSTA's (ps)")
+        width = max(len(sink) for sink in figures["sinks"])
+        lines.append(f"{'sink':<{width}}  {'rise':>8}  {'fall':>8}  {'ngspice':>8}  {'OpenSTA':>8}")
+        for sink, values in figures["sinks"].items():
+            lines.append(f"{sink:<{width}}  {values['rise_ps']:8.3f}  {values['fall_ps']:8.3f}  "
+                         f"{values['distortion_ps']:+8.3f}  {values['sta_ps']:+8.3f}")
+        chain = figures["chain"]
+        lines.append(f"{'chain':<{width}}  {chain['rise_ps']:8.3f}  {chain['fall_ps']:8.3f}  "
+                     f"{chain['distortion_ps']:+8.3f}  {chain['sta_ps']:+8.3f}")
+        worst_sink = worst(figures["sinks"])
+        lines.append(f"worst sink {worst_sink}: {figures['sinks'][worst_sink]['distortion_ps']:+.3f} ps "
+                     f"({figures['seconds']:.1f} s of ngspice)")
+    return "\n".join(lines)
+
+
+def extract_kit_cells(config, block, netlists):
+    """The kit cells on the clock network, extracted by signoff."""
+    network = trace(clock_net.parse(Path(block) / "6_final.v"))
+    names = sorted({cell.cell for cell in network.stages + network.loads + network.sinks
+                    if cell.cell.startswith("sg13g2_")})
+    if not names:
+        return
+    try:
+        result = subprocess.run(["signoff", "extract", config] + names, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise TreeError("signoff is not on PATH") from None
+    if result.returncode != 0:
+        raise TreeError(f"signoff extract failed on {' '.join(names)}:\n{result.stdout}{result.stderr}")
+    for name in names:
+        if not (Path(netlists) / f"{name}.spice").is_file():
+            raise TreeError(f"signoff extract wrote no {Path(netlists) / (name + '.spice')}")
+
+
+def tree_command(arguments):
+    corners = [characterise.CORNERS[name] for name in arguments.corner or characterise.CORNERS]
+    runs = Path(arguments.runs)
+    extract_kit_cells(arguments.config, arguments.block, arguments.netlists)
+    result = measure(arguments.block, arguments.netlists, runs, corners, arguments.design, arguments.jobs)
+    runs.mkdir(parents=True, exist_ok=True)
+    (runs / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
+    text = report(result)
+    (runs / "report.txt").write_text(text + "\n")
+    print(text)
+
+
+def load_figures(path, what):
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise TreeError(f"{path}: cannot read the {what}: {error}") from None
+    if not isinstance(data, dict) or not data.get("corners"):
+        raise TreeError(f"{path}: the {what} hold no corner")
+    return data
+
+
+def check_command(arguments):
+    result = load_figures(arguments.figures, "figures of span tree")
+    problems = []
+    if arguments.sta:
+        problems += sta_problems(result, result["design"], listed_misses(arguments.pending, result["design"]))
+    if arguments.sign:
+        problems += [f"the sign differs from OpenSTA's: {text}" for text in sign_problems(result)]
+    if arguments.path:
+        problems += path_problems(result, load_figures(arguments.path, "figures of the path deck"))
+    if not (arguments.sta or arguments.sign or arguments.path):
+        raise TreeError("name a check: --sta, --sign or --path")
+    for problem in problems:
+        print(f"span tree-check: {problem}")
+    if problems:
+        raise TreeError(f"{len(problems)} problems in {arguments.figures}")
+    print(f"span tree-check: {result['design']} passes at {', '.join(result['corners'])}")
+
+
+def add_commands(commands):
+    command = commands.add_parser("tree", help="simulate the routed clock network of a block in ngspice")
+    command.add_argument("--block", required=True, help="folder of 6_final.v, .spef and .sdc")
+    command.add_argument("--design", required=True, help="name of the design in reports and pending rows")
+    command.add_argument("--runs", required=True)
+    command.add_argument("--netlists", default="build/extracted")
+    command.add_argument("--config", default="signoff/spx.toml", help="configuration for signoff extract")
+    command.add_argument("--corner", action="append", help="one corner; default both")
+    command.add_argument("-j", "--jobs", type=int, default=2, help="corners at once")
+    command.set_defaults(run=tree_command)
+    command = commands.add_parser("tree-check", help="check the figures of span tree")
+    command.add_argument("figures")
+    command.add_argument("--sta", action="store_true", help="sinks past 0.5 ps of OpenSTA are listed misses")
+    command.add_argument("--pending", default="signoff/pending")
+    command.add_argument("--sign", action="store_true", help="every sink has OpenSTA's sign")
+    command.add_argument("--path", metavar="FIGURES", help="the path deck's figures agree within 0.05 ps")
+    command.set_defaults(run=check_command)
+    command = commands.add_parser("tree-report", help="write the clock-tree study from span tree's run folders")
+    command.add_argument("runs", nargs="+", help="run folders of span tree, one for each design")
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=report_command)
+    command = commands.add_parser("tree-worst", help="print the sink of largest distortion at either corner")
+    command.add_argument("figures")
+    command.set_defaults(run=worst_command)
+
+
+def worst_command(arguments):
+    result = load_figures(arguments.figures, "figures of span tree")
+    peaks = {}
+    for figures in result["corners"].values():
+        for sink, values in figures["sinks"].items():
+            peaks[sink] = max(peaks.get(sink, 0.0), abs(values["distortion_ps"]))
+    print(worst({sink: {"distortion_ps": value} for sink, value in peaks.items()}))
+
+
+# the study
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+POWER = re.compile(rf"^Clock\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s", re.M)
+
+
+def clock_power(block):
+    path = Path(block) / "6_finish.rpt"
+    if not path.is_file():
+        raise TreeError(f"{path}: no such file")
+    match = POWER.search(path.read_text())
+    if match is None:
+        raise TreeError(f"{path}: no Clock row in the power report")
+    try:
+        return float(match.group(4))
+    except ValueError:
+        raise TreeError(f"{path}: cannot read the clock power {match.group(4)!r}") from None
+
+
+def git_revision():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        raise TreeError("cannot read the commit with git describe") from None
+    return result.stdout.strip()
+
+
+def study(designs, revision):
+    def row(cells):
+        return "| " + " | ".join(cells) + " |"
+
+    lines = [".. written by span tree-report (make tree-study) from the run folders of span tree;",
+             "   edit the generator, not this file", "",
+             "Clock-tree distortion", "=====================", "",
+             "The counter block is routed twice with the same flow settings: once with the spx cells in its "
+             "clock chain and spx clock buffers in its tree, and once as a kit twin whose chain holds the nearest "
+             "kit cells and whose tree may use kit buffers only. Each clock network is simulated as one ngspice "
+             "deck per corner, with every cell from its extracted netlist and every clock net from the block's "
+             "SPEF, driven by an 80 ps ramp on clk. The distortion at a flip-flop is the arrival of the rising "
+             "clock edge at its clock pin less that of the falling edge, each taken from the input of the "
+             "clock-tree root; the chain's part, from clk to the root's input, is given apart. OpenSTA's figure "
+             "comes from the same SPEF and the committed Liberty, with late arrivals.", "",
+             f"The figures come from ``make tree-study`` on commit {revision}.", ""]
+    header = ["figure"] + [f"{data['design']} {corner}" for data in designs for corner in data["corners"]]
+    table = []
+
+    def add(label, values):
+        table.append([label] + values)
+
+    columns = [(data, corner, figures) for data in designs for corner, figures in data["corners"].items()]
+    add("tree cells", ["; ".join(f"{count} {cell}" for cell, count in data["tree_cells"].items())
+                       for data, _corner, _figures in columns])
+    add("flip-flops", [str(len(figures["sinks"])) for _data, _corner, figures in columns])
+    for edge in ("rise", "fall"):
+        add(f"{edge} arrival from the root's input (ps)",
+            [f"{min(values) :.1f} to {max(values):.1f}" for values in
+             ([sink[f'{edge}_ps'] for sink in figures["sinks"].values()] for _data, _corner, figures in columns)])
+    add("skew of the rising edge (ps)",
+        [f"{max(values) - min(values):.2f}" for values in
+         ([sink["rise_ps"] for sink in figures["sinks"].values()] for _data, _corner, figures in columns)])
+    for key, label in (("distortion_ps", "ngspice"), ("sta_ps", "OpenSTA")):
+        for statistic in ("min", "max", "mean"):
+            add(f"distortion, {label}, {statistic} (ps)",
+                [f"{summary(sink[key] for sink in figures['sinks'].values())[statistic]:+.2f}"
+                 for _data, _corner, figures in columns])
+    add("chain's part, ngspice (ps)", [f"{figures['chain']['distortion_ps']:+.2f}" for _d, _c, figures in columns])
+    add("chain's part, OpenSTA (ps)", [f"{figures['chain']['sta_ps']:+.2f}" for _d, _c, figures in columns])
+    add("sinks more than 0.5 ps from OpenSTA",
+        [str(sum(abs(sink["distortion_ps"] - sink["sta_ps"]) > STA_LIMIT_PS for sink in figures["sinks"].values()))
+         for _data, _corner, figures in columns])
+    add("clock-net power, typical corner (uW)", [f"{data['power_w'] * 1e6:.1f}" for data, _corner, _f in columns])
+    widths = [max(len(cells[index]) for cells in [header] + table) for index in range(len(header))]
+    rule = "+" + "+".join("-" * (width + 2) for width in widths) + "+"
+    lines.append(rule)
+    lines.append(row([text.ljust(width) for text, width in zip(header, widths)]))
+    lines.append(rule.replace("-", "="))
+    for cells in table:
+        lines.append(row([text.ljust(width) for text, width in zip(cells, widths)]))
+        lines.append(rule)
+    lines.append("")
+    for data in designs:
+        if data.get("path"):
+            sink = data["path"]["sink"]
+            agreement = ", ".join(
+                f"{data['corners'][corner]['sinks'][sink]['distortion_ps']:+.3f} ps against "
+                f"{value:+.3f} ps at {corner}" for corner, value in data["path"]["corners"].items())
+            lines.append(f"In {data['design']}, the separately assembled deck of the path to {sink} "
+                         f"(``tests/cases/tree_path.py``) gives {agreement}.")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def report_command(arguments):
+    designs = []
+    for folder in arguments.runs:
+        data = load_figures(Path(folder) / "figures.json", "figures of span tree")
+        data["power_w"] = clock_power(data["block"])
+        path = Path(folder) / "path" / "figures.json"
+        data["path"] = load_figures(path, "figures of the path deck") if path.is_file() else None
+        designs.append(data)
+    Path(arguments.out).write_text(study(designs, git_revision()))
+    print(f"wrote {arguments.out}")
