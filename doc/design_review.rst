@@ -132,7 +132,7 @@ Second review
 Third review
 ------------
 
-The third design review followed a routed design from outside the project whose clock tree was built from spx_clkbuf_4 and whose root saw a sharper edge than the cell's own bench gives. It reported findings 21 to 28. Findings 21 and 23 concern the tiers of CI and the distortion of a routed tree, which are not built yet.
+The third design review followed a routed design from outside the project whose clock tree was built from spx_clkbuf_4 and whose root saw a sharper edge than the cell's own bench gives. It reported findings 21 to 28.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +146,8 @@ The third design review followed a routed design from outside the project whose 
    * - 21
      - A DRC fault in a cell that is not central would fail the routed block, and with it the first CI tier that judges the central cells.
      - medium
-     - Open. The first tier routes a counter of the four central cells alone, and the counter of every cell is judged after it.
-     - Nothing yet. The counter holds one instance of every built cell, and every built cell is central, so the tiers do not differ yet.
+     - The counter is generated from a list of cells. ``make check`` first routes the counter of the four central cells with spx_clkbuf_4 as the only clock-tree buffer and runs ``signoff run signoff/spx.toml -D tier=central --only lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt``, which ends PARTIAL and stops CI on any failure. Then it routes the counter of every built cell and runs the whole ``signoff run signoff/spx.toml``. Both tiers are variants of ``spx`` (``spx-central`` and ``spx-all``) through the ``tier`` entry of ``[vars]``, which includes ``signoff/tier/TIER.toml``.
+     - ``tests/test_clock_chain.py``: a list that names a cell without a source fails with the cell named, and the counter's RTL with a chain of one inverter, of one buffer and of the four central cells changes its count only while ``clk`` is high. The first tier ran in the clean-clone CI run of the README. While the central cells are the only built cells the two counters are the same design, and the second takes the first's flow results.
    * - 22
      - The 24-point score of a clock buffer makes a CI brute force of spx_clkbuf_4 overrun the budget.
      - high
@@ -156,8 +156,8 @@ The third design review followed a routed design from outside the project whose 
    * - 23
      - The routed block's figure included the chain ahead of the clock-tree root and came from Liberty alone.
      - medium
-     - Open (``library:study:tree_distortion``).
-     - Nothing yet.
+     - ``span tree`` simulates the whole routed clock network in one ngspice deck per corner and takes each sink's edges from the root's input, with the chain's part apart. OpenSTA's figure is printed beside it, and each sink more than 0.5 ps away is a ``miss:`` row.
+     - ``make tree`` in both CI tiers and ``make tree-study`` for the kit twin (``doc/clock_tree.rst``). ``tests/test_tree.py`` covers the trace of the network, the deck, the edges of an inverting root, a sink that never crosses 50%, the worst sink from unequal values in both orders and signs, OpenSTA's output and the 0.5 ps limit just past it. ``tests/test_spef.py`` covers the SPEF reader, and ``tests/test_tree.py::test_deck_net_gives_the_hand_elmore_delay`` simulates one net as the deck writes it and finds the hand-computed Elmore delay within 5%.
    * - 24
      - The ΔW sweep could ship a clock buffer wider than its kit buffer, or re-tune the threshold that the sizing set.
      - medium
@@ -187,7 +187,7 @@ The third design review followed a routed design from outside the project whose 
 Fourth review
 -------------
 
-The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngspice between its table points, and read the plans for the routed tree's figure, the remaining clock buffers and the CI budget. It reported findings 29 to 32. Only finding 29 is built.
+The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngspice between its table points, and read the plans for the routed tree's figure, the remaining clock buffers and the CI budget. It reported findings 29 to 32. Findings 29, 30 and 32 are built, and finding 31 waits for spx_clkbuf_2.
 
 .. list-table::
    :header-rows: 1
@@ -206,8 +206,8 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
    * - 30
      - A check of the tree's figure by arrivals within 10% and the same sign cannot catch a swapped rising and falling edge or a factor of 2.
      - high
-     - Open (``library:study:tree_distortion``).
-     - Nothing yet.
+     - ``tests/cases/tree_path.py`` assembles the path from ``clk`` to the worst sink from the same netlists and SPEF without span's code, and its figure must agree with the whole network's within 0.05 ps at both corners. Every sink of the kit twin must keep OpenSTA's sign. ``tests/faults/tree_edge_swap.patch`` files each measured edge under the other one.
+     - ``make tree-path`` in both CI tiers, and the ``tree_edge_swap`` fault of ``signoff run signoff/spx.toml``, which must fail it. The same patch against the twin's signs is the ``tree_edge_swap_twin`` fault, which routes the twin and runs at a release. ``tests/test_tree.py`` checks the 0.05 ps limit just past it and a path figure without its sink or corner, and ``tests/test_faults.py::test_swapped_tree_edges_still_run_and_turn_the_figure`` that the patched reader runs and turns the sign.
    * - 31
      - A two-finger first stage does not fit spx_clkbuf_2 within the width of sg13g2_buf_2.
      - medium
@@ -216,8 +216,8 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
    * - 32
      - CI with twelve cells was projected past 60 minutes on two cores.
      - high
-     - Open. The kit twins are to run in ``make tree-study``, and the range stage is to grow with the shifts and not with the cells.
-     - Nothing yet. README, Continuous integration, gives the stage times of a two-core run with four cells.
+     - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. The range stage is still to grow with the shifts and not with the cells, which the new cells will need.
+     - README, Continuous integration, gives the stage times of a two-core run of both tiers with four cells, which is over the 45-minute target.
 
 Cases found while building
 --------------------------

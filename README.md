@@ -10,8 +10,11 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make characterise` | extracts every cell with `signoff extract`, writes its Liberty at both corners into `build/lib/` and its Verilog model into `build/verilog/` (`doc/characterisation.rst`) |
 | `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
 | `make libcheck` | asks OpenSTA for tpLH − tpHL of every built cell between the table points of the committed Liberty and compares it with ngspice on the extracted netlist, within 0.5 ps for a clock buffer and 1 ps for the other cells (`doc/characterisation.rst`) |
-| `make block` | places and routes the counter block with the OpenROAD flow scripts into `build/block/`, lists the spx cells on its clock path and simulates it at gate level |
-| `make check` | runs the unit tests, `make block` and `signoff run signoff/spx.toml` |
+| `make block TIER=central` | places and routes the counter whose clock chain holds the cells of `signoff/tier/central.toml` into `build/block/central/`, lists the spx cells on its clock path and simulates it at gate level (`TIER=all` for every built cell, the default) |
+| `make tree TIER=central` | simulates the tier's routed clock network in ngspice at both corners with OpenSTA's figure beside it, and checks the worst sink against a separately assembled deck of its path (`doc/clock_tree.rst`) |
+| `make check` | runs the unit tests and both tiers: the central cells with their counter and `signoff run signoff/spx.toml -D tier=central --only ...`, then every built cell with the counter of them all and the whole `signoff run signoff/spx.toml` |
+| `make check-central` | runs the unit tests and the first tier alone |
+| `make tree-study` | routes the counter of every built cell and its kit twin, simulates both clock networks and writes `doc/clock_tree.rst` |
 | `make size` | sizes the stages of spx_clkbuf_4 over load and input edge and rewrites the widths of `cells/spx_clkbuf_4.sp`, `doc/sizing.rst` and `doc/sizing/*` |
 | `make sweep` | searches and brute-forces the boundary shift of every central cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst`, `doc/sweep/*.csv` and the shipped-step figures of `doc/sizing.rst` |
 | `make check-sweep` | checks the digests of the sweep and the sizing study, searches the four central cells again and brute-forces spx_inv_1 and spx_buf_2, and fails where any choice differs |
@@ -47,9 +50,11 @@ A clock buffer is balanced over its input edge as well as its load. The slew ben
 
 ## Routed block
 
-`block/counter/` holds a 16-bit synchronous counter with enable and synchronous reset. Its registers are kit flip-flops mapped by synthesis, and its clock passes through one instance of every spx cell in series (`clock_chain`, written by `python -m span.clock_chain` from `cells/*.sym`, smallest drive first). The chain holds two inverters, so the registers take the rising edge of `clk`; an odd count would define `SPX_CLOCK_INVERTED` and switch them to the falling edge of the chain's output. `block/counter/dont_touch.tcl` connects the chain's supplies and marks its instances do-not-touch before floorplanning, because the flow's power step skips do-not-touch instances.
+`block/counter/` holds a 16-bit synchronous counter with enable and synchronous reset. Its registers are kit flip-flops mapped by synthesis, and its clock passes through a chain of spx cells in series (`clock_chain`, written by `python -m span.clock_chain` from a list of cells, smallest drive first). The list is the tier's (`signoff/tier/TIER.toml`), and a listed cell without a symbolic source and template netlist stops the build with its name. The chain of the central cells holds two inverters, so the registers take the rising edge of `clk`. An odd count defines `SPX_CLOCK_INVERTED` and switches them to the falling edge of the chain's output, and a unit test runs the counter's RTL with chains of one inverter, one buffer and the four central cells and checks that the count changes only while `clk` is high. `block/counter/dont_touch.tcl` connects the chain's supplies and marks its instances do-not-touch before floorplanning, because the flow's power step skips do-not-touch instances.
 
-`make block` runs the flow scripts for ihp-sg13g2 with a 4 ns clock, `OR_SEED=1`, `NUM_CORES` from `nproc`, the committed spx LEF and Liberty (`ADDITIONAL_LEFS`, `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`) and the built GDS (`ADDITIONAL_GDS`). It copies `6_final.odb`, `6_final.gds` and `6_final.v` into `build/block/`, which the `[routed]` table of `signoff/spx.toml` names. The flow's clock-tree step also picks spx_clkbuf_4 as its clock buffer and adds three of them after the chain. `python -m span.clock_net` then lists every spx instance on the clock path and fails unless every built cell is on it and every branch ends on flip-flop clock pins. `python -m span.gate_sim` simulates the routed netlist with Icarus Verilog against a behavioural model (`block/counter/counter_model.v`), 300 cycles with a fixed-seed enable pattern and again for 200,000 cycles, which wraps the count.
+`make block` runs the flow scripts for ihp-sg13g2 with a 4 ns clock whose input transition is 80 ps, `OR_SEED=1`, `NUM_CORES` from `nproc`, the LEF and GDS of the tier's spx cells (`ADDITIONAL_LEFS`, `ADDITIONAL_GDS`), the committed Liberty (`ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`) and the tier's clock buffers as the only cells of the clock-tree step (`CTS_BUF_LIST`). It copies the final database, GDS, netlist, SDC, SPEF and report into `build/block/TIER/`, which the `[routed]` table of `signoff/spx.toml` names. The clock-tree step adds three spx_clkbuf_4 after the chain. `python -m span.clock_net` then lists every spx instance on the clock path and fails unless every cell of the tier is on it and every branch ends on flip-flop clock pins. `python -m span.gate_sim` simulates the routed netlist with Icarus Verilog against a behavioural model (`block/counter/counter_model.v`), 300 cycles with a fixed-seed enable pattern and again for 200,000 cycles, which wraps the count. The second tier's counter takes the first tier's results when everything that the flow reads from the project is the same, which holds while the central cells are the only built cells.
+
+`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF and the committed Liberty is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures. The spx tree adds -3.3 ps at the typical corner and -1.4 ps at the slow corner, against +1.4 and +3.1 ps for the kit's tree of sg13g2_buf_2, and OpenSTA misstates every sink of both designs by 2 to 3.5 ps, so each sink is a `miss:` row of `signoff/pending`.
 
 ## Reference cases
 
@@ -90,7 +95,7 @@ The counter's flow took 59 s on two cores before spx_clkbuf_4 was sized. In the 
 | `block/counter/` | the counter block, its constraints, its flow configuration and its gate-level testbench |
 | `benches/` | the balance and chain benches, ngspice decks written by `python -m span.benches` and run by `signoff` (`doc/balance.rst`) |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written by `make` |
-| `signoff/` | `spx.toml`, the locked `spx.limits.toml` and the open items in `pending` |
+| `signoff/` | `spx.toml` with the cells of each tier in `tier/`, the locked `spx.limits.toml` and the open items in `pending` |
 | `tests/` | unit tests, with inputs written here in `cases/` and inputs taken from elsewhere in `fixtures/` |
 | `doc/` | reference manual and the table of design-review findings |
 
