@@ -200,6 +200,16 @@ def net_lines(net, node):
     return lines
 
 
+def stage_pins(network):
+    """The input and output pin of every buffer and inverter on the network,
+    with the inversions from clk to each."""
+    pins = []
+    for stage in network.stages:
+        pins.append((f"{stage.instance}:A", stage.polarity - (kind(stage.cell) == "inverter")))
+        pins.append((f"{stage.instance}:{output_pin(stage.cell)}", stage.polarity))
+    return pins
+
+
 def write_deck(network, parasitics, netlists, corner, period, title):
     """One deck of the whole clock network at a corner. Returns a Deck."""
     nodes = {}
@@ -253,6 +263,7 @@ def write_deck(network, parasitics, netlists, corner, period, title):
     watched = [("clock", network.clock, 0), ("root", f"{network.root.instance}:A", network.root.polarity
                                               - (kind(network.root.cell) == "inverter"))]
     watched += [(sink.instance, f"{sink.instance}:CLK", sink.polarity) for sink in network.sinks]
+    watched += [(pin, pin, polarity) for pin, polarity in stage_pins(network)]
     lines.append("")
     threshold = corner.vdd / 2
     for index, (what, pin, polarity) in enumerate(watched):
@@ -278,8 +289,8 @@ MEASURED = re.compile(r"^\s*(t\d+_(?:rise|fall))\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def read_measures(deck, text, label):
-    """Arrival of every watched edge, {what: {edge: seconds}}, each less the
-    start of its clk wave."""
+    """Arrival of every watched edge, {what: {edge: (seconds from the start
+    of its clk wave, that wave)}}."""
     values = {name: float(value) for name, value in MEASURED.findall(text)}
     arrivals = {}
     for name, (what, pin, edge, start) in deck.measures.items():
@@ -320,6 +331,19 @@ def figures(arrivals, sinks):
     chain_rise = (root[rise_wave] - clock[rise_wave]) * 1e12
     chain_fall = (root[fall_wave] - clock[fall_wave]) * 1e12
     result["chain"] = {"rise_ps": chain_rise, "fall_ps": chain_fall, "distortion_ps": chain_rise - chain_fall}
+    return result
+
+
+def stage_delays(arrivals, network):
+    """Each stage's delay from its input pin to a rising and a falling output, in ps."""
+    result = {}
+    for stage in network.stages:
+        source = arrivals[f"{stage.instance}:A"]
+        target = arrivals[f"{stage.instance}:{output_pin(stage.cell)}"]
+        by_wave = {wave: delay for delay, wave in source.values()}
+        delays = {edge: (target[edge][0] - by_wave[target[edge][1]]) * 1e12 for edge in EDGES}
+        result[stage.instance] = {"cell": stage.cell, "chain": stage.chain, "rise_ps": delays["rise"],
+                                  "fall_ps": delays["fall"], "distortion_ps": delays["rise"] - delays["fall"]}
     return result
 
 
@@ -438,6 +462,7 @@ def run_sta(block, corner, network, folder, period):
             raise TreeError(f"{path}: no such file")
     pins = [("clock", network.clock), ("root", f"{network.root.instance}:A")]
     pins += [(sink.instance, f"{sink.instance}:CLK") for sink in network.sinks]
+    pins += [(pin, pin) for pin, _polarity in stage_pins(network)]
     (folder / "arrivals.tcl").write_text(sta_script(Path(block), libraries, pins))
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "arrivals.tcl"], cwd=folder,
@@ -546,8 +571,11 @@ def measure(block, netlists, runs, corners, design, jobs=2):
               "tree_cells": cell_count(network.tree), "chain_cells": [stage.cell for stage in network.chain],
               "loads": cell_count(network.loads), "corners": {}}
     for corner, ((arrivals, seconds), _) in zip(corners, outcomes):
-        spice = figures(arrivals, sinks)
-        timer = figures(run_sta(block, corner, network, Path(runs) / corner.name / "sta", period), sinks)
+        timed = run_sta(block, corner, network, Path(runs) / corner.name / "sta", period)
+        spice, timer = figures(arrivals, sinks), figures(timed, sinks)
+        spice["stages"] = stage_delays(arrivals, network)
+        for instance, values in stage_delays(timed, network).items():
+            spice["stages"][instance]["sta_ps"] = values["distortion_ps"]
         for sink in sinks:
             spice["sinks"][sink]["sta_ps"] = timer["sinks"][sink]["distortion_ps"]
             spice["sinks"][sink]["sta_rise_ps"] = timer["sinks"][sink]["rise_ps"]
@@ -736,7 +764,7 @@ def study(designs, revision):
              "deck per corner, with every cell from its extracted netlist and every clock net from the block's "
              "SPEF, driven by an 80 ps ramp on clk. The distortion at a flip-flop is the arrival of the rising "
              "clock edge at its clock pin less that of the falling edge, each taken from the input of the "
-             "clock-tree root; the chain's part, from clk to the root's input, is given apart. OpenSTA's figure "
+             "clock-tree root. The chain's part, from clk to the root's input, is given apart. OpenSTA's figure "
              "comes from the same SPEF and the committed Liberty, with late arrivals.", "",
              f"The figures come from ``make tree-study`` on commit {revision}.", ""]
     header = ["figure"] + [f"{data['design']} {corner}" for data in designs for corner in data["corners"]]
@@ -776,6 +804,11 @@ def study(designs, revision):
         lines.append(row([text.ljust(width) for text, width in zip(cells, widths)]))
         lines.append(rule)
     lines.append("")
+    lines += ["Each cell of the clock network adds its own rise-fall difference, from its input pin to its output "
+              "pin. OpenSTA's arcs come from Liberty tables characterised with straight input ramps, while each "
+              "cell here is driven by its neighbour's edge through a routed net.", ""]
+    for data in designs:
+        lines += stage_table(data)
     for data in designs:
         if data.get("path"):
             sink = data["path"]["sink"]
@@ -786,6 +819,25 @@ def study(designs, revision):
                          f"(``tests/cases/tree_path.py``) gives {agreement}.")
             lines.append("")
     return "\n".join(lines)
+
+
+def stage_table(data):
+    corners = list(data["corners"])
+    header = ["cell", "instance"] + [f"{source} {corner}" for corner in corners for source in ("ngspice", "OpenSTA")]
+    rows = []
+    first = data["corners"][corners[0]]["stages"]
+    for instance, values in first.items():
+        row = [values["cell"], instance + (" (chain)" if values["chain"] else "")]
+        for corner in corners:
+            stage = data["corners"][corner]["stages"][instance]
+            row += [f"{stage['distortion_ps']:+.2f}", f"{stage['sta_ps']:+.2f}"]
+        rows.append(row)
+    widths = [max(len(cells[index]) for cells in [header] + rows) for index in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [f"{data['design']}: tpLH - tpHL of each cell (ps)", "", rule,
+             " ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
+    lines += [" ".join(text.ljust(width) for text, width in zip(row, widths)) for row in rows]
+    return lines + [rule, ""]
 
 
 def report_command(arguments):

@@ -90,9 +90,10 @@ def test_deck_holds_nets_cells_and_edges(network, netlists):
     assert len(re.findall(r"^r\S+ ", text, re.M)) == 2 + 7
     assert re.search(r"^x4 open\d+ n\d+ 0 vdd vdd 0 sg13g2_dfrbpq_1$", text, re.M)
     assert re.search(r"^x1 n\d+ n\d+ vdd 0 spx_clkbuf_4$", text, re.M)
-    # a non-inverting tree: every watched node rises in the rising wave at 2.5 ns
+    # a non-inverting tree: clk, the root's input, three sinks and the root's
+    # two pins all rise in the rising wave at 2.5 ns
     rising = re.findall(r"^\.meas tran t\d+_rise trig at=2.5e-09 targ v\(n\d+\) val=0.6 (\w+)=1", text, re.M)
-    assert rising == ["rise"] * 5
+    assert rising == ["rise"] * 7
 
 
 def test_an_inverting_root_turns_the_sinks_edges(tmp_path, netlists):
@@ -106,7 +107,8 @@ def test_an_inverting_root_turns_the_sinks_edges(tmp_path, netlists):
     parasitics = spef.read(inverted)
     deck = tree.write_deck(network, parasitics, netlists, characterise.CORNERS["typ_1p20V_25C"], 2e-9, "ticker")
     edges = re.findall(r"^\.meas tran t(\d+)_rise .* (\w+)=1 td", deck.text, re.M)
-    assert edges == [("0", "rise"), ("1", "rise"), ("2", "fall"), ("3", "fall"), ("4", "fall")]
+    assert edges == [("0", "rise"), ("1", "rise"), ("2", "fall"), ("3", "fall"), ("4", "fall"),
+                     ("5", "rise"), ("6", "fall")]
 
 
 # the net's resistors and capacitors, as the deck writes them, give the Elmore
@@ -167,6 +169,20 @@ def test_figures_follow_an_inverting_chain():
     assert result["sinks"]["a"]["rise_ps"] == pytest.approx(140.0)
     assert result["sinks"]["a"]["fall_ps"] == pytest.approx(140.0)
     assert result["chain"]["distortion_ps"] == pytest.approx(-10.0)
+
+
+def test_stage_delay_pairs_each_output_edge_with_its_input_edge(tmp_path):
+    text = TICKER.read_text().replace("spx_clkbuf_4 \\clkbuf_0_core.clk  (.A(clk),\n    .X(",
+                                      "spx_inv_4 \\clkbuf_0_core.clk  (.A(clk),\n    .Y(")
+    (tmp_path / "ticker.v").write_text(text)
+    network = tree.trace(clock_net.parse(tmp_path / "ticker.v"))
+    # the inverter's output rises 30 ps after its input falls, in clk's falling wave
+    data = {"clkbuf_0_core.clk:A": {"rise": (10e-12, "rise"), "fall": (11e-12, "fall")},
+            "clkbuf_0_core.clk:Y": {"fall": (42e-12, "rise"), "rise": (41e-12, "fall")}}
+    delays = tree.stage_delays(data, network)["clkbuf_0_core.clk"]
+    assert delays["rise_ps"] == pytest.approx(30.0)
+    assert delays["fall_ps"] == pytest.approx(32.0)
+    assert delays["distortion_ps"] == pytest.approx(-2.0)
 
 
 @pytest.mark.parametrize("values, expected", [

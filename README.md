@@ -62,7 +62,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 ## Continuous integration
 
-`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation, the counter block and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The search covers the four central cells. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
+`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. The search covers the four central cells. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
 A run on a clean clone of commit 80b9d71, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3425 s. The same stages of commit 00f826b took 2075 s on an earlier machine. The stages that this commit did not change took 1.6 to 1.7 times as long here as there (the search 791 s against 465 s, the range 674 s against 412 s), so most of the difference is the machine. The dense Liberty index raised the characterisation from 62 s to 177 s, and `make libcheck` adds 35 s.
 
