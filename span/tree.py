@@ -567,7 +567,13 @@ def measure(block, netlists, runs, corners, design, jobs=2):
     if failures:
         raise TreeError("\n".join(failures))
 
-    result = {"design": design, "block": str(block), "root": network.root.instance, "sinks": sinks,
+    # a copy without its git history, as the faults check makes, records no revision
+    try:
+        revision = git_revision()
+    except TreeError:
+        revision = None
+    result = {"design": design, "revision": revision, "block": str(block), "root": network.root.instance,
+              "sinks": sinks,
               "tree_cells": cell_count(network.tree), "chain_cells": [stage.cell for stage in network.chain],
               "loads": cell_count(network.loads), "corners": {}}
     for corner, ((arrivals, seconds), _) in zip(corners, outcomes):
@@ -745,13 +751,13 @@ def clock_power(block):
 def git_revision():
     try:
         result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"],
-                                capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
+                                capture_output=True, text=True, check=True, timeout=60)
+    except (OSError, subprocess.SubprocessError):
         raise TreeError("cannot read the commit with git describe") from None
     return result.stdout.strip()
 
 
-def study(designs, revision):
+def study(designs):
     def row(cells):
         return "| " + " | ".join(cells) + " |"
 
@@ -766,7 +772,8 @@ def study(designs, revision):
              "clock edge at its clock pin less that of the falling edge, each taken from the input of the "
              "clock-tree root. The chain's part, from clk to the root's input, is given apart. OpenSTA's figure "
              "comes from the same SPEF and the committed Liberty, with late arrivals.", "",
-             f"The figures come from ``make tree-study`` on commit {revision}.", ""]
+             f"The figures come from ``make tree-study`` on commit "
+             f"{' and '.join(sorted({data['revision'] for data in designs}))}.", ""]
     header = ["figure"] + [f"{data['design']} {corner}" for data in designs for corner in data["corners"]]
     table = []
 
@@ -844,9 +851,11 @@ def report_command(arguments):
     designs = []
     for folder in arguments.runs:
         data = load_figures(Path(folder) / "figures.json", "figures of span tree")
+        if not data.get("revision"):
+            raise TreeError(f"{folder}/figures.json names no commit, so the study could not name its run")
         data["power_w"] = clock_power(data["block"])
         path = Path(folder) / "path" / "figures.json"
         data["path"] = load_figures(path, "figures of the path deck") if path.is_file() else None
         designs.append(data)
-    Path(arguments.out).write_text(study(designs, git_revision()))
+    Path(arguments.out).write_text(study(designs))
     print(f"wrote {arguments.out}")

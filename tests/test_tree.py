@@ -301,3 +301,39 @@ def test_check_command_needs_a_check(tmp_path):
     from span import cli
     assert cli.main(["tree-check", str(path)]) == 1
     assert cli.main(["tree-check", str(path), "--sign"]) == 0
+
+
+# the study
+
+def test_clock_power_is_read_from_the_flow_report(tmp_path):
+    report = tmp_path / "6_finish.rpt"
+    report.write_text("Clock clk\n  latency\nGroup  Internal\n"
+                      "Clock                  4.18e-05   4.07e-05   9.12e-08   8.26e-05  26.7%\n")
+    assert tree.clock_power(tmp_path) == pytest.approx(8.26e-05)
+    report.write_text("Clock                  4.18e-05   4.07e-05   9.12e-08   8.2x-05  26.7%\n")
+    with pytest.raises(tree.TreeError, match="no Clock row"):
+        tree.clock_power(tmp_path)
+    report.unlink()
+    with pytest.raises(tree.TreeError, match="no such file"):
+        tree.clock_power(tmp_path)
+
+
+def test_study_names_its_run_and_gives_each_figure(tmp_path):
+    sinks = {"a": {"rise_ps": 140.0, "fall_ps": 143.0, "distortion_ps": -3.0, "sta_ps": -5.0},
+             "b": {"rise_ps": 141.0, "fall_ps": 142.0, "distortion_ps": -1.0, "sta_ps": -1.2}}
+    data = {"design": "spx-all", "revision": "abc1234", "tree_cells": {"spx_clkbuf_4": 3}, "power_w": 82.6e-6,
+            "path": {"sink": "a", "corners": {"typ_1p20V_25C": -3.01}},
+            "corners": {"typ_1p20V_25C": {
+                "sinks": sinks, "chain": {"distortion_ps": -4.0, "sta_ps": -0.1},
+                "stages": {"root": {"cell": "spx_clkbuf_4", "chain": False, "distortion_ps": -1.05, "sta_ps": -2.34}}}}}
+    text = tree.study([data])
+    assert "``make tree-study`` on commit abc1234" in text
+    assert "| skew of the rising edge (ps)            | 1.00" in text
+    assert "| distortion, ngspice, mean (ps)          | -2.00" in text
+    assert "| sinks more than 0.5 ps from OpenSTA     | 1 " in text
+    assert "| clock-net power, typical corner (uW)    | 82.6" in text
+    assert re.search(r"^spx_clkbuf_4 root\s+-1.05\s+-2.34", text, re.M)
+    assert "gives -3.000 ps against -3.010 ps at typ_1p20V_25C" in text
+    (tmp_path / "figures.json").write_text(json.dumps(dict(data, revision=None)))
+    from span import cli
+    assert cli.main(["tree-report", str(tmp_path), "--out", str(tmp_path / "study.rst")]) == 1
