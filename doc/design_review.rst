@@ -207,7 +207,7 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
      - A check of the tree's figure by arrivals within 10% and the same sign cannot catch a swapped rising and falling edge or a factor of 2.
      - high
      - ``tests/cases/tree_path.py`` assembles the path from ``clk`` to the worst sink from the same netlists and SPEF without span's code, and its figure must agree with the whole network's within 0.05 ps at both corners. Every sink of the kit twin must keep OpenSTA's sign. ``tests/faults/tree_edge_swap.patch`` files each measured edge under the other one.
-     - ``make tree-path`` in both CI tiers, and the ``tree_edge_swap`` fault of ``signoff run signoff/spx.toml``, which must fail it. The same patch against the twin's signs is the ``tree_edge_swap_twin`` fault, which routes the twin and runs at a release. ``tests/test_tree.py`` checks the 0.05 ps limit just past it and a path figure without its sink or corner, and ``tests/test_faults.py::test_swapped_tree_edges_still_run_and_turn_the_figure`` that the patched reader runs and turns the sign.
+     - ``make tree-path`` in both CI tiers, and the ``tree_edge_swap`` fault of ``signoff run signoff/spx.toml``, which must fail it. The same patch against the twin's signs is the ``tree_edge_swap_twin`` fault, which routes the twin and runs at a release. Applied to a worktree of commit 5d92b08 and run on the twin of ``make tree-study``, it failed ``span tree-check --sign`` at all 16 sinks at both corners. ``tests/test_tree.py`` checks the 0.05 ps limit just past it and a path figure without its sink or corner, and ``tests/test_faults.py::test_swapped_tree_edges_still_run_and_turn_the_figure`` that the patched reader runs and turns the sign.
    * - 31
      - A two-finger first stage does not fit spx_clkbuf_2 within the width of sg13g2_buf_2.
      - medium

@@ -25,6 +25,8 @@ export CTS_BUF_LIST = $(CLOCK_BUFFERS)
 
 export PRE_FLOORPLAN_TCL = $(ROOT)/block/counter/dont_touch.tcl
 
-export CORE_UTILIZATION = 40
+# at 40% the detailed router spent four minutes of a two-core run clearing one
+# Metal3 spacing fault beside a VDD stripe; at 30% it routes in 16 s
+export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.65
 export USE_FILL         = 0
