@@ -151,7 +151,7 @@ The kit's index failed the check, and the dense one passes it. The table gives t
      - +0.09
      - 1
 
-The check drives each cell with a straight ramp, as the characterisation does. In a routed clock network each cell is driven by its neighbour's edge through a net, and there OpenSTA's tpLH − tpHL of single cells differs from ngspice by up to 2 ps, in the chain of the counter as well as in its tree (``doc/clock_tree.rst``, whose tables give each cell's figure from both). The shape of the driving edge accounts for such a difference. ``tests/cases/edge_shape.sp`` drives spx_buf_2 from spx_inv_1 and, beside it, from straight ramps with the 20% to 80% slews of spx_inv_1's edge (34.1 ps rising and 27.7 ps falling), into the same load. ``signoff sim signoff/spx.toml edge_shape --corner typ_1p20V_25C`` on the cells of commit b816242 gave tpLH − tpHL = +4.98 ps behind the cell and +2.79 ps behind the ramps. A table indexed by slew cannot hold that difference, so the tree's figure is taken from ngspice.
+The check drives each cell with a straight ramp, as the characterisation does. In a routed clock network each cell is driven by its neighbour's edge through a net, and there OpenSTA's tpLH − tpHL of single cells differs from ngspice by up to 3.6 ps, in the chain of the counter as well as in its tree (``doc/clock_tree.rst``, whose tables give each cell's figure from both). The shape of the driving edge accounts for such a difference. ``tests/cases/edge_shape.sp`` drives spx_buf_2 from spx_inv_1 and, beside it, from straight ramps with the 20% to 80% slews of spx_inv_1's edge (34.1 ps rising and 27.7 ps falling), into the same load. ``signoff sim signoff/spx.toml edge_shape --corner typ_1p20V_25C`` on the cells of commit b816242 gave tpLH − tpHL = +4.98 ps behind the cell and +2.79 ps behind the ramps. A table indexed by slew cannot hold that difference, so the tree's figure is taken from ngspice.
 
 Cost
 ----
