@@ -66,14 +66,7 @@ bench-characterise: extract
 test: install
 	$(call timed,$(VENV)/bin/python -m pytest -q,unit tests)
 
-# first tier: the central cells and the counter whose chain holds them alone,
-# with spx_clkbuf_4 as the only clock-tree buffer. The run leaves out the
-# specification, whose rows name cells that the tier does not hold, and the
-# planted faults, which the second tier's whole run plants
-CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt
-
-# second tier: every built cell and the counter of them all, whose whole run
-# is the one that a release needs
+# both tiers; a failure of the first stops the run before the second
 check: test characterise
 	$(MAKE) --no-print-directory judge-central
 	$(MAKE) --no-print-directory judge-all
@@ -84,11 +77,19 @@ check-central: test characterise
 check-all: characterise
 	$(MAKE) --no-print-directory judge-all
 
-# the cells are taken as built and characterised
+# first tier: the central cells and the counter whose chain holds them alone,
+# with spx_clkbuf_4 as the only clock-tree buffer. The run leaves out the
+# specification, whose rows name cells that the tier does not hold, and the
+# planted faults, which the second tier's whole run plants. The cells are
+# taken as built and characterised
+CENTRAL_CHECKS := lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt
+
 judge-central:
 	$(MAKE) --no-print-directory route tree TIER=central
 	$(call timed,signoff run signoff/spx.toml -D tier=central --only $(CENTRAL_CHECKS),signoff central)
 
+# second tier: every built cell and the counter of them all, whose whole run
+# is the one that a release needs
 judge-all:
 	$(MAKE) --no-print-directory route tree TIER=all
 	$(call timed,signoff run signoff/spx.toml,signoff)

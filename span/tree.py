@@ -431,9 +431,11 @@ def read_arrivals(text, period, label):
             what = line.split(" ", 1)[1]
             arrivals[what] = {}
             continue
+        if not line:
+            continue
         match = ARRIVAL.match(line)
         if match is None or what is None:
-            continue
+            raise TreeError(f"{label}: cannot read OpenSTA's line {line!r}")
         wave = "rise" if match.group(2) == "^" else "fall"
         start = 0.0 if wave == "rise" else period / 2
         for edge, value in zip(EDGES, match.group(3, 4)):

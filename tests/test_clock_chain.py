@@ -27,10 +27,12 @@ def test_polarity_follows_the_number_of_inverting_cells():
     assert "`define SPX_CLOCK_INVERTED" not in clock_chain.verilog([buffer])
 
 
-def test_a_cell_without_a_source_fails_with_its_name():
+def test_a_cell_without_a_source_fails_with_its_name(tmp_path, capsys):
     with pytest.raises(ValueError, match="spx_inv_3 has no source"):
         clock_chain.cells_of(["spx_inv_1", "spx_inv_3"], CELLS)
-    assert clock_chain.main(["spx_nand2_1", "--sources", str(CELLS), "--out", "/dev/null"]) == 1
+    assert clock_chain.main(["spx_nand2_1", "--sources", str(CELLS), "--out", str(tmp_path / "chain.v")]) == 1
+    assert "spx_nand2_1 has no source" in capsys.readouterr().err
+    assert not (tmp_path / "chain.v").exists()
 
 
 def test_an_empty_or_repeated_list_fails():

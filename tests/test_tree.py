@@ -223,6 +223,8 @@ def test_opensta_arrivals_are_the_late_ones_from_their_edge():
     ("r 0.332267:0.335117", "r 0.332267:O.335117", "cannot read OpenSTA's arrival"),
     ("(clk v) r ---:--- f 2.337230:2.340559", "", "no fall arrival at a"),
     ("f ---:---\n(clk v) r ---:--- f 2.337230", "f 0.1:0.1\n(clk v) r ---:--- f 2.337230", "a fall edge in both"),
+    ("arrival a\n", "arrival a\nWarning: no arrival\n", "cannot read OpenSTA's line 'Warning: no arrival'"),
+    ("arrival clock\n", "", "cannot read OpenSTA's line '(clk ^) r 0.000000:0.000000 f ---:---'"),
 ])
 def test_garbled_opensta_output_fails(old, new, message):
     with pytest.raises(tree.TreeError, match=re.escape(message)):
