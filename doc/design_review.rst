@@ -147,7 +147,7 @@ The third design review followed a routed design from outside the project whose 
      - A DRC fault in a cell that is not central would fail the routed block, and with it the first CI tier that judges the central cells.
      - medium
      - The counter is generated from a list of cells. ``make check`` first routes the counter of the four central cells with spx_clkbuf_4 as the only clock-tree buffer and runs ``signoff run signoff/spx.toml -D tier=central --only lock,drc,abutment,lvs,pex,lef,original,routed,logic,liberty,arcs,rebuilt``, which ends PARTIAL and stops CI on any failure. Then it routes the counter of every built cell and runs the whole ``signoff run signoff/spx.toml``. Both tiers are variants of ``spx`` (``spx-central`` and ``spx-all``) through the ``tier`` entry of ``[vars]``, which includes ``signoff/tier/TIER.toml``.
-     - ``tests/test_clock_chain.py``: a list that names a cell without a source fails with the cell named, and the counter's RTL with a chain of one inverter, of one buffer and of the four central cells changes its count only while ``clk`` is high. The first tier ran in the clean-clone CI run of the README. While the central cells are the only built cells the two counters are the same design, and the second takes the first's flow results.
+     - ``tests/test_clock_chain.py``: a list that names a cell without a source fails with the cell named, and the counter's RTL with a chain of one inverter, of one buffer and of the four central cells changes its count only while ``clk`` is high. In the clean-clone CI run of commit 699c1e8 on eight cores the first tier ended SIGNOFF PARTIAL with its 12 checks passed, and the second tier's counter took the first's flow results, because while the central cells are the only built cells the two counters are the same design.
    * - 22
      - The 24-point score of a clock buffer makes a CI brute force of spx_clkbuf_4 overrun the budget.
      - high
@@ -207,7 +207,7 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
      - A check of the tree's figure by arrivals within 10% and the same sign cannot catch a swapped rising and falling edge or a factor of 2.
      - high
      - ``tests/cases/tree_path.py`` assembles the path from ``clk`` to the worst sink from the same netlists and SPEF without span's code, and its figure must agree with the whole network's within 0.05 ps at both corners. Every sink of the kit twin must keep OpenSTA's sign. ``tests/faults/tree_edge_swap.patch`` files each measured edge under the other one.
-     - ``make tree-path`` in both CI tiers, and the ``tree_edge_swap`` fault of ``signoff run signoff/spx.toml``, which must fail it. The same patch against the twin's signs is the ``tree_edge_swap_twin`` fault, which routes the twin and runs at a release. Applied to a worktree of commit 5d92b08 and run on the twin of ``make tree-study``, it failed ``span tree-check --sign`` at all 16 sinks at both corners. ``tests/test_tree.py`` checks the 0.05 ps limit just past it and a path figure without its sink or corner, and ``tests/test_faults.py::test_swapped_tree_edges_still_run_and_turn_the_figure`` that the patched reader runs and turns the sign.
+     - ``make tree-path`` in both CI tiers, and the ``tree_edge_swap`` fault of ``signoff run signoff/spx.toml``, which must fail it and did in the CI run of commit 699c1e8 (4 of 4 faults caught). There the path decks gave -2.488 and -0.164 ps against the whole deck's -2.490 and -0.166 ps. The same patch against the twin's signs is the ``tree_edge_swap_twin`` fault, which routes the twin and runs at a release. Applied to a worktree of commit 5d92b08 and run on the twin of ``make tree-study``, it failed ``span tree-check --sign`` at all 16 sinks at both corners. ``tests/test_tree.py`` checks the 0.05 ps limit just past it and a path figure without its sink or corner, and ``tests/test_faults.py::test_swapped_tree_edges_still_run_and_turn_the_figure`` that the patched reader runs and turns the sign.
    * - 31
      - A two-finger first stage does not fit spx_clkbuf_2 within the width of sg13g2_buf_2.
      - medium
@@ -217,7 +217,7 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
      - CI with twelve cells was projected past 60 minutes on two cores.
      - high
      - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. The range stage is still to grow with the shifts and not with the cells, which the new cells will need.
-     - README, Continuous integration, gives the stage times of a two-core run of both tiers with four cells, which is over the 45-minute target.
+     - README, Continuous integration, gives the stage times of a two-core run of both tiers with four cells on commit c0eaae2: 3441 s, over the 45-minute target and within the 60-minute limit. The counter's flow dropped from 375 s to 155 s at 30% utilisation, which paid for the first tier.
 
 Cases found while building
 --------------------------

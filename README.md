@@ -64,26 +64,28 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 `.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. The search covers the four central cells. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
-A run on a clean clone of commit 80b9d71, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3425 s. The same stages of commit 00f826b took 2075 s on an earlier machine. The stages that this commit did not change took 1.6 to 1.7 times as long here as there (the search 791 s against 465 s, the range 674 s against 412 s), so most of the difference is the machine. The dense Liberty index raised the characterisation from 62 s to 177 s, and `make libcheck` adds 35 s.
+A run on a clean clone of commit c0eaae2, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3441 s, over the 45-minute target and within the 60-minute limit. The same stages of commit 80b9d71, with one counter, took 3425 s on this machine. The second tier's counter took the first tier's flow results, and its tree and `signoff run` were run again in full. The counter's flow is 155 s since its utilisation went from 40% to 30% (commit 085b96a). At 40% the detailed router spent 237 s of a 375 s flow on two cores clearing one Metal3 spacing fault beside a VDD stripe. The largest stages, the search and the brute force of the sweep and the range, are those of earlier issues and did not change. The eight-core run of commit 699c1e8 took 1543 s.
 
 | stage | seconds |
 | --- | --- |
 | python environment | 25 |
-| `make check` | 1013 |
-| of which unit tests | 87 |
-| of which extraction and characterisation, four cells at two corners | 181 |
-| of which the counter block's flow | 400 |
-| of which the two gate-level simulations | 8 |
-| of which `signoff run`, faults included | 336 |
-| `make libcheck` | 35 |
-| balance sweep: search of four cells | 791 |
-| balance sweep: brute force of spx_inv_1 and spx_buf_2 | 687 |
-| drift check | 79 |
-| kit's KLayout LVS | 16 |
-| reference cases, signoff and KLayout LVS | 104 |
-| boundary-shift range, signoff and planted fault | 674 |
-
-The counter's flow took 59 s on two cores before spx_clkbuf_4 was sized. In the run above its detailed routing took 283 s, most of it in clearing one Metal3 spacing fault, which it clears in the end.
+| `make check` | 1090 |
+| of which unit tests | 80 |
+| of which extraction and characterisation, four cells at two corners | 157 |
+| of which the first tier's counter flow | 155 |
+| of which the first tier's `make tree`, ngspice at two corners and the path deck | 74 |
+| of which the first tier's `signoff run --only` | 72 |
+| of which the second tier's counter flow, taken from the first | 0 |
+| of which the second tier's `make tree` | 84 |
+| of which the whole `signoff run`, faults included | 450 |
+| of which the four gate-level simulations | 13 |
+| `make libcheck` | 39 |
+| balance sweep: search of four cells | 761 |
+| balance sweep: brute force of spx_inv_1 and spx_buf_2 | 638 |
+| drift check | 85 |
+| kit's KLayout LVS | 17 |
+| reference cases, signoff and KLayout LVS | 91 |
+| boundary-shift range, signoff and planted fault | 693 |
 
 ## Layout of the repository
 
