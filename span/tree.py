@@ -552,11 +552,17 @@ def measure(block, netlists, runs, corners, design, jobs=2):
     for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
         if not (block / name).is_file():
             raise TreeError(f"{block / name}: no such file; route the block first")
-    netlist = clock_net.parse(block / "6_final.v")
-    network = trace(netlist)
-    parasitics = spef.read(block / "6_final.spef")
-    for name in network.nets:
-        check_pins(network, netlist, spef.net(parasitics, name), name)
+    try:
+        netlist = clock_net.parse(block / "6_final.v")
+        network = trace(netlist)
+        parasitics = spef.read(block / "6_final.spef")
+        for name in network.nets:
+            net = spef.net(parasitics, name)
+            check_pins(network, netlist, net, name)
+            # every pin must reach the driver through the net's resistors
+            spef.tree(net)
+    except (clock_net.NetlistError, spef.SpefError) as error:
+        raise TreeError(str(error)) from None
     period = clock_period(block / "6_final.sdc")
     sinks = [sink.instance for sink in network.sinks]
 
@@ -640,7 +646,10 @@ def report(result):
 
 def extract_kit_cells(config, block, netlists):
     """The kit cells on the clock network, extracted by signoff."""
-    network = trace(clock_net.parse(Path(block) / "6_final.v"))
+    try:
+        network = trace(clock_net.parse(Path(block) / "6_final.v"))
+    except clock_net.NetlistError as error:
+        raise TreeError(str(error)) from None
     names = sorted({cell.cell for cell in network.stages + network.loads + network.sinks
                     if cell.cell.startswith("sg13g2_")})
     if not names:

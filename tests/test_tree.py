@@ -291,6 +291,17 @@ def test_garbled_figures_file_fails(tmp_path):
         tree.load_figures(path, "figures")
 
 
+def test_a_clock_pin_off_the_nets_resistors_fails_with_its_name(tmp_path):
+    (tmp_path / "6_final.v").write_text(TICKER.read_text())
+    (tmp_path / "6_final.sdc").write_text("create_clock -name clk -period 4.0000 [get_ports {clk}]\n")
+    (tmp_path / "6_final.spef").write_text(PARASITICS.read_text().replace("7 *2:4 *13:CLK 10 \n", ""))
+    with pytest.raises(tree.TreeError, match=re.escape("core.done_reg:CLK of net core.clk_root has no resistor path")):
+        tree.measure(tmp_path, tmp_path, tmp_path, [], "ticker")
+    (tmp_path / "6_final.spef").write_text(PARASITICS.read_text().replace("*2 core\\.clk_root", "*2 core\\.other"))
+    with pytest.raises(tree.TreeError, match="net core.clk_root is not in"):
+        tree.measure(tmp_path, tmp_path, tmp_path, [], "ticker")
+
+
 def test_missing_block_files_fail(tmp_path):
     with pytest.raises(tree.TreeError, match="6_final.v: no such file"):
         tree.measure(tmp_path, tmp_path, tmp_path, [], "x")
