@@ -142,7 +142,7 @@ def trace(netlist, clock="clk"):
 @dataclass
 class Deck:
     text: str
-    # measured name -> (what, node, edge, wave start)
+    # measured name -> (what, node, edge, wave, wave start)
     measures: dict = field(default_factory=dict)
     period: float = 0.0
 
@@ -272,7 +272,7 @@ def write_deck(network, parasitics, netlists, corner, period, title):
         for wave, start in starts.items():
             edge = edge_of(polarity, wave)
             name = f"t{index}_{wave}"
-            deck.measures[name] = (what, pin, edge, start)
+            deck.measures[name] = (what, pin, edge, wave, start)
             # timed from the wave's start, so that six digits resolve a femtosecond
             lines.append(f".meas tran {name} trig at={start:.6g} "
                          f"targ v({nodes[pin]}) val={threshold:.6g} {edge}=1 td={start:.6g}")
@@ -293,21 +293,14 @@ def read_measures(deck, text, label):
     of its clk wave, that wave)}}."""
     values = {name: float(value) for name, value in MEASURED.findall(text)}
     arrivals = {}
-    for name, (what, pin, edge, start) in deck.measures.items():
+    for name, (what, pin, edge, wave, start) in deck.measures.items():
         if name not in values:
             raise TreeError(f"{label}: the {edge} edge at {pin} ({what}) never crosses 50% after {start * 1e9:.3f} ns")
         delay = values[name]
         if not 0 < delay < deck.period / 2:
             raise TreeError(f"{label}: the {edge} edge at {pin} ({what}) comes {delay * 1e12:.1f} ps after its clk wave")
-        arrivals.setdefault(what, {})[edge] = (delay, edge_wave(deck, what, edge))
+        arrivals.setdefault(what, {})[edge] = (delay, wave)
     return arrivals
-
-
-def edge_wave(deck, what, edge):
-    for name, (other, pin, other_edge, start) in deck.measures.items():
-        if other == what and other_edge == edge:
-            return name.split("_")[1]
-    raise TreeError(f"no wave for the {edge} edge of {what}")
 
 
 def figures(arrivals, sinks):

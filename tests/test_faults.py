@@ -64,7 +64,7 @@ deck = tree.write_deck(network, spef.read(root / "tests/cases/spef/tree.spef"), 
                        characterise.CORNERS["typ_1p20V_25C"], 2e-9, "ticker")
 delays = {"clock": (66e-12, 66e-12), "root": (190e-12, 190e-12)}
 lines = []
-for name, (what, pin, edge, start) in deck.measures.items():
+for name, (what, pin, edge, wave, start) in deck.measures.items():
     rise, fall = delays.get(what, (330e-12, 332e-12))
     lines.append(f"{name} = {rise if edge == 'rise' else fall}")
 result = tree.figures(tree.read_measures(deck, "\\n".join(lines), "ticker"), [sink.instance for sink in network.sinks])
