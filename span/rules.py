@@ -25,7 +25,8 @@ class RuleTable:
     rules: dict[str, Rule] = field(default_factory=dict)
 
     def value(self, name: str) -> float:
-        # an absent rule constrains nothing
+        # an absent spacing rule constrains nothing; the reader refuses a
+        # table without one of the DRAWN rules
         rule = self.rules.get(name)
         return rule.value if rule else 0.0
 
@@ -44,6 +45,23 @@ KINDS = {
     ("relation", "distance axiale", ">="): "space",
     ("relation", "enveloppe longueur_inter", ">="): "enclosure",
     ("relation", "extension longueur_inter", ">="): "extension",
+}
+
+# the rules from which the generator takes the size of a shape that it
+# draws: a table without one of them is refused, because a size of 0 gives
+# a layout that fails in ways that name no rule. Every other rule limits a
+# space and reads as 0 when absent, so that the kit's DRC reports it
+DRAWN = {
+    "Act.a": "the least Activ width",
+    "Gat.a": "the gate length",
+    "Gat.c": "the gate end cap",
+    "Cnt.a": "the contact size",
+    "Cnt.c": "the Activ around a contact",
+    "Cnt.d": "the poly pad around a contact",
+    "M1.a": "the least Metal1 width",
+    "M1.c1": "the Metal1 end cap around a contact",
+    "M1.d": "the least Metal1 area",
+    "NW.a": "the NWell strips at the cell sides",
 }
 
 LAYER = re.compile(r"layer\s+(\w+)\s+([^\s;]+)\s*;$")
@@ -67,7 +85,8 @@ EXPECTED = {
 }
 
 
-def parse(text: str, source: str = "<text>") -> RuleTable:
+def parse(text: str, source: str = "<text>", required=DRAWN) -> RuleTable:
+    """The rule table in `text`. Each rule named in `required` must be in it."""
     table = RuleTable(source)
     pending = {}
     state = "start"
@@ -143,6 +162,10 @@ def parse(text: str, source: str = "<text>") -> RuleTable:
 
     if state != "done":
         fail(max(len(lines), 1), f"end of file, expected {EXPECTED[state]}")
+    missing = [name for name in required if name not in table.rules]
+    if missing:
+        raise RuleError(f"{source}: no rule {missing[0]}, from which the generator draws {required[missing[0]]}"
+                        + (f" (also missing: {', '.join(missing[1:])})" if missing[1:] else ""))
     return table
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from span.rules import RuleError, load, parse
+from span import cli
+from span.rules import DRAWN, RuleError, load, parse
 
 RDS = Path(__file__).parents[1] / "tech" / "sg13g2.rds"
 TEXT = RDS.read_text()
@@ -80,3 +81,43 @@ def test_absent_rule_is_zero():
     assert not table.has("Cnt.f")
     assert table.value("Cnt.f") == 0.0 and table["Cnt.f"] == 0.0
     assert table.has("Cnt.e")
+
+
+def without(name, text=TEXT):
+    """The table with one rule and its message deleted."""
+    number = parse(text, SOURCE, required={}).rules[name].number
+    return re.sub(rf"^\s*(regle {number} |{number} \().*\n", "", text, flags=re.M)
+
+
+def test_drawn_rules_are_in_the_table():
+    table = parse(TEXT, SOURCE)
+    assert all(table.has(name) for name in DRAWN)
+    assert sorted(DRAWN) == sorted(name for name in DRAWN if table.rules[name].kind in ("width", "area", "enclosure", "extension"))
+
+
+@pytest.mark.parametrize("name", sorted(DRAWN))
+def test_table_without_a_drawn_rule_is_refused(tmp_path, name):
+    path = tmp_path / "table.rds"
+    path.write_text(without(name))
+    with pytest.raises(RuleError, match=rf"^{re.escape(str(path))}: no rule {re.escape(name)}, from which the generator draws"):
+        load(path)
+
+
+def test_build_without_the_gate_length_names_the_rule(tmp_path, capsys):
+    path = tmp_path / "table.rds"
+    path.write_text(without("Gat.a"))
+    status = cli.main(["build", "--rules", str(path), "--out", str(tmp_path / "build"), "spx_inv_1"])
+    assert status != 0
+    assert f"{path}: no rule Gat.a, from which the generator draws the gate length" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()
+
+
+def test_two_missing_rules_are_named():
+    with pytest.raises(RuleError, match=r"no rule Gat\.a, .* \(also missing: Cnt\.a\)"):
+        parse(without("Cnt.a", without("Gat.a")), SOURCE)
+
+
+@pytest.mark.parametrize("name", ["pSD.j", "Act.b", "M1.b", "NW.d"])
+def test_table_without_a_spacing_rule_reads_it_as_zero(name):
+    table = parse(without(name), SOURCE)
+    assert not table.has(name) and table.value(name) == 0.0
