@@ -34,14 +34,19 @@ cells: install
 	$(call timed,$(SPAN) build --out build $(CELLS),cells)
 
 # Liberty from ngspice runs on the netlists that signoff extracts; the
-# Verilog models take their delays from the committed typical Liberty
+# Verilog models take their delays from the committed typical Liberty. The
+# first tier judges build/lib/central/, the Liberty of its cells alone,
+# written from the same runs
 TYPICAL_LIB := lib/spx_typ_1p20V_25C.lib
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 extract: cells
 	$(call timed,signoff extract signoff/spx.toml $(CELLS),extract)
 
 characterise: extract
-	$(call timed,$(SPAN) characterise -j $$(nproc) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
+	$(call timed,$(SPAN) characterise -j $$(nproc) --subset central=$(subst $(space),$(comma),$(call tier_cells,central)) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
 
 # OpenSTA's interpolation of the committed Liberty between its table points
 # against ngspice on the extracted netlists; two of its points are simulated
@@ -130,19 +135,21 @@ klvs-cases: cases
 clean:
 	rm -rf build
 
-# the boundary-shift range of the central cells, one signoff/range/dwSHIFT.toml
+# the boundary-shift range of the built cells, one signoff/range/dwSHIFT.toml
 # per shift, written by span.range from the cells' template netlists
-RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
+RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4 spx_inv_2 spx_inv_8 spx_inv_16
 RANGE_VARIANTS := spx_buf_2=-0.10
 
 .PHONY: range-points range-cells signoff-range range-faults block route twin tree tree-figures tree-path tree-sign tree-study sweep check-sweep
 
-# the balance sweep: make sweep searches and brute-forces every central cell
+# the balance sweep: make sweep searches and brute-forces every built cell
 # and rewrites cells/deltaw.toml, doc/sweep.rst and doc/sweep/*.csv; CI
-# checks the digests, searches again and brute-forces a fixed pair of cells.
-# A clock buffer's point runs the slew bench, so its brute force is left to
-# make sweep
-SWEEP_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
+# checks the digests, searches the central cells again and brute-forces a
+# fixed pair of them. The digest holds the committed results of the other
+# cells to the current sources. A clock buffer's point runs the slew bench,
+# so its brute force is left to make sweep
+SWEEP_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4 spx_inv_2 spx_inv_8 spx_inv_16
+SEARCH_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4
 BRUTE_CELLS := spx_inv_1 spx_buf_2
 
 # the clock-buffer sizing study rewrites the widths of each cell's template
@@ -161,7 +168,7 @@ sweep: install
 check-sweep: install
 	$(SPAN) digest
 	$(SPAN) size-digest $(SIZE_CELLS)
-	$(call timed,$(SPAN) balance -j $$(nproc) --check cells/deltaw.toml $(SWEEP_CELLS),sweep search)
+	$(call timed,$(SPAN) balance -j $$(nproc) --check cells/deltaw.toml $(SEARCH_CELLS),sweep search)
 	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(BRUTE_CELLS),sweep brute force)
 
 # the counter block of one tier, placed and routed by the OpenROAD flow
@@ -170,7 +177,8 @@ check-sweep: install
 # under build/block/TIER/flow, and the final database, GDS, netlist, SDC,
 # parasitics and report are copied to build/block/TIER
 TIER ?= all
-tier_cells = $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/tier/$(1).toml)
+# the names of the [[cell]] tables of a tier file, not those of its corners
+tier_cells = $(shell awk '/^\[\[/ { cell = ($$0 == "[[cell]]") } cell && /^name = "/ { gsub(/"/, "", $$3); print $$3 }' signoff/tier/$(1).toml)
 TIER_CELLS = $(call tier_cells,$(TIER))
 BLOCK = build/block/$(TIER)
 OR_SEED := 1
@@ -265,16 +273,8 @@ range-cells: install
 # refused point must be refused with the rule that signoff/range/refused names
 signoff-range: range-points
 	@status=0; start=$$(date +%s); \
-	for file in signoff/range/dw*.toml; do \
-	  shift=$$(basename $$file .toml | sed 's/^dw//'); \
-	  rm -rf build/range/dw$$shift; \
-	  for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' $$file); do \
-	    $(SPAN) build --shift=$$shift --out build/range/dw$$shift $$cell || status=1; \
-	  done; \
-	  begin=$$(date +%s); \
-	  signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dw$$shift || status=1; \
-	  echo "range dw$$shift: $$(( $$(date +%s) - begin )) s"; \
-	done; \
+	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target \
+	  $$(ls signoff/range/dw*.toml | sed 's|^signoff/range/\(.*\)\.toml$$|range-run-\1|') || status=1; \
 	mkdir -p build/range/refused; \
 	while read -r cell shift rule; do \
 	  if $(SPAN) build --shift=$$shift --out build/range/refused $$cell 2> build/range/refused/$$cell.log; then \
@@ -286,6 +286,18 @@ signoff-range: range-points
 	  fi; \
 	done < signoff/range/refused || status=1; \
 	echo "stage signoff range: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+# the cells of one point and their signoff run; make signoff-range runs as
+# many points at once as the machine has cores, each in its own folders
+range-run-dw%: install
+	@rm -rf build/range/dw$*; \
+	status=0; begin=$$(date +%s); \
+	for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/range/dw$*.toml); do \
+	  $(SPAN) build --shift=$* --out build/range/dw$* $$cell || status=1; \
+	done; \
+	signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dw$* || status=1; \
+	echo "range dw$*: $$(( $$(date +%s) - begin )) s"; \
 	exit $$status
 
 # the sign fault is judged on the spx_buf_2 variant at -0.10 um
@@ -300,6 +312,6 @@ range-faults: install
 check-drift: cells
 	rm -rf build/drift
 	$(VENV)/bin/python -m span.drift --write-variant build/drift/deltaw.toml
-	$(SPAN) build --deltaw build/drift/deltaw.toml --out build/drift $(RANGE_CELLS)
+	$(SPAN) build --deltaw build/drift/deltaw.toml --out build/drift spx_inv_1
 	$(call timed,signoff sim signoff/spx.toml balance && signoff sim signoff/drift.toml balance,drift runs)
 	$(VENV)/bin/python -m span.drift

@@ -5,6 +5,8 @@ A cell is generated from three inputs: its symbolic source ``cells/NAME.sym``, i
 
 All lengths are kept in integer nanometres inside the generator and every drawn edge lies on the kit's 5 nm grid.
 
+The rule table holds each rule's number, layers, kind and value, and a message that starts with the kit's rule name. The reader refuses a table that lacks one of the rules from which the generator takes the size of a shape it draws, and names the rule and the table: Act.a, Gat.a, Gat.c, Cnt.a, Cnt.c, Cnt.d, M1.a, M1.c1, M1.d and NW.a (``DRAWN`` in ``span/rules.py``). Without Gat.a, for example, the gates would be drawn 0 um long and the build would stop at a line end that names no rule. Every other rule limits a space, and an absent one reads as 0: the cells then build, and the kit's DRC in ``signoff`` reports the rule. The planted fault ``rule_entry_deleted`` deletes pSD.j this way. ``tests/test_rules.py`` deletes each drawn-size rule in turn and expects its named error, and ``tests/test_faults.py`` builds every cell from the table without pSD.j.
+
 Symbolic source
 ---------------
 
@@ -139,7 +141,7 @@ The inner NWell edge between the strips follows ΔW up to a ceiling of 2.28 um, 
 
 The ceiling must also keep NW.d (0.31 um) from the widest NMOS finger. With 0.74 um fingers that holds up to ΔW = +0.75 um. Above it NW.d alone puts the edge over the ceiling, and two such cells placed diagonally in rows that share VDD split the nBuLay whatever the well shape, so the generator refuses the shift with a message that names NW.d and NBL.b.
 
-``make signoff-range`` signs off the central cells at the following points of their range, built with ``span build --shift`` and checked with ``signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dwSHIFT``, one run per shift.
+``make signoff-range`` signs off the central cells and the cells built after them at the following points of their range, built with ``span build --shift`` and checked with ``signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dwSHIFT``, one run per shift. The runs of different shifts go as many at once as the machine has cores (``make -j``), each in its own folders.
 
 * Both ends of the range.
 * Each edge of the free window and 10 nm to either side of it. The window is computed for the widest finger of each row, because the side setback is set by the widest finger.
@@ -148,7 +150,200 @@ The ceiling must also keep NW.d (0.31 um) from the widest NMOS finger. With 0.74
 
 ``python -m span.range`` computes the points from the template netlists with the generator's own range, window and ceiling functions, so they move when a width changes. It writes one include per shift, ``signoff/range/dwSHIFT.toml``, listing the cells built there, and lists the refused points in ``signoff/range/refused``. The target checks that each refused point is refused with the rule named there. The includes are committed because ``signoff`` reads them. ``make range-points`` writes them again, and a unit test fails when the committed files differ from what it writes. The cells and the variant are ``RANGE_CELLS`` and ``RANGE_VARIANTS`` in the Makefile.
 
-The table gives the cell width at each point, from ``python -m span.range --table --variant spx_buf_2=-0.10 spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4``. A blank entry is not a point of that cell.
+The table gives the cell width at each point, from ``python -m span.range --table --variant spx_buf_2=-0.10 spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4 spx_inv_2 spx_inv_8 spx_inv_16``. A blank entry is not a point of that cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ΔW (um)
+     - point
+     - spx_inv_1 (um)
+     - spx_inv_4 (um)
+     - spx_buf_2 (um)
+     - spx_clkbuf_4 (um)
+     - spx_inv_2 (um)
+     - spx_inv_8 (um)
+     - spx_inv_16 (um)
+   * - -0.44
+     - range low end
+     - 2.40
+     - 3.84
+     -
+     -
+     - 2.88
+     - 5.76
+     - 10.08
+   * - -0.34
+     - range low end
+     -
+     -
+     - 3.84
+     -
+     -
+     -
+     -
+   * - -0.20
+     - range low end
+     -
+     -
+     -
+     - 4.80
+     -
+     -
+     -
+   * - -0.13
+     - window low edge -10 nm
+     - 1.92
+     - 3.36
+     - 3.36
+     -
+     - 2.40
+     - 5.76
+     - 9.60
+   * - -0.12
+     - window low edge
+     - 1.44
+     - 2.88
+     - 2.88
+     -
+     - 1.92
+     - 4.80
+     - 9.12
+   * - -0.11
+     - window low edge +10 nm
+     - 1.44
+     - 2.88
+     - 2.88
+     -
+     - 1.92
+     - 4.80
+     - 9.12
+   * - -0.10
+     - fixed variant
+     -
+     -
+     - 2.88
+     -
+     -
+     -
+     -
+   * - -0.07
+     - window low edge -10 nm
+     -
+     -
+     -
+     - 4.80
+     -
+     -
+     -
+   * - -0.06
+     - window low edge
+     -
+     -
+     -
+     - 3.84
+     -
+     -
+     -
+   * - -0.05
+     - window low edge +10 nm
+     -
+     -
+     -
+     - 3.84
+     -
+     -
+     -
+   * - +0.21
+     - window high edge -10 nm
+     - 1.44
+     - 2.88
+     - 2.88
+     -
+     - 1.92
+     - 4.80
+     - 9.12
+   * - +0.22
+     - window high edge
+     - 1.44
+     - 2.88
+     - 2.88
+     -
+     - 1.92
+     - 4.80
+     - 9.12
+   * - +0.23
+     - window high edge +10 nm
+     - 1.92
+     - 3.36
+     - 3.36
+     -
+     - 2.40
+     - 5.76
+     - 9.60
+   * - +0.27
+     - window high edge -10 nm
+     -
+     -
+     -
+     - 3.84
+     -
+     -
+     -
+   * - +0.28
+     - window high edge
+     -
+     -
+     -
+     - 3.84
+     -
+     -
+     -
+   * - +0.29
+     - window high edge +10 nm
+     -
+     -
+     -
+     - 4.80
+     -
+     -
+     -
+   * - +0.56
+     - range high end
+     -
+     -
+     -
+     - 5.28
+     -
+     -
+     -
+   * - +0.70
+     - range high end
+     -
+     -
+     - 3.84
+     -
+     -
+     -
+     -
+   * - +0.75
+     - highest shift under the well ceiling
+     - 2.40
+     - 3.84
+     -
+     -
+     - 2.88
+     - 5.76
+     - 10.08
+   * - +0.82
+     - range high end
+     - refused (NBL.b)
+     - refused (NBL.b)
+     -
+     -
+     - refused (NBL.b)
+     - refused (NBL.b)
+     - refused (NBL.b)
 
 .. list-table::
    :header-rows: 1

@@ -14,6 +14,10 @@ STANDARD_LOAD = {1: 11.5, 2: 22.7, 4: 44.9, 8: 89.8, 16: 174.2}
 CENTRAL = {"spx_inv_1": "sg13g2_inv_1", "spx_inv_4": "sg13g2_inv_4",
            "spx_buf_2": "sg13g2_buf_2", "spx_clkbuf_4": "sg13g2_buf_4"}
 CLOCK_BUFFERS = {"spx_clkbuf_2": "sg13g2_buf_2", "spx_clkbuf_4": "sg13g2_buf_4", "spx_clkbuf_8": "sg13g2_buf_8"}
+# every cell of the library beside its nearest kit cell, the central ones first
+NEIGHBOURS = dict(CENTRAL, **{"spx_inv_2": "sg13g2_inv_2", "spx_inv_8": "sg13g2_inv_8", "spx_inv_16": "sg13g2_inv_16",
+                              "spx_buf_1": "sg13g2_buf_1", "spx_buf_4": "sg13g2_buf_4", "spx_buf_16": "sg13g2_buf_16"},
+                  **{name: kit for name, kit in CLOCK_BUFFERS.items() if name not in CENTRAL})
 LOADS = (("std", 1.0), ("half", 0.5), ("double", 2.0))
 SUFFIX = {"std": "", "half": "_half", "double": "_double"}
 CORNERS = {"typ_1p20V_25C": ("mos_tt", 1.20, 25), "slow_1p08V_125C": ("mos_ss", 1.08, 125)}
@@ -460,10 +464,15 @@ def tables(folder, names):
 
 # committed decks
 
+def built(cells_folder="cells"):
+    """The cells of NEIGHBOURS that have a symbolic source, in its order."""
+    return [name for name in NEIGHBOURS if (Path(cells_folder) / f"{name}.sym").is_file()]
+
+
 def decks(cells_folder="cells", pdk_root=None):
     cells = []
-    for name, kit in CENTRAL.items():
-        cells += [spx_cell(name, cells_folder), kit_cell(kit, pdk_root)]
+    for name in built(cells_folder):
+        cells += [spx_cell(name, cells_folder), kit_cell(NEIGHBOURS[name], pdk_root)]
     clock = []
     for name, kit in CLOCK_BUFFERS.items():
         if (Path(cells_folder) / f"{name}.sym").is_file():
@@ -482,7 +491,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.table:
-            names = [name for pair in CENTRAL.items() for name in pair]
+            names = [cell for name in built(arguments.cells) for cell in (name, NEIGHBOURS[name])]
             print(tables(arguments.table, names), end="")
             return 0
         written = decks(arguments.cells)

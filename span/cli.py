@@ -26,18 +26,42 @@ def build(arguments):
         print(f"{name}: deltaW {grid.um(shifts[name]):+.3f} um, width {grid.um(layout.width):.2f} um")
 
 
+def subsets(texts, names):
+    """{folder name: [cell names]} of each --subset NAME=CELL,CELL; every cell
+    of a subset must be among the characterised ones."""
+    found = {}
+    for text in texts or []:
+        name, _, listed = text.partition("=")
+        cells = [cell for cell in listed.split(",") if cell]
+        if not name or "/" in name or not cells:
+            raise ValueError(f"--subset {text!r}: give NAME=CELL,CELL,...")
+        if name in found:
+            raise ValueError(f"--subset {name} is given twice")
+        unknown = [cell for cell in cells if cell not in names]
+        if unknown:
+            raise ValueError(f"--subset {name}: {', '.join(unknown)} is not among the characterised cells")
+        found[name] = cells
+    return found
+
+
 def characterise_cells(arguments):
     from . import benches, characterise, liberty
     cells = [benches.spx_cell(name, arguments.source) for name in arguments.cells]
+    parts = subsets(arguments.subset, arguments.cells)
     corners = [characterise.CORNERS[name] for name in arguments.corner or characterise.CORNERS]
     widths = {cell.name: liberty.lef_width(Path(arguments.lef) / f"{cell.name}.lef") for cell in cells}
     workers = arguments.jobs or os.cpu_count() or 1
     results = characterise.characterise(cells, corners, arguments.netlists, arguments.runs, workers)
-    Path(arguments.out).mkdir(parents=True, exist_ok=True)
-    for corner in corners:
-        path = Path(arguments.out) / f"{liberty.library_name(corner.name)}.lib"
-        path.write_text(liberty.write(corner.name, cells, widths, results))
-        print(f"wrote {path}")
+    # the whole library, then each subset from the same runs
+    folders = {Path(arguments.out): cells}
+    folders.update({Path(arguments.out) / name: [cell for cell in cells if cell.name in listed]
+                    for name, listed in parts.items()})
+    for folder, members in folders.items():
+        folder.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            path = folder / f"{liberty.library_name(corner.name)}.lib"
+            path.write_text(liberty.write(corner.name, members, widths, results))
+            print(f"wrote {path}")
 
 
 def write_verilog(arguments):
@@ -71,6 +95,8 @@ def main(argv=None):
     command.add_argument("--out", default="build/lib")
     command.add_argument("--corner", action="append", help="one corner; default both")
     command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once; default the machine's cores")
+    command.add_argument("--subset", action="append", metavar="NAME=CELL,CELL",
+                         help="also write the Liberty of these cells alone into OUT/NAME, from the same runs")
     command = commands.add_parser("verilog", help="write Verilog models with specify delays from a Liberty file")
     command.add_argument("cells", nargs="+")
     command.add_argument("--source", default="cells", help="folder of the template netlists")

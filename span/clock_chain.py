@@ -1,6 +1,8 @@
 """The clock chain of the counter block: one instance of each listed cell in
-series, from the smallest drive to the largest, written as Verilog for the
-flow (make block). The kit twin takes the nearest kit cell of each."""
+series, from the smallest drive to the largest, and a second instance of the
+first inverting cell where the others invert an odd number of times, written
+as Verilog for the flow (make block). The kit twin takes the nearest kit cell
+of each."""
 
 import argparse
 import re
@@ -36,15 +38,32 @@ def cells_of(names, folder="cells", kit=False):
     return sorted(cells, key=lambda cell: (cell.drive, cell.name))
 
 
+def with_polarity(cells):
+    """The chain with an even number of inverting cells: where the listed
+    cells invert an odd number of times, a second instance of the first
+    inverting cell follows it. The kit has no flip-flop on the falling edge,
+    so an odd chain would make synthesis put a kit inverter between the chain
+    and the flip-flops, on the clock path that the tree is measured on."""
+    cells = list(cells)
+    if sum(cell.inverting for cell in cells) % 2:
+        first = next(index for index, cell in enumerate(cells) if cell.inverting)
+        cells.insert(first + 1, cells[first])
+    return cells
+
+
 def verilog(cells):
-    inverting = sum(cell.inverting for cell in cells)
+    listed = list(cells)
+    cells = with_polarity(listed)
     nets = ["clk_in"] + [f"clk_{index}" for index in range(1, len(cells))] + ["clk_out"]
-    lines = [f"// clock_chain: {' '.join(cell.name for cell in cells)}",
+    lines = [f"// clock_chain: {' '.join(cell.name for cell in listed)}",
              "// written by span.clock_chain (make block); edit the generator, not this file",
-             f"// {len(cells)} cells, {inverting} of them inverting; block/counter/dont_touch.tcl keeps them",
+             f"// {len(cells)} cells, {sum(cell.inverting for cell in cells)} of them inverting; "
+             "block/counter/dont_touch.tcl keeps them",
              "// from the flow's resizing and buffering"]
-    if inverting % 2:
-        lines.append("`define SPX_CLOCK_INVERTED")
+    if len(cells) > len(listed):
+        second = next(index for index, cell in enumerate(cells) if cell.inverting) + 1
+        lines.append(f"// chain_{second} is a second {cells[second].name}, so that the registers take the "
+                     "rising edge of clk")
     lines += ["module clock_chain (", "    input  wire clk_in,", "    output wire clk_out", ");"]
     if len(cells) > 1:
         lines.append(f"  wire {', '.join(nets[1:-1])};")

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from . import sweep
+from . import benches
 from .benches import CENTRAL, CORNERS, BenchError, logged, number
 from .sweep import SHORT, SUFFIX
 
@@ -73,6 +74,20 @@ def variant_text(source):
     lines = [f"# {source} with {VARIANT_CELL} at {VARIANT_SHIFT:+.2f} um, written by python -m span.drift",
              "[deltaw]"]
     lines += [f"{cell} = {float(value)!r}" for cell, value in shifts.items()]
+    return "\n".join(lines) + "\n"
+
+
+def variant_deck(cells="cells"):
+    """The balance bench of the variant's cell alone, the deck that the sweep
+    simulates at each of its points, for signoff/drift.toml. The shipped cells
+    are compared in the whole balance bench of signoff/spx.toml."""
+    deck = benches.balance([benches.spx_cell(VARIANT_CELL, cells)])
+    lines = deck.splitlines()
+    written = "* written by span.benches (python -m span.benches); edit the generator, not this file"
+    if lines[1] != written:
+        raise DriftError(f"the balance deck's second line is {lines[1]!r}, not {written!r}")
+    lines[1] = (f"* the balance bench of {VARIANT_CELL} alone, written by span.drift "
+                "(python -m span.drift --write-deck); edit the generator, not this file")
     return "\n".join(lines) + "\n"
 
 
@@ -164,14 +179,15 @@ def compare(cell, shift_nm, report, runs, layouts):
 
 
 def check(arguments):
-    """Every central cell at its stated shift, then the variant; returns the
-    number of failures, each cell that cannot be compared counting as one."""
+    """Every cell of the deltaW file at its stated shift, the central cells
+    among them, then the variant; returns the number of failures, each cell
+    that cannot be compared counting as one."""
     shifts = intended(arguments.deltaw)
-    cases = []
     for cell in CENTRAL:
         if cell not in shifts:
             raise DriftError(f"{arguments.deltaw}: no deltaW for {cell}")
-        cases.append((cell, step(shifts[cell]), arguments.runs, arguments.layouts))
+    cases = [(cell, step(shifts[cell]), arguments.runs, arguments.layouts)
+             for cell in list(CENTRAL) + sorted(set(shifts) - set(CENTRAL))]
     cases.append((VARIANT_CELL, step(VARIANT_SHIFT), arguments.variant_runs, arguments.variant_layouts))
 
     failures = compared = 0
@@ -200,8 +216,16 @@ def main(argv=None):
     parser.add_argument("--variant-layouts", default="build/drift/gds", help="GDS folder of the variant")
     parser.add_argument("--write-variant", metavar="FILE",
                         help=f"write the deltaW file of the variant ({VARIANT_CELL} at {VARIANT_SHIFT:+.2f} um) and stop")
+    parser.add_argument("--write-deck", metavar="FILE",
+                        help=f"write the balance bench of {VARIANT_CELL} alone, for signoff/drift.toml, and stop")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.write_deck:
+            path = Path(arguments.write_deck)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(variant_deck())
+            print(f"wrote {path}")
+            return 0
         if arguments.write_variant:
             path = Path(arguments.write_variant)
             text = variant_text(arguments.deltaw)

@@ -30,22 +30,29 @@ def widths(text):
     return {name: float(width) for name, width in re.findall(r"^(M\w+) .* w=([\d.]+)u", text, re.M)}
 
 
-@pytest.mark.parametrize("name, width", [("spx_inv_1", 1440), ("spx_inv_4", 2880)])
+# the kit's inverter widths: sg13g2_inv_1, _2, _4, _8 and _16
+INVERTERS = [("spx_inv_1", 1440), ("spx_inv_2", 1920), ("spx_inv_4", 2880), ("spx_inv_8", 4800), ("spx_inv_16", 9120)]
+
+
+def fingers(name):
+    return int(name.rsplit("_", 1)[1])
+
+
+@pytest.mark.parametrize("name, width", INVERTERS)
 def test_cells_build_at_the_kit_width(rule_table, lib, tmp_path, name, width):
     _, layout = generate(name, 0, rule_table, lib, tmp_path, CELLS)
     assert layout.width == width
     assert {label[0] for label in layout.labels} == {"A", "Y"}
 
 
-@pytest.mark.parametrize("name", ["spx_inv_1", "spx_inv_4"])
+@pytest.mark.parametrize("name", [name for name, _ in INVERTERS])
 @pytest.mark.parametrize("shift", [100, -100])
 def test_shift_moves_the_boundary(rule_table, lib, tmp_path, name, shift):
     generate(name, 0, rule_table, lib, tmp_path / "zero", CELLS)
     generate(name, shift, rule_table, lib, tmp_path / "moved", CELLS)
     before = gate_heights(tmp_path / "zero" / "gds" / f"{name}.gds")
     after = gate_heights(tmp_path / "moved" / "gds" / f"{name}.gds")
-    fingers = 1 if name.endswith("_1") else 4
-    assert len(before["nmos"]) == len(after["nmos"]) == fingers
+    assert len(before["nmos"]) == len(after["nmos"]) == fingers(name)
     step = shift / 1000
     for (_, old), (_, new) in zip(before["nmos"], after["nmos"]):
         assert new == pytest.approx(old + step)
@@ -58,6 +65,40 @@ def test_shift_moves_the_boundary(rule_table, lib, tmp_path, name, shift):
     for device, value in zero.items():
         expected = value + step if device.startswith("MN") else value - step
         assert moved[device] == pytest.approx(expected)
+
+
+def metal1_pieces(path):
+    """The merged Metal1 of a cell, the label of each piece, and the
+    diffusion contacts (Cont on Activ) of each piece."""
+    cell = gdstk.read_gds(str(path)).top_level()[0]
+    pieces = gdstk.boolean(cell.get_polygons(layer=8, datatype=0), [], "or")
+    labels = {label.text: label.origin for label in cell.labels if label.layer == 8}
+    cuts = gdstk.boolean(cell.get_polygons(layer=6, datatype=0), cell.get_polygons(layer=1, datatype=0), "and")
+    named = {}
+    for index, piece in enumerate(pieces):
+        names = [text for text, origin in labels.items() if piece.contain(origin)]
+        held = [cut for cut in cuts if all(piece.contain(point) for point in cut.points)]
+        named[names[0] if len(names) == 1 else f"piece {index} {names}"] = held
+    return pieces, named, cuts
+
+
+@pytest.mark.parametrize("name", [name for name, _ in INVERTERS])
+@pytest.mark.parametrize("shift", [0, -440, 750])
+def test_inverter_output_is_one_piece_of_metal1(rule_table, lib, tmp_path, name, shift):
+    # the drains of every finger join the output on one piece of Metal1,
+    # and every other diffusion contact lies on a rail
+    generate(name, shift, rule_table, lib, tmp_path, CELLS)
+    pieces, named, cuts = metal1_pieces(tmp_path / "gds" / f"{name}.gds")
+    assert sorted(named) == ["A", "VDD", "VSS", "Y"], sorted(named)
+    assert named["A"] == []
+    # one drain column per pair of fingers, with cuts in both rows
+    rows = {}
+    for cut in named["Y"]:
+        (left, bottom), _ = cut.bounding_box()
+        rows.setdefault(round(left, 3), set()).add("nmos" if bottom < 1.89 else "pmos")
+    assert len(rows) == max(1, fingers(name) // 2)
+    assert all(found == {"nmos", "pmos"} for found in rows.values())
+    assert len(cuts) == len(named["Y"]) + len(named["VDD"]) + len(named["VSS"])
 
 
 def test_antenna_areas_of_the_inverter(rule_table, lib, tmp_path):

@@ -58,7 +58,7 @@ def test_input_capacitance_against_gate_oxide(corner):
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-@pytest.mark.parametrize("name", list(benches.CENTRAL))
+@pytest.mark.parametrize("name", benches.built(CELLS))
 def test_energy_at_largest_load_against_cv2(corner, name):
     """The supply gives CV^2 of the largest load over a rise and a fall, and
     the cell's internal energy beside it is small: rise plus fall power,
@@ -277,7 +277,7 @@ def kit_limit(corner, cell, attribute):
 
 
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-@pytest.mark.parametrize("name", list(benches.CENTRAL))
+@pytest.mark.parametrize("name", benches.built(CELLS))
 def test_each_drive_has_its_own_dense_index(corner, name):
     """Slews of 10 ps to 1 ns and the kit's largest; loads of 1 fF, a quarter
     to eight times the standard load and the kit's largest of the drive, so
@@ -310,7 +310,7 @@ SPECIFY = re.compile(r"\(A => (\w+)\) = \(([\d.e+-]+), ([\d.e+-]+)\);")
 STATED = re.compile(r"at input slew index (\d) \(([\d.]+) ns\) and load index (\d) \(([\d.]+) pF, the standard load\)")
 
 
-@pytest.mark.parametrize("name", list(benches.CENTRAL))
+@pytest.mark.parametrize("name", benches.built(CELLS))
 def test_specify_delays_are_the_stated_liberty_entries(name):
     """Each delay is the typical cell_rise or cell_fall entry at the fourth
     slew (80 ps) and the fourth load, the drive's standard load."""
@@ -328,7 +328,7 @@ def test_specify_delays_are_the_stated_liberty_entries(name):
     assert float(delays.group(3)) == fall[3][3]
 
 
-@pytest.mark.parametrize("name", list(benches.CENTRAL))
+@pytest.mark.parametrize("name", benches.built(CELLS))
 def test_committed_verilog_is_current(name):
     library = committed(TYPICAL)
     cell = benches.spx_cell(name, CELLS)
@@ -337,4 +337,49 @@ def test_committed_verilog_is_current(name):
 
 def test_specify_of_a_cell_missing_from_liberty_fails():
     with pytest.raises(liberty.LibertyError):
-        verilog.point(committed(TYPICAL), "spx_inv_2")
+        verilog.point(committed(TYPICAL), "spx_inv_3")
+
+
+# the Liberty of a tier's cells alone (make characterise --subset)
+
+def test_subsets_are_read_and_checked():
+    from span import cli
+    names = ["spx_inv_1", "spx_inv_4", "spx_inv_8"]
+    assert cli.subsets(["central=spx_inv_1,spx_inv_4"], names) == {"central": ["spx_inv_1", "spx_inv_4"]}
+    assert cli.subsets(None, names) == {}
+    for text, message in [("central=spx_inv_1,spx_inv_3", "spx_inv_3 is not among"), ("central=", "NAME=CELL"),
+                          ("=spx_inv_1", "NAME=CELL"), ("a/b=spx_inv_1", "NAME=CELL")]:
+        with pytest.raises(ValueError, match=message):
+            cli.subsets([text], names)
+    with pytest.raises(ValueError, match="given twice"):
+        cli.subsets(["central=spx_inv_1", "central=spx_inv_4"], names)
+
+
+def test_subset_liberty_holds_its_cells_as_the_whole_library_does(tmp_path, monkeypatch):
+    # the command with the characteriser replaced by fixed figures: each
+    # subset file holds the same cell groups as the whole file, and no other
+    from span import cli
+    names = ["spx_inv_1", "spx_inv_8", "spx_clkbuf_4"]
+    monkeypatch.setattr(characterise, "characterise", lambda cells, corners, *rest, **options: {
+        (cell.name, corner.name): figures_for(cell) for cell in cells for corner in corners})
+    status = cli.main(["characterise", *names, "--corner", TYPICAL, "--lef", str(ROOT / "lef"),
+                       "--out", str(tmp_path), "--subset", "central=spx_inv_1,spx_clkbuf_4"])
+    assert status == 0
+    whole = (tmp_path / f"spx_{TYPICAL}.lib").read_text()
+    subset = (tmp_path / "central" / f"spx_{TYPICAL}.lib").read_text()
+    assert re.findall(r"^  cell \((\w+)\)", whole, re.M) == names
+    assert re.findall(r"^  cell \((\w+)\)", subset, re.M) == ["spx_inv_1", "spx_clkbuf_4"]
+    for name in ("spx_inv_1", "spx_clkbuf_4"):
+        group = re.compile(rf"^  cell \({name}\) \{{.*?^  \}}", re.M | re.S)
+        assert group.search(subset).group(0) == group.search(whole).group(0)
+    # the drive-8 table templates belong to spx_inv_8 alone
+    assert "drive8" in whole and "drive8" not in subset
+
+
+def test_subset_naming_an_uncharacterised_cell_fails_before_any_run(tmp_path, monkeypatch, capsys):
+    from span import cli
+    monkeypatch.setattr(characterise, "characterise", lambda *arguments, **options: pytest.fail("ran"))
+    status = cli.main(["characterise", "spx_inv_1", "--out", str(tmp_path), "--subset", "central=spx_inv_1,spx_buf_2"])
+    assert status == 1
+    assert "spx_buf_2 is not among the characterised cells" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())

@@ -19,12 +19,22 @@ def test_listed_cells_are_on_the_chain_in_drive_order():
     assert ".A(clk_in)" in text and "(clk_out));" in text
 
 
-def test_polarity_follows_the_number_of_inverting_cells():
-    inverter = benches.spx_cell("spx_inv_1", CELLS)
+def chain_cells(text):
+    return [line.split()[0] for line in text.splitlines() if " chain_" in line and line.startswith("  ")]
+
+
+def test_an_odd_chain_gets_a_second_instance_of_its_first_inverter():
+    one, four, eight, sixteen = (benches.spx_cell(f"spx_inv_{drive}", CELLS) for drive in (1, 4, 8, 16))
     buffer = benches.spx_cell("spx_buf_2", CELLS)
-    assert "`define SPX_CLOCK_INVERTED" in clock_chain.verilog([inverter, buffer])
-    assert "`define SPX_CLOCK_INVERTED" not in clock_chain.verilog([inverter, buffer, inverter])
-    assert "`define SPX_CLOCK_INVERTED" not in clock_chain.verilog([buffer])
+    assert chain_cells(clock_chain.verilog([buffer, one, four, eight])) == ["spx_buf_2", "spx_inv_1", "spx_inv_1",
+                                                                           "spx_inv_4", "spx_inv_8"]
+    text = clock_chain.verilog([buffer, four, eight, sixteen])
+    assert chain_cells(text) == ["spx_buf_2", "spx_inv_4", "spx_inv_4", "spx_inv_8", "spx_inv_16"]
+    assert "// chain_2 is a second spx_inv_4" in text
+    assert "// 5 cells, 4 of them inverting" in text
+    assert chain_cells(clock_chain.verilog([one, four])) == ["spx_inv_1", "spx_inv_4"]
+    assert chain_cells(clock_chain.verilog([buffer])) == ["spx_buf_2"]
+    assert "second" not in clock_chain.verilog([one, buffer, four])
 
 
 def test_a_cell_without_a_source_fails_with_its_name(tmp_path, capsys):
@@ -52,7 +62,8 @@ def test_the_kit_twin_takes_the_nearest_kit_cells():
 
 # the counter's RTL with the chain and the spx models: every change of the
 # count comes after a rising edge of clk
-@pytest.mark.parametrize("names", [["spx_inv_1"], ["spx_buf_2"], CENTRAL])
+@pytest.mark.parametrize("names", [["spx_inv_1"], ["spx_buf_2"], CENTRAL,
+                                   CENTRAL + ["spx_inv_2", "spx_inv_8", "spx_inv_16"]])
 def test_a_counter_of_any_list_counts_on_the_rising_edge(tmp_path, names):
     if not shutil.which("iverilog"):
         pytest.fail("iverilog is not on PATH")

@@ -262,3 +262,46 @@ def test_variant_needs_its_cell(tmp_path, capsys):
     assert drift.main(["--deltaw", str(source), "--write-variant", str(tmp_path / "out.toml")]) == 1
     assert "no deltaW for spx_inv_1" in capsys.readouterr().err
     assert not (tmp_path / "out.toml").exists()
+
+
+def add_cell(tree, cell, values, report=True):
+    """A cell beyond the central ones in the deltaW file, its run figures and
+    optionally its sweep report."""
+    with open(tree / "deltaw.toml", "a") as file:
+        file.write(f"{cell} = 0.0\n")
+    (tree / "gds" / f"{cell}.gds").write_bytes(b"")
+    os.utime(tree / "gds" / f"{cell}.gds", (1e9, 1e9))
+    write_logs(tree / "runs", dict(SHIPPED, **{cell: values}))
+    if report:
+        write_report(tree / "report", cell, [report_line("+0.00", values)])
+
+
+def test_every_cell_of_the_deltaw_file_is_compared(tree, capsys):
+    add_cell(tree, "spx_inv_8", figures(4.0))
+    status, output = run(tree, capsys)
+    assert status == 0, output
+    assert len([line for line in output.splitlines() if "sweep report" in line]) == 36
+    assert "spx_inv_8 at +0.00 um, typ_1p20V_25C, half load" in output
+
+
+def test_cell_beyond_the_central_ones_without_a_report_fails(tree, capsys):
+    add_cell(tree, "spx_inv_8", figures(4.0), report=False)
+    status, output = run(tree, capsys)
+    assert status == 1
+    assert "spx_inv_8 at +0.00 um not compared" in output
+
+
+def test_committed_variant_deck_is_current():
+    from conftest import ROOT
+    assert (ROOT / "benches" / "balance_variant.sp").read_text() == drift.variant_deck(ROOT / "cells")
+
+
+def test_variant_deck_is_the_sweep_deck_of_its_cell():
+    # the sweep simulates benches.balance([cell]) at every point; the variant
+    # deck differs from it in its second comment line only
+    from conftest import ROOT
+    from span import benches
+    swept = benches.balance([benches.spx_cell(drift.VARIANT_CELL, ROOT / "cells")]).splitlines()
+    written = drift.variant_deck(ROOT / "cells").splitlines()
+    assert len(swept) == len(written)
+    assert [index for index, (a, b) in enumerate(zip(swept, written)) if a != b] == [1]

@@ -9,7 +9,8 @@ from span.generate import generate
 from span import range as shift_range
 
 CELLS = ROOT / "cells"
-CENTRAL = ["spx_inv_1", "spx_inv_4", "spx_buf_2", "spx_clkbuf_4"]
+# the central cells first, then the cells built after them
+RANGED = ["spx_inv_1", "spx_inv_4", "spx_buf_2", "spx_clkbuf_4", "spx_inv_2", "spx_inv_8", "spx_inv_16"]
 
 
 def makefile_list(name):
@@ -37,9 +38,9 @@ def widths(name):
     return nmos, pmos
 
 
-def central_points(rule_table, lib):
-    variants = shift_range.parse_variants(makefile_list("RANGE_VARIANTS"), CENTRAL)
-    return [point for point, _ in shift_range.collect(CENTRAL, CELLS, rule_table, lib, variants)]
+def range_points(rule_table, lib):
+    variants = shift_range.parse_variants(makefile_list("RANGE_VARIANTS"), RANGED)
+    return [point for point, _ in shift_range.collect(RANGED, CELLS, rule_table, lib, variants)]
 
 
 # expectations worked out from the rule values
@@ -92,15 +93,15 @@ def setback(rule_table, lib, nmos_top, pmos_bottom):
 
 # point list
 
-def test_central_cells_and_variant_are_those_of_the_makefile():
-    assert makefile_list("RANGE_CELLS") == CENTRAL
+def test_cells_and_variant_are_those_of_the_makefile():
+    assert makefile_list("RANGE_CELLS") == RANGED
     assert makefile_list("RANGE_VARIANTS") == ["spx_buf_2=-0.10"]
 
 
-@pytest.mark.parametrize("name", CENTRAL)
+@pytest.mark.parametrize("name", RANGED)
 def test_points_hold_range_ends_and_window_edges(rule_table, lib, name):
     low, high, edges = expected_points(rule_table, lib, name)
-    shifts = [point.shift for point in central_points(rule_table, lib) if point.cell == name]
+    shifts = [point.shift for point in range_points(rule_table, lib) if point.cell == name]
     assert shifts == sorted(set(shifts))
     assert shifts[0] == low and shifts[-1] == high
     for shift in edges:
@@ -116,22 +117,23 @@ def test_points_move_with_the_template_widths(rule_table, lib):
 
 def test_refused_points_lie_above_the_well_ceiling(rule_table, lib):
     assert well_ceiling(lib) == 2280
-    points = central_points(rule_table, lib)
+    points = range_points(rule_table, lib)
     for point in points:
         assert (point.refused == "NBL.b") == above_ceiling(rule_table, lib, point.cell, point.shift)
     highest = {point.cell: point.shift for point in points if not point.refused}
     # the range of spx_clkbuf_4 ends at +0.56 um, where its 0.86 um first-stage PMOS fingers reach the contacted minimum, below the ceiling
-    assert highest == {"spx_inv_1": 750, "spx_inv_4": 750, "spx_buf_2": 700, "spx_clkbuf_4": 560}
+    assert highest == {"spx_inv_1": 750, "spx_inv_4": 750, "spx_buf_2": 700, "spx_clkbuf_4": 560,
+                       "spx_inv_2": 750, "spx_inv_8": 750, "spx_inv_16": 750}
 
 
 # widths at each point
 
-@pytest.mark.parametrize("name", CENTRAL)
+@pytest.mark.parametrize("name", RANGED)
 def test_widths_follow_the_setback_rule(rule_table, lib, tmp_path, name):
     frame = grid.anchors(rule_table, lib)
     nmos, pmos = widths(name)
     site = nm(lib.site_width)
-    for point in central_points(rule_table, lib):
+    for point in range_points(rule_table, lib):
         if point.cell != name or point.refused:
             continue
         _, layout = generate(name, point.shift, rule_table, lib, tmp_path, CELLS)
@@ -161,7 +163,7 @@ def test_inner_nwell_edge_stops_at_the_ceiling(rule_table, lib, tmp_path, shift)
 
 def arguments(out, *extra):
     return ["--out", str(out), "--source", str(CELLS), "--rules", str(ROOT / "tech" / "sg13g2.rds"),
-            "--library", str(ROOT / "tech" / "library.toml"), "--variant", "spx_buf_2=-0.10", *extra, *CENTRAL]
+            "--library", str(ROOT / "tech" / "library.toml"), "--variant", "spx_buf_2=-0.10", *extra, *RANGED]
 
 
 def test_committed_files_are_current(tmp_path, capsys):
@@ -178,7 +180,7 @@ def test_files_list_every_point(rule_table, lib, tmp_path):
     assert shift_range.main(arguments(tmp_path)) == 0
     assert not (tmp_path / "dw+0.50.toml").exists()
     refused = (tmp_path / "refused").read_text().splitlines()
-    for point in central_points(rule_table, lib):
+    for point in range_points(rule_table, lib):
         line = f"{point.cell} {point.shift / 1000:+.2f} NBL.b"
         path = tmp_path / f"dw{point.shift / 1000:+.2f}.toml"
         if point.refused:
@@ -196,7 +198,7 @@ def test_manual_table_is_current(capsys):
 # inputs that must fail
 
 def copy_cells(folder, edit=None):
-    for name in CENTRAL:
+    for name in RANGED:
         text = (CELLS / f"{name}.sp").read_text()
         if edit and edit[0] == name:
             assert edit[1] in text

@@ -2,13 +2,12 @@
 //
 // Its registers are the kit's flip-flops, mapped by synthesis. Its clock
 // reaches them through clock_chain, one instance of every spx cell of the
-// library in series, which build/block/src/clock_chain.v holds: make block
-// writes that file from cells/*.sym (python -m span.clock_chain), so that a
-// cell added to the library joins the clock net. The file defines
-// SPX_CLOCK_INVERTED when the chain has an odd number of inverting cells;
-// the registers then take the falling edge of the chain's output, which is
-// the rising edge of clk, so the counter counts on the rising edge of clk
-// either way.
+// tier in series, which build/block/TIER/src/clock_chain.v holds: make block
+// writes that file from the tier's list (python -m span.clock_chain), so
+// that a cell added to the library joins the clock net. Where the tier's
+// cells invert an odd number of times, the file holds a second instance of
+// the first inverter, so the chain inverts an even number of times and the
+// registers take the rising edge of clk.
 `include "clock_chain.v"
 
 module counter (
@@ -24,11 +23,7 @@ module counter (
       .clk_out(clk_tree)
   );
 
-`ifdef SPX_CLOCK_INVERTED
-  always @(negedge clk_tree)
-`else
   always @(posedge clk_tree)
-`endif
     if (rst) count <= 16'd0;
     else if (en) count <= count + 16'd1;
 endmodule

@@ -1,0 +1,8 @@
+* spx_inv_2: written by span.cdl from its template netlist at deltaW +0.030 um
+.SUBCKT spx_inv_2 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.77u l=0.13u
+MN1 VSS A Y VSS sg13_lv_nmos w=0.77u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+MP1 VDD A Y VDD sg13_lv_pmos w=1.09u l=0.13u
+.ENDS

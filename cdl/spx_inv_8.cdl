@@ -1,0 +1,20 @@
+* spx_inv_8: written by span.cdl from its template netlist at deltaW +0.030 um
+.SUBCKT spx_inv_8 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos w=0.77u l=0.13u
+MN1 VSS A Y VSS sg13_lv_nmos w=0.77u l=0.13u
+MN2 Y A VSS VSS sg13_lv_nmos w=0.77u l=0.13u
+MN3 VSS A Y VSS sg13_lv_nmos w=0.77u l=0.13u
+MN4 Y A VSS VSS sg13_lv_nmos w=0.77u l=0.13u
+MN5 VSS A Y VSS sg13_lv_nmos w=0.77u l=0.13u
+MN6 Y A VSS VSS sg13_lv_nmos w=0.77u l=0.13u
+MN7 VSS A Y VSS sg13_lv_nmos w=0.77u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+MP1 VDD A Y VDD sg13_lv_pmos w=1.09u l=0.13u
+MP2 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+MP3 VDD A Y VDD sg13_lv_pmos w=1.09u l=0.13u
+MP4 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+MP5 VDD A Y VDD sg13_lv_pmos w=1.09u l=0.13u
+MP6 Y A VDD VDD sg13_lv_pmos w=1.09u l=0.13u
+MP7 VDD A Y VDD sg13_lv_pmos w=1.09u l=0.13u
+.ENDS
