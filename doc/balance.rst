@@ -94,7 +94,7 @@ The output rises in the half period after the clock rises and falls in the other
 Measured figures
 ----------------
 
-The tables come from the ``signoff run signoff/spx.toml`` of ``make check`` on commit d9e9c7e, printed by ``python -m span.benches --table build/signoff/spx``. Every cell is at its shipped ΔW (``cells/deltaw.toml``). Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
+The tables come from the whole ``signoff run signoff/spx.toml`` of the second tier on commit 9510341, printed by ``python -m span.benches --table build/signoff/spx-all``. The figures of the central cells are those of the run on commit d9e9c7e to the last digit shown. Every cell is at its shipped ΔW (``cells/deltaw.toml``). Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
 
 .. list-table::
    :header-rows: 1
@@ -162,6 +162,48 @@ The tables come from the ``signoff run signoff/spx.toml`` of ``make check`` on c
      - 31.7
      - 34.8
      - 41.7
+   * - spx_inv_2
+     - -3.1
+     - -1.3
+     - 4.7
+     - -5.2
+     - -3.2
+     - 4.2
+   * - sg13g2_inv_2
+     - -3.6
+     - -2.5
+     - 1.9
+     - -5.9
+     - -5.0
+     - -0.2
+   * - spx_inv_8
+     - -3.0
+     - -1.2
+     - 4.6
+     - -5.1
+     - -3.2
+     - 4.1
+   * - sg13g2_inv_8
+     - -3.6
+     - -2.4
+     - 1.8
+     - -5.9
+     - -5.0
+     - -0.2
+   * - spx_inv_16
+     - -2.9
+     - -1.2
+     - 4.5
+     - -5.0
+     - -3.1
+     - 4.0
+   * - sg13g2_inv_16
+     - -3.5
+     - -2.4
+     - 1.8
+     - -5.7
+     - -4.8
+     - -0.3
 
 Delays and edge energies at the standard load:
 
@@ -249,6 +291,60 @@ Delays and edge energies at the standard load:
      - 167.4
      - 41.2
      - 42.4
+   * - spx_inv_2
+     - 71.1
+     - 72.4
+     - 32.3
+     - 15.2
+     - 114.4
+     - 117.6
+     - 25.8
+     - 12.4
+   * - sg13g2_inv_2
+     - 70.7
+     - 73.2
+     - 32.2
+     - 15.2
+     - 114.1
+     - 119.1
+     - 25.7
+     - 12.5
+   * - spx_inv_8
+     - 70.2
+     - 71.4
+     - 127.2
+     - 60.3
+     - 112.9
+     - 116.1
+     - 101.4
+     - 49.4
+   * - sg13g2_inv_8
+     - 70.0
+     - 72.4
+     - 127.8
+     - 60.0
+     - 112.9
+     - 117.8
+     - 101.8
+     - 49.2
+   * - spx_inv_16
+     - 68.6
+     - 69.8
+     - 250.1
+     - 116.8
+     - 110.3
+     - 113.5
+     - 199.2
+     - 95.8
+   * - sg13g2_inv_16
+     - 68.0
+     - 70.4
+     - 249.1
+     - 115.9
+     - 109.6
+     - 114.5
+     - 198.4
+     - 95.1
 
 Duty-cycle distortion after four cells in series, in points:
 
@@ -282,6 +378,24 @@ Duty-cycle distortion after four cells in series, in points:
    * - sg13g2_buf_4
      - 8.97
      - 14.10
+   * - spx_inv_2
+     - 0.23
+     - 0.34
+   * - sg13g2_inv_2
+     - 0.19
+     - 0.29
+   * - spx_inv_8
+     - 0.23
+     - 0.34
+   * - sg13g2_inv_8
+     - 0.19
+     - 0.28
+   * - spx_inv_16
+     - 0.22
+     - 0.33
+   * - sg13g2_inv_16
+     - 0.19
+     - 0.27
 
 Slew bench: tpLH − tpHL in ps of the clock buffer and its kit buffer, driven by a copy and by ramps of 20, 80 and 200 ps, at 0.5, 1 and 2 times the standard load, and the largest magnitude of the twelve:
 
@@ -364,7 +478,7 @@ Slew bench: tpLH − tpHL in ps of the clock buffer and its kit buffer, driven b
      - 31.9
      - 41.7
 
-spx_inv_1 and spx_inv_4 have the kit's finger widths, moved by +0.03 um. Their worst mismatch is 5.4 and 5.1 ps at the slow corner and half the load, against 6.2 and 5.9 ps for sg13g2_inv_1 and sg13g2_inv_4. At the slow corner the mismatch of spx_inv_1 moves from -5.4 ps at half the load to +4.0 ps at twice it, and that of sg13g2_inv_1 from -6.2 to -0.5 ps, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths, moved by -0.09 um, and loses 1.47 and 1.59 points over four stages, where sg13g2_buf_2 loses 2.32 and 3.26. spx_clkbuf_4 (``doc/sizing.rst``) stays within 3.9 and 4.5 ps of balance over all twelve points of the slew bench at the typical and slow corners, where sg13g2_buf_4 is 28.3 and 41.7 ps off, and moves the duty cycle by 0.77 and 0.82 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points. Its mean delay at the standard load is 108.2 and 174.9 ps, against 114.7 and 184.8 ps for sg13g2_buf_4.
+The five inverters have the kit's finger widths, moved by +0.03 um. The worst mismatch of spx_inv_1, spx_inv_2, spx_inv_4, spx_inv_8 and spx_inv_16 is 5.4, 5.2, 5.1, 5.1 and 5.0 ps at the slow corner and half the load, against 6.2, 5.9, 5.9, 5.9 and 5.7 ps for the kit inverters of the same drives. Their chains move the duty cycle by 0.33 to 0.37 points at the slow corner, against 0.27 to 0.31 for the kit's. At the slow corner the mismatch of spx_inv_1 moves from -5.4 ps at half the load to +4.0 ps at twice it, and that of sg13g2_inv_1 from -6.2 to -0.5 ps, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths, moved by -0.09 um, and loses 1.47 and 1.59 points over four stages, where sg13g2_buf_2 loses 2.32 and 3.26. spx_clkbuf_4 (``doc/sizing.rst``) stays within 3.9 and 4.5 ps of balance over all twelve points of the slew bench at the typical and slow corners, where sg13g2_buf_4 is 28.3 and 41.7 ps off, and moves the duty cycle by 0.77 and 0.82 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points. Its mean delay at the standard load is 108.2 and 174.9 ps, against 114.7 and 184.8 ps for sg13g2_buf_4.
 
 Step and tolerance
 ------------------
@@ -380,4 +494,4 @@ A clock buffer is simulated with the slew bench instead, which holds the balance
 
 Every cell is scored by its worst edge mismatch, the largest magnitude of tpLH − tpHL over the two corners and the three loads, and for a clock buffer also over the three ramps (``span/balance.py``). Points within 0.2 ps of the best score are tied, and a tie goes to the narrowest cell, then the least ED summed over the corners with each corner divided by its value at ΔW = 0, then the smallest \|ΔW\|. ED alone would pick a P/N ratio near the square root of the mobility ratio and leave tpLH well above tpHL. Two stages that share one shift cancel their imbalance at one load only, so a point balanced at the standard load alone is not enough. The locked specification rows stay at the standard load.
 
-The search takes every multiple of 100 nm in the cell's range and then every 10 nm step within 100 nm of the coarse choice. The brute force takes every 10 nm step of the range. A point that the generator refuses takes no part in the choice and keeps its message. So does a point whose output makes fewer edges than the clock in the bench, which ngspice reports as a delay target out of the run's interval. At 1 GHz spx_clkbuf_4 at +0.81 um, with the widths it had before ``make size``, had no third falling edge at twice its load at the slow corner. A point at which a node does not settle before the next clock edge fails the sweep. ``doc/sweep.rst`` gives the choice of every central cell and the table of its search, and ``doc/sweep/CELL.csv`` the brute force.
+The search takes every multiple of 100 nm in the cell's range and then every 10 nm step within 100 nm of the coarse choice. The brute force takes every 10 nm step of the range. A point that the generator refuses takes no part in the choice and keeps its message. So does a point whose output makes fewer edges than the clock in the bench, which ngspice reports as a delay target out of the run's interval. At 1 GHz spx_clkbuf_4 at +0.81 um, with the widths it had before ``make size``, had no third falling edge at twice its load at the slow corner. A point at which a node does not settle before the next clock edge fails the sweep. ``doc/sweep.rst`` gives the choice of every built cell and the table of its search, and ``doc/sweep/CELL.csv`` the brute force.

@@ -16,13 +16,13 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make check-central` | runs the unit tests and the first tier alone |
 | `make tree-study` | routes the counter of every built cell and its kit twin, simulates both clock networks and writes `doc/clock_tree.rst` |
 | `make size` | sizes the stages of spx_clkbuf_4 over load and input edge and rewrites the widths of `cells/spx_clkbuf_4.sp`, `doc/sizing.rst` and `doc/sizing/*` |
-| `make sweep` | searches and brute-forces the boundary shift of every central cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst`, `doc/sweep/*.csv` and the shipped-step figures of `doc/sizing.rst` |
+| `make sweep` | searches and brute-forces the boundary shift of every built cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst`, `doc/sweep/*.csv` and the shipped-step figures of `doc/sizing.rst` |
 | `make check-sweep` | checks the digests of the sweep and the sizing study, searches the four central cells again and brute-forces spx_inv_1 and spx_buf_2, and fails where any choice differs |
-| `make check-drift` | simulates the shipped cells and spx_inv_1 at ΔW = -0.24 um with `signoff sim` and compares each mismatch with the sweep report within 1 ps |
+| `make check-drift` | simulates every shipped cell in the whole balance bench, and spx_inv_1 at ΔW = -0.24 um in the balance bench of that cell alone (`benches/balance_variant.sp`, the deck of a sweep point), with `signoff sim`, and compares each mismatch with the sweep report within 1 ps |
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
 | `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
 | `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
-| `make signoff-range` | builds every central cell at the ends of its ΔW range and around the edges of its free window, and runs `signoff` on them with `--only drc,lvs,abutment` |
+| `make signoff-range` | builds each cell of the library at the ends of its ΔW range and around the edges of its free window, and runs `signoff` on each shift with `--only drc,lvs,abutment`, as many shifts at once as the machine has cores |
 | `make range-faults` | plants the ΔW sign fault and checks that LVS catches it on spx_buf_2 at ΔW = -0.10 um |
 
 The test command is `make check`. Every target creates the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
@@ -31,16 +31,19 @@ The project needs the `signoff` command installed on the machine, which judges D
 
 ## Cells
 
-Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the `signoff run` of `make check` on commit d9e9c7e, which runs the kit cells in the same decks (`doc/balance.rst`).
+Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the whole `signoff run` of the second tier on commit 9510341, which runs the kit cells in the same decks (`doc/balance.rst`). The central cells' figures are those of the run on commit d9e9c7e to the last digit shown.
 
 | cell | function | ΔW (um) | width (um) | worst mismatch (ps) | chain distortion (points) | kit cell | kit width (um) | kit worst mismatch (ps) | kit chain distortion (points) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | spx_inv_1 | Y = !A | +0.03 | 1.44 | -5.41 | 0.24, 0.37 | sg13g2_inv_1 | 1.44 | -6.20 | 0.20, 0.31 |
+| spx_inv_2 | Y = !A | +0.03 | 1.92 | -5.18 | 0.23, 0.34 | sg13g2_inv_2 | 1.92 | -5.94 | 0.19, 0.29 |
 | spx_inv_4 | Y = !A | +0.03 | 2.88 | -5.13 | 0.23, 0.34 | sg13g2_inv_4 | 2.88 | -5.93 | 0.19, 0.29 |
+| spx_inv_8 | Y = !A | +0.03 | 4.80 | -5.12 | 0.23, 0.34 | sg13g2_inv_8 | 4.80 | -5.89 | 0.19, 0.28 |
+| spx_inv_16 | Y = !A | +0.03 | 9.12 | -5.00 | 0.22, 0.33 | sg13g2_inv_16 | 9.12 | -5.74 | 0.19, 0.27 |
 | spx_buf_2 | X = A | -0.09 | 2.88 | +5.71 | 1.47, 1.59 | sg13g2_buf_2 | 2.40 | +14.68 | 2.32, 3.26 |
 | spx_clkbuf_4 | X = A | 0.00 | 3.84 | +3.82 | 0.77, 0.82 | sg13g2_buf_4 | 3.84 | +41.68 | 8.97, 14.10 |
 
-The worst mismatch of the inverters and of spx_buf_2 lies at the slow corner and half the standard load, that of spx_clkbuf_4 at the typical corner and twice the load, and that of the kit buffers at the slow corner and twice the load. An inverter's mismatch changes with its load, so one shift can only spread it across the loads: spx_inv_1 is 6.25 ps off at ΔW = 0 and 5.42 ps at +0.03 um in the sweep. The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0. spx_buf_2 keeps its two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs it one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
+The worst mismatch of the inverters and of spx_buf_2 lies at the slow corner and half the standard load, that of spx_clkbuf_4 at the typical corner and twice the load, and that of the kit buffers at the slow corner and twice the load. An inverter's mismatch changes with its load, so one shift can only spread it across the loads: spx_inv_1 is 6.25 ps off at ΔW = 0 and 5.42 ps at +0.03 um in the sweep. The inverters have the kit's finger widths (0.74 um NMOS, 1.12 um PMOS) at ΔW = 0 and the kit inverters' widths, with 1, 2, 4, 8 and 16 fingers, and the sweep chose +0.03 um for all five. From spx_inv_4 up, the drains rise through the middle channel on every other column and join on the gate-contact track, so the output is one piece of Metal1 (a unit test checks it for every inverter at ΔW = 0 and at both ends of the range), and the gates join on one poly strap contacted at its left end. The extraction of every cell is of capacitance only, so the resistance of the 7.8 um long, 0.30 um wide poly strap of spx_inv_16 is not in its figures. spx_buf_2 keeps its two stages on separate diffusions, with the inner node taken from the first-stage drains through the middle channel to the second-stage gates. That costs it one site against the kit's buffer, which shares a rail column between its stages and routes the inner node over a third PMOS track. The spx buffers need one track in each row and one in the channel, so they have a layout at every step of their ΔW range.
 
 A clock buffer is balanced over its input edge as well as its load. The slew bench drives it by a copy of itself and by ideal ramps of 20, 80 and 200 ps, into half, one and twice its standard load, and the locked specification holds the largest of the twelve mismatches within 5 ps at each corner. spx_clkbuf_4 reaches 3.85 and 4.49 ps at the typical and slow corners, where sg13g2_buf_4 reaches 28.3 and 41.7 ps, in the same run. Its stages were sized by `make size` (`doc/sizing.rst`): a two-finger first stage of 0.50 um NMOS and 0.86 um PMOS fingers, which shares a rail column with the output stage, and output fingers of 0.68 um and 1.18 um with the total gate width of sg13g2_buf_4. It is 108.2 and 174.9 ps at its standard load, against 114.7 and 184.8 ps for sg13g2_buf_4, with 4.68 against 4.13 fF of input capacitance at the typical corner. The study refuses a candidate more than 5% slower than the kit buffer, or whose four-stage chain breaks its 1.0 point row. A first study without the chain's row (commit 8a26ab0) chose widths that scored 3.84 ps, but the `signoff run` of `make check` on commit 7733a45 found that four of them in series lost 1.32 points at the slow corner, because their copy-driven points sat 3.3 ps above balance. The sweep leaves spx_clkbuf_4 at ΔW = 0, and excludes every step at which it would be wider than its kit buffer or break the chain's row. Its Liberty marks it `is_clock_cell : true` with a footprint of its own (`clkbuf`), and the counter's clock-tree step builds its tree from it.
 
@@ -50,11 +53,11 @@ A clock buffer is balanced over its input edge as well as its load. The slew ben
 
 ## Routed block
 
-`block/counter/` holds a 16-bit synchronous counter with enable and synchronous reset. Its registers are kit flip-flops mapped by synthesis, and its clock passes through a chain of spx cells in series (`clock_chain`, written by `python -m span.clock_chain` from a list of cells, smallest drive first). The list is the tier's (`signoff/tier/TIER.toml`), and a listed cell without a symbolic source and template netlist stops the build with its name. The chain of the central cells holds two inverters, so the registers take the rising edge of `clk`. An odd count defines `SPX_CLOCK_INVERTED` and switches them to the falling edge of the chain's output, and a unit test runs the counter's RTL with chains of one inverter, one buffer and the four central cells and checks that the count changes only while `clk` is high. `block/counter/dont_touch.tcl` connects the chain's supplies and marks its instances do-not-touch before floorplanning, because the flow's power step skips do-not-touch instances.
+`block/counter/` holds a 16-bit synchronous counter with enable and synchronous reset. Its registers are kit flip-flops mapped by synthesis, and its clock passes through a chain of spx cells in series (`clock_chain`, written by `python -m span.clock_chain` from a list of cells, smallest drive first). The list is the tier's (`signoff/tier/TIER.toml`), and a listed cell without a symbolic source and template netlist stops the build with its name. The registers take the rising edge of the chain's output, so the chain must invert an even number of times. The chain of the central cells holds two inverters. Where the listed cells invert an odd number of times, as the five inverters of the second tier do, a second instance of the first inverter follows it: the kit has no flip-flop on the falling edge, and synthesis would otherwise put a kit inverter between the chain and the flip-flops, on the clock path that the tree is measured on. A unit test runs the counter's RTL with chains of one inverter, one buffer, the four central cells and the seven cells of the second tier, and checks that the count changes only while `clk` is high. `block/counter/dont_touch.tcl` connects the chain's supplies and marks its instances do-not-touch before floorplanning, because the flow's power step skips do-not-touch instances.
 
 `make block` runs the flow scripts for ihp-sg13g2 with a 4 ns clock whose input transition is 80 ps, `OR_SEED=1`, `NUM_CORES` from `nproc`, the LEF and GDS of the tier's spx cells (`ADDITIONAL_LEFS`, `ADDITIONAL_GDS`), the committed Liberty (`ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`) and the tier's clock buffers as the only cells of the clock-tree step (`CTS_BUF_LIST`). It copies the final database, GDS, netlist, SDC, SPEF and report into `build/block/TIER/`, which the `[routed]` table of `signoff/spx.toml` names. The clock-tree step adds three spx_clkbuf_4 after the chain. `python -m span.clock_net` then lists every spx instance on the clock path and fails unless every cell of the tier is on it and every branch ends on flip-flop clock pins. `python -m span.gate_sim` simulates the routed netlist with Icarus Verilog against a behavioural model (`block/counter/counter_model.v`), 300 cycles with a fixed-seed enable pattern and again for 200,000 cycles, which wraps the count. The second tier's counter takes the first tier's results when everything that the flow reads from the project is the same, which holds while the central cells are the only built cells.
 
-`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF and the committed Liberty is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures from `make tree-study` on commit 085b96a. The spx tree of three spx_clkbuf_4 adds -2.5 ps at the typical corner and -0.2 ps at the slow corner. The kit twin's clock-tree step chose five sg13g2_buf_4, whose tree adds +27.1 and +46.4 ps, and it takes 105 uW of clock-net power against 81 uW. Each spx_clkbuf_4 of the tree stays within 2.3 ps, against 12 to 15 ps (typical) and 21 to 25 ps (slow) for each sg13g2_buf_4. The spx root drives 13.2 fF, 0.29 times its standard load, below the half load where the slew bench starts, and its leaves about 0.72 times. The twin depends on the buffer that the flow picks: at 40% utilisation (commit 5d92b08) it chose sg13g2_buf_2, whose tree added +1.4 and +3.1 ps against -3.3 and -1.4 ps for the spx tree, because the kit's root then cancelled part of its leaves. The separately assembled path decks agree with the whole decks within 0.01 ps. OpenSTA misstates every sink of both designs by 2.5 to 5.5 ps, with the right sign, so each sink is a `miss:` row of `signoff/pending`. The cells' own Liberty arcs differ from ngspice by up to 3.6 ps once a cell is driven by another cell's edge (`doc/characterisation.rst`, Between the table points).
+`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF and the committed Liberty is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures from `make tree-study` on commit 085b96a. The spx tree of three spx_clkbuf_4 adds -2.5 ps at the typical corner and -0.2 ps at the slow corner. The kit twin's clock-tree step chose five sg13g2_buf_4, whose tree adds +27.1 and +46.4 ps, and it takes 105 uW of clock-net power against 81 uW. Each spx_clkbuf_4 of the tree stays within 2.3 ps, against 12 to 15 ps (typical) and 21 to 25 ps (slow) for each sg13g2_buf_4. The spx root drives 13.2 fF, 0.29 times its standard load, below the half load where the slew bench starts, and its leaves about 0.72 times. The twin depends on the buffer that the flow picks: at 40% utilisation (commit 5d92b08) it chose sg13g2_buf_2, whose tree added +1.4 and +3.1 ps against -3.3 and -1.4 ps for the spx tree, because the kit's root then cancelled part of its leaves. The separately assembled path decks agree with the whole decks within 0.01 ps. The second tier's counter, whose chain of eight cells ends in spx_inv_16, adds -5.13 ps at the typical corner and -4.14 ps at the slow corner at its worst sink (`make tree TIER=all` on the tree of commit 9510341, figures in `signoff/pending`). Its tree is again three spx_clkbuf_4, but the root is driven by spx_inv_16 rather than spx_inv_4, and its faster input edge moves the root from -0.27 to -2.89 ps at the typical corner, as the slew bench's 20 ps ramp points of spx_clkbuf_4 (-3.3 to -3.8 ps) lead one to expect. The chain itself adds +2.05 and +3.65 ps. OpenSTA misstates every sink of both designs by 2.5 to 5.5 ps, with the right sign, so each sink is a `miss:` row of `signoff/pending`. The cells' own Liberty arcs differ from ngspice by up to 3.6 ps once a cell is driven by another cell's edge (`doc/characterisation.rst`, Between the table points).
 
 ## Reference cases
 
@@ -62,7 +65,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 ## Continuous integration
 
-`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. The search covers the four central cells. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
+`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. Each tier file names the Liberty of its corners. The first tier's is `build/lib/central/`, which `make characterise` writes from the same ngspice runs as the committed files, with the central cells alone, because signoff's liberty check fails a Liberty file that holds cells outside the run's list. The search covers the four central cells, and the digest holds the committed choice of the other cells to the current sources. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
 A run on a clean clone of commit c0eaae2, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3441 s, over the 45-minute target and within the 60-minute limit. The same stages of commit 80b9d71, with one counter, took 3425 s on this machine. The second tier's counter took the first tier's flow results, and its tree and `signoff run` were run again in full. The counter's flow is 155 s since its utilisation went from 40% to 30% (commit 085b96a). At 40% the detailed router spent 237 s of a 375 s flow on two cores clearing one Metal3 spacing fault beside a VDD stripe. The largest stages, the search and the brute force of the sweep and the range, are those of earlier issues and did not change. The eight-core run of commit 699c1e8 took 1543 s.
 
