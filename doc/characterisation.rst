@@ -181,5 +181,17 @@ Cost
      - 46.2
      - 44.2
      - 50
+   * - spx_inv_2
+     - 17.4
+     - 17.4
+     - 29
+   * - spx_inv_8
+     - 56.7
+     - 49.4
+     - 59
+   * - spx_inv_16
+     - 91.1
+     - 97.8
+     - 99
 
-The four cells take 242 s of ngspice in all, against 77 s on the kit's index (the run of 2026-12-19 on the same kind of machine), and spx_clkbuf_4 takes 44 to 46 s a corner against 14 to 15 s. The table has 64 points in place of 49, and three of its slews are fast. The time step is at most 1/40 of the input ramp and at least 1 ps, so the 10 and 20 ps rows run at 1 ps and the 40 ps row at 1.7 ps over the whole transient, which lasts 13 ns at the 1.2 pF load of drive 4. The kit's index had one such row. In a trial outside the committed files, a step that also grew with the length of the transient (a 2000th of it) took 40% less time on spx_clkbuf_4. Against a run with a quarter of the step and reltol 1e-5, at the 10, 20 and 40 ps slews and the three largest loads, the kept step was within 0.03 ps and the longer one up to 0.51 ps off at 1.2 pF, so the step was kept.
+The rows of spx_inv_2, spx_inv_8 and spx_inv_16 come from the same jobs run one at a time on commit 03f5c60 (``span characterise -j 1`` on the three cells, pinned to one core of the 8-core machine while a two-core CI run used two others). The time of an inverter grows with its fingers, since each finger is a device of its own in the extracted netlist: spx_inv_16 has 32. The four central cells take 242 s of ngspice in all, against 77 s on the kit's index (the run of 2026-12-19 on the same kind of machine), and spx_clkbuf_4 takes 44 to 46 s a corner against 14 to 15 s. The table has 64 points in place of 49, and three of its slews are fast. The time step is at most 1/40 of the input ramp and at least 1 ps, so the 10 and 20 ps rows run at 1 ps and the 40 ps row at 1.7 ps over the whole transient, which lasts 13 ns at the 1.2 pF load of drive 4. The kit's index had one such row. In a trial outside the committed files, a step that also grew with the length of the transient (a 2000th of it) took 40% less time on spx_clkbuf_4. Against a run with a quarter of the step and reltol 1e-5, at the 10, 20 and 40 ps slews and the three largest loads, the kept step was within 0.03 ps and the longer one up to 0.51 ps off at 1.2 pF, so the step was kept.

@@ -216,8 +216,8 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
    * - 32
      - CI with twelve cells was projected past 60 minutes on two cores.
      - high
-     - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. The range stage is still to grow with the shifts and not with the cells, which the new cells will need.
-     - README, Continuous integration, gives the stage times of a two-core run of both tiers with four cells on commit c0eaae2: 3441 s, over the 45-minute target and within the 60-minute limit. The counter's flow dropped from 375 s to 155 s at 30% utilisation, which paid for the first tier.
+     - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. ``make signoff-range`` runs as many shifts at once as the machine has cores. The drift check simulates its spx_inv_1 variant in a deck of that cell alone. Still open: the balance and chain decks hold every cell in one transient, and a balance deck of 2, 6 and 14 circuits took 1.7, 11.1 and 58.6 s, so they grow faster than the cell count.
+     - README, Continuous integration, gives the stage times of a two-core run of both tiers with seven cells on commit 03f5c60: 3536 s, 14 minutes over the 45-minute target and within the 60-minute limit, against 3441 s with four cells on commit c0eaae2. The range took 677 s for seven cells against 684 s for four. The counter's flow dropped from 375 s to 155 s at 30% utilisation, which paid for the first tier.
 
 Cases found while building
 --------------------------
