@@ -273,8 +273,9 @@ range-cells: install
 # refused point must be refused with the rule that signoff/range/refused names
 signoff-range: range-points
 	@status=0; start=$$(date +%s); \
-	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target \
-	  $$(ls signoff/range/dw*.toml | sed 's|^signoff/range/\(.*\)\.toml$$|range-run-\1|') || status=1; \
+	points=$$(ls signoff/range/dw*.toml 2>/dev/null | sed 's|^signoff/range/\(.*\)\.toml$$|range-run-\1|'); \
+	[ -n "$$points" ] || { echo "signoff/range holds no dw*.toml"; exit 1; }; \
+	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target $$points || status=1; \
 	mkdir -p build/range/refused; \
 	while read -r cell shift rule; do \
 	  if $(SPAN) build --shift=$$shift --out build/range/refused $$cell 2> build/range/refused/$$cell.log; then \

@@ -67,7 +67,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 `.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. Each tier file names the Liberty of its corners. The first tier's is `build/lib/central/`, which `make characterise` writes from the same ngspice runs as the committed files, with the central cells alone, because signoff's liberty check fails a Liberty file that holds cells outside the run's list. The search covers the four central cells, and the digest holds the committed choice of the other cells to the current sources. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
-A run on a clean clone of commit 03f5c60, with the seven cells and both tiers, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3536 s. That is within the 60-minute limit and 14 minutes over the 45-minute target. The run of commit c0eaae2 with four cells took 3441 s. The three inverters added 116 s of characterisation (spx_inv_16 alone takes 189 s of ngspice), a second counter flow of 138 s (the second tier's chain now differs from the first's), 104 s in the whole `signoff run` and 6 s in the drift check, whose spx_inv_1 variant now runs in a deck of its own. The boundary-shift range now runs two shifts at a time on two cores: 677 s against 684 s for four cells. The search of the four central cells took 580 s and the brute force of spx_inv_1 and spx_buf_2 575 s. These two stages, the characterisation and the range are 2102 s of the run, and none of them was dropped. The balance and chain decks hold every cell and its kit neighbour in one transient, so their cost grows faster than the cell count. A balance deck of 2, 6 and 14 circuits at the typical corner took 1.7, 11.1 and 58.6 s (commit 03f5c60, one run each outside CI).
+A run on a clean clone of commit 03f5c60, with the seven cells and both tiers, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3536 s. That is within the 60-minute limit and 14 minutes over the 45-minute target. The run of commit c0eaae2 with four cells took 3441 s. The three inverters added 116 s of characterisation (spx_inv_16 alone takes 189 s of ngspice), a second counter flow of 138 s (the second tier's chain now differs from the first's), 104 s in the whole `signoff run` and 6 s in the drift check, whose spx_inv_1 variant now runs in a deck of its own. The boundary-shift range now runs two shifts at a time on two cores: 677 s against 684 s for four cells. The search of the four central cells took 580 s and the brute force of spx_inv_1 and spx_buf_2 575 s. These two stages, the characterisation and the range are 2102 s of the run, and none of them was dropped. The balance and chain decks hold every cell and its kit neighbour in one transient, so their cost grows faster than the cell count. A balance deck of 2, 6 and 14 circuits at the typical corner took 1.7, 11.1 and 58.6 s (commit 03f5c60, one run each outside CI). The eight-core run of commit d2ac441 took 2073 s, against 1543 s for four cells on commit 699c1e8. Its whole `signoff run` took 373 s and its drift check 124 s, and both wait mostly on those single-process transients.
 
 | stage | seconds |
 | --- | --- |
