@@ -39,29 +39,30 @@ def cells_of(names, folder="cells", kit=False):
 
 
 def with_polarity(cells):
-    """The chain with an even number of inverting cells: where the listed
-    cells invert an odd number of times, a second instance of the first
-    inverting cell follows it. The kit has no flip-flop on the falling edge,
-    so an odd chain would make synthesis put a kit inverter between the chain
-    and the flip-flops, on the clock path that the tree is measured on."""
+    """The chain with an even number of inverting cells, and the index of the
+    added instance or None: where the listed cells invert an odd number of
+    times, a second instance of the first inverting cell follows it. The kit
+    has no flip-flop on the falling edge, so an odd chain would make synthesis
+    put a kit inverter between the chain and the flip-flops, on the clock path
+    that the tree is measured on."""
     cells = list(cells)
-    if sum(cell.inverting for cell in cells) % 2:
-        first = next(index for index, cell in enumerate(cells) if cell.inverting)
-        cells.insert(first + 1, cells[first])
-    return cells
+    if sum(cell.inverting for cell in cells) % 2 == 0:
+        return cells, None
+    second = next(index for index, cell in enumerate(cells) if cell.inverting) + 1
+    cells.insert(second, cells[second - 1])
+    return cells, second
 
 
 def verilog(cells):
     listed = list(cells)
-    cells = with_polarity(listed)
+    cells, second = with_polarity(listed)
     nets = ["clk_in"] + [f"clk_{index}" for index in range(1, len(cells))] + ["clk_out"]
     lines = [f"// clock_chain: {' '.join(cell.name for cell in listed)}",
              "// written by span.clock_chain (make block); edit the generator, not this file",
              f"// {len(cells)} cells, {sum(cell.inverting for cell in cells)} of them inverting; "
              "block/counter/dont_touch.tcl keeps them",
              "// from the flow's resizing and buffering"]
-    if len(cells) > len(listed):
-        second = next(index for index, cell in enumerate(cells) if cell.inverting) + 1
+    if second is not None:
         lines.append(f"// chain_{second} is a second {cells[second].name}, so that the registers take the "
                      "rising edge of clk")
     lines += ["module clock_chain (", "    input  wire clk_in,", "    output wire clk_out", ");"]

@@ -75,24 +75,24 @@ def test_missing_file(tmp_path):
         load(path)
 
 
-def test_absent_rule_is_zero():
-    text = re.sub(r"^\s*(regle 26 |26 \().*\n", "", TEXT, flags=re.M)
-    table = parse(text, SOURCE)
-    assert not table.has("Cnt.f")
-    assert table.value("Cnt.f") == 0.0 and table["Cnt.f"] == 0.0
-    assert table.has("Cnt.e")
-
-
 def without(name, text=TEXT):
     """The table with one rule and its message deleted."""
     number = parse(text, SOURCE, required={}).rules[name].number
     return re.sub(rf"^\s*(regle {number} |{number} \().*\n", "", text, flags=re.M)
 
 
+def test_absent_rule_is_zero():
+    table = parse(without("Cnt.f"), SOURCE)
+    assert not table.has("Cnt.f")
+    assert table.value("Cnt.f") == 0.0 and table["Cnt.f"] == 0.0
+    assert table.has("Cnt.e")
+
+
 def test_drawn_rules_are_in_the_table():
     table = parse(TEXT, SOURCE)
     assert all(table.has(name) for name in DRAWN)
-    assert sorted(DRAWN) == sorted(name for name in DRAWN if table.rules[name].kind in ("width", "area", "enclosure", "extension"))
+    # each sets the size of a shape: a width, an area, an enclosure or an extension
+    assert all(table.rules[name].kind in ("width", "area", "enclosure", "extension") for name in DRAWN)
 
 
 @pytest.mark.parametrize("name", sorted(DRAWN))
