@@ -5,7 +5,7 @@ A cell is generated from three inputs: its symbolic source ``cells/NAME.sym``, i
 
 All lengths are kept in integer nanometres inside the generator and every drawn edge lies on the kit's 5 nm grid.
 
-The rule table holds each rule's number, layers, kind and value, and a message that starts with the kit's rule name. The reader refuses a table that lacks one of the rules from which the generator takes the size of a shape it draws, and names the rule and the table: Act.a, Gat.a, Gat.c, Cnt.a, Cnt.c, Cnt.d, M1.a, M1.c1, M1.d and NW.a (``DRAWN`` in ``span/rules.py``). Without Gat.a, for example, the gates would be drawn 0 um long and the build would stop at a line end that names no rule. Every other rule limits a space, and an absent one reads as 0: the cells then build, and the kit's DRC in ``signoff`` reports the rule. The planted fault ``rule_entry_deleted`` deletes pSD.j this way. ``tests/test_rules.py`` deletes each drawn-size rule in turn and expects its named error, and ``tests/test_faults.py`` builds every cell from the table without pSD.j.
+The rule table holds each rule's number, layers, kind and value, and a message that starts with the kit's rule name. The reader refuses a table that lacks one of the rules from which the generator takes the size of a shape it draws or the contact pitch across a gate, and names the rule and the table: Act.a, Gat.a, Gat.c, Cnt.a, Cnt.c, Cnt.d, Cnt.f, M1.a, M1.c1, M1.d and NW.a (``DRAWN`` in ``span/rules.py``). Without Gat.a, for example, the gates would be drawn 0 um long, and without Cnt.f the metal columns would close to 0.29 um. In both cases the build would stop at a line end that names no rule. Every other rule limits a space, and an absent one reads as 0: the cells then build, and the kit's DRC in ``signoff`` reports the rule. The planted fault ``rule_entry_deleted`` deletes pSD.j this way. ``tests/test_rules.py`` deletes each drawn-size rule in turn and expects its named error, and ``tests/test_faults.py`` builds every cell from the table without pSD.j.
 
 Symbolic source
 ---------------

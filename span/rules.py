@@ -47,10 +47,11 @@ KINDS = {
     ("relation", "extension longueur_inter", ">="): "extension",
 }
 
-# the rules from which the generator takes the size of a shape that it
-# draws: a table without one of them is refused, because a size of 0 gives
-# a layout that fails in ways that name no rule. Every other rule limits a
-# space and reads as 0 when absent, so that the kit's DRC reports it
+# the rules from which the generator takes the size of a shape or the
+# contact pitch across a gate: a table without one of them is refused,
+# because a 0 there gives a layout that fails in ways that name no rule.
+# Every other rule limits a space and reads as 0 when absent, so that the
+# kit's DRC reports it
 DRAWN = {
     "Act.a": "the least Activ width",
     "Gat.a": "the gate length",
@@ -58,6 +59,7 @@ DRAWN = {
     "Cnt.a": "the contact size",
     "Cnt.c": "the Activ around a contact",
     "Cnt.d": "the poly pad around a contact",
+    "Cnt.f": "the contact pitch across a gate",
     "M1.a": "the least Metal1 width",
     "M1.c1": "the Metal1 end cap around a contact",
     "M1.d": "the least Metal1 area",

@@ -82,17 +82,20 @@ def without(name, text=TEXT):
 
 
 def test_absent_rule_is_zero():
-    table = parse(without("Cnt.f"), SOURCE)
-    assert not table.has("Cnt.f")
-    assert table.value("Cnt.f") == 0.0 and table["Cnt.f"] == 0.0
-    assert table.has("Cnt.e")
+    table = parse(without("Cnt.e"), SOURCE)
+    assert not table.has("Cnt.e")
+    assert table.value("Cnt.e") == 0.0 and table["Cnt.e"] == 0.0
+    assert table.has("Cnt.f")
 
 
 def test_drawn_rules_are_in_the_table():
     table = parse(TEXT, SOURCE)
     assert all(table.has(name) for name in DRAWN)
-    # each sets the size of a shape: a width, an area, an enclosure or an extension
-    assert all(table.rules[name].kind in ("width", "area", "enclosure", "extension") for name in DRAWN)
+    # each sets the size of a shape (a width, an area, an enclosure or an
+    # extension), but for Cnt.f, whose space sets the contact pitch
+    sizes = [name for name in DRAWN if name != "Cnt.f"]
+    assert all(table.rules[name].kind in ("width", "area", "enclosure", "extension") for name in sizes)
+    assert table.rules["Cnt.f"].kind == "space"
 
 
 @pytest.mark.parametrize("name", sorted(DRAWN))
@@ -103,12 +106,15 @@ def test_table_without_a_drawn_rule_is_refused(tmp_path, name):
         load(path)
 
 
-def test_build_without_the_gate_length_names_the_rule(tmp_path, capsys):
+# without Cnt.f the build used to stop on a Metal1 line end near VSS, in a
+# message that named no cell, rule or source line
+@pytest.mark.parametrize("name", ["Gat.a", "Cnt.f"])
+def test_build_without_a_drawn_rule_names_it(tmp_path, capsys, name):
     path = tmp_path / "table.rds"
-    path.write_text(without("Gat.a"))
+    path.write_text(without(name))
     status = cli.main(["build", "--rules", str(path), "--out", str(tmp_path / "build"), "spx_inv_1"])
     assert status != 0
-    assert f"{path}: no rule Gat.a, from which the generator draws the gate length" in capsys.readouterr().err
+    assert f"{path}: no rule {name}, from which the generator draws {DRAWN[name]}" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
 
 
