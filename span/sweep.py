@@ -266,25 +266,44 @@ def tasks_for(cells, shifts, runs, root):
             for cell in cells for shift in shifts[cell]]
 
 
-def search(cells, workers, runs="build/sweep/search", root=".", report=print):
+def gather(shifts, taken, runs, root, workers, report):
+    """The points of each cell at its shifts. A cell that TAKEN holds is read
+    from it and must be held at every shift; every other cell is simulated."""
+    points, simulated = [], {}
+    for cell, wanted in shifts.items():
+        if cell not in taken:
+            simulated[cell] = wanted
+            continue
+        held = {point.shift: point for point in taken[cell]}
+        missing = [f"{um(shift):+.2f}" for shift in wanted if shift not in held]
+        if missing:
+            raise SweepError(f"{cell}: the saved points hold no deltaW {', '.join(missing)} um")
+        points += [held[shift] for shift in wanted]
+        report(f"{cell}: {len(wanted)} points taken from the saved points")
+    return points + run(tasks_for(list(simulated), simulated, runs, root), workers, report)
+
+
+def search(cells, workers, runs="build/sweep/search", root=".", report=print, taken=None):
     """The 100 nm grid over each range, then the 10 nm grid within 100 nm
-    of the best coarse point. Returns {cell: (points, chosen)}."""
+    of the best coarse point. The points of a cell in TAKEN, {cell: points},
+    are read from it instead of simulated. Returns {cell: (points, chosen)}."""
     started = time.monotonic()
+    taken = taken or {}
     ranges = {cell: cell_range(cell, root) for cell in cells}
-    coarse = run(tasks_for(cells, {cell: balance.coarse_shifts(*ranges[cell]) for cell in cells}, runs, root),
-                 workers, report)
+    coarse = gather({cell: balance.coarse_shifts(*ranges[cell]) for cell in cells}, taken, runs, root, workers, report)
     found = {cell: [point for point in coarse if point.cell == cell] for cell in cells}
     centres = {cell: balance.choose(found[cell]).shift for cell in cells}
     fine = {cell: [shift for shift in balance.fine_shifts(centres[cell], *ranges[cell])
                    if shift not in {point.shift for point in found[cell]}] for cell in cells}
-    for point in run(tasks_for(cells, fine, runs, root), workers, report):
+    for point in gather(fine, taken, runs, root, workers, report):
         found[point.cell].append(point)
     result = {}
     for cell in cells:
         points = sorted(found[cell], key=lambda point: point.shift)
         result[cell] = (points, balance.choose(points))
         seconds = sum(point.seconds for point in points)
-        report(f"{cell}: search of {len(points)} points chose {um(result[cell][1].shift):+.2f} um, "
+        source = " read from the saved points" if cell in taken else ""
+        report(f"{cell}: search of {len(points)} points{source} chose {um(result[cell][1].shift):+.2f} um, "
                f"{seconds:.0f} s of work, {seconds / len(points):.1f} s a point")
     report(f"search of {len(cells)} cells: {time.monotonic() - started:.0f} s")
     return result
@@ -308,30 +327,49 @@ def brute(cells, workers, runs="build/sweep/brute", root=".", report=print):
 
 # saved runs
 
-def save(result, path):
-    data = {cell: {"chosen": chosen.shift,
-                   "points": [dict(asdict(point), mismatch=[[corner, load, value] for (corner, load), value
-                                                             in point.mismatch.items()]) for point in points]}
-            for cell, (points, chosen) in result.items()}
+def save(result, path, current):
+    cells = {cell: {"chosen": chosen.shift,
+                    "points": [dict(asdict(point), mismatch=[[corner, load, value] for (corner, load), value
+                                                              in point.mismatch.items()]) for point in points]}
+             for cell, (points, chosen) in result.items()}
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    Path(path).write_text(json.dumps({"digest": current, "cells": cells}, indent=1) + "\n")
 
 
-def load(path):
+def load(path, current=None):
+    """Saved points by cell. Where CURRENT is given, the points must have
+    been simulated at that digest."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no such file; run the sweep first")
     try:
         data = json.loads(path.read_text())
+        saved = data["digest"]
+        if not isinstance(saved, str):
+            raise TypeError(f"digest {saved!r} is not a string")
         result = {}
-        for cell, entry in data.items():
+        for cell, entry in data["cells"].items():
             points = [balance.Point(item["cell"], item["shift"], item["width"], item["refused"],
                                     {(corner, load): value for corner, load, value in item["mismatch"]},
                                     item["ed"], item["seconds"]) for item in entry["points"]]
-            chosen = next(point for point in points if point.shift == entry["chosen"])
-            result[cell] = (points, chosen)
-    except (ValueError, KeyError, TypeError, StopIteration) as error:
+            for point in points:
+                if point.cell != cell:
+                    raise ValueError(f"a point of {point.cell} is filed under {cell}")
+                if isinstance(point.shift, bool) or not isinstance(point.shift, int):
+                    raise ValueError(f"{cell}: deltaW {point.shift!r} is not a whole number of nm")
+            shifts = [point.shift for point in points]
+            repeated = sorted({shift for shift in shifts if shifts.count(shift) > 1})
+            if repeated:
+                raise ValueError(f"{cell}: deltaW {', '.join(f'{um(shift):+.2f}' for shift in repeated)} um "
+                                 "appears more than once")
+            chosen = [point for point in points if point.shift == entry["chosen"]]
+            if not chosen:
+                raise ValueError(f"{cell}: the chosen deltaW {entry['chosen']!r} is not among its points")
+            result[cell] = (points, chosen[0])
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise SweepError(f"{path}: unreadable ({error})") from None
+    if current is not None and saved != current:
+        raise SweepError(f"{path}: simulated at digest {saved}, not at the current {current}; run it again")
     return result
 
 
@@ -544,29 +582,35 @@ def compare_brute(brute_forced, searched):
 
 def balance_command(arguments):
     workers = arguments.jobs or os.cpu_count() or 1
-    searched = search(arguments.cells, workers, arguments.runs)
-    save(searched, arguments.save)
+    current = digest()
+    brute_forced = load(arguments.points, current) if arguments.points else {}
+    searched = search(arguments.cells, workers, arguments.runs,
+                      taken={cell: points for cell, (points, _) in brute_forced.items()})
+    save(searched, arguments.save, current)
     differ = compare_search(searched, arguments.check) if arguments.check else []
+    differ += compare_brute(brute_forced, searched)
     if differ:
         raise SweepError("\n".join(differ))
 
 
 def sweep_command(arguments):
     workers = arguments.jobs or os.cpu_count() or 1
+    current = digest()
     brute_forced = brute(arguments.cells, workers, arguments.runs)
-    save(brute_forced, arguments.save)
+    save(brute_forced, arguments.save, current)
     for cell, (points, _) in brute_forced.items():
         path = Path(arguments.runs) / f"{cell}.csv"
         path.write_text(table_csv(points))
         print(f"wrote {path}")
-    differ = compare_brute(brute_forced, load(arguments.against)) if arguments.against else []
+    differ = compare_brute(brute_forced, load(arguments.against, current)) if arguments.against else []
     if differ:
         raise SweepError("\n".join(differ))
 
 
 def report_command(arguments):
     from . import sizing
-    write_results(load(arguments.search), load(arguments.brute))
+    current = digest()
+    write_results(load(arguments.search, current), load(arguments.brute, current))
     sizing.render()
     print("wrote cells/deltaw.toml, doc/sweep.rst, doc/sweep/*.csv and doc/sizing.rst")
 
@@ -582,6 +626,9 @@ def add_commands(commands):
     command.add_argument("--runs", default="build/sweep/search")
     command.add_argument("--save", default="build/sweep/search.json")
     command.add_argument("--check", metavar="DELTAW", help="fail where the choice differs from this file")
+    command.add_argument("--points", metavar="BRUTE",
+                         help="read the points of the cells of this saved brute force at the current digest, "
+                              "and fail where its choice differs")
     command.set_defaults(run=balance_command)
     command = commands.add_parser("sweep", help="brute-force every 10 nm step of each cell's range")
     command.add_argument("cells", nargs="+")

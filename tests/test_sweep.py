@@ -1,3 +1,5 @@
+import argparse
+import json
 import shutil
 
 import pytest
@@ -6,6 +8,7 @@ from conftest import ROOT
 from span import balance, benches, sweep
 
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
+DIGEST = "0123456789abcdef" * 4
 
 
 def task(shift=-240, cell="spx_inv_1"):
@@ -106,8 +109,8 @@ def test_brute_force_against_the_search():
 
 def test_saved_runs_round_trip(tmp_path):
     points = [point(0), point(10, typ_std=0.1), point(800, refused="NBL.b")]
-    sweep.save({"spx_inv_1": (points, points[1])}, tmp_path / "search.json")
-    loaded, chosen = sweep.load(tmp_path / "search.json")["spx_inv_1"]
+    sweep.save({"spx_inv_1": (points, points[1])}, tmp_path / "search.json", DIGEST)
+    loaded, chosen = sweep.load(tmp_path / "search.json", DIGEST)["spx_inv_1"]
     assert chosen.shift == 10 and loaded[2].refused == "NBL.b"
     assert loaded[1].mismatch == points[1].mismatch
 
@@ -118,6 +121,171 @@ def test_missing_or_garbled_saved_run_fails(tmp_path):
     (tmp_path / "search.json").write_text('{"spx_inv_1": {"chosen": 0}}')
     with pytest.raises(sweep.SweepError, match="unreadable"):
         sweep.load(tmp_path / "search.json")
+
+
+def saved_text(tmp_path, change):
+    """A saved run of two points, changed by CHANGE before it is written."""
+    sweep.save({"spx_inv_1": ([point(0), point(10)], point(0))}, tmp_path / "brute.json", DIGEST)
+    data = json.loads((tmp_path / "brute.json").read_text())
+    change(data)
+    (tmp_path / "brute.json").write_text(json.dumps(data))
+    return tmp_path / "brute.json"
+
+
+def without_digest(data):
+    del data["digest"]
+
+
+def misfiled(data):
+    data["cells"]["spx_inv_1"]["points"][1]["cell"] = "spx_inv_4"
+
+
+def repeated(data):
+    data["cells"]["spx_inv_1"]["points"][1]["shift"] = 0
+
+
+def fractional(data):
+    data["cells"]["spx_inv_1"]["points"][1]["shift"] = 10.5
+
+
+def chosen_unheld(data):
+    data["cells"]["spx_inv_1"]["chosen"] = 20
+
+
+def old_layout(data):
+    data.update(data.pop("cells"))
+    del data["digest"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (without_digest, "'digest'"), (misfiled, "a point of spx_inv_4 is filed under spx_inv_1"),
+    (repeated, r"deltaW \+0.00 um appears more than once"), (fractional, "10.5 is not a whole number"),
+    (chosen_unheld, "the chosen deltaW 20 is not among its points"), (old_layout, "'digest'")])
+def test_garbled_saved_points_fail(tmp_path, change, message):
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.load(saved_text(tmp_path, change), DIGEST)
+
+
+def test_unparsable_saved_points_fail(tmp_path):
+    (tmp_path / "brute.json").write_text('{"digest": "' + DIGEST + '", "cells": {')
+    with pytest.raises(sweep.SweepError, match="brute.json: unreadable"):
+        sweep.load(tmp_path / "brute.json", DIGEST)
+    (tmp_path / "brute.json").write_text('["spx_inv_1"]')
+    with pytest.raises(sweep.SweepError, match="brute.json: unreadable"):
+        sweep.load(tmp_path / "brute.json", DIGEST)
+
+
+def test_saved_points_of_another_digest_fail(tmp_path):
+    path = saved_text(tmp_path, lambda data: None)
+    assert sweep.load(path, DIGEST)["spx_inv_1"][1].shift == 0
+    with pytest.raises(sweep.SweepError, match=f"simulated at digest {DIGEST}, not at the current {DIGEST[:-1]}e;"):
+        sweep.load(path, DIGEST[:-1] + "e")
+
+
+# points shared with the brute force
+
+BEST = {"spx_inv_1": 30, "spx_inv_4": -60}
+
+
+def scored(cell, shift):
+    """A point whose worst mismatch grows by 1 ps per 10 nm step from the cell's best step."""
+    value = 0.5 + abs(shift - BEST[cell]) / 10
+    mismatch = {(corner, load): value for corner in benches.CORNERS for load in sweep.LOADS}
+    return balance.Point(cell, shift, 1.44, None, mismatch, {TYPICAL: 100.0, SLOW: 200.0})
+
+
+@pytest.fixture
+def simulated(monkeypatch):
+    """Points simulated by the search, in place of the pool."""
+    done = []
+
+    def run(tasks, workers, report=print):
+        done.extend((job.cell, job.shift) for job in tasks)
+        return [scored(job.cell, job.shift) for job in tasks]
+    monkeypatch.setattr(sweep, "run", run)
+    monkeypatch.setattr(sweep, "cell_range", lambda cell, root=".": (-300, 300))
+    return done
+
+
+def brute_points(cell="spx_inv_1", leave_out=()):
+    return [scored(cell, shift) for shift in balance.all_shifts(-300, 300) if shift not in leave_out]
+
+
+def test_search_reads_a_held_cell_and_simulates_the_others(simulated, tmp_path):
+    held = brute_points()
+    result = sweep.search(["spx_inv_1", "spx_inv_4"], 1, tmp_path, taken={"spx_inv_1": held}, report=lambda line: None)
+    assert {cell for cell, _ in simulated} == {"spx_inv_4"}
+    assert result["spx_inv_1"][1].shift == 30 and result["spx_inv_4"][1].shift == -60
+    assert all(any(point is own for own in held) for point in result["spx_inv_1"][0])
+    assert len(result["spx_inv_1"][0]) == len(result["spx_inv_4"][0]) == 7 + 18
+
+
+def test_held_cell_without_a_step_that_the_search_needs_fails(simulated, tmp_path):
+    # +0.11 um is neither on the coarse grid nor within 100 nm of its best step (0)
+    result = sweep.search(["spx_inv_1"], 1, tmp_path, taken={"spx_inv_1": brute_points(leave_out={110})},
+                          report=lambda line: None)
+    assert result["spx_inv_1"][1].shift == 30 and simulated == []
+    for shift in (200, 90, 50):
+        with pytest.raises(sweep.SweepError, match=rf"spx_inv_1: the saved points hold no deltaW \+{shift / 1000:.2f} um"):
+            sweep.search(["spx_inv_1"], 1, tmp_path, taken={"spx_inv_1": brute_points(leave_out={shift})},
+                         report=lambda line: None)
+    assert simulated == []
+
+
+def command(tmp_path, points, cells=("spx_inv_1", "spx_inv_4"), check=None):
+    return argparse.Namespace(cells=list(cells), jobs=1, runs=str(tmp_path / "search"),
+                              save=str(tmp_path / "search.json"), check=check, points=points)
+
+
+@pytest.fixture
+def current(monkeypatch):
+    monkeypatch.setattr(sweep, "digest", lambda root=".": DIGEST)
+
+
+def test_search_from_the_brute_force_keeps_the_committed_step(simulated, current, tmp_path):
+    held = brute_points()
+    sweep.save({"spx_inv_1": (held, balance.choose(held))}, tmp_path / "brute.json", DIGEST)
+    (tmp_path / "deltaw.toml").write_text("[deltaw]\nspx_inv_1 = 0.03\nspx_inv_4 = -0.06\n")
+    sweep.balance_command(command(tmp_path, str(tmp_path / "brute.json"), check=str(tmp_path / "deltaw.toml")))
+    assert {cell for cell, _ in simulated} == {"spx_inv_4"}
+    saved = sweep.load(tmp_path / "search.json", DIGEST)
+    assert saved["spx_inv_1"][1].shift == 30 and saved["spx_inv_4"][1].shift == -60
+    (tmp_path / "deltaw.toml").write_text("[deltaw]\nspx_inv_1 = 0.04\nspx_inv_4 = -0.06\n")
+    with pytest.raises(sweep.SweepError, match="spx_inv_1: the search chose \\+0.03 um, .* holds \\+0.04 um"):
+        sweep.balance_command(command(tmp_path, str(tmp_path / "brute.json"), check=str(tmp_path / "deltaw.toml")))
+
+
+def test_search_that_misses_the_brute_force_step_fails(simulated, current, tmp_path):
+    # the coarse grid's best step (-0.20 um) lies in another valley than the brute force's (+0.05 um)
+    def valley(shift):
+        return balance.Point("spx_inv_1", shift, 1.44, None,
+                             {(corner, load): 0.1 if shift == 50 else 0.5 if shift == -200 else 1.0 + abs(shift) / 1000
+                              for corner in benches.CORNERS for load in sweep.LOADS},
+                             {TYPICAL: 100.0, SLOW: 200.0})
+    held = [valley(shift) for shift in balance.all_shifts(-300, 300)]
+    sweep.save({"spx_inv_1": (held, balance.choose(held))}, tmp_path / "brute.json", DIGEST)
+    with pytest.raises(sweep.SweepError, match=r"spx_inv_1: the brute force chose \+0.05 um, the search -0.20 um"):
+        sweep.balance_command(command(tmp_path, str(tmp_path / "brute.json"), cells=["spx_inv_1"]))
+
+
+def test_brute_force_of_a_cell_left_out_of_the_search_fails(simulated, current, tmp_path):
+    held = brute_points()
+    sweep.save({"spx_inv_1": (held, balance.choose(held))}, tmp_path / "brute.json", DIGEST)
+    with pytest.raises(sweep.SweepError, match="spx_inv_1: no search to compare with"):
+        sweep.balance_command(command(tmp_path, str(tmp_path / "brute.json"), cells=["spx_inv_4"]))
+
+
+def test_search_from_points_of_another_digest_or_no_file_fails_before_any_run(simulated, current, tmp_path):
+    held = brute_points()
+    sweep.save({"spx_inv_1": (held, balance.choose(held))}, tmp_path / "brute.json", "f" * 64)
+    with pytest.raises(sweep.SweepError, match=f"brute.json: simulated at digest {'f' * 64}, not at the current {DIGEST}"):
+        sweep.balance_command(command(tmp_path, str(tmp_path / "brute.json")))
+    with pytest.raises(sweep.SweepError, match="missing.json: no such file"):
+        sweep.balance_command(command(tmp_path, str(tmp_path / "missing.json")))
+    (tmp_path / "garbled.json").write_text("{]")
+    with pytest.raises(sweep.SweepError, match="garbled.json: unreadable"):
+        sweep.balance_command(command(tmp_path, str(tmp_path / "garbled.json")))
+    assert simulated == [] and not (tmp_path / "search.json").exists()
 
 
 def test_report_table_has_every_column():
