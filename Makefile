@@ -160,16 +160,24 @@ SIZE_CELLS := spx_clkbuf_4
 size: install
 	$(call timed,for cell in $(SIZE_CELLS); do $(SPAN) size -j $$(nproc) $$cell || exit 1; done,size)
 
+# the search simulates every point itself, so that the committed report
+# records two separate runs that agree
 sweep: install
 	$(call timed,$(SPAN) balance -j $$(nproc) $(SWEEP_CELLS),sweep search)
 	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(SWEEP_CELLS),sweep brute force)
 	$(SPAN) sweep-report
 
+# the brute force runs first, and the search reads the points of its cells
+# from it at the same digest and fails where its choice differs from the
+# brute force's or the committed one. The other central cells are simulated
+# by the search. A saved brute force of an earlier run is removed first, so
+# that a failed one is never read
 check-sweep: install
 	$(SPAN) digest
 	$(SPAN) size-digest $(SIZE_CELLS)
-	$(call timed,$(SPAN) balance -j $$(nproc) --check cells/deltaw.toml $(SEARCH_CELLS),sweep search)
-	$(call timed,$(SPAN) sweep -j $$(nproc) --against build/sweep/search.json $(BRUTE_CELLS),sweep brute force)
+	rm -f build/sweep/brute.json build/sweep/search.json
+	$(call timed,$(SPAN) sweep -j $$(nproc) $(BRUTE_CELLS),sweep brute force)
+	$(call timed,$(SPAN) balance -j $$(nproc) --points build/sweep/brute.json --check cells/deltaw.toml $(SEARCH_CELLS),sweep search)
 
 # the counter block of one tier, placed and routed by the OpenROAD flow
 # scripts: its clock chain holds the cells of signoff/tier/TIER.toml, and
