@@ -496,4 +496,4 @@ Every cell is scored by its worst edge mismatch, the largest magnitude of tpLH â
 
 The search takes every multiple of 100 nm in the cell's range and then every 10 nm step within 100 nm of the coarse choice. The brute force takes every 10 nm step of the range. A point that the generator refuses takes no part in the choice and keeps its message. So does a point whose output makes fewer edges than the clock in the bench, which ngspice reports as a delay target out of the run's interval. At 1 GHz spx_clkbuf_4 at +0.81 um, with the widths it had before ``make size``, had no third falling edge at twice its load at the slow corner. A point at which a node does not settle before the next clock edge fails the sweep. ``doc/sweep.rst`` gives the choice of every built cell and the table of its search, and ``doc/sweep/CELL.csv`` the brute force.
 
-``make sweep`` runs the search and the brute force as two separate runs, each of which simulates every one of its points, and ``doc/sweep.rst`` records that they agree. ``make check-sweep`` in CI brute-forces spx_inv_1 and spx_buf_2 first and then searches the four central cells with ``span balance --points build/sweep/brute.json``, which takes the points of those two cells from the brute force instead of simulating them again. The saved results of either command carry the digest of the inputs at which they were simulated, and a file at another digest, a missing file or one that cannot be read stops the command. A cell that the file does not hold (spx_inv_4 and spx_clkbuf_4) is simulated by the search, while a step that the search needs and that the file lacks for a cell it holds stops the search. The search fails where its choice differs from the brute force's or from ``cells/deltaw.toml``.
+``make sweep`` runs the search and the brute force as two separate runs, each of which simulates every one of its points, and ``doc/sweep.rst`` records that they agree. ``span sweep-report`` refuses a saved search that read any of its points from a brute force. ``make check-sweep`` in CI brute-forces spx_inv_1 and spx_buf_2 first and then searches the four central cells with ``span balance --points build/sweep/brute.json``, which takes the points of those two cells from the brute force instead of simulating them again. The saved results of either command carry the digest of the inputs at which they were simulated, and a file at another digest, a missing file or one that cannot be read stops the command. A cell that the file does not hold (spx_inv_4 and spx_clkbuf_4) is simulated by the search, while a step that the search needs and that the file lacks for a cell it holds stops the search. The search fails where its choice differs from the brute force's or from ``cells/deltaw.toml``.

@@ -327,8 +327,10 @@ def brute(cells, workers, runs="build/sweep/brute", root=".", report=print):
 
 # saved runs
 
-def save(result, path, current):
-    cells = {cell: {"chosen": chosen.shift,
+def save(result, path, current, shared=()):
+    """Points by cell at the digest CURRENT. SHARED names the cells whose
+    points were read from a brute force rather than simulated."""
+    cells = {cell: {"chosen": chosen.shift, "shared": cell in shared,
                     "points": [dict(asdict(point), mismatch=[[corner, load, value] for (corner, load), value
                                                               in point.mismatch.items()]) for point in points]}
              for cell, (points, chosen) in result.items()}
@@ -336,9 +338,10 @@ def save(result, path, current):
     Path(path).write_text(json.dumps({"digest": current, "cells": cells}, indent=1) + "\n")
 
 
-def load(path, current=None):
+def load(path, current=None, separate=False):
     """Saved points by cell. Where CURRENT is given, the points must have
-    been simulated at that digest."""
+    been simulated at that digest, and where SEPARATE is set, by the run
+    that saved them."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no such file; run the sweep first")
@@ -365,11 +368,17 @@ def load(path, current=None):
             chosen = [point for point in points if point.shift == entry["chosen"]]
             if not chosen:
                 raise ValueError(f"{cell}: the chosen deltaW {entry['chosen']!r} is not among its points")
+            if not isinstance(entry["shared"], bool):
+                raise TypeError(f"{cell}: shared is {entry['shared']!r}, not true or false")
             result[cell] = (points, chosen[0])
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise SweepError(f"{path}: unreadable ({error})") from None
     if current is not None and saved != current:
         raise SweepError(f"{path}: simulated at digest {saved}, not at the current {current}; run it again")
+    shared = [cell for cell, entry in data["cells"].items() if entry["shared"]]
+    if separate and shared:
+        raise SweepError(f"{path}: the points of {', '.join(shared)} were read from a brute force, not simulated "
+                         "by the search")
     return result
 
 
@@ -586,7 +595,7 @@ def balance_command(arguments):
     brute_forced = load(arguments.points, current) if arguments.points else {}
     searched = search(arguments.cells, workers, arguments.runs,
                       taken={cell: points for cell, (points, _) in brute_forced.items()})
-    save(searched, arguments.save, current)
+    save(searched, arguments.save, current, shared=brute_forced)
     differ = compare_search(searched, arguments.check) if arguments.check else []
     differ += compare_brute(brute_forced, searched)
     if differ:
@@ -610,7 +619,7 @@ def sweep_command(arguments):
 def report_command(arguments):
     from . import sizing
     current = digest()
-    write_results(load(arguments.search, current), load(arguments.brute, current))
+    write_results(load(arguments.search, current, separate=True), load(arguments.brute, current, separate=True))
     sizing.render()
     print("wrote cells/deltaw.toml, doc/sweep.rst, doc/sweep/*.csv and doc/sizing.rst")
 

@@ -148,6 +148,10 @@ def fractional(data):
     data["cells"]["spx_inv_1"]["points"][1]["shift"] = 10.5
 
 
+def unflagged(data):
+    del data["cells"]["spx_inv_1"]["shared"]
+
+
 def chosen_unheld(data):
     data["cells"]["spx_inv_1"]["chosen"] = 20
 
@@ -160,7 +164,7 @@ def old_layout(data):
 @pytest.mark.parametrize("change, message", [
     (without_digest, "'digest'"), (misfiled, "a point of spx_inv_4 is filed under spx_inv_1"),
     (repeated, r"deltaW \+0.00 um appears more than once"), (fractional, "10.5 is not a whole number"),
-    (chosen_unheld, "the chosen deltaW 20 is not among its points"), (old_layout, "'digest'")])
+    (chosen_unheld, "the chosen deltaW 20 is not among its points"), (unflagged, "'shared'"), (old_layout, "'digest'")])
 def test_garbled_saved_points_fail(tmp_path, change, message):
     with pytest.raises(sweep.SweepError, match=message):
         sweep.load(saved_text(tmp_path, change), DIGEST)
@@ -250,6 +254,10 @@ def test_search_from_the_brute_force_keeps_the_committed_step(simulated, current
     assert {cell for cell, _ in simulated} == {"spx_inv_4"}
     saved = sweep.load(tmp_path / "search.json", DIGEST)
     assert saved["spx_inv_1"][1].shift == 30 and saved["spx_inv_4"][1].shift == -60
+    # make sweep's report takes only a search that simulated its own points
+    with pytest.raises(sweep.SweepError, match="the points of spx_inv_1 were read from a brute force"):
+        sweep.load(tmp_path / "search.json", DIGEST, separate=True)
+    assert sweep.load(tmp_path / "brute.json", DIGEST, separate=True)["spx_inv_1"][1].shift == 30
     (tmp_path / "deltaw.toml").write_text("[deltaw]\nspx_inv_1 = 0.04\nspx_inv_4 = -0.06\n")
     with pytest.raises(sweep.SweepError, match="spx_inv_1: the search chose \\+0.03 um, .* holds \\+0.04 um"):
         sweep.balance_command(command(tmp_path, str(tmp_path / "brute.json"), check=str(tmp_path / "deltaw.toml")))
@@ -400,3 +408,9 @@ def test_chain_without_a_duty_figure_is_unmeasured_and_a_failed_run_is_not(monke
     with pytest.raises(sweep.SweepError, match="ngspice exited 1") as caught:
         sweep.chain_distortion(cell, tmp_path / "netlist.spice", tmp_path, "spx_clkbuf_4 at +0.00 um")
     assert not isinstance(caught.value, sweep.ChainUnmeasured)
+
+
+def test_search_without_saved_points_simulates_every_point(simulated, current, tmp_path):
+    sweep.balance_command(command(tmp_path, None))
+    assert {cell for cell, _ in simulated} == {"spx_inv_1", "spx_inv_4"} and len(simulated) == 2 * 25
+    assert sweep.load(tmp_path / "search.json", DIGEST, separate=True)["spx_inv_1"][1].shift == 30
