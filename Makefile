@@ -19,7 +19,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells extract characterise views test check check-central check-all judge-central judge-all klvs cases signoff-cases klvs-cases clean bench-characterise libcheck
+.PHONY: all install cells extract characterise views test check check-central check-all judge-central judge-all klvs cases cases-build signoff-cases klvs-cases clean bench-characterise libcheck
 
 all: views
 
@@ -30,8 +30,29 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# a stage reuses what an earlier stage of the same run built or extracted
+# from the same inputs, so that stages that run at the same time never
+# rewrite a folder that another one reads. The fault copies rebuild, because
+# a patch changes their digest
+digest_of = sha256sum $(sort $(1)) | sha256sum | cut -d' ' -f1
+CELL_INPUTS = Makefile pyproject.toml $(wildcard span/*.py) tech/sg13g2.rds tech/library.toml $(wildcard cells/*)
+EXTRACT_INPUTS = build/cells.digest $(wildcard cdl/*.cdl) signoff/spx.toml signoff/spx.limits.toml $(wildcard signoff/tier/*.toml)
+
+# $(1) digest file, $(2) inputs, $(3) files that must exist, $(4) command, $(5) stage
+define reused
+	@digest=$$($(call digest_of,$(2))); \
+	if [ -f $(1) ] && [ "$$(cat $(1))" = "$$digest" ] && ls $(3) >/dev/null 2>&1; then \
+	  echo "$(5): taken as built from the same inputs ($$(echo $$digest | cut -c1-12))"; \
+	else \
+	  rm -f $(1); start=$$(date +%s); \
+	  $(4) || exit 1; \
+	  echo $$digest > $(1); \
+	  echo "stage $(5): $$(( $$(date +%s) - start )) s"; \
+	fi
+endef
+
 cells: install
-	$(call timed,$(SPAN) build --out build $(CELLS),cells)
+	$(call reused,build/cells.digest,$(CELL_INPUTS),$(foreach cell,$(CELLS),build/gds/$(cell).gds build/cdl/$(cell).cdl build/lef/$(cell).lef),$(SPAN) build --out build $(CELLS),cells)
 
 # Liberty from ngspice runs on the netlists that signoff extracts; the
 # Verilog models take their delays from the committed typical Liberty. The
@@ -43,7 +64,7 @@ empty :=
 space := $(empty) $(empty)
 
 extract: cells
-	$(call timed,signoff extract signoff/spx.toml $(CELLS),extract)
+	$(call reused,build/extracted.digest,$(EXTRACT_INPUTS),$(foreach cell,$(CELLS),build/extracted/$(cell).spice),signoff extract signoff/spx.toml $(CELLS),extract)
 
 characterise: extract
 	$(call timed,$(SPAN) characterise -j $$(nproc) --subset central=$(subst $(space),$(comma),$(call tier_cells,central)) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
@@ -103,9 +124,15 @@ judge-all:
 klvs: $(if $(filter build,$(KLVS_BUILD)),cells,install)
 	$(call timed,$(VENV)/bin/python -m span.klvs --gds $(KLVS_BUILD)/gds --cdl $(KLVS_BUILD)/cdl --runs $(KLVS_BUILD)/klvs --jobs $$(nproc) $(KLVS_CELLS),klayout lvs)
 
-# old views are removed so that none of them is signed off again, and every
-# cell is built even when another fails
+# the reference cases are built once for both of their stages. Old views
+# are removed so that none of them is signed off again, and every cell is
+# built even when another fails
+CASE_INPUTS = $(CELL_INPUTS) $(CASE_SOURCES) tests/mirror.py tests/fixtures/nand2_1x.sym $(wildcard signoff/cases/*.toml)
+
 cases: install
+	$(call reused,build/cases.digest,$(CASE_INPUTS),build/cases/source,$(MAKE) --no-print-directory cases-build,cases)
+
+cases-build: install
 	rm -rf build/cases
 	mkdir -p build/cases/source
 	cp $(CASE_SOURCES) build/cases/source/
