@@ -135,10 +135,14 @@ klvs-cases: cases
 clean:
 	rm -rf build
 
-# the boundary-shift range of the built cells, one signoff/range/dwSHIFT.toml
-# per shift, written by span.range from the cells' template netlists
+# the boundary-shift range of the built cells, in the few signoff runs of
+# signoff/range/runN.toml that span.range writes from the template netlists.
+# Each point is built into RANGE_BUILD, renamed for its shift; the planted
+# fault builds its own variant into build/range-fault
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4 spx_inv_2 spx_inv_8 spx_inv_16
 RANGE_VARIANTS := spx_buf_2=-0.10
+RANGE_RUNS ?= $(patsubst signoff/range/%.toml,%,$(wildcard signoff/range/run*.toml))
+RANGE_BUILD ?= build/range
 
 .PHONY: range-points range-cells signoff-range range-faults block route twin tree tree-figures tree-path tree-sign tree-study sweep check-sweep
 
@@ -262,20 +266,21 @@ tree-study: cells
 range-points: install
 	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)
 
-# the cells of one point, for a planted fault judged there
+# the cells of the runs named in RANGE_RUNS; a cell that fails to build does
+# not stop the others
 range-cells: install
-	rm -rf build/range/dw$(RANGE_SHIFT)
-	for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/range/dw$(RANGE_SHIFT).toml); do \
-	  $(SPAN) build --shift=$(RANGE_SHIFT) --out build/range/dw$(RANGE_SHIFT) $$cell || exit 1; \
-	done
+	@[ -n "$(RANGE_RUNS)" ] || { echo "signoff/range holds no run*.toml"; exit 1; }
+	rm -rf $(RANGE_BUILD)
+	$(VENV)/bin/python -m span.variants --out $(RANGE_BUILD) $(RANGE_RUNS:%=signoff/range/%.toml)
 
 # every point is built and signed off even when another fails, and each
 # refused point must be refused with the rule that signoff/range/refused names
 signoff-range: range-points
 	@status=0; start=$$(date +%s); \
-	points=$$(ls signoff/range/dw*.toml 2>/dev/null | sed 's|^signoff/range/\(.*\)\.toml$$|range-run-\1|'); \
-	[ -n "$$points" ] || { echo "signoff/range holds no dw*.toml"; exit 1; }; \
-	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target $$points || status=1; \
+	runs=$$(ls signoff/range/run*.toml 2>/dev/null | sed 's|^signoff/range/\(.*\)\.toml$$|range-\1|'); \
+	[ -n "$$runs" ] || { echo "signoff/range holds no run*.toml"; exit 1; }; \
+	$(MAKE) --no-print-directory range-cells RANGE_BUILD=build/range || status=1; \
+	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target $$runs || status=1; \
 	mkdir -p build/range/refused; \
 	while read -r cell shift rule; do \
 	  if $(SPAN) build --shift=$$shift --out build/range/refused $$cell 2> build/range/refused/$$cell.log; then \
@@ -289,22 +294,20 @@ signoff-range: range-points
 	echo "stage signoff range: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# the cells of one point and their signoff run; make signoff-range runs as
-# many points at once as the machine has cores, each in its own folders
-range-run-dw%: install
-	@rm -rf build/range/dw$*; \
-	status=0; begin=$$(date +%s); \
-	for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/range/dw$*.toml); do \
-	  $(SPAN) build --shift=$* --out build/range/dw$* $$cell || status=1; \
-	done; \
-	signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dw$* || status=1; \
-	echo "range dw$*: $$(( $$(date +%s) - begin )) s"; \
+# one run of signoff/range/runN.toml on the cells that range-cells built;
+# make signoff-range runs as many at once as the machine has cores, each in
+# its own signoff folder
+range-run%: install
+	@begin=$$(date +%s); status=0; \
+	signoff run signoff/range.toml --only drc,lvs,abutment -D run=run$* -D build=build/range --out build/signoff/range-run$* || status=1; \
+	echo "range run$*: $$(( $$(date +%s) - begin )) s"; \
 	exit $$status
 
-# the sign fault is judged on the spx_buf_2 variant at -0.10 um
+# the sign fault is judged on the spx_buf_2 variant at -0.10 um, built and
+# signed off in folders of its own, so that it can run beside signoff-range
 range-faults: install
-	$(MAKE) --no-print-directory range-cells RANGE_SHIFT=-0.10
-	signoff run signoff/range.toml --only lvs,faults -D shift=dw-0.10
+	$(MAKE) --no-print-directory range-cells RANGE_RUNS=variants RANGE_BUILD=build/range-fault
+	signoff run signoff/range.toml --only lvs,faults -D run=variants -D build=build/range-fault --out build/signoff/range-fault
 
 # the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
 # same deltaW reader, against the sweep report in doc/sweep

@@ -141,14 +141,16 @@ The inner NWell edge between the strips follows ΔW up to a ceiling of 2.28 um, 
 
 The ceiling must also keep NW.d (0.31 um) from the widest NMOS finger. With 0.74 um fingers that holds up to ΔW = +0.75 um. Above it NW.d alone puts the edge over the ceiling, and two such cells placed diagonally in rows that share VDD split the nBuLay whatever the well shape, so the generator refuses the shift with a message that names NW.d and NBL.b.
 
-``make signoff-range`` signs off the central cells and the cells built after them at the following points of their range, built with ``span build --shift`` and checked with ``signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dwSHIFT``, one run per shift. The runs of different shifts go as many at once as the machine has cores (``make -j``), each in its own folders.
+``make signoff-range`` signs off the central cells and the cells built after them at the following points of their range. Each point is a cell of its own, named for its shift: spx_inv_1 at ΔW = -0.44 um is ``spx_inv_1_dwm0p44`` and spx_buf_2 at +0.21 um is ``spx_buf_2_dwp0p21`` (``m`` for a negative shift, ``p`` for zero or a positive one, and ``p`` again for the decimal point). All points are signed off in a few runs of ``signoff run signoff/range.toml --only drc,lvs,abutment -D run=runN``, as many at once as the machine has cores (``make -j``), each with its own ``--out`` folder.
 
 * Both ends of the range.
 * Each edge of the free window and 10 nm to either side of it. The window is computed for the widest finger of each row, because the side setback is set by the widest finger.
 * The highest shift under the well ceiling, where the ceiling cuts the range short.
 * spx_buf_2 at ΔW = -0.10 um, the variant on which the geometry sign fault is judged.
 
-``python -m span.range`` computes the points from the template netlists with the generator's own range, window and ceiling functions, so they move when a width changes. It writes one include per shift, ``signoff/range/dwSHIFT.toml``, listing the cells built there, and lists the refused points in ``signoff/range/refused``. The target checks that each refused point is refused with the rule named there. The includes are committed because ``signoff`` reads them. ``make range-points`` writes them again, and a unit test fails when the committed files differ from what it writes. The cells and the variant are ``RANGE_CELLS`` and ``RANGE_VARIANTS`` in the Makefile.
+``python -m span.range`` computes the points from the template netlists with the generator's own range, window and ceiling functions, so they move when a width changes. It writes the includes ``signoff/range/runN.toml``, which list the cells of each run by their variant names, ``signoff/range/variants.toml`` with the fixed variants alone, and the refused points in ``signoff/range/refused``. The target checks that each refused point is refused with the rule named there. The includes are committed because ``signoff`` reads them. ``make range-points`` writes them again, and a unit test fails when the committed files differ from what it writes. The cells and the variant are ``RANGE_CELLS`` and ``RANGE_VARIANTS`` in the Makefile.
+
+``python -m span.variants`` builds the variants of the includes (``make range-cells``). It parses the cell and the shift from each name, builds the cell at that shift as ``span build --shift`` does, and renames it in all three views: the GDS top cell and every cell name that carries the cell's name, the CDL subcircuit and the LEF macro with its FOREIGN and END lines. LVS then matches each variant against its own schematic. A view that is missing, or in which the cell's name is not found exactly once, fails the variant, and the other variants are still built. The variants of the range are placed in ``build/range``. The fixed variant is built into ``build/range-fault`` by ``make range-faults``, which runs ``signoff run signoff/range.toml --only lvs,faults -D run=variants -D build=build/range-fault --out build/signoff/range-fault``, so the planted fault shares no folder with the range runs and both can run at once.
 
 The table gives the cell width at each point, from ``python -m span.range --table --variant spx_buf_2=-0.10 spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4 spx_inv_2 spx_inv_8 spx_inv_16``. A blank entry is not a point of that cell.
 
@@ -474,3 +476,38 @@ The table gives the cell width at each point, from ``python -m span.range --tabl
      - refused (NBL.b)
      -
      -
+
+Runs and abutment
+~~~~~~~~~~~~~~~~~
+
+The abutment check of ``signoff`` lays each side of every row cell of a run against itself and against every later side, the three kit cells beside a CoreSite cell included. A run of N row cells therefore holds 4N(N + 3) − N(2N − 1) side-by-side junctions (150 for six cells). Above 500 junctions (5,000 with ``--release``) the check lays a seeded sample of them and only notes how many were laid, so a run may hold at most 12 cells (444 junctions) if every junction is to be checked. The cells of one shift always share a run, so every pair of cells at the same shift still meets, as it did when each shift had a run of its own. The shifts are packed into runs by first fit in order of falling cell count, which gives the following runs for the 57 points that are built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - shifts (um)
+     - cells
+     - junctions
+   * - run1
+     - -0.13, -0.12
+     - 12
+     - 444
+   * - run2
+     - -0.11, +0.21
+     - 12
+     - 444
+   * - run3
+     - +0.22, +0.23
+     - 12
+     - 444
+   * - run4
+     - -0.44, -0.34, -0.20, +0.75
+     - 12
+     - 444
+   * - run5
+     - -0.10, -0.07, -0.06, -0.05, +0.27, +0.28, +0.29, +0.56, +0.70
+     - 9
+     - 279
+
+Pairs of cells at different shifts of one run are checked as well. Each cell also meets itself above and below across both rails, which the check does in every run.

@@ -20,10 +20,16 @@ def build(arguments):
     for name in names:
         if name not in shifts:
             raise deltaw.ShiftError(f"{arguments.deltaw}: no deltaW for {name}")
-        template, layout = generate(name, shifts[name], rule_table, lib, arguments.out, arguments.source)
-        cdl.write(template, shifts[name], Path(arguments.out) / "cdl" / f"{name}.cdl")
-        lef.write(layout, lib.site_name, Path(arguments.out) / "lef" / f"{name}.lef")
+        layout = build_cell(name, shifts[name], rule_table, lib, arguments.out, arguments.source)
         print(f"{name}: deltaW {grid.um(shifts[name]):+.3f} um, width {grid.um(layout.width):.2f} um")
+
+
+def build_cell(name, shift, rule_table, lib, out, source="cells"):
+    """GDS, CDL and LEF of one cell at one shift in nm under OUT; returns the layout."""
+    template, layout = generate(name, shift, rule_table, lib, out, source)
+    cdl.write(template, shift, Path(out) / "cdl" / f"{name}.cdl")
+    lef.write(layout, lib.site_name, Path(out) / "lef" / f"{name}.lef")
+    return layout
 
 
 def subsets(texts, names):

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import compact, grid, library, rules, symbolic
 from .generate import generate
 from .grid import STEP, nm, um
+from .variants import name as variant_name
 
 
 class RangeError(ValueError):
@@ -95,28 +96,72 @@ def collect(names, source, rule_table, lib, variants):
     return found
 
 
+# signoff lays every side-by-side junction of a run up to this count and
+# samples beyond it; each CoreSite row cell also meets three kit cells
+JUNCTIONS = 500
+KIT_NEIGHBOURS = 3
+
+
 def label(shift):
     return f"dw{um(shift):+.2f}"
 
 
-def write(found, out):
-    """One signoff include per shift with the cells built there, and the list
-    of refused points. Files of shifts that are no longer points are removed."""
+def junctions(count, kit=KIT_NEIGHBOURS):
+    """Side-by-side junctions of a run of COUNT row cells: each edge of a cell
+    meets itself and every later edge, those of the kit cells included."""
+    edges = 2 * count
+    return sum(2 * (count + kit) - index for index in range(edges))
+
+
+def runs(sizes, most=JUNCTIONS):
+    """The shifts {shift: cells built there} packed into as few runs as the
+    junction count allows, first fit by falling size. A shift is never split,
+    so that its cells still meet each other."""
+    packed = []
+    for shift in sorted(sizes, key=lambda shift: (-sizes[shift], shift)):
+        if junctions(sizes[shift]) > most:
+            raise RangeError(f"{label(shift)}: {sizes[shift]} cells make {junctions(sizes[shift])} junctions, "
+                             f"more than the {most} that one run lays")
+        for run in packed:
+            if junctions(sum(sizes[other] for other in run) + sizes[shift]) <= most:
+                run.append(shift)
+                break
+        else:
+            packed.append([shift])
+    return [sorted(run) for run in packed]
+
+
+def include(entries, comment):
+    lines = [f"# {comment}\n"]
+    for point, template in entries:
+        lines.append(f'\n[[cell]]\nname = "{variant_name(point.cell, point.shift)}"\nports = "{" ".join(template.ports)}"\n')
+    return "".join(lines)
+
+
+def write(found, out, fixed=None):
+    """One signoff include per run with the cells of its shifts, each named for
+    its shift, one with the fixed variants alone, and the list of refused
+    points. Includes that are no longer written are removed."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     shifts = {}
     for point, template in found:
         if point.refused is None:
-            shifts.setdefault(point.shift, []).append(template)
+            shifts.setdefault(point.shift, []).append((point, template))
 
-    wanted = set()
-    for shift, templates in sorted(shifts.items()):
-        path = out / f"{label(shift)}.toml"
-        entries = [f'[[cell]]\nname = "{template.name}"\nports = "{" ".join(template.ports)}"\n' for template in templates]
-        path.write_text("\n".join(entries))
-        wanted.add(path.name)
-    for path in out.glob("dw*.toml"):
-        if path.name not in wanted:
+    files = {}
+    for number, run in enumerate(runs({shift: len(entries) for shift, entries in shifts.items()}), 1):
+        entries = [entry for shift in run for entry in shifts[shift]]
+        comment = f"{' '.join(label(shift) for shift in run)}: {len(entries)} cells, {junctions(len(entries))} junctions"
+        files[f"run{number}.toml"] = include(entries, comment)
+    chosen = [(point, template) for point, template in found
+              if point.refused is None and point.shift in (fixed or {}).get(point.cell, ())]
+    if chosen:
+        files["variants.toml"] = include(chosen, "the fixed variants, for the planted fault")
+    for name, text in files.items():
+        (out / name).write_text(text)
+    for path in out.glob("*.toml"):
+        if path.name not in files:
             path.unlink()
 
     refused = [f"{point.cell} {um(point.shift):+.2f} {point.refused}\n" for point, _ in found if point.refused]
@@ -156,7 +201,7 @@ def main(argv=None):
     parser.add_argument("--library", default="tech/library.toml")
     parser.add_argument("--variant", action="append", default=[], metavar="CELL=DW",
                         help="one more shift in um for a cell, such as a fault variant")
-    parser.add_argument("--out", default="signoff/range", help="folder of the per-shift signoff includes")
+    parser.add_argument("--out", default="signoff/range", help="folder of the signoff includes")
     parser.add_argument("--table", action="store_true", help="print the points and widths for the manual, write nothing")
     arguments = parser.parse_args(argv)
     try:
@@ -167,12 +212,12 @@ def main(argv=None):
         if arguments.table:
             print(table(found, arguments.source, rule_table, lib), end="")
             return 0
-        write(found, arguments.out)
+        write(found, arguments.out, variants)
     except (ValueError, OSError) as error:
         print(f"span.range: {error}", file=sys.stderr)
         return 1
     for point, _ in found:
-        state = f"refused, {point.refused}" if point.refused else label(point.shift)
+        state = f"refused, {point.refused}" if point.refused else variant_name(point.cell, point.shift)
         print(f"{point.cell} {um(point.shift):+.2f} um: {point.role} ({state})")
     return 0
 

@@ -1,5 +1,6 @@
 import math
 import re
+import tomllib
 
 import pytest
 
@@ -7,6 +8,7 @@ from conftest import ROOT
 from span import grid, symbolic
 from span.generate import generate
 from span import range as shift_range
+from span import variants
 
 CELLS = ROOT / "cells"
 # the central cells first, then the cells built after them
@@ -180,14 +182,59 @@ def test_files_list_every_point(rule_table, lib, tmp_path):
     assert shift_range.main(arguments(tmp_path)) == 0
     assert not (tmp_path / "dw+0.50.toml").exists()
     refused = (tmp_path / "refused").read_text().splitlines()
+    runs = {path.name: tomllib.loads(path.read_text())["cell"] for path in tmp_path.glob("run*.toml")}
+    listed = [cell["name"] for cells in runs.values() for cell in cells]
+    wanted = []
     for point in range_points(rule_table, lib):
-        line = f"{point.cell} {point.shift / 1000:+.2f} NBL.b"
-        path = tmp_path / f"dw{point.shift / 1000:+.2f}.toml"
         if point.refused:
-            assert line in refused
+            assert f"{point.cell} {point.shift / 1000:+.2f} NBL.b" in refused
         else:
-            assert f'name = "{point.cell}"' in path.read_text()
-    assert 'ports = "A X VDD VSS"' in (tmp_path / "dw-0.10.toml").read_text()
+            wanted.append(variants.name(point.cell, point.shift))
+    assert sorted(listed) == sorted(wanted)
+    assert len(refused) == 5 and len(listed) == 57
+    fixed = tomllib.loads((tmp_path / "variants.toml").read_text())["cell"]
+    assert fixed == [{"name": "spx_buf_2_dwm0p10", "ports": "A X VDD VSS"}]
+
+
+def test_each_shift_stays_in_one_run_under_the_junction_cap(rule_table, lib, tmp_path):
+    assert shift_range.main(arguments(tmp_path)) == 0
+    home, sizes = {}, []
+    for path in sorted(tmp_path.glob("run*.toml")):
+        cells = tomllib.loads(path.read_text())["cell"]
+        sizes.append(len(cells))
+        assert shift_range.junctions(len(cells)) <= 500, path.name
+        for cell in cells:
+            _, shift = variants.parse(cell["name"])
+            assert home.setdefault(shift, path.name) == path.name, cell["name"]
+    # twelve cells are the most that one run lays whole, so 57 need five runs
+    assert len(sizes) == math.ceil(sum(sizes) / 12) == 5
+
+
+# junctions and runs
+
+def test_junctions_match_the_signoff_report():
+    # six cells at +0.22 um: "no violation on 150 side-by-side junctions in 16 rows"
+    assert shift_range.junctions(6) == 150
+    assert shift_range.junctions(1) == 15
+    assert shift_range.junctions(12) == 444
+    assert shift_range.junctions(13) == 507
+
+
+def test_runs_fill_up_to_the_cap():
+    assert shift_range.runs({-100: 12}) == [[-100]]
+    assert shift_range.runs({-100: 12, 200: 1}) == [[-100], [200]]
+    assert shift_range.runs({-100: 11, 200: 1}) == [[-100, 200]]
+
+
+def test_runs_do_not_depend_on_order():
+    first = shift_range.runs({-440: 5, -130: 6, 220: 6, 750: 5, 560: 1})
+    second = shift_range.runs({560: 1, 750: 5, 220: 6, -130: 6, -440: 5})
+    assert first == second == [[-130, 220], [-440, 560, 750]]
+
+
+def test_shift_past_the_cap_fails():
+    with pytest.raises(shift_range.RangeError, match="13 cells make 507 junctions"):
+        shift_range.runs({-100: 13})
 
 
 def test_manual_table_is_current(capsys):
