@@ -59,7 +59,10 @@ def renamed_gds(path, cell, new):
     path = Path(path)
     if not path.is_file():
         raise VariantError(f"{path}: no such file")
-    layout = gdstk.read_gds(str(path))
+    try:
+        layout = gdstk.read_gds(str(path))
+    except (OSError, RuntimeError) as error:
+        raise VariantError(f"{path}: {error}") from None
     tops = [one.name for one in layout.top_level()]
     if tops != [cell]:
         raise VariantError(f"{path}: the top cell must be {cell} alone, not {', '.join(tops) or 'none'}")

@@ -117,10 +117,13 @@ def test_other_top_cell_fails(rule_table, lib, tmp_path):
         variants.renamed_gds(source / "gds" / "spx_buf_2.gds", "spx_buf_4", "spx_buf_4_dwm0p10")
 
 
-def test_garbled_gds_fails(tmp_path):
-    (tmp_path / "spx_buf_2.gds").write_bytes(b"not a stream file")
-    with pytest.raises((variants.VariantError, RuntimeError, OSError)):
-        variants.renamed_gds(tmp_path / "spx_buf_2.gds", "spx_buf_2", "spx_buf_2_dwm0p10")
+@pytest.mark.parametrize("garble", ["text", "truncated"])
+def test_garbled_gds_fails(rule_table, lib, tmp_path, garble):
+    source = built(rule_table, lib, tmp_path / "raw")
+    path = source / "gds" / "spx_buf_2.gds"
+    path.write_bytes(b"not a stream file" if garble == "text" else path.read_bytes()[:200])
+    with pytest.raises(variants.VariantError, match="spx_buf_2.gds: Error reading input file"):
+        variants.renamed_gds(path, "spx_buf_2", "spx_buf_2_dwm0p10")
 
 
 def test_illegal_new_name_fails(rule_table, lib, tmp_path):
