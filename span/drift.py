@@ -80,7 +80,7 @@ def variant_text(source):
 def variant_deck(cells="cells"):
     """The balance bench of the variant's cell alone, the deck that the sweep
     simulates at each of its points, for signoff/drift.toml. The shipped cells
-    are compared in the whole balance bench of signoff/spx.toml."""
+    are compared in the per-cell balance decks of signoff/spx.toml."""
     deck = benches.balance([benches.spx_cell(VARIANT_CELL, cells)])
     lines = deck.splitlines()
     written = "* written by span.benches (python -m span.benches); edit the generator, not this file"
@@ -130,7 +130,8 @@ def run_log(runs, corner):
 
 
 def simulated(runs, cell, layouts):
-    """The six mismatch figures of a cell in the balance logs of one signoff sim folder."""
+    """The six mismatch figures of a cell in the balance logs of one signoff
+    sim folder, which python -m span.split writes for the shipped cells."""
     layout = Path(layouts) / f"{cell}.gds"
     if not layout.is_file():
         raise DriftError(f"{layout}: no layout of {cell}")

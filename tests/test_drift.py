@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from span import deltaw, drift
+from span import deltaw, drift, split
 from span.benches import CENTRAL
 
 HEADER = ["shift_um", "width_um", "refused",
@@ -305,3 +305,29 @@ def test_variant_deck_is_the_sweep_deck_of_its_cell():
     written = drift.variant_deck(ROOT / "cells").splitlines()
     assert len(swept) == len(written)
     assert [index for index, (a, b) in enumerate(zip(swept, written)) if a != b] == [1]
+
+
+# the shipped cells' logs as python -m span.split writes them
+
+def write_split_logs(folder, cells, offset=0.0, lost=None):
+    for corner in CORNERS:
+        figures = {f"{cell}_mismatch{suffix}_ps": values[corner, load] + offset
+                   for cell, values in cells.items() for load, suffix in LOADS.items()}
+        figures.pop(lost, None)
+        path = folder / "spec" / "balance" / corner / "run.log"
+        path.write_text(split.printed(figures))
+
+
+@pytest.mark.parametrize("offset, failures", [(0.0, 0), (0.99, 0), (1.01, 24), (-1.01, 24)])
+def test_split_logs_are_compared(tree, capsys, offset, failures):
+    write_split_logs(tree / "runs", SHIPPED, offset)
+    status, output = run(tree, capsys)
+    assert status == (1 if failures else 0)
+    assert f"{failures} failures" in output
+
+
+def test_split_log_without_a_figure_fails(tree, capsys):
+    write_split_logs(tree / "runs", SHIPPED, lost="spx_buf_2_mismatch_half_ps")
+    status, output = run(tree, capsys)
+    assert status == 1
+    assert "spx_buf_2_mismatch_half_ps was not printed" in output
