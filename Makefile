@@ -308,6 +308,15 @@ range-faults: install
 
 # the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
 # same deltaW reader, against the sweep report in doc/sweep
+# the whole balance, chain and slew decks of spx_inv_1 and spx_clkbuf_4 with
+# their kit neighbours against the per-cell decks that signoff runs, at both
+# corners, on the cells as extracted; the two kit cells are extracted first
+.PHONY: check-split
+
+check-split: install
+	signoff extract signoff/spx.toml --out build/signoff/split-kit sg13g2_inv_1 sg13g2_buf_4
+	$(call timed,$(VENV)/bin/python -m span.split --compare build/split,check split)
+
 .PHONY: check-drift
 
 check-drift: cells
