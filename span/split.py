@@ -26,6 +26,7 @@ COMPARED_PAIRS = ("spx_inv_1", "spx_clkbuf_4")
 TROUBLE = re.compile(r"\berror\b|\bfailed\b|\babort|timestep too small|singular matrix|"
                      r"no such|not found|can't find|unknown", re.I)
 FIGURE = re.compile(r"^\s*(\w+)\s*=(.*)$")
+NGSPICE_SUMMARY = {"stack"}
 # a delay or an integral is printed with the times it was taken at
 TRAILER = re.compile(r"^(\s+(targ|trig|from|to|at)=\s*[-+]?\d[\d.]*(e[-+]?\d+)?)*\s*$", re.I)
 
@@ -69,7 +70,11 @@ def supplied(text, header, netlist):
 
 
 def subcircuits(netlist):
-    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I)}
+    """Lines of each subcircuit of a netlist, by lower-case name."""
+    found = {}
+    for match in re.finditer(r"^\s*\.subckt\s+(\S+)(.*?)^\s*\.ends", Path(netlist).read_text(), re.M | re.I | re.S):
+        found[match.group(1).lower()] = match.group(2).count("\n")
+    return found
 
 
 # one ngspice run
@@ -92,27 +97,33 @@ def parse(text, expected):
         match = FIGURE.match(line)
         if not match:
             continue
-        name, rest = match.group(1).lower(), match.group(2).split(None, 1)
+        name = match.group(1).lower()
         # ngspice's own summary lines (Stack = 0 bytes.) are no measurement
         if name not in expected:
             continue
-        value = rest[0] if rest else ""
-        if len(rest) > 1 and not TRAILER.match(" " + rest[1]):
-            raise SplitError(f"{name} was printed with {rest[1].strip()!r} after its value")
         if name in found:
             raise SplitError(f"{name} was printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise SplitError(f"{name} was printed as {value!r}, not a number") from None
-        if not math.isfinite(number):
-            raise SplitError(f"{name} was printed as {value!r}, not a finite number")
-        found[name] = number
+        found[name] = value_of(name, match.group(2))
     missing = [name for name in expected if name not in found]
     if missing:
         raise SplitError(f"{len(missing)} of {len(expected)} measurements were not printed, "
                          f"the first {missing[0]}")
     return found
+
+
+def value_of(name, text):
+    """The finite number printed for NAME, and nothing after it but the times it was taken at."""
+    parts = text.split(None, 1)
+    value = parts[0] if parts else ""
+    if len(parts) > 1 and not TRAILER.match(" " + parts[1]):
+        raise SplitError(f"{name} was printed with {parts[1].strip()!r} after its value")
+    try:
+        number = float(value)
+    except ValueError:
+        raise SplitError(f"{name} was printed as {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise SplitError(f"{name} was printed as {value!r}, not a finite number")
+    return number
 
 
 def simulate(text, folder, init):
@@ -198,6 +209,8 @@ def bench_command(bench, header, netlist, folder, cells="cells", workers=None):
         text = supplied(deck(bench, [spx, kit], cells), header, netlist)
         jobs.append((spx, text, Path(folder) / spx))
         order.append((spx, [spx, kit]))
+    # the largest pairs start first, so that no long deck is left to run alone at the end
+    jobs.sort(key=lambda job: -sum(held[name.lower()] for name in dict(order)[job[0]]))
     per_deck = run_all(jobs, workers or len(os.sched_getaffinity(0)), init)
     return collect(bench, order, per_deck)
 
@@ -342,11 +355,8 @@ def run_figures(text):
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise SplitError(f"{match.group(1)} was printed as {match.group(2).strip()!r}") from None
+        if match and match.group(1).lower() not in NGSPICE_SUMMARY:
+            figures[match.group(1).lower()] = value_of(match.group(1).lower(), match.group(2))
     return figures
 
 

@@ -278,3 +278,36 @@ def test_table_gives_each_cell_its_largest_difference():
     table = split.cell_table(results, ["spx_inv_1", "spx_inv_16"])
     assert "* - spx_inv_1\n     - 0.0100\n     - 0.0020" in table
     assert "* - spx_inv_16\n     - 0.0300\n     - \n" in table
+
+
+def write_runs(folder, text):
+    for bench in split.BENCHES:
+        for corner in benches.CORNERS:
+            path = folder / "spec" / bench / corner / "run.log"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+
+
+def test_runs_are_compared_from_their_logs(tmp_path):
+    write_runs(tmp_path / "whole", GOOD)
+    write_runs(tmp_path / "split", split.printed({"a_lh": 2.11e-11, "a_mismatch_ps": -1.3, "a_q": 1.0}))
+    results = split.compare_runs({bench: tmp_path / "whole" for bench in split.BENCHES},
+                                 {bench: tmp_path / "split" for bench in split.BENCHES})
+    worst = split.worst_by_unit(results["chain", "slow_1p08V_125C"])["ps"]
+    assert worst[0] == "a_lh" and worst[4] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("text", [GOOD.replace("-1.31691e+00", "failed"), GOOD.replace("to=  5.1", "or 5.1")])
+def test_garbled_run_log_fails_the_comparison(tmp_path, text):
+    write_runs(tmp_path / "whole", GOOD)
+    write_runs(tmp_path / "split", text)
+    with pytest.raises(split.SplitError, match="a_mismatch_ps|a_q"):
+        split.compare_runs({bench: tmp_path / "whole" for bench in split.BENCHES},
+                           {bench: tmp_path / "split" for bench in split.BENCHES})
+
+
+def test_comparison_without_a_run_log_fails(tmp_path):
+    write_runs(tmp_path / "whole", GOOD)
+    with pytest.raises(split.SplitError, match="run.log"):
+        split.compare_runs({bench: tmp_path / "whole" for bench in split.BENCHES},
+                           {bench: tmp_path / "split" for bench in split.BENCHES})
