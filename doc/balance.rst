@@ -1,12 +1,12 @@
 Balance and edge benches
 ========================
 
-Three benches measure what the library exists for, the balance of the rising and falling edges of each cell as it is drawn. All are plain ngspice decks written by ``python -m span.benches`` into ``benches/``, and ``signoff`` runs them on the extracted netlists of the cells at the typical corner (tt, 1.20 V, 25 °C) and the slow corner (ss, 1.08 V, 125 °C). The nearest kit cells are instantiated in the same decks, and ``signoff`` extracts them from the kit's layout in the same way.
+Three benches measure what the library exists for, the balance of the rising and falling edges of each cell as it is drawn. All are plain ngspice decks written by the generator of ``span.benches``, and ``signoff`` runs them on the extracted netlists of the cells at the typical corner (tt, 1.20 V, 25 °C) and the slow corner (ss, 1.08 V, 125 °C). Each built cell is simulated in a deck of its own beside its nearest kit cell, which ``signoff`` extracts from the kit's layout in the same way (see Per-cell decks). ``python -m span.benches`` still writes the decks of every cell in one transient into ``benches/``, and these are the reference of the per-cell decks.
 
 Benches
 -------
 
-An ideal clock with 20 ps edges and a 50% duty cycle drives every circuit, and every figure is taken on its third cycle. The chain bench runs at 1 GHz, because its figure is the distortion at that clock rate. The balance and slew benches run at 500 MHz, a period at which every node that they measure settles within 1% of its rail before the next clock edge, at the slow corner and twice the standard load. At 1 GHz the output of twice the load had not settled at the slow corner, so the next delay read short and the mismatch depended on the period (spx_inv_1 at twice its load read +4.6 ps at 1 GHz and +2.5 ps at 2 and 4 ns, with the cells of commit dd8344c in ``span.benches.balance`` decks at the three periods, a run outside CI). Each deck checks this itself: for every point it measures when the driven input and the output cross 99% and 1% of the supply within the half period after each clock edge, and prints the least margin as NAME_LOAD_in_settled_ps and NAME_LOAD_out_settled_ps. A node that does not settle has no crossing in its window, so the measurement fails, and ``signoff`` voids a run whose failed measurement another line uses. Every stage drives the next cell and a capacitor of the standard load of its drive, which is four times the input capacitance of the kit's inverter of that drive.
+An ideal clock with 20 ps edges and a 50% duty cycle drives every circuit, and every figure is taken on its third cycle. The chain bench runs at 1 GHz, because its figure is the distortion at that clock rate. The balance and slew benches run at 500 MHz, a period at which every node that they measure settles within 1% of its rail before the next clock edge, at the slow corner and twice the standard load. At 1 GHz the output of twice the load had not settled at the slow corner, so the next delay read short and the mismatch depended on the period (spx_inv_1 at twice its load read +4.6 ps at 1 GHz and +2.5 ps at 2 and 4 ns, with the cells of commit dd8344c in ``span.benches.balance`` decks at the three periods, a run outside CI). Each deck checks this itself: for every point it measures when the driven input and the output cross 99% and 1% of the supply within the half period after each clock edge, and prints the least margin as NAME_LOAD_in_settled_ps and NAME_LOAD_out_settled_ps. A node that does not settle has no crossing in its window, so the measurement fails, and with it the bench's run at that corner. Every stage drives the next cell and a capacitor of the standard load of its drive, which is four times the input capacitance of the kit's inverter of that drive.
 
 .. list-table::
    :header-rows: 1
@@ -484,6 +484,104 @@ Step and tolerance
 ------------------
 
 ``signoff sim signoff/spx.toml balance_fine`` runs the balance bench of spx_inv_1 and spx_clkbuf_4 with a 1 ps maximum step and reltol 1e-4 (``benches/balance_fine.sp``). On commit d9e9c7e, at the 2 ns period, it moved every delay and every mismatch by less than 0.07 ps from the figures above, at both corners. On commit 71859b2, at 1 GHz, it took about three times as long for each cell as the coarser deck.
+
+Per-cell decks
+--------------
+
+The balance, chain and slew benches of ``signoff/spx.toml`` are commands, ``python -m span.split BENCH``, which ``signoff`` runs once at each corner. Each bench is split into one deck per built cell and its nearest kit cell (the slew bench holds the clock buffers and their kit buffers). The decks are those of ``span.benches`` for the pair, with the corner's header and the extracted netlists that ``signoff`` supplies included after the title line, and the bench's ``cell`` list in ``signoff/spx.toml`` must name every built cell and kit cell, because ``signoff`` extracts only those. The decks run as one-thread ngspice processes, as many at once as the affinity mask has cores (or ``--jobs``), the largest pairs first, each in a folder of its own under the corner's run folder. Note that ``signoff`` also runs the commands of several corners and benches at once, up to the number of cores.
+
+The command prints every measurement of every deck as ``name = value`` and writes the same lines to ``run.log`` in the corner's folder, where ``python -m span.benches --table`` and ``span.drift`` read them. A kit cell that is the neighbour of two built cells (sg13g2_buf_2 and sg13g2_buf_4 once spx_buf_2, spx_buf_4 and the three clock buffers are built) is printed once, from the first deck that holds it in the order of ``span.benches.NEIGHBOURS``.
+
+``signoff`` judges a command by its exit status and the lines that it prints, and not by the ngspice runs behind them. The command therefore exits with status 1 and prints no figure when any of the following happens:
+
+- ngspice exits with a non-zero status, is missing, or runs for more than 900 s
+- its output holds an error, a failed measurement, an aborted analysis or a time step that is too small
+- a measurement of a deck is missing, printed twice, not a finite number or followed by anything other than the times it was taken at
+- a locked figure (NAME_mismatch_ps, NAME_dcd_pct, NAME_slew_mismatch_ps) or a settle margin of a cell is missing, which is how an unsettled node shows
+- the supplied netlist lacks a cell of the bench, or no built cell belongs to the bench
+
+The per-cell decks keep the 5 ps maximum step and reltol 1e-3 of the whole decks. Every delay and mismatch of the per-cell decks (tpLH and tpHL at each load and input edge, and the figures made from them) lies within 0.02 ps of the whole decks, and every duty cycle and distortion within 0.006 points, at both corners, for all seven built cells and their kit cells. The whole decks were run by ``signoff run signoff/spx.toml --only spec`` on commit 360012a and the per-cell decks by the same command on commit 8e58a02, on the same build of the cells. The table gives the largest difference of each cell, printed by ``python -m span.split --whole balance=OLD chain=OLD slew=OLD --split balance=NEW chain=NEW slew=NEW``, where OLD and NEW are the two ``build/signoff/spx-all`` folders. The slew decks are identical, because spx_clkbuf_4 is the only clock buffer built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ delay (ps)
+     - typ duty (points)
+     - slow delay (ps)
+     - slow duty (points)
+   * - spx_inv_1
+     - 0.0001
+     - 0.0021
+     - 0.0097
+     - 0.0029
+   * - sg13g2_inv_1
+     - 0.0000
+     - 0.0027
+     - 0.0107
+     - 0.0033
+   * - spx_inv_4
+     - 0.0000
+     - 0.0032
+     - 0.0123
+     - 0.0002
+   * - sg13g2_inv_4
+     - 0.0000
+     - 0.0025
+     - 0.0132
+     - 0.0011
+   * - spx_buf_2
+     - 0.0010
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - sg13g2_buf_2
+     - 0.0001
+     - 0.0000
+     - 0.0000
+     - 0.0000
+   * - spx_clkbuf_4
+     - 0.0001
+     - 0.0000
+     - 0.0000
+     - 0.0001
+   * - sg13g2_buf_4
+     - 0.0001
+     - 0.0000
+     - 0.0000
+     - 0.0001
+   * - spx_inv_2
+     - 0.0001
+     - 0.0056
+     - 0.0001
+     - 0.0003
+   * - sg13g2_inv_2
+     - 0.0001
+     - 0.0059
+     - 0.0000
+     - 0.0010
+   * - spx_inv_8
+     - 0.0001
+     - 0.0033
+     - 0.0123
+     - 0.0038
+   * - sg13g2_inv_8
+     - 0.0001
+     - 0.0032
+     - 0.0132
+     - 0.0026
+   * - spx_inv_16
+     - 0.0000
+     - 0.0028
+     - 0.0001
+     - 0.0035
+   * - sg13g2_inv_16
+     - 0.0001
+     - 0.0032
+     - 0.0000
+     - 0.0023
+
+``make check-split`` runs the whole decks of spx_inv_1 and spx_clkbuf_4 with their kit cells and their per-cell decks on the netlists in ``build/extracted`` at both corners, and fails when a delay or mismatch differs by more than 0.05 ps or a duty cycle or distortion by more than 0.01 points. Settle margins, energies and input capacitances are not compared.
 
 Choice of ΔW
 ------------

@@ -380,7 +380,7 @@ def compare_runs(whole_folders, split_folders):
 def cell_table(results, names):
     """The largest difference of each cell over the benches' delay and
     mismatch figures (ps) and its distortion (points), at each corner."""
-    header = ["cell"] + [f"{short} {kind}" for short in ("typ", "slow") for kind in ("ps", "points")]
+    header = ["cell"] + [f"{short} {kind}" for short in ("typ", "slow") for kind in ("delay (ps)", "duty (points)")]
     rows = []
     for name in names:
         row = [name]
