@@ -311,3 +311,16 @@ def test_comparison_without_a_run_log_fails(tmp_path):
     with pytest.raises(split.SplitError, match="run.log"):
         split.compare_runs({bench: tmp_path / "whole" for bench in split.BENCHES},
                            {bench: tmp_path / "split" for bench in split.BENCHES})
+
+
+@pytest.mark.parametrize("half, settled", [(480e-12, True), (460e-12, False)])
+def test_settle_limit_through_a_run(tmp_path, half, settled):
+    # 100 ps of RC reaches 1% of the rail about 470 ps after the source's edge
+    lines = ["* rc settling", ".param vdd=1.2", benches.clock(2 * half), "r1 clock rc_out 1k", "c1 rc_out 0 100f",
+             f".tran 1p {(benches.START + (benches.CYCLE + 1) * 2 * half) * 1e12:g}p 0 1p"]
+    text = "\n".join(lines + benches.settle_lines("rc", "out", True, 2 * half) + [".end"]) + "\n"
+    if settled:
+        assert split.simulate(text, tmp_path / "run", split.spiceinit())["rc_out_settled_ps"] > 0
+    else:
+        with pytest.raises(split.SplitError, match="rc_out_settled"):
+            split.simulate(text, tmp_path / "run", split.spiceinit())
