@@ -14,9 +14,8 @@ BENCHES = ("balance", "chain", "slew")
 WRITERS = {"balance": benches.balance, "chain": benches.chain, "slew": benches.slew}
 LOCKED = {"balance": "{}_mismatch_ps", "chain": "{}_dcd_pct", "slew": "{}_slew_mismatch_ps"}
 
-# the whole decks' maximum step; a per-cell deck may need a smaller one, see STEPS
+# the whole decks' maximum step, which keeps the per-cell figures within TOLERANCE of theirs
 STEP = "5p"
-STEPS = {bench: STEP for bench in BENCHES}
 
 # a split figure must equal the whole deck's within these, by unit of its name
 TOLERANCE = {"ps": 0.05, "pct": 0.01}
@@ -47,11 +46,11 @@ def pairs(bench, cells="cells"):
     return [(name, benches.NEIGHBOURS[name]) for name in built]
 
 
-def deck(bench, names, cells="cells", step=None):
+def deck(bench, names, cells="cells"):
     """The bench of NAMES in one transient, as python -m span.benches writes it."""
     cells_of_deck = [benches.spx_cell(name, cells) if name.startswith("spx_") else benches.kit_cell(name)
                      for name in names]
-    return WRITERS[bench](cells_of_deck, step=step or STEPS[bench])
+    return WRITERS[bench](cells_of_deck, step=STEP)
 
 
 def measures(text):
@@ -127,7 +126,7 @@ def value_of(name, text):
 
 
 def simulate(text, folder, init):
-    """Run one deck in its own folder and return its figures, in deck order."""
+    """Run one deck in its own folder and return its figures."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -305,7 +304,7 @@ def compare_decks(netlists, out, cells="cells", chosen=COMPARED_PAIRS, workers=N
             netlist.parent.mkdir(parents=True, exist_ok=True)
             netlist.write_text("".join(path.read_text() + "\n" for path in paths))
             whole = f"{bench}/{corner}/whole"
-            jobs.append((whole, supplied(deck(bench, names, cells, STEP), header, netlist), out / whole))
+            jobs.append((whole, supplied(deck(bench, names, cells), header, netlist), out / whole))
             labels = []
             for spx, kit in selected:
                 label = f"{bench}/{corner}/{spx}"
@@ -344,11 +343,6 @@ def report(results):
             print(f"{bench} {corner}: {row[0]} per cell {row[3]:.4f} differs from the whole deck's "
                   f"{row[2]:.4f} by {row[4]:+.4f}, past {TOLERANCE[row[1]]:g}")
     return failures
-
-
-def logged_runs(folder, bench):
-    """Figures of one bench at each corner from a signoff run or sim folder."""
-    return {corner: benches.logged(Path(folder) / "spec" / bench / corner / "run.log") for corner in benches.CORNERS}
 
 
 def run_figures(text):

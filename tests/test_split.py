@@ -163,7 +163,7 @@ def test_command_prints_every_figure_of_its_cells(library, monkeypatch, capsys):
     assert (library["SIGNOFF_DIR"] / "run.log").read_text() == out
 
 
-def unsettled(bench, names, cells, step=None):
+def unsettled(bench, names, cells):
     # a 300 ps period leaves the inverters short of 1% of their rails at twice their load
     return benches.balance([benches.spx_cell(names[0], cells), benches.kit_cell(names[1])], period=300e-12)
 
