@@ -306,8 +306,6 @@ range-faults: install
 	$(MAKE) --no-print-directory range-cells RANGE_SHIFT=-0.10
 	signoff run signoff/range.toml --only lvs,faults -D shift=dw-0.10
 
-# the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
-# same deltaW reader, against the sweep report in doc/sweep
 # the whole balance, chain and slew decks of spx_inv_1 and spx_clkbuf_4 with
 # their kit neighbours against the per-cell decks that signoff runs, at both
 # corners, on the cells as extracted; the two kit cells are extracted first
@@ -317,6 +315,8 @@ check-split: install
 	signoff extract signoff/spx.toml --out build/signoff/split-kit sg13g2_inv_1 sg13g2_buf_4
 	$(call timed,$(VENV)/bin/python -m span.split --compare build/split,check split)
 
+# the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
+# same deltaW reader, against the sweep report in doc/sweep
 .PHONY: check-drift
 
 check-drift: cells
