@@ -324,3 +324,11 @@ def test_settle_limit_through_a_run(tmp_path, half, settled):
     else:
         with pytest.raises(split.SplitError, match="rc_out_settled"):
             split.simulate(text, tmp_path / "run", split.spiceinit())
+
+
+@pytest.mark.parametrize("first, second", [(0.01, -0.03), (-0.03, 0.01)])
+def test_table_takes_the_larger_of_two_figures_in_either_order(first, second):
+    results = {("balance", corner): split.differences(
+        {"spx_inv_1_mismatch_ps": 0.0, "spx_inv_1_tplh_ps": 0.0},
+        {"spx_inv_1_mismatch_ps": first, "spx_inv_1_tplh_ps": second}) for corner in benches.CORNERS}
+    assert "* - spx_inv_1\n     - 0.0300\n" in split.cell_table(results, ["spx_inv_1"])
