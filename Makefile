@@ -338,12 +338,16 @@ range-faults: install
 
 # the whole balance, chain and slew decks of spx_inv_1 and spx_clkbuf_4 with
 # their kit neighbours against the per-cell decks that signoff runs, at both
-# corners, on the cells as extracted; the two kit cells are extracted first
+# corners, on the cells as extracted; the two kit cells are extracted into
+# the comparison's own folder
 .PHONY: check-split
 
-check-split: install
-	signoff extract signoff/spx.toml --out build/signoff/split-kit sg13g2_inv_1 sg13g2_buf_4
-	$(call timed,$(VENV)/bin/python -m span.split --compare build/split,check split)
+check-split: extract
+	rm -rf build/split
+	mkdir -p build/split/netlists
+	cp build/extracted/spx_inv_1.spice build/extracted/spx_clkbuf_4.spice build/split/netlists/
+	signoff extract signoff/spx.toml --to build/split/netlists --out build/signoff/split-kit sg13g2_inv_1 sg13g2_buf_4
+	$(call timed,$(VENV)/bin/python -m span.split --compare build/split/decks --netlists build/split/netlists,check split)
 
 # the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
 # same deltaW reader, against the sweep report in doc/sweep

@@ -54,7 +54,7 @@ First review
      - Search and brute force could disagree on a flat ED minimum.
      - medium
      - Both share the bench, settings, score and selection rule, and points within the tolerance are tied.
-     - ``tests/test_balance.py`` ties points 0.19 ps from the best and not 0.21 ps (``test_tie_limit``) and checks that the choice does not depend on the order of the points (``test_choice_does_not_depend_on_order``). ``make check-sweep`` in CI brute-forces spx_inv_1 and spx_clkbuf_4 and fails where the brute force picks another step than the search. In the ``make sweep`` run recorded in ``doc/sweep.rst`` the brute force agreed with the search on all four central cells.
+     - ``tests/test_balance.py`` ties points 0.19 ps from the best and not 0.21 ps (``test_tie_limit``) and checks that the choice does not depend on the order of the points (``test_choice_does_not_depend_on_order``). ``make check-sweep`` in CI brute-forces spx_inv_1 and spx_buf_2 and fails where the search, which reads those two cells' points from the brute force, picks another step than the brute force or ``cells/deltaw.toml``. In the ``make sweep`` run recorded in ``doc/sweep.rst``, where the search simulates every point itself, the brute force agreed with the search on every built cell.
    * - 9
      - Committed sweep results would go stale together after a generator change.
      - medium
