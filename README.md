@@ -17,13 +17,14 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make tree-study` | routes the counter of every built cell and its kit twin, simulates both clock networks and writes `doc/clock_tree.rst` |
 | `make size` | sizes the stages of spx_clkbuf_4 over load and input edge and rewrites the widths of `cells/spx_clkbuf_4.sp`, `doc/sizing.rst` and `doc/sizing/*` |
 | `make sweep` | searches and brute-forces the boundary shift of every built cell and rewrites `cells/deltaw.toml`, `doc/sweep.rst`, `doc/sweep/*.csv` and the shipped-step figures of `doc/sizing.rst` |
-| `make check-sweep` | checks the digests of the sweep and the sizing study, searches the four central cells again and brute-forces spx_inv_1 and spx_buf_2, and fails where any choice differs |
-| `make check-drift` | simulates every shipped cell in the whole balance bench, and spx_inv_1 at ΔW = -0.24 um in the balance bench of that cell alone (`benches/balance_variant.sp`, the deck of a sweep point), with `signoff sim`, and compares each mismatch with the sweep report within 1 ps |
+| `make check-sweep` | checks the digests of the sweep and the sizing study, brute-forces spx_inv_1 and spx_buf_2, then searches the four central cells again with the points of those two read from the brute force, and fails where any choice differs |
+| `make check-drift` | simulates every shipped cell in its per-cell balance deck, and spx_inv_1 at ΔW = -0.24 um in the balance bench of that cell alone (`benches/balance_variant.sp`, the deck of a sweep point), with `signoff sim`, and compares each mismatch with the sweep report within 1 ps |
+| `make check-split` | runs the balance, chain and slew benches of spx_inv_1 and spx_clkbuf_4 with their kit neighbours as whole decks and as the per-cell decks that `signoff` runs, at both corners, and fails where a figure differs by more than 0.05 ps or 0.01 points (`doc/balance.rst`) |
 | `make klvs` | runs the kit's KLayout LVS (`run_lvs.py --run_mode=deep`) on every built cell against its CDL |
-| `make signoff-cases` | builds the reference cases into `build/cases/` and runs `signoff` on them with `--only drc,lvs` |
+| `make signoff-cases` | builds the reference cases into `build/cases/`, unless the same inputs were built there before, and runs `signoff` on them with `--only drc,lvs` |
 | `make klvs-cases` | runs the kit's KLayout LVS on the reference cases |
-| `make signoff-range` | builds each cell of the library at the ends of its ΔW range and around the edges of its free window, and runs `signoff` on each shift with `--only drc,lvs,abutment`, as many shifts at once as the machine has cores |
-| `make range-faults` | plants the ΔW sign fault and checks that LVS catches it on spx_buf_2 at ΔW = -0.10 um |
+| `make signoff-range` | builds each cell of the library at the ends of its ΔW range and around the edges of its free window, each renamed for its shift (spx_inv_1 at -0.44 um is `spx_inv_1_dwm0p44`), and signs them off with `--only drc,lvs,abutment` in five `signoff` runs of at most 500 abutment junctions each, as many runs at once as the machine has cores (`doc/generator.rst`) |
+| `make range-faults` | plants the ΔW sign fault and checks that LVS catches it on spx_buf_2 at ΔW = -0.10 um, built in `build/range-fault` and signed off into `build/signoff/range-fault`, so that it can run beside `make signoff-range` |
 
 The test command is `make check`. Every target creates the virtual environment `.venv/` with the package and its dependencies (gdstk, numpy, pytest) on a fresh machine. `PDK_ROOT` must name the folder that holds `ihp-sg13g2`.
 
@@ -98,9 +99,9 @@ A run on a clean clone of commit 03f5c60, with the seven cells and both tiers, l
 | `cells/` | symbolic sources (`.sym`), template netlists (`.sp`) and `deltaw.toml` |
 | `tech/` | rule table `sg13g2.rds` and library file `library.toml` |
 | `block/counter/` | the counter block, its constraints, its flow configuration and its gate-level testbench |
-| `benches/` | the balance and chain benches, ngspice decks written by `python -m span.benches` and run by `signoff` (`doc/balance.rst`) |
+| `benches/` | the balance, chain and slew benches, ngspice decks written by `python -m span.benches`, which `python -m span.split` runs under `signoff` as one deck per cell and its kit neighbour (`doc/balance.rst`) |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, written by `make` |
-| `signoff/` | `spx.toml` with the cells of each tier in `tier/`, the locked `spx.limits.toml` and the open items in `pending` |
+| `signoff/` | `spx.toml` with the cells of each tier in `tier/`, `range.toml` with the runs of the boundary-shift range in `range/`, the locked `spx.limits.toml` and the open items in `pending` |
 | `tests/` | unit tests, with inputs written here in `cases/` and inputs taken from elsewhere in `fixtures/` |
 | `doc/` | reference manual and the table of design-review findings |
 
