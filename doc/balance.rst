@@ -583,7 +583,7 @@ The per-cell decks keep the 5 ps maximum step and reltol 1e-3 of the whole decks
 
 The split saves less processor time than the growth of the whole decks suggests, because most of that growth comes from the larger cells and not from the number of circuits. At the typical corner the seven balance decks took 71 s of user time together and the whole deck 86 s, each run alone on one core. Limited to two cores with ``taskset -c 0,1`` on a machine that other jobs loaded, and alternating between commit 360012a and commit 1caee96, ``make check-drift`` took 100 and 110 s against 169 and 150 s for the whole deck, and ``signoff run signoff/spx.toml --only spec`` took 172 and 170 s against 219 and 183 s.
 
-``make check-split`` runs the whole decks of spx_inv_1 and spx_clkbuf_4 with their kit cells and their per-cell decks on the netlists in ``build/extracted`` at both corners, and fails when a delay or mismatch differs by more than 0.05 ps or a duty cycle or distortion by more than 0.01 points. Settle margins, energies and input capacitances are not compared.
+``make check-split`` runs the whole decks of spx_inv_1 and spx_clkbuf_4 with their kit cells and their per-cell decks at both corners, on the netlists of the two cells in ``build/extracted`` and of the kit cells, which it extracts into ``build/split``, and fails when a delay or mismatch differs by more than 0.05 ps or a duty cycle or distortion by more than 0.01 points. Settle margins, energies and input capacitances are not compared.
 
 Choice of ΔW
 ------------
