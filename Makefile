@@ -19,7 +19,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells extract characterise views test check check-central check-all judge-central judge-all klvs cases signoff-cases klvs-cases clean bench-characterise libcheck
+.PHONY: all install cells extract characterise views test check check-central check-all judge-central judge-all klvs cases cases-build signoff-cases klvs-cases clean bench-characterise libcheck
 
 all: views
 
@@ -30,8 +30,29 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+# a stage reuses what an earlier stage of the same run built or extracted
+# from the same inputs, so that stages that run at the same time never
+# rewrite a folder that another one reads. The fault copies rebuild, because
+# a patch changes their digest
+digest_of = sha256sum $(sort $(1)) | sha256sum | cut -d' ' -f1
+CELL_INPUTS = Makefile pyproject.toml $(wildcard span/*.py) tech/sg13g2.rds tech/library.toml $(wildcard cells/*)
+EXTRACT_INPUTS = build/cells.digest $(wildcard cdl/*.cdl) signoff/spx.toml signoff/spx.limits.toml $(wildcard signoff/tier/*.toml)
+
+# $(1) digest file, $(2) inputs, $(3) files that must exist, $(4) command, $(5) stage
+define reused
+	@digest=$$($(call digest_of,$(2))); \
+	if [ -f $(1) ] && [ "$$(cat $(1))" = "$$digest" ] && ls $(3) >/dev/null 2>&1; then \
+	  echo "$(5): taken as built from the same inputs ($$(echo $$digest | cut -c1-12))"; \
+	else \
+	  rm -f $(1); start=$$(date +%s); \
+	  $(4) || exit 1; \
+	  echo $$digest > $(1); \
+	  echo "stage $(5): $$(( $$(date +%s) - start )) s"; \
+	fi
+endef
+
 cells: install
-	$(call timed,$(SPAN) build --out build $(CELLS),cells)
+	$(call reused,build/cells.digest,$(CELL_INPUTS),$(foreach cell,$(CELLS),build/gds/$(cell).gds build/cdl/$(cell).cdl build/lef/$(cell).lef),$(SPAN) build --out build $(CELLS),cells)
 
 # Liberty from ngspice runs on the netlists that signoff extracts; the
 # Verilog models take their delays from the committed typical Liberty. The
@@ -43,7 +64,7 @@ empty :=
 space := $(empty) $(empty)
 
 extract: cells
-	$(call timed,signoff extract signoff/spx.toml $(CELLS),extract)
+	$(call reused,build/extracted.digest,$(EXTRACT_INPUTS),$(foreach cell,$(CELLS),build/extracted/$(cell).spice),signoff extract signoff/spx.toml $(CELLS),extract)
 
 characterise: extract
 	$(call timed,$(SPAN) characterise -j $$(nproc) --subset central=$(subst $(space),$(comma),$(call tier_cells,central)) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
@@ -103,9 +124,15 @@ judge-all:
 klvs: $(if $(filter build,$(KLVS_BUILD)),cells,install)
 	$(call timed,$(VENV)/bin/python -m span.klvs --gds $(KLVS_BUILD)/gds --cdl $(KLVS_BUILD)/cdl --runs $(KLVS_BUILD)/klvs --jobs $$(nproc) $(KLVS_CELLS),klayout lvs)
 
-# old views are removed so that none of them is signed off again, and every
-# cell is built even when another fails
+# the reference cases are built once for both of their stages. Old views
+# are removed so that none of them is signed off again, and every cell is
+# built even when another fails
+CASE_INPUTS = $(CELL_INPUTS) $(CASE_SOURCES) tests/mirror.py tests/fixtures/nand2_1x.sym $(wildcard signoff/cases/*.toml)
+
 cases: install
+	$(call reused,build/cases.digest,$(CASE_INPUTS),build/cases/source,$(MAKE) --no-print-directory cases-build,cases)
+
+cases-build: install
 	rm -rf build/cases
 	mkdir -p build/cases/source
 	cp $(CASE_SOURCES) build/cases/source/
@@ -135,10 +162,14 @@ klvs-cases: cases
 clean:
 	rm -rf build
 
-# the boundary-shift range of the built cells, one signoff/range/dwSHIFT.toml
-# per shift, written by span.range from the cells' template netlists
+# the boundary-shift range of the built cells, in the few signoff runs of
+# signoff/range/runN.toml that span.range writes from the template netlists.
+# Each point is built into RANGE_BUILD, renamed for its shift; the planted
+# fault builds its own variant into build/range-fault
 RANGE_CELLS := spx_inv_1 spx_inv_4 spx_buf_2 spx_clkbuf_4 spx_inv_2 spx_inv_8 spx_inv_16
 RANGE_VARIANTS := spx_buf_2=-0.10
+RANGE_RUNS ?= $(patsubst signoff/range/%.toml,%,$(wildcard signoff/range/run*.toml))
+RANGE_BUILD ?= build/range
 
 .PHONY: range-points range-cells signoff-range range-faults block route twin tree tree-figures tree-path tree-sign tree-study sweep check-sweep
 
@@ -270,20 +301,21 @@ tree-study: cells
 range-points: install
 	$(VENV)/bin/python -m span.range --out signoff/range $(addprefix --variant ,$(RANGE_VARIANTS)) $(RANGE_CELLS)
 
-# the cells of one point, for a planted fault judged there
+# the cells of the runs named in RANGE_RUNS; a cell that fails to build does
+# not stop the others
 range-cells: install
-	rm -rf build/range/dw$(RANGE_SHIFT)
-	for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/range/dw$(RANGE_SHIFT).toml); do \
-	  $(SPAN) build --shift=$(RANGE_SHIFT) --out build/range/dw$(RANGE_SHIFT) $$cell || exit 1; \
-	done
+	@[ -n "$(RANGE_RUNS)" ] || { echo "signoff/range holds no run*.toml"; exit 1; }
+	rm -rf $(RANGE_BUILD)
+	$(VENV)/bin/python -m span.variants --out $(RANGE_BUILD) $(RANGE_RUNS:%=signoff/range/%.toml)
 
 # every point is built and signed off even when another fails, and each
 # refused point must be refused with the rule that signoff/range/refused names
 signoff-range: range-points
 	@status=0; start=$$(date +%s); \
-	points=$$(ls signoff/range/dw*.toml 2>/dev/null | sed 's|^signoff/range/\(.*\)\.toml$$|range-run-\1|'); \
-	[ -n "$$points" ] || { echo "signoff/range holds no dw*.toml"; exit 1; }; \
-	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target $$points || status=1; \
+	runs=$$(ls signoff/range/run*.toml 2>/dev/null | sed 's|^signoff/range/\(.*\)\.toml$$|range-\1|'); \
+	[ -n "$$runs" ] || { echo "signoff/range holds no run*.toml"; exit 1; }; \
+	$(MAKE) --no-print-directory range-cells RANGE_BUILD=build/range || status=1; \
+	$(MAKE) --no-print-directory -k -j $$(nproc) --output-sync=target $$runs || status=1; \
 	mkdir -p build/range/refused; \
 	while read -r cell shift rule; do \
 	  if $(SPAN) build --shift=$$shift --out build/range/refused $$cell 2> build/range/refused/$$cell.log; then \
@@ -297,22 +329,33 @@ signoff-range: range-points
 	echo "stage signoff range: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# the cells of one point and their signoff run; make signoff-range runs as
-# many points at once as the machine has cores, each in its own folders
-range-run-dw%: install
-	@rm -rf build/range/dw$*; \
-	status=0; begin=$$(date +%s); \
-	for cell in $$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/range/dw$*.toml); do \
-	  $(SPAN) build --shift=$* --out build/range/dw$* $$cell || status=1; \
-	done; \
-	signoff run signoff/range.toml --only drc,lvs,abutment -D shift=dw$* || status=1; \
-	echo "range dw$*: $$(( $$(date +%s) - begin )) s"; \
+# one run of signoff/range/runN.toml on the cells that range-cells built;
+# make signoff-range runs as many at once as the machine has cores, each in
+# its own signoff folder
+range-run%: install
+	@begin=$$(date +%s); status=0; \
+	signoff run signoff/range.toml --only drc,lvs,abutment -D run=run$* -D build=build/range --out build/signoff/range-run$* || status=1; \
+	echo "range run$*: $$(( $$(date +%s) - begin )) s"; \
 	exit $$status
 
-# the sign fault is judged on the spx_buf_2 variant at -0.10 um
+# the sign fault is judged on the spx_buf_2 variant at -0.10 um, built and
+# signed off in folders of its own, so that it can run beside signoff-range
 range-faults: install
-	$(MAKE) --no-print-directory range-cells RANGE_SHIFT=-0.10
-	signoff run signoff/range.toml --only lvs,faults -D shift=dw-0.10
+	$(MAKE) --no-print-directory range-cells RANGE_RUNS=variants RANGE_BUILD=build/range-fault
+	signoff run signoff/range.toml --only lvs,faults -D run=variants -D build=build/range-fault --out build/signoff/range-fault
+
+# the whole balance, chain and slew decks of spx_inv_1 and spx_clkbuf_4 with
+# their kit neighbours against the per-cell decks that signoff runs, at both
+# corners, on the cells as extracted; the two kit cells are extracted into
+# the comparison's own folder
+.PHONY: check-split
+
+check-split: extract
+	rm -rf build/split
+	mkdir -p build/split/netlists
+	cp build/extracted/spx_inv_1.spice build/extracted/spx_clkbuf_4.spice build/split/netlists/
+	signoff extract signoff/spx.toml --to build/split/netlists --out build/signoff/split-kit sg13g2_inv_1 sg13g2_buf_4
+	$(call timed,$(VENV)/bin/python -m span.split --compare build/split/decks --netlists build/split/netlists,check split)
 
 # the shipped cells and a variant of spx_inv_1 at -0.24 um, built through the
 # same deltaW reader, against the sweep report in doc/sweep
