@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The SPAN architecture had four design reviews, one before the first cells were drawn, one after them, one after a clock tree of spx_clkbuf_4 was routed and one after spx_clkbuf_4 was sized. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The third reported findings 21 to 28 and the fourth findings 29 to 32. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
+The SPAN architecture had five design reviews, one before the first cells were drawn, one after them, one after a clock tree of spx_clkbuf_4 was routed, one after spx_clkbuf_4 was sized and one after seven cells overran the CI budget. The first reported nine findings, each with a failing case. The second reported findings 10 to 20, from a reading of the architecture and the specification, from runs on the first two cells, and from a fresh reader of the changed sections. The third reported findings 21 to 28, the fourth findings 29 to 32 and the fifth findings 33 to 37. The architecture was corrected for every finding. The tables below give each finding in the architecture's numbering, its severity, the fix and the test or run that covers it, and then the cases found while the fixes were built. Where nothing covers a finding yet, the table says so and the open item is named.
 
 First review
 ------------
@@ -219,10 +219,45 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
      - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. ``make signoff-range`` runs as many shifts at once as the machine has cores. The drift check simulates its spx_inv_1 variant in a deck of that cell alone. Still open: the balance and chain decks hold every cell in one transient, and a balance deck of 2, 6 and 14 circuits took 1.7, 11.1 and 58.6 s, so they grow faster than the cell count.
      - README, Continuous integration, gives the stage times of a two-core run of both tiers with seven cells on commit 03f5c60: 3536 s, 14 minutes over the 45-minute target and within the 60-minute limit, against 3441 s with four cells on commit c0eaae2. The range took 677 s for seven cells against 684 s for four. The counter's flow dropped from 375 s to 155 s at 30% utilisation, which paid for the first tier.
 
+Fifth review
+------------
+
+The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections against the plan. It reported findings 33 to 37. Findings 33 to 36 are built or closed here, and finding 37 belongs to ``span tree`` on other blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - finding
+     - severity
+     - fix
+     - covered by
+   * - 33
+     - The CI levers as first written could not carry twelve cells within 45 minutes on two cores. The sweep check, the range and characterisation already kept both cores busy for 2116 s, and the range was mostly the overhead of 19 separate ``signoff`` runs.
+     - high
+     - The balance, chain and slew benches run as one deck per cell and its kit neighbour (``python -m span.split``). The range points are cells named for their shift and signed off in five runs instead of 19. One run cannot hold them, because ``signoff`` lays at most 500 abutment junctions and would sample 500 of the 7,239 that 57 cells make, so each run holds at most 12 cells and whole shifts. In CI the search reads the points of spx_inv_1 and spx_buf_2 from the brute force of the same run at the same digest. The stages that need only the shared build run beside ``make check`` at a lower priority.
+     - The two-core CI run given in the README, Continuous integration, with its stage times and the projection for twelve cells. ``tests/test_range.py::test_runs_fill_up_to_the_cap``, ``test_shift_past_the_cap_fails`` and ``test_junctions_match_the_signoff_report``. ``tests/test_sweep.py`` reads points from a brute force and fails on another digest, a missing step and a garbled file. The search of ``make check-sweep`` picked the committed step of all four central cells.
+   * - 34
+     - Stages that overlap shared folders. ``make signoff-cases`` and ``make klvs-cases`` both removed ``build/cases``, ``make range-faults`` rebuilt a range point and signed off into its folder, and ``make check-drift`` and ``make klvs`` rebuilt ``build/gds`` while other stages read it.
+     - medium
+     - The cells, their extraction and the reference cases are built once, and a later target takes them as built while a digest of their inputs is unchanged, so no overlapping stage rewrites them. The range fault builds into ``build/range-fault`` and signs off into ``build/signoff/range-fault``. Each group of ``.ci/run`` works in folders of its own, and each stage is timed and named when it fails.
+     - The two-core CI run given in the README, in which the groups overlapped with ``make check``. The planted faults of ``signoff run signoff/spx.toml`` rebuild their cells in the patched copy, because the patch changes the digest, and were caught there.
+   * - 35
+     - A command bench is judged by its exit status and printed lines alone. A split bench that printed only the figures it found would pass an unsettled, short delay into the 5 ps rows.
+     - high
+     - ``span.split`` exits with status 1 and prints no figure on an ngspice error or exit status, a failed, missing, repeated or garbled measurement, a missing figure or settle margin of any cell, and a netlist without a cell of the bench.
+     - ``tests/test_split.py``, among them ``test_planted_unsettled_deck_fails_the_command``, ``test_settle_limit_through_a_run``, ``test_lost_balance_figure_or_settle_margin_fails`` and ``test_garbled_ngspice_output_fails``. ``make check-split`` compares the whole and per-cell decks of spx_inv_1 and spx_clkbuf_4 within 0.05 ps and 0.01 points in CI, and ``doc/balance.rst`` gives the comparison of every built cell.
+   * - 36
+     - The tree-edge study compared the widths of spx_clkbuf_4 before it was sized, and applied the 5 ps slew row to schematic figures.
+     - low
+     - The plan was corrected. The shipped widths sit within 30 nm of the study's optimum, so sizing over tree edges gains nothing.
+     - No project test, because the finding changed the plan only.
+
 Cases found while building
 --------------------------
 
-The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were found while the fixes, the buffers and the range were built, and cases 9 to 12 while spx_clkbuf_4 was sized over its input edge.
+The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were found while the fixes, the buffers and the range were built, cases 9 to 12 while spx_clkbuf_4 was sized over its input edge, and cases 13 to 15 while the CI budget of finding 33 was built.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +328,18 @@ The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were f
      - high
      - The study and the sweep run the chain bench on every clock-buffer candidate and step, and a candidate or step above the binding row at either corner is not chosen. The model search holds its predicted chain distortion within the row.
      - ``tests/test_sizing.py::test_chain_limit_at_each_corner_and_sign``, ``test_search_keeps_the_chain_within_its_limit``, and ``tests/test_sweep.py::test_clock_buffer_step_above_the_chain_row_is_excluded``. ``dcd_spx_clkbuf_4`` passes at 0.77 and 0.82 points in ``make check`` on commit d9e9c7e.
+   * - 13
+     - In a fault draw outside the project, a rule table without Cnt.f stopped every cell with ``span: Y line end at y 3.230 um is too close to VSS even when shortened``, a message that names no cell, rule or source line, although the contact pitch across a gate is drawn from Cnt.f.
+     - low
+     - Cnt.f is among the rules from which the generator draws (``DRAWN``), so a table without it is refused with the rule and the table named.
+     - ``tests/test_rules.py::test_table_without_a_drawn_rule_is_refused`` and ``test_build_without_a_drawn_rule_names_it``, each with Cnt.f.
+   * - 14
+     - A single ``signoff`` run of every range point would have passed on 500 of its 7,239 abutment junctions, because above 500 the check lays a sample and only notes it (``500 of 7239 side-by-side junctions were laid``, in a trial run with ``--only abutment`` outside CI).
+     - medium
+     - The range points are grouped into runs of at most 12 cells (444 junctions), whole shifts together, so that every junction that a run per shift checked is still checked.
+     - ``tests/test_range.py::test_runs_fill_up_to_the_cap`` and ``test_shift_past_the_cap_fails``. Each range run of the CI run in the README reports its junctions with no sampling note.
+   * - 15
+     - Splitting the benches saved less time than the growth of the whole decks suggested (``make check-drift`` 100 to 110 s against 150 to 169 s, ``signoff run --only spec`` 170 to 172 s against 183 to 219 s, on two cores of a loaded host), because ``signoff`` already runs the corners and benches side by side, and most of the growth comes from the larger cells and not from the number of circuits.
+     - low
+     - None needed. The per-cell decks keep their cost in proportion to the cells, which the whole decks did not.
+     - ``doc/balance.rst``, Per-cell decks.
