@@ -94,7 +94,7 @@ The output rises in the half period after the clock rises and falls in the other
 Measured figures
 ----------------
 
-The tables come from the whole ``signoff run signoff/spx.toml`` of the second tier on commit 9510341, printed by ``python -m span.benches --table build/signoff/spx-all``. The figures of the central cells are those of the run on commit d9e9c7e to the last digit shown. Every cell is at its shipped ΔW (``cells/deltaw.toml``). Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
+The tables come from the whole ``signoff run signoff/spx.toml`` of the second tier in an eight-core CI run of commit 3730a2d, on the per-cell decks, printed by ``python -m span.benches --table build/signoff/spx-all``. Every cell is at its shipped ΔW (``cells/deltaw.toml``). Mismatch tpLH − tpHL in ps at 0.5, 1 and 2 times the standard load:
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +251,7 @@ Delays and edge energies at the standard load:
      - 73.0
      - 64.8
      - 30.0
-     - 113.8
+     - 113.7
      - 118.7
      - 51.6
      - 24.6
@@ -323,7 +323,7 @@ Delays and edge energies at the standard load:
      - 72.4
      - 127.8
      - 60.0
-     - 112.9
+     - 112.8
      - 117.8
      - 101.8
      - 49.2
@@ -355,13 +355,13 @@ Duty-cycle distortion after four cells in series, in points:
      - typ (points)
      - slow (points)
    * - spx_inv_1
-     - 0.24
-     - 0.37
+     - 0.23
+     - 0.38
    * - sg13g2_inv_1
      - 0.20
      - 0.31
    * - spx_inv_4
-     - 0.23
+     - 0.22
      - 0.34
    * - sg13g2_inv_4
      - 0.19
@@ -379,22 +379,22 @@ Duty-cycle distortion after four cells in series, in points:
      - 8.97
      - 14.10
    * - spx_inv_2
-     - 0.23
-     - 0.34
+     - 0.22
+     - 0.35
    * - sg13g2_inv_2
      - 0.19
      - 0.29
    * - spx_inv_8
-     - 0.23
+     - 0.22
      - 0.34
    * - sg13g2_inv_8
      - 0.19
      - 0.28
    * - spx_inv_16
      - 0.22
-     - 0.33
+     - 0.32
    * - sg13g2_inv_16
-     - 0.19
+     - 0.18
      - 0.27
 
 Slew bench: tpLH − tpHL in ps of the clock buffer and its kit buffer, driven by a copy and by ramps of 20, 80 and 200 ps, at 0.5, 1 and 2 times the standard load, and the largest magnitude of the twelve:
@@ -478,7 +478,7 @@ Slew bench: tpLH − tpHL in ps of the clock buffer and its kit buffer, driven b
      - 31.9
      - 41.7
 
-The five inverters have the kit's finger widths, moved by +0.03 um. The worst mismatch of spx_inv_1, spx_inv_2, spx_inv_4, spx_inv_8 and spx_inv_16 is 5.4, 5.2, 5.1, 5.1 and 5.0 ps at the slow corner and half the load, against 6.2, 5.9, 5.9, 5.9 and 5.7 ps for the kit inverters of the same drives. Their chains move the duty cycle by 0.33 to 0.37 points at the slow corner, against 0.27 to 0.31 for the kit's. At the slow corner the mismatch of spx_inv_1 moves from -5.4 ps at half the load to +4.0 ps at twice it, and that of sg13g2_inv_1 from -6.2 to -0.5 ps, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths, moved by -0.09 um, and loses 1.47 and 1.59 points over four stages, where sg13g2_buf_2 loses 2.32 and 3.26. spx_clkbuf_4 (``doc/sizing.rst``) stays within 3.9 and 4.5 ps of balance over all twelve points of the slew bench at the typical and slow corners, where sg13g2_buf_4 is 28.3 and 41.7 ps off, and moves the duty cycle by 0.77 and 0.82 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points. Its mean delay at the standard load is 108.2 and 174.9 ps, against 114.7 and 184.8 ps for sg13g2_buf_4.
+The five inverters have the kit's finger widths, moved by +0.03 um. The worst mismatch of spx_inv_1, spx_inv_2, spx_inv_4, spx_inv_8 and spx_inv_16 is 5.4, 5.2, 5.1, 5.1 and 5.0 ps at the slow corner and half the load, against 6.2, 5.9, 5.9, 5.9 and 5.7 ps for the kit inverters of the same drives. Their chains move the duty cycle by 0.32 to 0.38 points at the slow corner, against 0.27 to 0.31 for the kit's. At the slow corner the mismatch of spx_inv_1 moves from -5.4 ps at half the load to +4.0 ps at twice it, and that of sg13g2_inv_1 from -6.2 to -0.5 ps, and a chain of inverters cancels most of it, because rising and falling inputs alternate along the chain. A buffer adds its mismatch at every stage. spx_buf_2 keeps the kit's widths, moved by -0.09 um, and loses 1.47 and 1.59 points over four stages, where sg13g2_buf_2 loses 2.32 and 3.26. spx_clkbuf_4 (``doc/sizing.rst``) stays within 3.9 and 4.5 ps of balance over all twelve points of the slew bench at the typical and slow corners, where sg13g2_buf_4 is 28.3 and 41.7 ps off, and moves the duty cycle by 0.77 and 0.82 points over four stages, where sg13g2_buf_4 moves it by 9.0 and 14.1 points. Its mean delay at the standard load is 108.2 and 174.9 ps, against 114.7 and 184.8 ps for sg13g2_buf_4.
 
 Step and tolerance
 ------------------

@@ -32,15 +32,15 @@ The project needs the `signoff` command installed on the machine, which judges D
 
 ## Cells
 
-Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the whole `signoff run` of the second tier on commit 9510341, which runs the kit cells in the same decks (`doc/balance.rst`). The central cells' figures are those of the run on commit d9e9c7e to the last digit shown.
+Each cell's ΔW is the one that the balance sweep chose (`make sweep`, `doc/sweep.rst`), and its width is the LEF size that signoff's lef check compares with the layout. The worst mismatch is tpLH − tpHL of largest magnitude over both corners and half, one and twice the standard load, from the balance bench, and the distortion is that of a four-stage chain at the typical and slow corners. Both come from the whole `signoff run` of the second tier in an eight-core CI run of commit 3730a2d, which runs each cell in a deck of its own beside its kit cell (`doc/balance.rst`, Per-cell decks). The per-cell decks differ from the whole decks by at most 0.014 ps and 0.006 points, so a few last digits moved against the run on commit 9510341.
 
 | cell | function | ΔW (um) | width (um) | worst mismatch (ps) | chain distortion (points) | kit cell | kit width (um) | kit worst mismatch (ps) | kit chain distortion (points) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| spx_inv_1 | Y = !A | +0.03 | 1.44 | -5.41 | 0.24, 0.37 | sg13g2_inv_1 | 1.44 | -6.20 | 0.20, 0.31 |
-| spx_inv_2 | Y = !A | +0.03 | 1.92 | -5.18 | 0.23, 0.34 | sg13g2_inv_2 | 1.92 | -5.94 | 0.19, 0.29 |
-| spx_inv_4 | Y = !A | +0.03 | 2.88 | -5.13 | 0.23, 0.34 | sg13g2_inv_4 | 2.88 | -5.93 | 0.19, 0.29 |
-| spx_inv_8 | Y = !A | +0.03 | 4.80 | -5.12 | 0.23, 0.34 | sg13g2_inv_8 | 4.80 | -5.89 | 0.19, 0.28 |
-| spx_inv_16 | Y = !A | +0.03 | 9.12 | -5.00 | 0.22, 0.33 | sg13g2_inv_16 | 9.12 | -5.74 | 0.19, 0.27 |
+| spx_inv_1 | Y = !A | +0.03 | 1.44 | -5.42 | 0.23, 0.38 | sg13g2_inv_1 | 1.44 | -6.21 | 0.20, 0.31 |
+| spx_inv_2 | Y = !A | +0.03 | 1.92 | -5.18 | 0.22, 0.35 | sg13g2_inv_2 | 1.92 | -5.94 | 0.19, 0.29 |
+| spx_inv_4 | Y = !A | +0.03 | 2.88 | -5.14 | 0.22, 0.34 | sg13g2_inv_4 | 2.88 | -5.94 | 0.19, 0.29 |
+| spx_inv_8 | Y = !A | +0.03 | 4.80 | -5.13 | 0.22, 0.34 | sg13g2_inv_8 | 4.80 | -5.90 | 0.19, 0.28 |
+| spx_inv_16 | Y = !A | +0.03 | 9.12 | -5.00 | 0.22, 0.32 | sg13g2_inv_16 | 9.12 | -5.74 | 0.18, 0.27 |
 | spx_buf_2 | X = A | -0.09 | 2.88 | +5.71 | 1.47, 1.59 | sg13g2_buf_2 | 2.40 | +14.68 | 2.32, 3.26 |
 | spx_clkbuf_4 | X = A | 0.00 | 3.84 | +3.82 | 0.77, 0.82 | sg13g2_buf_4 | 3.84 | +41.68 | 8.97, 14.10 |
 
