@@ -222,7 +222,7 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
 Fifth review
 ------------
 
-The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections against the plan. It reported findings 33 to 37. Findings 33 to 36 are built or closed here, and finding 37 belongs to ``span tree`` on other blocks.
+The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections of the architecture. It reported findings 33 to 37. Findings 33 to 36 are built or closed here, and finding 37 belongs to ``span tree`` on other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -251,8 +251,8 @@ The fifth design review followed a two-core CI run of the seven cells in 3946 s 
    * - 36
      - The tree-edge study compared the widths of spx_clkbuf_4 before it was sized, and applied the 5 ps slew row to schematic figures.
      - low
-     - The plan was corrected. The shipped widths sit within 30 nm of the study's optimum, so sizing over tree edges gains nothing.
-     - No project test, because the finding changed the plan only.
+     - The architecture was corrected. The shipped widths sit within 30 nm of the study's optimum, so sizing over tree edges gains nothing.
+     - No project test, because the finding changed the architecture only.
 
 Cases found while building
 --------------------------
