@@ -216,13 +216,13 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
    * - 32
      - CI with twelve cells was projected past 60 minutes on two cores.
      - high
-     - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. ``make signoff-range`` runs as many shifts at once as the machine has cores. The drift check simulates its spx_inv_1 variant in a deck of that cell alone. Still open: the balance and chain decks hold every cell in one transient, and a balance deck of 2, 6 and 14 circuits took 1.7, 11.1 and 58.6 s, so they grow faster than the cell count.
+     - The kit twin runs in ``make tree-study`` and not in CI. The second tier's counter takes the first tier's flow results while both hold the same cells. ``make signoff-range`` runs as many shifts at once as the machine has cores. The drift check simulates its spx_inv_1 variant in a deck of that cell alone. The balance and chain decks, which held every cell in one transient and grew faster than the cell count (1.7, 11.1 and 58.6 s for 2, 6 and 14 circuits), are split per cell under finding 33.
      - README, Continuous integration, gives the stage times of a two-core run of both tiers with seven cells on commit 03f5c60: 3536 s, 14 minutes over the 45-minute target and within the 60-minute limit, against 3441 s with four cells on commit c0eaae2. The range took 677 s for seven cells against 684 s for four. The counter's flow dropped from 375 s to 155 s at 30% utilisation, which paid for the first tier.
 
 Fifth review
 ------------
 
-The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections of the architecture. It reported findings 33 to 37. Findings 33 to 36 are built or closed here, and finding 37 belongs to ``span tree`` on other blocks.
+The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections of the architecture. It reported findings 33 to 37. Findings 34 to 36 are built or closed, finding 33 is built but its budget is not met, and finding 37 belongs to ``span tree`` on other blocks.
 
 .. list-table::
    :header-rows: 1
@@ -237,12 +237,12 @@ The fifth design review followed a two-core CI run of the seven cells in 3946 s 
      - The CI levers as first written could not carry twelve cells within 45 minutes on two cores. The sweep check, the range and characterisation already kept both cores busy for 2116 s, and the range was mostly the overhead of 19 separate ``signoff`` runs.
      - high
      - The balance, chain and slew benches run as one deck per cell and its kit neighbour (``python -m span.split``). The range points are cells named for their shift and signed off in five runs instead of 19. One run cannot hold them, because ``signoff`` lays at most 500 abutment junctions and would sample 500 of the 7,239 that 57 cells make, so each run holds at most 12 cells and whole shifts. In CI the search reads the points of spx_inv_1 and spx_buf_2 from the brute force of the same run at the same digest. The stages that need only the shared build run beside ``make check`` at a lower priority.
-     - The two-core CI run given in the README, Continuous integration, with its stage times and the projection for twelve cells. ``tests/test_range.py::test_runs_fill_up_to_the_cap``, ``test_shift_past_the_cap_fails`` and ``test_junctions_match_the_signoff_report``. ``tests/test_sweep.py`` reads points from a brute force and fails on another digest, a missing step and a garbled file. The search of ``make check-sweep`` picked the committed step of all four central cells.
+     - The two-core CI run of commit 972a08a in the README, Continuous integration, took 3365 s against 3536 s before, so the finding is still open: the run is 11 minutes over the 45-minute target, and twelve cells are projected at about 4100 s. The README gives each stage's time and cost per added cell. ``tests/test_range.py::test_runs_fill_up_to_the_cap``, ``test_shift_past_the_cap_fails`` and ``test_junctions_match_the_signoff_report``. ``tests/test_sweep.py`` reads points from a brute force and fails on another digest, a missing step and a garbled file. The search of ``make check-sweep`` picked the committed step of all four central cells.
    * - 34
      - Stages that overlap shared folders. ``make signoff-cases`` and ``make klvs-cases`` both removed ``build/cases``, ``make range-faults`` rebuilt a range point and signed off into its folder, and ``make check-drift`` and ``make klvs`` rebuilt ``build/gds`` while other stages read it.
      - medium
      - The cells, their extraction and the reference cases are built once, and a later target takes them as built while a digest of their inputs is unchanged, so no overlapping stage rewrites them. The range fault builds into ``build/range-fault`` and signs off into ``build/signoff/range-fault``. Each group of ``.ci/run`` works in folders of its own, and each stage is timed and named when it fails.
-     - The two-core CI run given in the README, in which the groups overlapped with ``make check``. The planted faults of ``signoff run signoff/spx.toml`` rebuild their cells in the patched copy, because the patch changes the digest, and were caught there.
+     - The two-core CI run of commit 972a08a, in which the four groups overlapped with ``make check`` and passed. The planted faults of ``signoff run signoff/spx.toml`` rebuild their cells in the patched copy, because the patch changes the digest, and were caught there, while the clean copy of ``make check-drift`` took the cells as built.
    * - 35
      - A command bench is judged by its exit status and printed lines alone. A split bench that printed only the figures it found would pass an unsettled, short delay into the 5 ps rows.
      - high

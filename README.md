@@ -66,30 +66,31 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 ## Continuous integration
 
-`.ci/run` installs the virtual environment, runs `make check` (unit tests, cells, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`), `make libcheck`, the balance sweep check with the digests of the sweep and of the sizing study, the drift check, the kit's KLayout LVS, the reference cases and the boundary-shift range, and prints `signoff/pending` and the seconds of each stage. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`. The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. Each tier file names the Liberty of its corners. The first tier's is `build/lib/central/`, which `make characterise` writes from the same ngspice runs as the committed files, with the central cells alone, because signoff's liberty check fails a Liberty file that holds cells outside the run's list. The search covers the four central cells, and the digest holds the committed choice of the other cells to the current sources. The brute force covers spx_inv_1 and spx_buf_2, because a point of spx_clkbuf_4 runs the slew and chain benches and costs about 18 s of one core against 3 to 5 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
+`.ci/run` installs the virtual environment, builds and extracts the cells once, and then runs `make check` (unit tests, characterisation and both tiers, each with its counter block, `make tree` and `signoff run`) beside four groups of stages that need only that build: the balance sweep check with the digests of the sweep and of the sizing study, the boundary-shift range and its planted fault, the reference cases with `signoff` and the kit's KLayout LVS, and a last group of the drift check, the kit's KLayout LVS of the cells, `make libcheck` and `make check-split`. Each group writes `build/ci/GROUP.log`, which CI prints when the group ends, and works in folders of its own. A later target takes the cells, their extraction and the reference cases as built while a digest of their inputs is unchanged, so no group rewrites what another reads. Every stage prints its seconds, a failed stage is named at the end, and a failure of `make check` stops the groups. CI then prints `signoff/pending` and its total time. It needs `PDK_ROOT`, `PYTHON_EXE` and `FLOW_HOME`.
 
-A run on a clean clone of commit 03f5c60, with the seven cells and both tiers, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3536 s. That is within the 60-minute limit and 14 minutes over the 45-minute target. The run of commit c0eaae2 with four cells took 3441 s. The three inverters added 116 s of characterisation (spx_inv_16 alone takes 189 s of ngspice), a second counter flow of 138 s (the second tier's chain now differs from the first's), 104 s in the whole `signoff run` and 6 s in the drift check, whose spx_inv_1 variant now runs in a deck of its own. The boundary-shift range now runs two shifts at a time on two cores: 677 s against 684 s for four cells. The search of the four central cells took 580 s and the brute force of spx_inv_1 and spx_buf_2 575 s. These two stages, the characterisation and the range are 2102 s of the run, and none of them was dropped. The balance and chain decks hold every cell and its kit neighbour in one transient, so their cost grows faster than the cell count. A balance deck of 2, 6 and 14 circuits at the typical corner took 1.7, 11.1 and 58.6 s (commit 03f5c60, one run each outside CI). The eight-core run of commit d2ac441 took 2073 s, against 1543 s for four cells on commit 699c1e8. Its whole `signoff run` took 373 s and its drift check 124 s, and both wait mostly on those single-process transients.
+The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. Each tier file names the Liberty of its corners. The first tier's is `build/lib/central/`, which `make characterise` writes from the same ngspice runs as the committed files, with the central cells alone, because signoff's liberty check fails a Liberty file that holds cells outside the run's list. The search covers the four central cells, and the digest holds the committed choice of the other cells to the current sources. The brute force covers spx_inv_1 and spx_buf_2 and runs first, and the search reads the points of those two cells from it. A point of spx_clkbuf_4 runs the slew and chain benches and costs about 23 s of one core against 4 to 8 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
-| stage | seconds |
-| --- | --- |
-| python environment | 17 |
-| `make check` | 1403 |
-| of which unit tests | 69 |
-| of which extraction and characterisation, seven cells at two corners | 274 |
-| of which the first tier's counter flow | 134 |
-| of which the first tier's `make tree`, ngspice at two corners and the path deck | 77 |
-| of which the first tier's `signoff run --only` | 59 |
-| of which the second tier's counter flow | 138 |
-| of which the second tier's `make tree` | 81 |
-| of which the whole `signoff run`, faults included | 554 |
-| of which the four gate-level simulations | 13 |
-| `make libcheck` | 72 |
-| balance sweep: search of four cells | 580 |
-| balance sweep: brute force of spx_inv_1 and spx_buf_2 | 575 |
-| drift check | 91 |
-| kit's KLayout LVS | 26 |
-| reference cases, signoff and KLayout LVS | 84 |
-| boundary-shift range, signoff and planted fault | 687 |
+A run on a clean clone of commit 972a08a, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3365 s, against 3536 s for commit 03f5c60 with the stages one after another. That is within the 60-minute limit and 11 minutes over the 45-minute target, and no check was dropped. The stages overlap, so their times add up to more than the run. The kernel shares the cores between the sessions of `make check` and the four groups, which is why characterisation took 1305 s there. A run of commit a8f01b3, whose two groups were held back behind `make check` at the lowest priority, ran `make check` in 1776 s with characterisation in 421 s, but the groups then ran after it and the whole run took longer. Later commits change comments and documents only.
+
+| stage | seconds in the run of commit 972a08a | added per new cell (estimate, two cores) |
+| --- | --- | --- |
+| python environment, cells and their extraction | 26 | 0 |
+| `make check` | 3338 | about 95 |
+| of which unit tests | 189 | 0 |
+| of which characterisation | 1305 | about 60 (10 to 130 with the fingers) |
+| of which the first tier: flow, gate simulation, `make tree` and path, `signoff run --only` | 526 | 0 |
+| of which the second tier: flow, gate simulation, `make tree` and path | 496 | 0 |
+| of which the whole `signoff run`, faults included | 819 | about 35 |
+| balance sweep: brute force of two cells, search of four | 2968 | 0 |
+| boundary-shift range and its planted fault | 1429 | about 40 |
+| reference cases, `signoff` and KLayout LVS | 428 | 0 |
+| drift check | 463 | about 5 |
+| kit's KLayout LVS of the cells | 88 | about 4 |
+| `make libcheck` | 242 | about 10 |
+| `make check-split` | 349 | 0 |
+| whole run | 3365 | about 150 |
+
+The cost per cell is taken from runs alone on two cores. Characterisation grows with the devices of a cell, from 19 s of ngspice for spx_inv_1 to 189 s for spx_inv_16 (`doc/characterisation.rst`), so spx_buf_16 and spx_clkbuf_8 cost more than the average. The three inverters added 104 s to the whole `signoff run` (commit 03f5c60 against c0eaae2). A range point costs about 5 s on two cores (57 points in 287 to 320 s), and a cell brings 7 to 8 of them. The sweep check, the reference cases, `make check-split` and the two counter flows hold fixed lists, so they do not grow with the library. The run keeps both cores busy from start to end, so the five cells still to come add about 750 s, and twelve cells are projected at about 4100 s, past the 55 minutes of the projection's bound and the 60-minute limit. The per-cell decks cut less than planned (`doc/balance.rst`, Per-cell decks): `signoff` already runs the corners and benches side by side, and most of the growth of the whole decks came from the larger cells. The balance sweep check is the largest block of work that does not grow with the library: its brute force of spx_inv_1 and spx_buf_2 evaluates 254 points, and its search of spx_clkbuf_4 takes 726 s of one core for 31 points against 116 to 232 s for each of the other central cells (a two-core run of `make check-sweep` on commit 360012a).
 
 ## Layout of the repository
 
