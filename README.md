@@ -70,7 +70,7 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. Each tier file names the Liberty of its corners. The first tier's is `build/lib/central/`, which `make characterise` writes from the same ngspice runs as the committed files, with the central cells alone, because signoff's liberty check fails a Liberty file that holds cells outside the run's list. The search covers the four central cells, and the digest holds the committed choice of the other cells to the current sources. The brute force covers spx_inv_1 and spx_buf_2 and runs first, and the search reads the points of those two cells from it. A point of spx_clkbuf_4 runs the slew and chain benches and costs about 23 s of one core against 4 to 8 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
-A run on a clean clone of commit 972a08a, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3365 s, against 3536 s for commit 03f5c60 with the stages one after another. That is within the 60-minute limit and 11 minutes over the 45-minute target, and no check was dropped. The stages overlap, so their times add up to more than the run. The kernel shares the cores between the sessions of `make check` and the four groups, which is why characterisation took 1305 s there. A run of commit a8f01b3, whose two groups were held back behind `make check` at the lowest priority, ran `make check` in 1776 s with characterisation in 421 s, but the groups then ran after it and the whole run took longer. Later commits change comments and documents only.
+A run on a clean clone of commit 972a08a, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3365 s, against 3536 s for commit 03f5c60 with the stages one after another. That is within the 60-minute limit and 11 minutes over the 45-minute target, and no check was dropped. The stages overlap, so their times add up to more than the run. The kernel shares the cores between the sessions of `make check` and the four groups, which is why characterisation took 1305 s there. A run of commit a8f01b3, whose two groups were held back behind `make check` at the lowest priority, ran `make check` in 1776 s with characterisation in 421 s, but the groups then ran after it and the whole run took 3620 s. Later commits change comments and documents only.
 
 | stage | seconds in the run of commit 972a08a | added per new cell (estimate, two cores) |
 | --- | --- | --- |
