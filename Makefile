@@ -120,7 +120,8 @@ judge-all:
 	$(MAKE) --no-print-directory route tree TIER=all
 	$(call timed,signoff run signoff/spx.toml,signoff)
 
-# only the library folder is rebuilt first, other folders are taken as built
+# the library folder is built first, unless its inputs are those it was
+# built from; other folders are taken as built
 klvs: $(if $(filter build,$(KLVS_BUILD)),cells,install)
 	$(call timed,$(VENV)/bin/python -m span.klvs --gds $(KLVS_BUILD)/gds --cdl $(KLVS_BUILD)/cdl --runs $(KLVS_BUILD)/klvs --jobs $$(nproc) $(KLVS_CELLS),klayout lvs)
 
