@@ -19,7 +19,7 @@ define timed
 	@start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s"; exit $$status
 endef
 
-.PHONY: all install cells extract characterise views test check check-central check-all judge-central judge-all klvs cases cases-build signoff-cases klvs-cases clean bench-characterise libcheck
+.PHONY: all install cells extract edges characterise views test check check-central check-all judge-central judge-all klvs cases cases-build signoff-cases klvs-cases clean bench-characterise libcheck
 
 all: views
 
@@ -67,14 +67,23 @@ extract: cells
 	$(call reused,build/extracted.digest,$(EXTRACT_INPUTS),$(foreach cell,$(CELLS),build/extracted/$(cell).spice),signoff extract signoff/spx.toml $(CELLS),extract)
 
 characterise: extract
-	$(call timed,$(SPAN) characterise -j $$(nproc) --subset central=$(subst $(space),$(comma),$(call tier_cells,central)) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
+	$(call timed,$(SPAN) edges --check lib/spx_edges.toml && $(SPAN) characterise -j $$(nproc) --subset central=$(subst $(space),$(comma),$(call tier_cells,central)) $(CELLS) && $(SPAN) verilog --lib $(TYPICAL_LIB) --out build/verilog $(CELLS),characterise)
+
+# the library's rising and falling input edges, from the extracted
+# spx_clkbuf_4 on its standard load; characterise stops while the committed
+# shapes differ from this build's
+edges: extract
+	$(SPAN) edges --out lib/spx_edges.toml
 
 # OpenSTA's interpolation of the committed Liberty between its table points
 # against ngspice on the extracted netlists; two of its points are simulated
-# again by a deck of their own
+# again by a deck of their own, and spx_buf_2 behind spx_inv_1 is printed
+# from both
 libcheck: extract
 	$(call timed,signoff sim signoff/spx.toml libcheck_point && \
-	  $(VENV)/bin/python -m span.libcheck -j $$(nproc) --second build/signoff/spx-all.sim.libcheck_point $(CELLS),libcheck)
+	  signoff sim signoff/spx.toml edge_shape --corner typ_1p20V_25C && \
+	  $(VENV)/bin/python -m span.libcheck -j $$(nproc) --second build/signoff/spx-all.sim.libcheck_point \
+	    --pair build/signoff/spx-all.sim.edge_shape $(CELLS),libcheck)
 
 # signoff extract matches the layout against the committed CDL, so the CDL
 # and LEF are copied before the cells are characterised

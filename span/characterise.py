@@ -2,7 +2,9 @@
 
 Each cell is simulated on the netlist that `signoff extract` wrote
 (build/extracted/CELL.spice), with the kit's device models, at the corners
-of the architecture's Characterisation section. One job is one ngspice
+of the architecture's Characterisation section. Every input is driven by
+the library's rising or falling edge (span.edges), stretched so that its
+20% to 80% time is the index slew. One job is one ngspice
 process in a run folder of its own: the two timing arcs of a cell at a
 corner (output rising, output falling) each sweep the whole 8 by 8 table
 inside one process, and two more jobs measure the input capacitance and the
@@ -20,7 +22,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches
+from . import benches, edges
 
 # the kit's index leaves a clock buffer's working range between two points on
 # both axes, so the slews are dense up to 160 ps and the loads run in octaves
@@ -33,7 +35,7 @@ KIT_LARGEST_LOAD_PF = 0.3
 
 # slews are measured from 20% to 80% of the swing, delays at 50%
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-# the input holds still this long before its ramp starts
+# the input holds still this long before its edge starts
 START = 10e-12
 # an output must end within this share of the swing from its rail
 SETTLED = 0.01
@@ -73,7 +75,7 @@ def ramp_seconds(slew_ns):
 
 
 def settle_seconds(drive, load_pf):
-    """Time after the input ramp that the output is given to reach its rail:
+    """Time after the input edge that the output is given to reach its rail:
     about five time constants of an output resistance of 40 kOhm / drive,
     well above the slow corner's, plus a nanosecond for the inner stage."""
     return 1e-9 + 40e3 / drive * load_pf * 1e-12
@@ -92,6 +94,16 @@ class Job:
     runs: Path
     # slews and loads of an arc job in place of the cell's own index
     points: tuple = None
+    # the rising and falling input edges; default the committed shapes
+    shapes: tuple = None
+
+    @property
+    def edges(self):
+        rise, fall = self.shapes or (None, None)
+        if rise is None:
+            found = edges.load()
+            rise, fall = found["rise"], found["fall"]
+        return {"rise": rise, "fall": fall}
 
     @property
     def axes(self):
@@ -128,27 +140,39 @@ def input_rises(cell, output_edge):
     return (output_edge == "rise") != cell.inverting
 
 
+def pwl(points):
+    return " ".join(f"{time:.6g} {fmt(volts)}" for time, volts in points)
+
+
+def edge_points(shape, slew_ns, start, low, high):
+    """The input's points: held at `low` from 0, then the edge stretched to
+    the slew, starting at `start`."""
+    return [(0.0, low)] + shape.points(slew_ns * 1e-9, start, low, high)
+
+
 def arc_deck(job):
     """One ngspice run over the whole table of one output edge: the input
-    ramp and the load are altered between transients, and each point's
+    edge and the load are altered between transients, and each point's
     measurements follow an echoed 'span point I J' line."""
     cell, vdd, edge = job.cell, job.corner.vdd, job.kind
     rising_in = input_rises(cell, edge)
     low, high = (0.0, vdd) if rising_in else (vdd, 0.0)
     in_edge = "rise" if rising_in else "fall"
+    shape = job.edges[in_edge]
     slew_from, slew_to = (SLEW_LOW, SLEW_HIGH) if edge == "rise" else (SLEW_HIGH, SLEW_LOW)
     lines = header(job) + [f"vin a 0 pwl(0 {fmt(low)} {START:g} {fmt(low)} {START + 1e-12:g} {fmt(high)})",
                            dut(cell), f"cload y 0 {LEAST_LOAD_PF}p", "", ".control"]
     slews, load_index = job.axes
     for i, slew in enumerate(slews):
         ramp = ramp_seconds(slew)
+        length = shape.length * slew * 1e-9
         for j, load in enumerate(load_index):
-            stop = START + ramp + settle_seconds(cell.drive, load)
+            stop = START + length + settle_seconds(cell.drive, load)
             # measured a picosecond before the last time point, which may fall short of stop
             end = stop - 1e-12
             lines += [f"echo span point {i} {j}",
                       f"alter cload {load:g}p",
-                      f"alter @vin[pwl] = [ 0 {fmt(low)} {START:g} {fmt(low)} {START + ramp:.6g} {fmt(high)} ]",
+                      f"alter @vin[pwl] = [ {pwl(edge_points(shape, slew, START, low, high))} ]",
                       f"tran 1p {stop:.6g} 0 {step_seconds(ramp):.6g}",
                       f"meas tran delay trig v(a) val={fmt(vdd / 2)} {in_edge}=1 targ v(y) val={fmt(vdd / 2)} {edge}=1",
                       f"meas tran slew trig v(y) val={fmt(vdd * slew_from)} {edge}=1 "
@@ -162,18 +186,22 @@ def arc_deck(job):
 
 
 def capacitance_deck(job):
-    """The input rises and falls at an index slew with the output loaded by
-    the drive's standard load; the charge that the input source gives on
-    each edge, over the swing, is the pin capacitance of that edge."""
+    """The input rises and falls with the library's edges at a slew near
+    the kit's, with the output loaded by the drive's standard load; the
+    charge that the input source gives on each edge, over the swing, is the
+    pin capacitance of that edge."""
     cell, vdd = job.cell, job.corner.vdd
     ramp = ramp_seconds(CAPACITANCE_SLEW_NS)
+    rise, fall_shape = job.edges["rise"], job.edges["fall"]
     load = standard_load(cell.drive)
-    hold = ramp + settle_seconds(cell.drive, load)
-    fall = START + hold
-    stop = fall + hold
+    settle = settle_seconds(cell.drive, load)
+    fall = START + rise.length * CAPACITANCE_SLEW_NS * 1e-9 + settle
+    stop = fall + fall_shape.length * CAPACITANCE_SLEW_NS * 1e-9 + settle
     end = stop - 1e-12
+    points = (edge_points(rise, CAPACITANCE_SLEW_NS, START, 0.0, vdd)
+              + fall_shape.points(CAPACITANCE_SLEW_NS * 1e-9, fall, vdd, 0.0))
     lines = header(job) + [
-        f"vin a 0 pwl(0 0 {START:g} 0 {START + ramp:.6g} {fmt(vdd)} {fall:.6g} {fmt(vdd)} {fall + ramp:.6g} 0)",
+        f"vin a 0 pwl({pwl(points)})",
         dut(cell), f"cload y 0 {load:g}p",
         f".tran 1p {stop:.6g} 0 {step_seconds(ramp):.6g}",
         f".meas tran charge_rise integ i(vin) from=0 to={fall:.6g}",
@@ -360,8 +388,14 @@ def _work(job):
         return job, None, str(error)
 
 
-def jobs_of(cells, corners, netlists, runs):
-    return [Job(cell, corner, kind, Path(netlists) / f"{cell.name}.spice", Path(runs))
+def committed_shapes(path=edges.SHAPES):
+    found = edges.load(path)
+    return found["rise"], found["fall"]
+
+
+def jobs_of(cells, corners, netlists, runs, shapes=None):
+    shapes = shapes or committed_shapes()
+    return [Job(cell, corner, kind, Path(netlists) / f"{cell.name}.spice", Path(runs), shapes=shapes)
             for cell in cells for corner in corners for kind in KINDS]
 
 
@@ -384,11 +418,12 @@ def run_jobs(jobs, workers, report=print):
     return results
 
 
-def characterise(cells, corners, netlists, runs, workers, report=print):
+def characterise(cells, corners, netlists, runs, workers, report=print, shapes=None):
     """Every job of the cells at the corners. Returns {(cell, corner):
     {kind: figures}}."""
     results, costs = {}, {}
-    for job, (figures, seconds, memory) in run_jobs(jobs_of(cells, corners, netlists, runs), workers, report).items():
+    jobs = jobs_of(cells, corners, netlists, runs, shapes)
+    for job, (figures, seconds, memory) in run_jobs(jobs, workers, report).items():
         key = job.cell.name, job.corner.name
         results.setdefault(key, {})[job.kind] = figures
         seconds_sum, memory_max = costs.get(key, (0.0, 0.0))

@@ -51,13 +51,15 @@ def subsets(texts, names):
 
 
 def characterise_cells(arguments):
-    from . import benches, characterise, liberty
+    from . import benches, characterise, edges, liberty
     cells = [benches.spx_cell(name, arguments.source) for name in arguments.cells]
     parts = subsets(arguments.subset, arguments.cells)
     corners = [characterise.CORNERS[name] for name in arguments.corner or characterise.CORNERS]
     widths = {cell.name: liberty.lef_width(Path(arguments.lef) / f"{cell.name}.lef") for cell in cells}
     workers = arguments.jobs or os.cpu_count() or 1
-    results = characterise.characterise(cells, corners, arguments.netlists, arguments.runs, workers)
+    found = edges.load(arguments.edges)
+    shapes = found["rise"], found["fall"]
+    results = characterise.characterise(cells, corners, arguments.netlists, arguments.runs, workers, shapes=shapes)
     # the whole library, then each subset from the same runs
     folders = {Path(arguments.out): cells}
     folders.update({Path(arguments.out) / name: [cell for cell in cells if cell.name in listed]
@@ -66,7 +68,7 @@ def characterise_cells(arguments):
         folder.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             path = folder / f"{liberty.library_name(corner.name)}.lib"
-            path.write_text(liberty.write(corner.name, members, widths, results))
+            path.write_text(liberty.write(corner.name, members, widths, results, found))
             print(f"wrote {path}")
 
 
@@ -101,6 +103,7 @@ def main(argv=None):
     command.add_argument("--out", default="build/lib")
     command.add_argument("--corner", action="append", help="one corner; default both")
     command.add_argument("-j", "--jobs", type=int, help="ngspice runs at once; default the machine's cores")
+    command.add_argument("--edges", default="lib/spx_edges.toml", help="the input edges (span edges)")
     command.add_argument("--subset", action="append", metavar="NAME=CELL,CELL",
                          help="also write the Liberty of these cells alone into OUT/NAME, from the same runs")
     command = commands.add_parser("verilog", help="write Verilog models with specify delays from a Liberty file")
@@ -108,10 +111,17 @@ def main(argv=None):
     command.add_argument("--source", default="cells", help="folder of the template netlists")
     command.add_argument("--lib", default="lib/spx_typ_1p20V_25C.lib")
     command.add_argument("--out", default="build/verilog")
+    command = commands.add_parser("edges", help="measure the library's input edges on the extracted source cell",
+                                  add_help=False)
+    command.add_argument("rest", nargs=argparse.REMAINDER)
     from . import sizing, sweep, tree
     sweep.add_commands(commands)
     sizing.add_commands(commands)
     tree.add_commands(commands)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["edges"]:
+        from . import edges
+        return edges.main(argv[1:])
     arguments = parser.parse_args(argv)
     try:
         if hasattr(arguments, "run"):

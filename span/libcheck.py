@@ -1,6 +1,7 @@
 """The committed Liberty between its table points: OpenSTA's own
 interpolation of tpLH - tpHL against ngspice on the extracted netlist at
-the same input ramp and lumped load."""
+the same input edge and lumped load. The edges are the driver waveforms
+that the Liberty declares, which must be the committed shapes."""
 
 import argparse
 import csv
@@ -12,7 +13,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import benches, characterise, liberty
+from . import benches, characterise, edges, liberty
 
 # largest |error| of the interpolated tpLH - tpHL, in ps
 CLOCK_BUFFER_LIMIT_PS = 0.5
@@ -255,11 +256,23 @@ def timer(lib_path, cells, grid, folder):
 
 # ngspice
 
-def spice(cells, corners, grid, netlists, runs, workers, report=print):
+def declared_shapes(lib_folder, corners, shapes_path=edges.SHAPES):
+    """The committed shapes, once each corner's Liberty is seen to declare
+    exactly them as its driver waveforms."""
+    shapes = edges.load(shapes_path)
+    for corner in corners:
+        path = Path(lib_folder) / f"{liberty.library_name(corner)}.lib"
+        problems = liberty.waveform_problems(liberty.read(path), shapes)
+        if problems:
+            raise LibcheckError(f"{path} does not declare the edges of {shapes_path}:\n  " + "\n  ".join(problems))
+    return shapes["rise"], shapes["fall"]
+
+
+def spice(cells, corners, grid, netlists, runs, workers, report=print, shapes=None):
     """tpLH and tpHL of each cell at each point, in ns, from one ngspice run
     per cell, corner and output edge on the extracted netlist."""
     jobs = [characterise.Job(cell, characterise.CORNERS[corner], edge, Path(netlists) / f"{cell.name}.spice",
-                             Path(runs), grid[cell.name])
+                             Path(runs), grid[cell.name], shapes)
             for cell in cells for corner in corners for edge in ("rise", "fall")]
     found = {}
     for job, (figures, _, _) in characterise.run_jobs(jobs, workers, report).items():
@@ -307,6 +320,97 @@ def against_second(found, folder):
                   f"{matches[0].spice_ps:+.3f} ps here, {second:+.3f} ps in {SECOND_BENCH}")
 
 
+# spx_buf_2 behind spx_inv_1, whose input is the library's 80 ps edge:
+# OpenSTA against the library-edge circuit of tests/cases/edge_shape.sp
+PAIR_BENCH = "edge_shape"
+PAIR_CORNER = "typ_1p20V_25C"
+PAIR_NETLIST = Path(__file__).resolve().parent.parent / "tests" / "cases" / "edge_shape.v"
+PAIR_SLEW_NS = 0.08
+PAIR_LOADS_PF = {"lib_edge": 0.0012, "lib_out": 0.0005}
+PAIR_END_PF = 0.0004
+
+
+def pair_script(lib_path, netlist=PAIR_NETLIST):
+    lines = [f"read_liberty {Path(lib_path).resolve()}", f"read_verilog {Path(netlist).resolve()}",
+             "link_design edge_shape", f"set_input_transition {PAIR_SLEW_NS:g} [get_ports lib]"]
+    lines += [f"set_load {load:g} [get_nets {net}]" for net, load in PAIR_LOADS_PF.items()]
+    lines += [f"set_load {PAIR_END_PF:g} [get_ports lib_end]", 'puts "span pair"',
+              "report_dcalc -from xlib/A -to xlib/X -digits 6", 'puts "span end"']
+    return "\n".join(lines) + "\n"
+
+
+def read_pair(text):
+    """{edge: (delay ns, input slew ns)} of spx_buf_2's arcs in the report of
+    pair_script; any line that is not read fails."""
+    found, arc, slew = {}, None, None
+    started = finished = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line == "span pair":
+            started = True
+            continue
+        if line == "span end":
+            finished = True
+            continue
+        if not started or finished:
+            if line:
+                raise LibcheckError(f"OpenSTA pair report line {number}: outside the report: '{line}'")
+            continue
+        if (match := CELL.match(line)) and match.group(1) != "spx_buf_2":
+            raise LibcheckError(f"OpenSTA pair report line {number}: not spx_buf_2: '{line}'")
+        if match := ARC.match(line):
+            if match.group(1) != match.group(3):
+                raise LibcheckError(f"OpenSTA pair report line {number}: not a buffer's arc: '{line}'")
+            arc, slew = ("rise" if match.group(3) == "^" else "fall"), None
+        elif (match := FIRST_AXIS.match(line)) and match.group(1) == "input_net_transition":
+            slew = float(match.group(2))
+        elif (match := RESULT.match(line)) and match.group(1) == "Delay":
+            if arc is None or slew is None or arc in found:
+                raise LibcheckError(f"OpenSTA pair report line {number}: a delay of no arc or a second one")
+            found[arc] = (float(match.group(2)), slew)
+        elif match := SCALE.match(line):
+            if float(match.group(1)) != 1.0:
+                raise LibcheckError(f"OpenSTA pair report line {number}: the timer scales the table")
+        elif not (CELL.match(line) or FIRST_AXIS.match(line) or SECOND_AXIS.match(line) or ROW.match(line)
+                  or BRACKET.match(line) or RESULT.match(line) or any(pattern.match(line) for pattern in IGNORED)):
+            raise LibcheckError(f"OpenSTA pair report line {number}: not read: '{line}'")
+    if not finished:
+        raise LibcheckError("the OpenSTA pair report ends early")
+    for edge in ("rise", "fall"):
+        if edge not in found:
+            raise LibcheckError(f"OpenSTA gave no {edge} delay of spx_buf_2 behind spx_inv_1")
+    return found
+
+
+def pair(lib_folder, folder, runs):
+    """OpenSTA's and ngspice's tpLH - tpHL of spx_buf_2 behind spx_inv_1, in
+    ps, and the slews of spx_inv_1's edge in ps from each."""
+    lib_path = Path(lib_folder) / f"{liberty.library_name(PAIR_CORNER)}.lib"
+    if not lib_path.is_file():
+        raise LibcheckError(f"{lib_path}: no such file")
+    log = Path(folder) / "spec" / PAIR_BENCH / PAIR_CORNER / "run.log"
+    if not log.is_file():
+        raise LibcheckError(f"{log}: no such file; run signoff sim signoff/spx.toml {PAIR_BENCH}")
+    figures = benches.logged(log)
+    runs = Path(runs)
+    runs.mkdir(parents=True, exist_ok=True)
+    (runs / "pair.tcl").write_text(pair_script(lib_path))
+    try:
+        result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "pair.tcl"], cwd=runs,
+                                capture_output=True, text=True, timeout=STA_TIMEOUT)
+    except FileNotFoundError:
+        raise LibcheckError("sta (OpenSTA) is not on PATH") from None
+    (runs / "pair.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or result.stderr.strip():
+        raise LibcheckError(f"OpenSTA exited {result.returncode} on the pair, see {runs / 'pair.log'}")
+    timed = read_pair(result.stdout)
+    return {"timer_ps": (timed["rise"][0] - timed["fall"][0]) * 1e3,
+            "ngspice_ps": benches.number(figures, "spx_buf_2_library_mismatch_ps"),
+            "timer_slews_ps": (timed["rise"][1] * 1e3, timed["fall"][1] * 1e3),
+            "ngspice_slews_ps": (benches.number(figures, "lib_rise_slew") * 1e12,
+                                 benches.number(figures, "lib_fall_slew") * 1e12)}
+
+
 def write_report(found, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -326,7 +430,9 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/extracted", help="folder of the netlists of signoff extract")
     parser.add_argument("--runs", default="build/libcheck", help="folder of the run folders and the report")
     parser.add_argument("--slews", help="input slews in ns, comma-separated, in place of the midpoints")
+    parser.add_argument("--edges", default=str(edges.SHAPES), help="the input edges that the Liberty declares")
     parser.add_argument("--second", help=f"signoff sim's folder of the {SECOND_BENCH} bench, to compare with")
+    parser.add_argument("--pair", help=f"signoff sim's folder of the {PAIR_BENCH} bench, to compare with")
     parser.add_argument("-j", "--jobs", type=int, help="ngspice runs at once; default the machine's cores")
     arguments = parser.parse_args(argv)
     try:
@@ -339,18 +445,27 @@ def main(argv=None):
             grid[cell.name] = (slews, loads)
         corners = list(characterise.CORNERS)
         runs = Path(arguments.runs)
+        shapes = declared_shapes(arguments.lib, corners, arguments.edges)
         timed = {corner: timer(Path(arguments.lib) / f"{liberty.library_name(corner)}.lib", cells, grid,
                                runs / "sta" / corner)
                  for corner in corners}
         simulated = spice(cells, corners, grid, arguments.netlists, runs / "ngspice",
-                          arguments.jobs or os.cpu_count() or 1, report=lambda line: None)
+                          arguments.jobs or os.cpu_count() or 1, report=lambda line: None, shapes=shapes)
         found = compare(cells, corners, grid, timed, simulated)
         if arguments.second:
             against_second(found, arguments.second)
+        if arguments.pair:
+            figures = pair(arguments.lib, arguments.pair, runs / "pair")
     except (OSError, ValueError, RuntimeError) as error:
         print(f"libcheck: {error}", file=sys.stderr)
         return 1
     write_report(found, runs / "report.csv")
+    if arguments.pair:
+        print(f"spx_buf_2 behind spx_inv_1 ({PAIR_CORNER}): timer {figures['timer_ps']:+.3f} ps, ngspice "
+              f"{figures['ngspice_ps']:+.3f} ps, error {figures['timer_ps'] - figures['ngspice_ps']:+.3f} ps; "
+              f"spx_inv_1's edge {figures['timer_slews_ps'][0]:.1f} and {figures['timer_slews_ps'][1]:.1f} ps "
+              f"in the timer, {figures['ngspice_slews_ps'][0]:.1f} and {figures['ngspice_slews_ps'][1]:.1f} ps "
+              "in ngspice (rise and fall)")
     failed = [point for point in found if not point.passed]
     for cell in cells:
         for corner in corners:

@@ -11,7 +11,7 @@ and not the writer's memory.
 import re
 from dataclasses import dataclass, field
 
-from . import benches, characterise
+from . import benches, characterise, edges
 
 HEIGHT_UM = 3.78
 
@@ -83,6 +83,42 @@ def library_name(corner):
     return f"spx_{corner}"
 
 
+WAVEFORM_TEMPLATE = f"driver_waveform_{len(characterise.SLEWS_NS)}x{len(edges.SHARES)}"
+
+
+def waveform_name(edge):
+    return f"{edges.SOURCE_CELL}_{edge}"
+
+
+def waveform_rows(shape, slews=characterise.SLEWS_NS):
+    """The times in ns of a shape stretched to each slew, from its first point."""
+    return [[(time - shape.times[0]) * slew for time in shape.times] for slew in slews]
+
+
+def waveforms(shapes):
+    """The template and the rising and falling driver waveforms, a row at
+    every index slew, because a reader may take the nearest row and not
+    interpolate between rows."""
+    slews = characterise.SLEWS_NS
+    lines = [f"  lu_table_template ({WAVEFORM_TEMPLATE}) {{",
+             "    variable_1 : input_net_transition;",
+             "    variable_2 : normalized_voltage;",
+             f'    index_1 ("{row(slews)}");',
+             f'    index_2 ("{row(edges.SHARES)}");',
+             "  }"]
+    for edge in edges.EDGES:
+        values = waveform_rows(shapes[edge], slews)
+        lines += [f"  normalized_driver_waveform ({WAVEFORM_TEMPLATE}) {{",
+                  f'    driver_waveform_name : "{waveform_name(edge)}";',
+                  f'    index_1 ("{row(slews)}");',
+                  f'    index_2 ("{row(edges.SHARES)}");',
+                  "    values ( \\"]
+        lines += [f'      "{row(entry)}"' + (", \\" if index < len(values) - 1 else " \\")
+                  for index, entry in enumerate(values)]
+        lines += ["    );", "  }"]
+    return "\n".join(lines) + "\n"
+
+
 def template_names(drive):
     size = f"{len(characterise.SLEWS_NS)}x{len(characterise.loads(drive))}"
     return f"delay_{size}_drive{drive}", f"energy_{size}_drive{drive}"
@@ -132,6 +168,8 @@ def cell_group(cell, width_um, figures):
               f"      capacitance : {number((capacitance['rise'] + capacitance['fall']) / 2)};",
               f"      rise_capacitance : {number(capacitance['rise'])};",
               f"      fall_capacitance : {number(capacitance['fall'])};",
+              f'      driver_waveform_rise : "{waveform_name("rise")}";',
+              f'      driver_waveform_fall : "{waveform_name("fall")}";',
               "    }",
               f"    pin ({out}) {{",
               '      direction : "output";',
@@ -153,12 +191,14 @@ def cell_group(cell, width_um, figures):
     return lines
 
 
-def write(corner, cells, widths, results):
+def write(corner, cells, widths, results, shapes):
     """The Liberty text of one corner. `cells` are benches.Cell, `widths`
-    their widths in um and `results` {(cell, corner): {kind: figures}}."""
+    their widths in um, `results` {(cell, corner): {kind: figures}} and
+    `shapes` the input edges that the figures were simulated with."""
     info = characterise.CORNERS[corner]
     text = HEADER.format(name=library_name(corner), temp=number(info.temp), vdd=number(info.vdd),
                          max_slew=number(characterise.SLEWS_NS[-1]))
+    text += waveforms(shapes)
     text += "".join(templates(drive) for drive in sorted({cell.drive for cell in cells}))
     lines = []
     for cell in cells:
@@ -308,3 +348,81 @@ def timing_tables(library, cell):
     power = outputs[0].one("internal_power")
     found = {table.kind: values(table) for table in timing.groups + power.groups}
     return found
+
+
+# driver waveforms
+
+WAVEFORM_TOLERANCE_NS = 1e-9
+
+
+def driver_waveforms(library):
+    """{driver_waveform_name: (index_1, index_2, values)} of a library."""
+    found = {}
+    for group in library.all("normalized_driver_waveform"):
+        name = group.attributes.get("driver_waveform_name")
+        if name is None:
+            raise LibertyError("a normalized_driver_waveform group has no driver_waveform_name")
+        if name in found:
+            raise LibertyError(f"two normalized_driver_waveform groups are named {name}")
+        templates = [entry for entry in library.all("lu_table_template") if entry.args == group.args]
+        if len(templates) != 1:
+            raise LibertyError(f"driver waveform {name}: no template {' '.join(group.args)}")
+        variables = (templates[0].attributes.get("variable_1"), templates[0].attributes.get("variable_2"))
+        if variables != ("input_net_transition", "normalized_voltage"):
+            raise LibertyError(f"driver waveform {name}: the template's variables are {variables}, "
+                               "not input_net_transition and normalized_voltage")
+        found[name] = values(group)
+    return found
+
+
+def slew_index(library):
+    """Every input slew of the library's delay templates."""
+    slews = set()
+    for template in library.all("lu_table_template"):
+        if template.attributes.get("variable_1") == "input_net_transition" and \
+                template.attributes.get("variable_2") == "total_output_net_capacitance":
+            slews.update(floats(template.complex["index_1"][0][0]))
+    if not slews:
+        raise LibertyError("no delay template with input_net_transition and total_output_net_capacitance")
+    return sorted(slews)
+
+
+def waveform_problems(library, shapes):
+    """What keeps a library from declaring exactly the input edges `shapes`
+    ({edge: edges.Shape}) that its tables were simulated with: a group at
+    each edge with a row at every index slew, and both names on every
+    input pin."""
+    problems = []
+    declared = driver_waveforms(library)
+    slews = slew_index(library)
+    for edge in edges.EDGES:
+        name = waveform_name(edge)
+        if name not in declared:
+            problems.append(f"no normalized_driver_waveform named {name}")
+            continue
+        index_1, index_2, rows = declared[name]
+        if any(abs(first - second) > 1e-9 for first, second in zip(index_2, edges.SHARES)) or \
+                len(index_2) != len(edges.SHARES):
+            problems.append(f"{name}: the normalized voltages are not {row(edges.SHARES)}")
+            continue
+        for slew in slews:
+            at = [index for index, value in enumerate(index_1) if abs(value - slew) <= 1e-9 * max(1, slew)]
+            if not at:
+                problems.append(f"{name}: no row at the index slew {number(slew)} ns")
+                continue
+            expected = waveform_rows(shapes[edge], [slew])[0]
+            for share, value, wanted in zip(edges.SHARES, rows[at[0]], expected):
+                if abs(value - wanted) > WAVEFORM_TOLERANCE_NS + 1e-5 * abs(wanted):
+                    problems.append(f"{name}: at {number(slew)} ns it reaches {share} at {number(value)} ns, "
+                                    f"the {edge} edge at {number(wanted)} ns")
+                    break
+    for cell in library.all("cell"):
+        for pin in cell.all("pin"):
+            if pin.attributes.get("direction") != "input":
+                continue
+            for edge in edges.EDGES:
+                named = pin.attributes.get(f"driver_waveform_{edge}")
+                if named != waveform_name(edge):
+                    problems.append(f"{cell.args[0]} pin {pin.args[0]}: driver_waveform_{edge} is {named}, "
+                                    f"not {waveform_name(edge)}")
+    return problems

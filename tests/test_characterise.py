@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from span import benches, characterise, liberty, verilog
+from span import benches, characterise, edges, liberty, verilog
 
 CELLS = ROOT / "cells"
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
@@ -242,8 +242,11 @@ def figures_for(cell):
 
 def test_liberty_round_trip_keeps_each_table_in_its_place():
     cell = benches.spx_cell("spx_clkbuf_4", CELLS)
-    text = liberty.write(TYPICAL, [cell], {cell.name: 3.84}, {(cell.name, TYPICAL): figures_for(cell)})
-    tables = liberty.timing_tables(liberty.parse(text), cell.name)
+    shapes = edges.load(ROOT / "lib" / "spx_edges.toml")
+    text = liberty.write(TYPICAL, [cell], {cell.name: 3.84}, {(cell.name, TYPICAL): figures_for(cell)}, shapes)
+    library = liberty.parse(text)
+    assert liberty.waveform_problems(library, shapes) == []
+    tables = liberty.timing_tables(library, cell.name)
     assert tables["cell_rise"][1] == list(characterise.loads(4))
     assert tables["cell_rise"][2][1][0] == pytest.approx(0.02)
     assert tables["rise_transition"][2][1][0] == pytest.approx(0.04)

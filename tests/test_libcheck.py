@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from span import benches, characterise, libcheck, liberty
+from span import benches, characterise, edges, libcheck, liberty
 
 CELLS = ROOT / "cells"
 TYPICAL, SLOW = "typ_1p20V_25C", "slow_1p08V_125C"
@@ -37,7 +37,8 @@ def cells():
 def linear_liberty(path):
     chosen = cells()
     path.write_text(liberty.write(TYPICAL, chosen, {cell.name: 2.0 for cell in chosen},
-                                  {(cell.name, TYPICAL): linear_figures(cell) for cell in chosen}))
+                                  {(cell.name, TYPICAL): linear_figures(cell) for cell in chosen},
+                                  edges.load(ROOT / "lib" / "spx_edges.toml")))
     return path
 
 
@@ -265,15 +266,93 @@ def test_second_simulation_missing_or_garbled_fails(tmp_path):
             "spx_clkbuf_4_point_mismatch_ps": -3.69, "spx_inv_1_point_mismatch_ps": 6.59}))
 
 
+def deck_edges(text, label, node=None, rise="rise_at", fall="fall_at", slew=None):
+    """The (time, share) pairs of the rising and falling pwl() of a B source."""
+    node, slew = node or f"{label}_in", slew or f"{label}_slew"
+    line = re.search(rf"^b{label} {node} 0 v = {{vdd}} \* \(pwl\(\(time-{rise}\)/{slew}, (.*)\)\n"
+                     rf"\+ - pwl\(\(time-{fall}\)/{slew}, (.*)\)\)$", text, re.M)
+    assert line, label
+    found = []
+    for group in line.groups():
+        numbers = [float(value) for value in group.split(",")]
+        found.append(list(zip(numbers[::2], numbers[1::2])))
+    return found
+
+
 def test_second_deck_simulates_the_stated_points():
-    """The deck's ramps (20% to 80% over 0.6 of the ramp) and capacitors are SECOND_POINTS."""
+    """The deck's slews and capacitors are SECOND_POINTS, and its sources
+    follow the committed rising and falling edges in that order, held flat
+    beyond them."""
     text = (ROOT / "tests" / "cases" / "libcheck_point.sp").read_text()
+    shapes = edges.load(ROOT / "lib" / "spx_edges.toml")
     for cell, label in (("spx_clkbuf_4", "clkbuf"), ("spx_inv_1", "inv")):
         slew, load = libcheck.SECOND_POINTS[cell]
-        ramp = re.search(rf"^v{label} {label}_in 0 pulse\(0 {{vdd}} 100p ([\d.]+)p ([\d.]+)p", text, re.M)
+        stated = re.search(rf"^\.param {label}_slew=([\d.]+)p$", text, re.M)
         capacitor = re.search(rf"^c{label} {label}_out 0 ([\d.]+)f$", text, re.M)
         instance = re.search(rf"^x{label} {label}_in {label}_out vdd 0 (\w+)$", text, re.M)
-        assert ramp and capacitor and instance, label
+        assert stated and capacitor and instance, label
         assert instance.group(1) == cell
-        assert float(ramp.group(1)) == float(ramp.group(2)) == pytest.approx(slew * 1e3 / 0.6, abs=0.001)
+        assert float(stated.group(1)) == pytest.approx(slew * 1e3, abs=0.001)
         assert float(capacitor.group(1)) == pytest.approx(load * 1e3, abs=1e-9)
+        for pairs, edge in zip(deck_edges(text, label), ("rise", "fall")):
+            assert pairs[0] == (-1e6, 0) and pairs[-1] == (1e6, 1)
+            assert [time for time, _ in pairs[1:-1]] == pytest.approx(shapes[edge].times, abs=1e-5)
+            assert [share for _, share in pairs[1:-1]] == pytest.approx(edges.SHARES)
+
+
+# spx_buf_2 behind spx_inv_1
+
+PAIR_REPORT = ROOT / "tests" / "fixtures" / "edge_pair_report.txt"
+
+
+def test_pair_report_is_read():
+    found = libcheck.read_pair(PAIR_REPORT.read_text())
+    assert found["rise"] == pytest.approx((0.073263, 0.038536))
+    assert found["fall"] == pytest.approx((0.067764, 0.032353))
+
+
+def test_pair_arcs_in_either_order():
+    text = PAIR_REPORT.read_text()
+    head, rest = text.split("A ^ -> X ^", 1)
+    rise, fall = rest.split("A v -> X v", 1)
+    fall, tail = fall.split("span end", 1)
+    swapped = head + "A v -> X v" + fall + "A ^ -> X ^" + rise + "span end" + tail
+    found = libcheck.read_pair(swapped)
+    assert found["rise"] == pytest.approx((0.073263, 0.038536))
+    assert found["fall"] == pytest.approx((0.067764, 0.032353))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("A v -> X v", "A v -> X ^"), "not a buffer's arc"),
+    (lambda text: text.replace("Delay = 0.067764", "Delay = slow"), "not read"),
+    (lambda text: text.replace("Delay = 0.067764\n", ""), "no fall delay"),
+    (lambda text: text.replace("span end", ""), "ends early"),
+    (lambda text: text.replace("PVT scale factor = 1.000000", "PVT scale factor = 1.100000", 1), "scales"),
+    (lambda text: text.replace("Cell: spx_buf_2", "Cell: spx_buf_4"), "not spx_buf_2"),
+    (lambda text: text + "Warning: stray\n", "outside the report"),
+])
+def test_garbled_pair_report_fails(change, message):
+    with pytest.raises(libcheck.LibcheckError, match=message):
+        libcheck.read_pair(change(PAIR_REPORT.read_text()))
+
+
+def test_pair_needs_the_deck_log_and_liberty(tmp_path):
+    with pytest.raises(libcheck.LibcheckError, match="no such file"):
+        libcheck.pair(tmp_path, tmp_path, tmp_path / "runs")
+    with pytest.raises(libcheck.LibcheckError, match="signoff sim"):
+        libcheck.pair(ROOT / "lib", tmp_path, tmp_path / "runs")
+
+
+def test_pair_script_loads_the_nets_of_the_deck():
+    """The loads of the library-edge circuit in tests/cases/edge_shape.sp."""
+    deck = (ROOT / "tests" / "cases" / "edge_shape.sp").read_text()
+    script = libcheck.pair_script(ROOT / "lib" / "spx_typ_1p20V_25C.lib")
+    for net, load in libcheck.PAIR_LOADS_PF.items():
+        assert re.search(rf"^c\w+ {net} 0 {load * 1e3:g}f$", deck, re.M)
+        assert f"set_load {load:g} [get_nets {net}]" in script
+    assert re.search(rf"^c\w+ lib_end 0 {libcheck.PAIR_END_PF * 1e3:g}f$", deck, re.M)
+    assert re.search(rf"^\.param lib_slew={libcheck.PAIR_SLEW_NS * 1e3:g}p ", deck, re.M)
+    shapes = edges.load(ROOT / "lib" / "spx_edges.toml")
+    pairs = deck_edges(deck, "lib", node="lib", rise="lib_rise", fall="lib_fall", slew="lib_slew")
+    for found, edge in zip(pairs, ("rise", "fall")):
+        assert [time for time, _ in found[1:-1]] == pytest.approx(shapes[edge].times, abs=1e-5)

@@ -11,7 +11,7 @@ module spx_buf_2 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.110827, 0.110317);
+    (A => X) = (0.117863, 0.113878);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module spx_clkbuf_4 (X, A);
   buf (X, A);
 
   specify
-    (A => X) = (0.11023, 0.112506);
+    (A => X) = (0.117071, 0.11666);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module spx_inv_1 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0766285, 0.0680596);
+    (A => Y) = (0.0818337, 0.0742244);
   endspecify
 endmodule
 `endcelldefine

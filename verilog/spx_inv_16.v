@@ -11,7 +11,7 @@ module spx_inv_16 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0733957, 0.0655839);
+    (A => Y) = (0.0780625, 0.0709915);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module spx_inv_2 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.074804, 0.0666914);
+    (A => Y) = (0.0797349, 0.0724113);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module spx_inv_4 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0743965, 0.06637);
+    (A => Y) = (0.0792526, 0.072001);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module spx_inv_8 (Y, A);
   not (Y, A);
 
   specify
-    (A => Y) = (0.0743694, 0.0663477);
+    (A => Y) = (0.0792218, 0.0719745);
   endspecify
 endmodule
 `endcelldefine
