@@ -78,10 +78,12 @@ edges: extract
 # OpenSTA's interpolation of the committed Liberty between its table points
 # against ngspice on the extracted netlists; two of its points are simulated
 # again by a deck of their own, and spx_buf_2 behind spx_inv_1 is printed
-# from both
+# from both. The edges' source cell is measured again by a deck of its own
 libcheck: extract
 	$(call timed,signoff sim signoff/spx.toml libcheck_point && \
 	  signoff sim signoff/spx.toml edge_shape --corner typ_1p20V_25C && \
+	  signoff sim signoff/spx.toml edge_source --corner typ_1p20V_25C && \
+	  $(SPAN) edges --second build/signoff/spx-all.sim.edge_source && \
 	  $(VENV)/bin/python -m span.libcheck -j $$(nproc) --second build/signoff/spx-all.sim.libcheck_point \
 	    --pair build/signoff/spx-all.sim.edge_shape $(CELLS),libcheck)
 

@@ -22,7 +22,89 @@ Corners and units
      - 1.08
      - 125
 
-Units and thresholds are the kit's: ns, pF, pW, energies in pF·V² (pJ), delays from 50% of the input to 50% of the output, slews from 20% to 80% with ``slew_derate_from_library : 1``. The input is a straight ramp from rail to rail whose 20% to 80% time is the index slew, so the ramp lasts the slew divided by 0.6.
+Units and thresholds are the kit's: ns, pF, pW, energies in pF·V² (pJ), delays from 50% of the input to 50% of the output, slews from 20% to 80% with ``slew_derate_from_library : 1``.
+
+Input edges
+-----------
+
+Every input is driven by the library's own edges, not by a straight ramp, because no cell in a routed block sees a ramp. A receiver behind a ramp of the same 20% to 80% time as a real driver's edge is off by several picoseconds in tpLH − tpHL, which is more than the balance that the library sells. The rising and falling edges differ: a rising output edge has the longer tail, so a single shape with the falling edge as its mirror would be wrong for one of them.
+
+``span edges`` (``make edges``, ``span/edges.py``) takes both edges from one ngspice run of the extracted spx_clkbuf_4 at the typical corner, driven by a copy of itself that carries the standard load and driving its standard load of 44.9 fF, with an 80 ps clock at the driver's input. Each edge of the second period is normalised to its own 50% point and 20% to 80% time. Below 50% a share is taken at its last crossing before the 50% point, so the kick that the input couples onto the output before the edge is left out, and the first point (share 0) is where the output last leaves its rail. Above 50% a share is taken at its first crossing. The last point (share 1) is placed where the edge reaches 99.9% of the swing, because the tail only nears the rail. The shapes are written to ``lib/spx_edges.toml``, a generated file that says so. In the run that wrote it, the rising edge took 52.77 ps and the falling edge 48.82 ps from 20% to 80%.
+
+.. list-table:: time from the 50% point, in 20% to 80% times
+   :header-rows: 1
+
+   * - share of the swing
+     - rising edge
+     - falling edge
+   * - 0
+     - -0.861
+     - -0.916
+   * - 0.01
+     - -0.820
+     - -0.877
+   * - 0.02
+     - -0.786
+     - -0.844
+   * - 0.05
+     - -0.707
+     - -0.762
+   * - 0.1
+     - -0.606
+     - -0.653
+   * - 0.15
+     - -0.521
+     - -0.560
+   * - 0.2
+     - -0.444
+     - -0.474
+   * - 0.3
+     - -0.296
+     - -0.313
+   * - 0.4
+     - -0.150
+     - -0.157
+   * - 0.5
+     - +0.000
+     - +0.000
+   * - 0.6
+     - +0.160
+     - +0.161
+   * - 0.7
+     - +0.339
+     - +0.332
+   * - 0.8
+     - +0.556
+     - +0.526
+   * - 0.85
+     - +0.696
+     - +0.642
+   * - 0.9
+     - +0.880
+     - +0.788
+   * - 0.95
+     - +1.177
+     - +1.012
+   * - 0.98
+     - +1.554
+     - +1.288
+   * - 0.99
+     - +1.834
+     - +1.492
+   * - 0.995
+     - +2.112
+     - +1.695
+   * - 1
+     - +2.756
+     - +2.168
+
+A falling edge is described by the share of its swing, so 0.2 is 80% of VDD. The rising edge reaches 98% of its swing 1.55 of its 20% to 80% times after its 50% point, the falling edge 1.29.
+
+For a table row of slew *s*, an edge starts 10 ps into the transient and each point lies at its normalised time less the first point's, times *s*. ``make characterise`` first runs ``span edges --check lib/spx_edges.toml``, which measures the edges of the current build again and stops when any point differs from the committed one by more than 0.002 of a slew. The shapes are therefore those of the committed spx_clkbuf_4, and a change of that cell stops characterisation until ``make edges`` has written them again.
+
+``tests/cases/edge_source.sp`` measures the same circuit again, written apart from ``span edges`` and run by ``signoff sim signoff/spx.toml edge_source`` with signoff's extraction, and prints the time at which each edge passes 5%, 20%, 80%, 95% and 98% of its swing, from its 50% point in units of its 20% to 80% time. ``make libcheck`` compares those ten figures with the committed shapes and fails beyond 0.01 of a slew. On commit 6cd2860's cells they agreed to the printed digits (1.5539 and 1.2882 at 98%, for example), and the 20% to 80% times were 52.77 and 48.83 ps.
+
+Each Liberty file declares the edges, so that a timer, another characteriser and the arcs check of ``signoff`` use the same ones. A ``lu_table_template`` named ``driver_waveform_8x20`` has ``input_net_transition`` and ``normalized_voltage`` as its variables. Two ``normalized_driver_waveform`` groups, ``spx_clkbuf_4_rise`` and ``spx_clkbuf_4_fall``, hold a row of times in ns at every index slew, because a reader may take the row nearest its slew without interpolating between rows. Every input pin names them in ``driver_waveform_rise`` and ``driver_waveform_fall``. OpenSTA and Yosys read the files without a warning.
 
 Each drive has a table template of its own, 8 by 8, and every delay, transition and power table of a cell uses the template of its drive at both corners. The kit's 7 by 7 index has no load point between 1 fF and 93.6 fF for drive 4 and no slew point between 18.6 ps and 96.6 ps, and a clock buffer in a tree works inside both gaps, where its tpLH − tpHL is not linear in either axis. The index is therefore dense where the cells work:
 
@@ -51,10 +133,10 @@ Each cell has four jobs at each corner, and each job is one ngspice process in i
      - what is simulated
    * - rise, fall
      - ``cell_rise``, ``rise_transition``, ``rise_power``; ``cell_fall``, ``fall_transition``, ``fall_power``
-     - one transient per table point inside one ngspice run: the ramp and the load capacitor are altered between transients. Each transient runs until the output is given about five time constants of a 40 kΩ/*d* output resistance past the ramp, with a step of at most 10 ps.
+     - one transient per table point inside one ngspice run: the input edge and the load capacitor are altered between transients. The input is the rising edge of the library where it rises and the falling edge where it falls. Each transient runs until the output is given about five time constants of a 40 kΩ/*d* output resistance past the end of the input edge, with a step of at most 1/40 of a straight ramp of the same slew (slew/0.6) and at most 10 ps.
    * - capacitance
      - ``capacitance``, ``rise_capacitance``, ``fall_capacitance``
-     - the input rises and falls at 0.0966 ns with the output loaded by the drive's standard load; the charge from the input source on each edge over VDD
+     - the input rises and falls with the library's edges at a slew of 0.0966 ns, the kit's own, with the output loaded by the drive's standard load; the charge from the input source on each edge over VDD
    * - leakage
      - ``leakage_power`` with the input low and high, ``cell_leakage_power`` their mean
      - two operating points; the power of the supply and of the input source
@@ -72,6 +154,8 @@ Checks and hand calculations
 ----------------------------
 
 ``signoff run signoff/spx.toml`` simulates the cells again in its logic, liberty and arcs checks and compares the committed Liberty and Verilog with those rebuilt by ``make characterise``. In the run of the commit that added this page (its ``report.json``), every delay that the arcs check sampled agreed with its own ngspice run within 0.4% and every slew within 1.3%; pin capacitance, leakage and rise plus fall energy agreed within 0.3%.
+
+The arcs check drives each input with the driver waveform that the Liberty names for that edge. In the decks that ``signoff run signoff/spx.toml -D tier=central --only logic,liberty,arcs,rebuilt`` wrote on commit 6cd2860 (``models/spx_inv_1/typ_1p20V_25C/arcs1-0.sp`` of its folder), a falling input passes 99%, 98%, 95% and on down to 0.5% of VDD at the times of the falling shape stretched to the check's slew, and a rising input follows the rising shape. All 72 arcs items of the four central cells passed in that run.
 
 ``tests/test_characterise.py`` holds three hand calculations on the committed Liberty, each bounded tightly enough to catch a factor of two:
 
@@ -94,64 +178,311 @@ A timer interpolates a table bilinearly between its entries, and the rise/fall m
    * - load
      - 0.354, 0.707, 1.414 and 2.828 times the standard load (15.9, 31.7, 63.5 and 127.0 fF for spx_clkbuf_4)
 
-OpenSTA reads the committed Liberty of the corner and a netlist with one instance of each cell, and ``report_dcalc`` gives tpLH and tpHL of each point after ``set_input_transition`` on the input and ``set_load`` on the output, so the interpolation is the timer's own. ngspice runs the extracted netlist at the same straight ramp into the same capacitor, one run for each cell, corner and output edge, with the arc deck of the characterisation. The error of a point is the timer's tpLH − tpHL less ngspice's. It must stay within 0.5 ps for a clock buffer and 1 ps for the other cells, and a point past its limit fails CI. The check refuses a point outside a cell's delay tables, where a timer would extrapolate. It reads every line of the timer's report and fails on a line it does not know, on a table whose first axis is not the input slew and second not the load, on an axis value that is not the point's own or not between two entries, and on a scaled table. Each point is written to ``build/libcheck/report.csv``, and the worst of each cell and corner is printed with its sign.
+OpenSTA reads the committed Liberty of the corner and a netlist with one instance of each cell, and ``report_dcalc`` gives tpLH and tpHL of each point after ``set_input_transition`` on the input and ``set_load`` on the output, so the interpolation is the timer's own. ngspice runs the extracted netlist behind the same edge into the same capacitor, one run for each cell, corner and output edge, with the arc deck of the characterisation. The edges are the driver waveforms that each Liberty file declares. The check reads them from both files and stops unless they hold the committed shapes at every index slew and every input pin names them, so the timer's tables and the check's runs share one edge. The error of a point is the timer's tpLH − tpHL less ngspice's. It must stay within 0.5 ps for a clock buffer and 1 ps for the other cells, and a point past its limit fails CI. The check refuses a point outside a cell's delay tables, where a timer would extrapolate. It reads every line of the timer's report and fails on a line it does not know, on a table whose first axis is not the input slew and second not the load, on an axis value that is not the point's own or not between two entries, and on a scaled table. Each point is written to ``build/libcheck/report.csv``, and the worst of each cell and corner is printed with its sign.
 
-Two points are simulated again by a deck of their own, ``tests/cases/libcheck_point.sp``, which ``signoff sim signoff/spx.toml libcheck_point`` runs with signoff's models and extraction: spx_clkbuf_4 at 28.28 ps into 31.75 fF and spx_inv_1 at 56.57 ps into 8.13 fF, whose mismatch has the other sign. The ngspice figures of both must agree within 0.05 ps. In ``make libcheck`` on commit 80b9d71 they agreed within 0.008 ps (−3.690 against −3.693 ps and +6.600 against +6.593 ps at the typical corner).
+Two points are simulated again by a deck of their own, ``tests/cases/libcheck_point.sp``, which ``signoff sim signoff/spx.toml libcheck_point`` runs with signoff's models and extraction: spx_clkbuf_4 at 28.28 ps into 31.75 fF and spx_inv_1 at 56.57 ps into 8.13 fF, whose mismatch has the other sign. The deck writes each source as a B source whose ``pwl()`` holds the committed edge in normalised time, stretched by the slew in the expression, so it shares the shapes with the characterisation but not the code that places them. The ngspice figures of both must agree within 0.05 ps. In ``make libcheck`` on commit 6cd2860 they agreed within 0.012 ps (−1.827 against −1.815 ps and +5.706 against +5.704 ps at the typical corner, −2.105 against −2.095 ps and +6.753 against +6.751 ps at the slow corner).
 
 ``tests/test_libcheck.py`` covers the check. On a Liberty whose tables are linear in slew and load, a table entry is read exactly and a midpoint within 0.01 ps. On the committed Liberty, OpenSTA's tpLH − tpHL at each midpoint of spx_clkbuf_4 and spx_inv_1 agrees within 0.002 ps with a bilinear interpolation of ``cell_rise`` and ``cell_fall`` in the test. Tables whose slew and load indexes are swapped fail by more than 4 ps, and a template whose variables are swapped fails on its axes. Points outside the table on either axis and at either end are refused. An unknown line, a garbled delay, a missing delay, a scaled table, a changed axis value and a cut or empty report each fail. The worst point is taken from unequal errors in both orders and of both signs, a point 1 fs inside its limit passes and one 1 fs past it fails, and a missing netlist, Liberty file, second-deck log or figure fails.
 
-The kit's index failed the check, and the dense one passes it. The table gives the largest error of each cell and corner over the points at 28.28 and 56.57 ps (the 14.14 ps points lie below the kit's first slew of 18.6 ps, where the check refuses them) for the Liberty of commit 00d1dab, which has the kit's index, and over all twelve points for the dense index of commit 68d7a96. Both were run on the extracted netlists of commit 861f8b1, whose cells are those of 00d1dab. The kit's index, by ``python -m span.libcheck --lib DIR --slews 0.028284,0.056569`` with the older files in DIR, put 12 of the 16 points of spx_clkbuf_4 past 0.5 ps. The dense index, by ``make libcheck`` on commit 80b9d71, took 16 s on eight cores. Every largest error lies at 56.57 ps, between the 40 and 80 ps entries.
+The kit's index failed the check, and the dense one passes it, on ramps and behind the library's edges. The table gives the largest error of each cell and corner over the points at 28.28 and 56.57 ps (the 14.14 ps points lie below the kit's first slew of 18.6 ps, where the check refuses them) for the Liberty of commit 00d1dab, which has the kit's index, and over all twelve points for the dense index of commit 68d7a96 on ramps and of commit 6cd2860 behind the library's edges. Both were run on the extracted netlists of commit 861f8b1, whose cells are those of 00d1dab. The kit's index, by ``python -m span.libcheck --lib DIR --slews 0.028284,0.056569`` with the older files in DIR, put 12 of the 16 points of spx_clkbuf_4 past 0.5 ps. The dense index on ramps, by ``make libcheck`` on commit 80b9d71, took 16 s on eight cores, and every largest error lies at 56.57 ps, between the 40 and 80 ps entries. Behind the library's edges, ``make libcheck`` on commit 6cd2860 took 50 s on six cores with both of its ``signoff sim`` runs. The largest errors of the inverters still lie at 56.57 ps and grew to 0.42 to 0.47 ps, and those of spx_buf_2 and spx_clkbuf_4 fell to 0.11 ps or less. spx_inv_2, spx_inv_8 and spx_inv_16 reach 0.44 to 0.48 ps in the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - cell
      - corner
-     - kit's index (ps)
-     - dense index (ps)
+     - kit's index, ramps (ps)
+     - dense index, ramps (ps)
+     - dense index, library's edges (ps)
      - limit (ps)
    * - spx_clkbuf_4
      - typical
      - +1.26
      - +0.11
+     - +0.07
      - 0.5
    * - spx_clkbuf_4
      - slow
      - +1.52
      - +0.12
+     - +0.11
      - 0.5
    * - spx_inv_1
      - typical
      - +0.68
      - +0.31
+     - +0.46
      - 1
    * - spx_inv_1
      - slow
      - +0.70
      - +0.21
+     - +0.42
      - 1
    * - spx_inv_4
      - typical
      - +0.64
      - +0.34
+     - +0.47
      - 1
    * - spx_inv_4
      - slow
      - +0.62
      - +0.26
+     - +0.44
      - 1
    * - spx_buf_2
      - typical
      - +0.99
      - +0.15
+     - +0.05
      - 1
    * - spx_buf_2
      - slow
      - +0.80
      - +0.09
+     - -0.07
      - 1
 
-The check drives each cell with a straight ramp, as the characterisation does. In a routed clock network each cell is driven by its neighbour's edge through a net, and there OpenSTA's tpLH − tpHL of single cells differs from ngspice by up to 3.6 ps, in the chain of the counter as well as in its tree (``doc/clock_tree.rst``, whose tables give each cell's figure from both). The shape of the driving edge accounts for such a difference. ``tests/cases/edge_shape.sp`` drives spx_buf_2 from spx_inv_1 and, beside it, from straight ramps with the 20% to 80% slews of spx_inv_1's edge (34.1 ps rising and 27.7 ps falling), into the same load. ``signoff sim signoff/spx.toml edge_shape --corner typ_1p20V_25C`` on the cells of commit b816242 gave tpLH − tpHL = +4.98 ps behind the cell and +2.79 ps behind the ramps. A table indexed by slew cannot hold that difference, so the tree's figure is taken from ngspice.
+Behind a real edge
+------------------
+
+In a routed clock network each cell is driven by its neighbour's edge through a net. ``tests/cases/edge_shape.sp`` drives spx_buf_2 from spx_inv_1 and, beside it, from straight ramps with the 20% to 80% slews of spx_inv_1's edge (34.1 ps rising and 27.7 ps falling), into the same load. ``signoff sim signoff/spx.toml edge_shape --corner typ_1p20V_25C`` gave tpLH − tpHL = +4.98 ps behind the cell and +2.79 ps behind the ramps, on the cells of commit b816242 and again on those of commit 6cd2860. A table characterised on ramps holds the second figure, and OpenSTA on the Liberty of commit ee18991 gives +2.86 ps for the pair.
+
+A third circuit of the deck drives spx_inv_1 with the library's 80 ps edges, as a timer takes the input port of a netlist, and ``make libcheck`` gives OpenSTA the same circuit (``tests/cases/edge_shape.v``, with the deck's capacitors as ``set_load``) and prints both figures. On commit 6cd2860 ngspice gives +4.94 ps and OpenSTA +5.50 ps, 0.56 ps apart. spx_inv_1's edge has 20% to 80% times of 36.6 and 30.8 ps (rising and falling) in ngspice and 38.5 and 32.4 ps in the timer.
+
+The counter of each tier was routed and simulated by ``make route tree-figures`` on commit ee18991, whose Liberty was characterised on ramps, and on commit 6cd2860. ngspice gave the same figure at every sink and cell on both commits, so the new Liberty did not change the routing, and only OpenSTA moves. The sinks are within 0.5 ps of ngspice at the typical corner of the first tier, and every sink is still past it at the slow corner and in the second tier, so all 32 sinks keep their ``miss:tree_sta`` rows in ``signoff/pending`` with the new figures.
+
+.. list-table:: OpenSTA less ngspice at the sinks (ps)
+   :header-rows: 1
+
+   * - tier
+     - corner
+     - Liberty on ramps
+     - library's edges
+   * - central
+     - typical
+     - −2.67 to −2.62
+     - +0.42 to +0.46
+   * - central
+     - slow
+     - −4.16 to −4.12
+     - +0.71 to +0.76
+   * - all
+     - typical
+     - −1.72 to −1.69
+     - +1.09 to +1.11
+   * - all
+     - slow
+     - −2.58 to −2.55
+     - +1.77 to +1.80
+
+Each cell's own tpLH − tpHL, from its input pin to its output pin, shows where the rest lies. The columns give ngspice, OpenSTA on the Liberty characterised on ramps and OpenSTA on the Liberty characterised behind the library's edges.
+
+.. list-table:: spx-central: tpLH − tpHL of each cell and the sinks' distortion (ps)
+   :header-rows: 1
+
+   * - cell
+     - instance
+     - ngspice, typical
+     - ramps, typical
+     - edges, typical
+     - ngspice, slow
+     - ramps, slow
+     - edges, slow
+   * - spx_inv_1
+     - chain_0
+     - +3.55
+     - +3.94
+     - +3.35
+     - +4.57
+     - +4.83
+     - +3.85
+   * - spx_buf_2
+     - chain_1
+     - +4.36
+     - +2.45
+     - +4.76
+     - +8.64
+     - +5.06
+     - +8.31
+   * - spx_clkbuf_4
+     - chain_2
+     - -2.34
+     - -3.73
+     - -2.10
+     - -1.27
+     - -3.43
+     - -0.97
+   * - spx_inv_4
+     - chain_3
+     - +2.03
+     - +3.16
+     - +2.56
+     - +2.89
+     - +4.39
+     - +3.39
+   * - spx_clkbuf_4
+     - clkbuf_0_clk_out
+     - -0.27
+     - -1.95
+     - -0.45
+     - +1.88
+     - -0.75
+     - +1.48
+   * - spx_clkbuf_4
+     - clkbuf_1_0__f_clk_out
+     - -2.21
+     - -3.22
+     - -1.63
+     - -2.04
+     - -3.59
+     - -0.94
+   * - spx_clkbuf_4
+     - clkbuf_1_1__f_clk_out
+     - -2.21
+     - -3.20
+     - -1.62
+     - -2.05
+     - -3.59
+     - -0.95
+   * - sinks
+     - 16 flip-flops
+     - -2.49
+     - -5.16 to -5.11
+     - -2.07 to -2.03
+     - -0.18 to -0.17
+     - -4.33 to -4.29
+     - +0.55 to +0.58
+   * - chain's part
+     - clk to the root's input
+     - -3.54
+     - +0.50
+     - -3.45
+     - -9.05
+     - -2.07
+     - -7.80
+
+.. list-table:: spx-all: tpLH − tpHL of each cell and the sinks' distortion (ps)
+   :header-rows: 1
+
+   * - cell
+     - instance
+     - ngspice, typical
+     - ramps, typical
+     - edges, typical
+     - ngspice, slow
+     - ramps, slow
+     - edges, slow
+   * - spx_inv_1
+     - chain_0
+     - +3.36
+     - +4.19
+     - +3.58
+     - +4.32
+     - +5.09
+     - +4.07
+   * - spx_inv_1
+     - chain_1
+     - -0.12
+     - +0.97
+     - +0.74
+     - -0.48
+     - +1.70
+     - +0.93
+   * - spx_buf_2
+     - chain_2
+     - +3.65
+     - +1.69
+     - +3.25
+     - +7.94
+     - +5.20
+     - +7.19
+   * - spx_inv_2
+     - chain_3
+     - +1.70
+     - +2.91
+     - +2.32
+     - +2.52
+     - +4.11
+     - +3.09
+   * - spx_clkbuf_4
+     - chain_4
+     - -0.32
+     - -1.96
+     - -0.51
+     - +1.91
+     - -0.76
+     - +1.41
+   * - spx_inv_4
+     - chain_5
+     - +2.88
+     - +5.63
+     - +4.54
+     - +3.84
+     - +7.42
+     - +5.64
+   * - spx_inv_8
+     - chain_6
+     - -1.16
+     - +1.53
+     - +0.75
+     - -2.01
+     - +1.83
+     - +0.30
+   * - spx_inv_16
+     - chain_7
+     - -0.75
+     - -0.56
+     - -0.15
+     - -0.89
+     - -1.33
+     - -0.10
+   * - spx_clkbuf_4
+     - clkbuf_0_clk_out
+     - -2.89
+     - -3.70
+     - -2.47
+     - -2.00
+     - -3.13
+     - -1.41
+   * - spx_clkbuf_4
+     - clkbuf_1_0__f_clk_out
+     - -2.23
+     - -3.15
+     - -1.57
+     - -2.12
+     - -3.58
+     - -0.95
+   * - spx_clkbuf_4
+     - clkbuf_1_1__f_clk_out
+     - -2.22
+     - -3.14
+     - -1.56
+     - -2.13
+     - -3.59
+     - -0.96
+   * - sinks
+     - 16 flip-flops
+     - -5.13 to -5.11
+     - -6.84 to -6.80
+     - -4.04 to -4.00
+     - -4.14 to -4.12
+     - -6.70 to -6.68
+     - -2.35 to -2.33
+   * - chain's part
+     - clk to the root's input
+     - +2.05
+     - +1.06
+     - +2.24
+     - +3.65
+     - +2.70
+     - +4.79
+
+
+Leaving out the first cell of each chain, 22 of the 32 cell figures of both tiers and corners now lie within 0.8 ps of ngspice, against 2 before, and the median error fell from 1.55 to 0.61 ps. Three errors remain. spx_inv_4 and spx_inv_8 in the second tier's chain each drive an inverter of twice their size, and OpenSTA gives them 1.6 to 2.3 ps too much. The leaves of the tree, which drive the flip-flops' clock pins through routed nets, are 0.6 ps off at the typical corner and 1.1 to 1.2 ps at the slow corner, where the edges are slower than the typical shapes that the slow Liberty also uses. The chain's first cell is driven by the deck's 80 ps ramp and by the library's edge in the timer, so its figure is not a comparison of like with like. A table indexed by slew and load carries neither the Miller charge of a large receiver nor each net's resistance, so the tree's figure is still taken from ngspice.
+
+The slow corner's part can be taken off with edges of its own. In a trial outside the committed files, ``span edges`` was run at the slow corner (82.1 and 79.7 ps from 20% to 80%, 98% of the swing at 1.50 and 1.26 of those times past the 50% point, against 1.55 and 1.29 at the typical corner), the seven cells were characterised at the slow corner behind those edges, and OpenSTA was run again on both routed counters of commit 6cd2860. The sinks of the first tier came to +0.22 to +0.26 ps of ngspice at the slow corner, within the 0.5 ps, and those of the second tier to +1.34 to +1.37 ps. The plan takes one pair of shapes, from the typical corner, for both corners, so the committed Liberty keeps them.
 
 Cost
 ----

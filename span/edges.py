@@ -285,14 +285,53 @@ def compare(committed, measured, where):
     return problems
 
 
+# tests/cases/edge_source.sp measures the source cell's edges apart from this
+# module, through signoff sim, at these shares
+SECOND_BENCH = "edge_source"
+SECOND_SHARES = {"05": 0.05, "20": 0.2, "80": 0.8, "95": 0.95, "98": 0.98}
+SECOND_TOLERANCE = 0.01
+
+
+def against_second(shapes, folder):
+    """Differences past SECOND_TOLERANCE, in slews, between the shapes and
+    the second deck's normalised crossing times."""
+    from . import benches
+    log = Path(folder) / "spec" / SECOND_BENCH / SOURCE_CORNER / "run.log"
+    if not log.is_file():
+        raise EdgeError(f"{log}: no such file; run signoff sim signoff/spx.toml {SECOND_BENCH}")
+    try:
+        figures = benches.logged(log)
+        problems = []
+        for edge in EDGES:
+            for label, share in SECOND_SHARES.items():
+                measured = benches.number(figures, f"{edge}_{label}_slews")
+                if abs(measured - shapes[edge].at(share)) > SECOND_TOLERANCE:
+                    problems.append(f"the {edge} edge reaches {share} at {measured:+.4f} slews in {SECOND_BENCH} "
+                                    f"and at {shapes[edge].at(share):+.4f} in the shapes")
+    except benches.BenchError as error:
+        raise EdgeError(str(error)) from None
+    return problems
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="span edges")
     parser.add_argument("--netlist", default=f"build/extracted/{SOURCE_CELL}.spice")
     parser.add_argument("--runs", default="build/edges")
     parser.add_argument("--out", default=str(SHAPES), help="write the shapes here")
     parser.add_argument("--check", metavar="SHAPES", help="compare with these shapes and write nothing")
+    parser.add_argument("--second", metavar="FOLDER",
+                        help=f"compare the committed shapes with signoff sim's run of {SECOND_BENCH} and write nothing")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.second:
+            problems = against_second(load(SHAPES), arguments.second)
+            for problem in problems:
+                print(f"span edges: {problem}", file=sys.stderr)
+            if problems:
+                return 1
+            print(f"span edges: {SHAPES} agrees with {SECOND_BENCH} within {SECOND_TOLERANCE} slews "
+                  f"at {len(SECOND_SHARES)} shares of each edge")
+            return 0
         found, load_ff = measure(arguments.netlist, arguments.runs)
         text = text_of(found, load_ff)
         (Path(arguments.runs) / "spx_edges.toml").write_text(text)

@@ -292,3 +292,66 @@ def test_libcheck_refuses_a_liberty_without_the_edges(tmp_path):
         libcheck.declared_shapes(tmp_path, [TYPICAL, SLOW], SHAPES)
     shapes = libcheck.declared_shapes(ROOT / "lib", [TYPICAL, SLOW], SHAPES)
     assert shapes[0].edge == "rise" and shapes[1].edge == "fall"
+
+
+# the second deck
+
+def second_folder(folder, figures):
+    log = folder / "spec" / edges.SECOND_BENCH / edges.SOURCE_CORNER / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("".join(f"{name:<20}=  {value}\n" for name, value in figures.items()))
+    return folder
+
+
+def second_figures(shapes, moved=None, by=0.0):
+    figures = {}
+    for edge in edges.EDGES:
+        for label, share in edges.SECOND_SHARES.items():
+            value = shapes[edge].at(share) + (by if (edge, label) == moved else 0.0)
+            figures[f"{edge}_{label}_slews"] = f"{value:.6e}"
+    return figures
+
+
+def test_second_deck_agrees(tmp_path, shapes):
+    assert edges.against_second(shapes, second_folder(tmp_path, second_figures(shapes))) == []
+
+
+@pytest.mark.parametrize("by, problems", [(0.9 * edges.SECOND_TOLERANCE, 0), (1.1 * edges.SECOND_TOLERANCE, 1),
+                                          (-1.1 * edges.SECOND_TOLERANCE, 1)])
+def test_second_deck_just_past_its_limit(tmp_path, shapes, by, problems):
+    figures = second_figures(shapes, ("fall", "98"), by)
+    assert len(edges.against_second(shapes, second_folder(tmp_path, figures))) == problems
+
+
+def test_second_deck_with_the_edges_swapped_fails(tmp_path, shapes):
+    swapped = {"rise": shapes["fall"], "fall": shapes["rise"]}
+    problems = edges.against_second(shapes, second_folder(tmp_path, second_figures(swapped)))
+    assert any("rise edge reaches 0.98" in problem for problem in problems)
+    assert any("fall edge reaches 0.98" in problem for problem in problems)
+
+
+def test_second_deck_missing_or_garbled_fails(tmp_path, shapes):
+    with pytest.raises(edges.EdgeError, match="no such file"):
+        edges.against_second(shapes, tmp_path / "none")
+    figures = second_figures(shapes)
+    figures["rise_95_slews"] = "failed"
+    with pytest.raises(edges.EdgeError, match="rise_95_slews"):
+        edges.against_second(shapes, second_folder(tmp_path / "garbled", figures))
+    del figures["rise_95_slews"]
+    with pytest.raises(edges.EdgeError, match="rise_95_slews was not printed"):
+        edges.against_second(shapes, second_folder(tmp_path / "short", figures))
+
+
+def test_second_deck_measures_the_source_cell_as_span_edges_does():
+    """The deck's clock, cells and capacitors are those of the probe deck."""
+    deck = (ROOT / "tests" / "cases" / "edge_source.sp").read_text()
+    load = benches.STANDARD_LOAD[benches.drive_of(edges.SOURCE_CELL)]
+    assert re.search(rf"^xdrive in drive vdd 0 {edges.SOURCE_CELL}$", deck, re.M)
+    assert re.search(rf"^xdut drive out vdd 0 {edges.SOURCE_CELL}$", deck, re.M)
+    assert re.search(rf"^cdrive drive 0 {load:g}f$", deck, re.M)
+    assert re.search(rf"^cload out 0 {load:g}f$", deck, re.M)
+    ramp = re.search(r"^vin in 0 pulse\(0 \{vdd\} ([\d.]+)n ([\d.]+)p ([\d.]+)p ([\d.]+)n ([\d.]+)n\)$", deck, re.M)
+    assert ramp
+    assert float(ramp.group(1)) * 1e-9 == pytest.approx(edges.PROBE_START)
+    assert float(ramp.group(2)) * 1e-12 == pytest.approx(edges.PROBE_RAMP, rel=1e-4)
+    assert float(ramp.group(5)) * 1e-9 == pytest.approx(edges.PROBE_PERIOD)

@@ -9,7 +9,8 @@ SPAN generates inverters, buffers and clock buffers for IHP SG13G2 whose rising 
 | `make` | builds and characterises every cell into `build/` and writes its CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `make characterise` | extracts every cell with `signoff extract`, writes its Liberty at both corners into `build/lib/` and its Verilog model into `build/verilog/` (`doc/characterisation.rst`) |
 | `make bench-characterise` | characterises the cells one ngspice run at a time and prints the seconds and peak memory of each cell and corner |
-| `make libcheck` | asks OpenSTA for tpLH − tpHL of every built cell between the table points of the committed Liberty and compares it with ngspice on the extracted netlist, within 0.5 ps for a clock buffer and 1 ps for the other cells (`doc/characterisation.rst`) |
+| `make edges` | measures the library's rising and falling input edges on the extracted spx_clkbuf_4 and writes them to `lib/spx_edges.toml`, which characterisation reads (`doc/characterisation.rst`) |
+| `make libcheck` | asks OpenSTA for tpLH − tpHL of every built cell between the table points of the committed Liberty and compares it with ngspice on the extracted netlist behind the Liberty's own driver waveforms, within 0.5 ps for a clock buffer and 1 ps for the other cells, and prints both figures of spx_buf_2 behind spx_inv_1 (`doc/characterisation.rst`) |
 | `make block TIER=central` | places and routes the counter whose clock chain holds the cells of `signoff/tier/central.toml` into `build/block/central/`, lists the spx cells on its clock path and simulates it at gate level (`TIER=all` for every built cell, the default) |
 | `make tree TIER=central` | simulates the tier's routed clock network in ngspice at both corners with OpenSTA's figure beside it, and checks the worst sink against a separately assembled deck of its path (`doc/clock_tree.rst`) |
 | `make check` | runs the unit tests and both tiers: the central cells with their counter and `signoff run signoff/spx.toml -D tier=central --only ...`, then every built cell with the counter of them all and the whole `signoff run signoff/spx.toml` |
@@ -50,7 +51,7 @@ A clock buffer is balanced over its input edge as well as its load. The slew ben
 
 ## Characterisation
 
-`lib/spx_typ_1p20V_25C.lib` and `lib/spx_slow_1p08V_125C.lib` come from SPAN's own ngspice runs on the netlists that `signoff extract` writes, with the kit's units and thresholds. Each drive has an 8 by 8 table of its own, with slews of 10, 20, 40, 80, 160, 400 and 1000 ps and the kit's largest (2507.4 ps), and loads of 1 fF, a quarter to eight times the drive's standard load and the kit's largest load of that drive. The kit's 7 by 7 index has no point between 18.6 and 96.6 ps or, for drive 4, between 1 and 93.6 fF, where a clock tree works, and between its points OpenSTA misstated tpLH − tpHL of spx_clkbuf_4 by up to 1.5 ps. On the dense index `make libcheck` finds at most 0.12 ps for spx_clkbuf_4 and 0.34 ps for the other cells, at 12 points between the entries of each cell and corner (commit 80b9d71). The Verilog models take their `specify` delays from the typical Liberty at 80 ps and the standard load, which are table entries. `doc/characterisation.rst` gives the method, the hand calculations that the tests make and the cost: `make bench-characterise` took 242 s of ngspice for the four cells at both corners on commit 861f8b1, at most 46 s and 50 MiB for one cell and corner (spx_clkbuf_4), against 77 s in all on the kit's index.
+`lib/spx_typ_1p20V_25C.lib` and `lib/spx_slow_1p08V_125C.lib` come from SPAN's own ngspice runs on the netlists that `signoff extract` writes, with the kit's units and thresholds. Each drive has an 8 by 8 table of its own, with slews of 10, 20, 40, 80, 160, 400 and 1000 ps and the kit's largest (2507.4 ps), and loads of 1 fF, a quarter to eight times the drive's standard load and the kit's largest load of that drive. The kit's 7 by 7 index has no point between 18.6 and 96.6 ps or, for drive 4, between 1 and 93.6 fF, where a clock tree works, and between its points OpenSTA misstated tpLH − tpHL of spx_clkbuf_4 by up to 1.5 ps. Every input is driven by the library's own rising and falling edges, taken from the extracted spx_clkbuf_4 on its standard load and stretched to each index slew (`lib/spx_edges.toml`, written by `make edges`), and each Liberty file declares them as `normalized_driver_waveform` groups that every input pin names, so that a timer and `signoff`'s arcs check use the same edges. On the dense index `make libcheck` finds at most 0.11 ps for spx_clkbuf_4 and 0.48 ps for the other cells behind those edges, at 12 points between the entries of each cell and corner (commit 6cd2860). The Verilog models take their `specify` delays from the typical Liberty at 80 ps and the standard load, which are table entries. `doc/characterisation.rst` gives the method, the hand calculations that the tests make and the cost: `make bench-characterise` took 242 s of ngspice for the four cells at both corners on commit 861f8b1, at most 46 s and 50 MiB for one cell and corner (spx_clkbuf_4), against 77 s in all on the kit's index.
 
 ## Routed block
 
@@ -58,7 +59,7 @@ A clock buffer is balanced over its input edge as well as its load. The slew ben
 
 `make block` runs the flow scripts for ihp-sg13g2 with a 4 ns clock whose input transition is 80 ps, `OR_SEED=1`, `NUM_CORES` from `nproc`, the LEF and GDS of the tier's spx cells (`ADDITIONAL_LEFS`, `ADDITIONAL_GDS`), the committed Liberty (`ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`) and the tier's clock buffers as the only cells of the clock-tree step (`CTS_BUF_LIST`). It copies the final database, GDS, netlist, SDC, SPEF and report into `build/block/TIER/`, which the `[routed]` table of `signoff/spx.toml` names. The clock-tree step adds three spx_clkbuf_4 after the chain. `python -m span.clock_net` then lists every spx instance on the clock path and fails unless every cell of the tier is on it and every branch ends on flip-flop clock pins. `python -m span.gate_sim` simulates the routed netlist with Icarus Verilog against a behavioural model (`block/counter/counter_model.v`), 300 cycles with a fixed-seed enable pattern and again for 200,000 cycles, which wraps the count. The second tier's counter takes the first tier's results when everything that the flow reads from the project is the same, which holds while the central cells are the only built cells.
 
-`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF and the committed Liberty is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures from `make tree-study` on commit 085b96a. The spx tree of three spx_clkbuf_4 adds -2.5 ps at the typical corner and -0.2 ps at the slow corner. The kit twin's clock-tree step chose five sg13g2_buf_4, whose tree adds +27.1 and +46.4 ps, and it takes 105 uW of clock-net power against 81 uW. Each spx_clkbuf_4 of the tree stays within 2.3 ps, against 12 to 15 ps (typical) and 21 to 25 ps (slow) for each sg13g2_buf_4. The spx root drives 13.2 fF, 0.29 times its standard load, below the half load where the slew bench starts, and its leaves about 0.72 times. The twin depends on the buffer that the flow picks: at 40% utilisation (commit 5d92b08) it chose sg13g2_buf_2, whose tree added +1.4 and +3.1 ps against -3.3 and -1.4 ps for the spx tree, because the kit's root then cancelled part of its leaves. The separately assembled path decks agree with the whole decks within 0.01 ps. The second tier's counter, whose chain of eight cells ends in spx_inv_16, adds -5.13 ps at the typical corner and -4.14 ps at the slow corner at its worst sink (`make tree TIER=all` on the tree of commit 9510341, figures in `signoff/pending`). Its tree is again three spx_clkbuf_4, but the root is driven by spx_inv_16 rather than spx_inv_4, and its faster input edge moves the root from -0.27 to -2.89 ps at the typical corner, as the slew bench's 20 ps ramp points of spx_clkbuf_4 (-3.3 to -3.8 ps) lead one to expect. The chain itself adds +2.05 and +3.65 ps. OpenSTA misstates every sink of both designs by 2.5 to 5.5 ps, with the right sign, so each sink is a `miss:` row of `signoff/pending`. The cells' own Liberty arcs differ from ngspice by up to 3.6 ps once a cell is driven by another cell's edge (`doc/characterisation.rst`, Between the table points).
+`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF and the committed Liberty is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures from `make tree-study` on commit 085b96a. The spx tree of three spx_clkbuf_4 adds -2.5 ps at the typical corner and -0.2 ps at the slow corner. The kit twin's clock-tree step chose five sg13g2_buf_4, whose tree adds +27.1 and +46.4 ps, and it takes 105 uW of clock-net power against 81 uW. Each spx_clkbuf_4 of the tree stays within 2.3 ps, against 12 to 15 ps (typical) and 21 to 25 ps (slow) for each sg13g2_buf_4. The spx root drives 13.2 fF, 0.29 times its standard load, below the half load where the slew bench starts, and its leaves about 0.72 times. The twin depends on the buffer that the flow picks: at 40% utilisation (commit 5d92b08) it chose sg13g2_buf_2, whose tree added +1.4 and +3.1 ps against -3.3 and -1.4 ps for the spx tree, because the kit's root then cancelled part of its leaves. The separately assembled path decks agree with the whole decks within 0.01 ps. The second tier's counter, whose chain of eight cells ends in spx_inv_16, adds -5.13 ps at the typical corner and -4.14 ps at the slow corner at its worst sink (`make tree TIER=all` on the tree of commit 9510341, figures in `signoff/pending`). Its tree is again three spx_clkbuf_4, but the root is driven by spx_inv_16 rather than spx_inv_4, and its faster input edge moves the root from -0.27 to -2.89 ps at the typical corner, as the slew bench's 20 ps ramp points of spx_clkbuf_4 (-3.3 to -3.8 ps) lead one to expect. The chain itself adds +2.05 and +3.65 ps. On the Liberty characterised on ramps, OpenSTA misstated every sink of both designs by 1.7 to 4.2 ps. Behind the library's edges it is within 0.42 to 0.46 ps at the typical corner of the first tier, and 0.71 to 0.76 ps off at its slow corner and 1.1 to 1.8 ps off in the second tier, so each sink is still a `miss:` row of `signoff/pending` (`doc/characterisation.rst`, Behind a real edge, from `make route tree-figures` on commits ee18991 and 6cd2860). What remains lies mostly in inverters that drive an inverter of twice their size and in the leaves that drive the flip-flops through routed nets.
 
 ## Reference cases
 
