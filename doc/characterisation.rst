@@ -487,42 +487,60 @@ The slow corner's part can be taken off with edges of its own. In a trial outsid
 Cost
 ----
 
-``make bench-characterise`` runs the jobs one at a time and prints the seconds of ngspice and the peak resident memory of each cell and corner. Run on an idle 8-core machine on commit 861f8b1:
+``make bench-characterise`` runs the jobs one at a time and prints the seconds of ngspice and the peak resident memory of each cell and corner. It was run on commit ee18991, whose inputs are straight ramps, and on commit 6cd2860, behind the library's edges, at the same time, each pinned to one core of an 8-core machine that was running other work on four more:
 
 .. list-table::
    :header-rows: 1
 
    * - cell
-     - typical (s)
-     - slow (s)
+     - ramps, typical (s)
+     - ramps, slow (s)
+     - edges, typical (s)
+     - edges, slow (s)
      - peak memory (MiB)
    * - spx_inv_1
-     - 9.4
-     - 9.9
-     - 26
+     - 15.2
+     - 15.9
+     - 13.8
+     - 16.1
+     - 27
    * - spx_inv_4
-     - 32.4
-     - 40.2
-     - 39
+     - 39.8
+     - 39.4
+     - 44.4
+     - 37.1
+     - 41
    * - spx_buf_2
-     - 32.9
-     - 27.1
-     - 35
+     - 30.0
+     - 31.4
+     - 34.6
+     - 32.4
+     - 36
    * - spx_clkbuf_4
-     - 46.2
-     - 44.2
-     - 50
+     - 55.8
+     - 54.9
+     - 61.7
+     - 66.0
+     - 52
    * - spx_inv_2
-     - 17.4
-     - 17.4
-     - 29
+     - 21.0
+     - 23.1
+     - 23.7
+     - 21.0
+     - 30
    * - spx_inv_8
-     - 56.7
-     - 49.4
-     - 59
+     - 76.5
+     - 69.4
+     - 69.0
+     - 78.9
+     - 62
    * - spx_inv_16
-     - 91.1
-     - 97.8
-     - 99
+     - 137.7
+     - 139.8
+     - 149.0
+     - 166.9
+     - 105
 
-The rows of spx_inv_2, spx_inv_8 and spx_inv_16 come from the same jobs run one at a time on commit 03f5c60 (``span characterise -j 1`` on the three cells, pinned to one core of the 8-core machine while a two-core CI run used two others). The time of an inverter grows with its fingers, since each finger is a device of its own in the extracted netlist: spx_inv_16 has 32. The four central cells take 242 s of ngspice in all, against 77 s on the kit's index (the run of 2026-12-19 on the same kind of machine), and spx_clkbuf_4 takes 44 to 46 s a corner against 14 to 15 s. The table has 64 points in place of 49, and three of its slews are fast. The time step is at most 1/40 of the input ramp and at least 1 ps, so the 10 and 20 ps rows run at 1 ps and the 40 ps row at 1.7 ps over the whole transient, which lasts 13 ns at the 1.2 pF load of drive 4. The kit's index had one such row. In a trial outside the committed files, a step that also grew with the length of the transient (a 2000th of it) took 40% less time on spx_clkbuf_4. Against a run with a quarter of the step and reltol 1e-5, at the 10, 20 and 40 ps slews and the three largest loads, the kept step was within 0.03 ps and the longer one up to 0.51 ps off at 1.2 pF, so the step was kept.
+The library's edges cost 815 s of ngspice against 750 s on ramps, 8.6% more. A shaped edge lasts longer than a ramp of the same slew (3.6 and 3.1 of its 20% to 80% times for the rising and falling edges, against 1.67), so each transient runs longer.
+
+The time of an inverter grows with its fingers, since each finger is a device of its own in the extracted netlist: spx_inv_16 has 32. On an idle machine (commit 861f8b1, on ramps) the four central cells took 242 s of ngspice in all, against 77 s on the kit's index, and spx_clkbuf_4 44 to 46 s a corner against 14 to 15 s. The table has 64 points in place of 49, and three of its slews are fast. The time step is at most 1/40 of the input ramp and at least 1 ps, so the 10 and 20 ps rows run at 1 ps and the 40 ps row at 1.7 ps over the whole transient, which lasts 13 ns at the 1.2 pF load of drive 4. The kit's index had one such row. In a trial outside the committed files, a step that also grew with the length of the transient (a 2000th of it) took 40% less time on spx_clkbuf_4. Against a run with a quarter of the step and reltol 1e-5, at the 10, 20 and 40 ps slews and the three largest loads, the kept step was within 0.03 ps and the longer one up to 0.51 ps off at 1.2 pF, so the step was kept.
