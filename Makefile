@@ -268,7 +268,8 @@ twin: install
 # tests/cases/tree_path.py assembles on its own, within 0.05 ps of it
 DESIGN ?= spx-$(TIER)
 TREE = build/tree/$(TIER)
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib
+# the kit Liberty that the flow read, as span tree gives it to OpenSTA
+KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_CORNER.lib
 
 tree: tree-figures
 	$(SPAN) tree-check --sta $(TREE)/figures.json

@@ -14,8 +14,6 @@ from pathlib import Path
 
 from . import characterise, clock_net, spef
 
-# the counter's constraints give clk an 80 ps transition from 20% to 80%
-INPUT_SLEW = 80e-12
 CLOCK_START = 0.5e-9
 # the deck's clock is faster than the block's, because the network settles
 # within a nanosecond and the run's time grows with the simulated time; the
@@ -45,9 +43,11 @@ class Cell:
     instance: str
     cell: str
     pins: dict
-    # inversions from clk to the cell's output
+    # inversions from the clock port to the cell's output
     polarity: int = 0
     chain: bool = False
+    # hierarchical name in OpenSTA
+    path: str = ""
 
 
 @dataclass
@@ -106,14 +106,14 @@ def trace(netlist, clock="clk"):
                 continue
             function = kind(instance.cell)
             if function == "flop" and pin == "CLK":
-                sinks.append(Cell(instance.name, instance.cell, instance.pins, polarity))
+                sinks.append(Cell(instance.name, instance.cell, instance.pins, polarity, path=instance.path))
                 continue
             if function not in ("buffer", "inverter") or pin != "A":
                 raise TreeError(f"{instance.name} ({instance.cell}) pin {pin} is on the clock net {net}, "
                                 f"and is neither a buffer or inverter input nor a flip-flop clock")
             turned = polarity + (function == "inverter")
             cell = Cell(instance.name, instance.cell, instance.pins, turned,
-                        bool(clock_net.CHAIN.search(instance.name)))
+                        bool(clock_net.CHAIN.search(instance.name)), instance.path)
             output = instance.pins.get(output_pin(instance.cell))
             if output is None:
                 dummies.append(cell)
@@ -137,6 +137,259 @@ def trace(netlist, clock="clk"):
     return Network(netlist.module, clock, stages, dummies, sinks, nets, roots[0])
 
 
+# the clock's constraints
+
+SDC_NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+# the SDC's time unit, which write_sdc takes from the kit's Liberty (time_unit 1ns)
+SDC_TIME = 1e-9
+ALL_PORTS = "*"
+
+
+@dataclass
+class Clock:
+    name: str
+    period: str
+    waveform: str
+    ports: object
+    line: int
+
+
+@dataclass
+class Constraints:
+    path: Path
+    clocks: list = field(default_factory=list)
+    # (rise or fall, min or max, ports, value, line) in the SDC's order
+    transitions: list = field(default_factory=list)
+    drives: list = field(default_factory=list)
+
+
+@dataclass
+class ClockEdge:
+    port: str
+    period: float
+    slew: float
+    origin: str
+
+
+def tcl_words(command):
+    """The words of one Tcl command: braced, quoted, bracketed or bare, with
+    brackets and braces nested. None where they do not close."""
+    words, position, size = [], 0, len(command)
+    pairs = {"{": "}", "[": "]"}
+    while True:
+        while position < size and command[position].isspace():
+            position += 1
+        if position == size:
+            return words
+        start = position
+        if command[position] == '"':
+            end = command.find('"', position + 1)
+            if end < 0:
+                return None
+            position = end + 1
+        else:
+            depth = []
+            while position < size and (depth or not command[position].isspace()):
+                character = command[position]
+                if character == "\\":
+                    position += 1
+                elif character in pairs and (not depth or depth[-1] != "}" or character == "{"):
+                    depth.append(pairs[character])
+                elif depth and character == depth[-1]:
+                    depth.pop()
+                elif character in "}]" and not depth:
+                    return None
+                position += 1
+            if depth:
+                return None
+        words.append(command[start:position])
+
+
+def sdc_commands(path):
+    """Each command of an SDC file with its line number, as its words."""
+    lines = Path(path).read_text().splitlines()
+    pending, first = "", 0
+    for number, text in enumerate(lines, 1):
+        if not pending:
+            first = number
+            if text.lstrip().startswith("#"):
+                continue
+        if text.endswith("\\"):
+            pending += text[:-1] + " "
+            continue
+        command, pending = pending + text, ""
+        if not command.strip():
+            continue
+        words = tcl_words(command)
+        if words is None:
+            raise TreeError(f"{path}:{first}: cannot read the SDC command {command.strip()[:80]}")
+        yield first, words
+    if pending:
+        raise TreeError(f"{path}:{first}: the SDC ends inside a continued line")
+
+
+def object_ports(word):
+    """The ports that an SDC object list names: a set of patterns, ALL_PORTS
+    for every input, an empty set for none but the clocks', or None where
+    the list is not a plain get_ports or all_inputs."""
+    if not (word.startswith("[") and word.endswith("]")) or not word[1:-1].strip():
+        return None
+    command, *arguments = word[1:-1].split(None, 1)
+    arguments = arguments[0].strip() if arguments else ""
+    if command == "all_inputs":
+        if arguments == "":
+            return ALL_PORTS
+        return set() if arguments == "-no_clocks" else None
+    if command != "get_ports" or not arguments or arguments.startswith("-"):
+        return None
+    # bus bits such as count[0] are read only within braces, as Tcl would
+    if arguments.startswith("{") and arguments.endswith("}"):
+        arguments = arguments[1:-1]
+        if re.search(r'[{}$"\\]', arguments):
+            return None
+    elif re.search(r'[{}\[\]$"\\]', arguments):
+        return None
+    return set(arguments.split())
+
+
+def covers(ports, port):
+    """Whether a port list holds the port, with * and ? as wildcards."""
+    if ports == ALL_PORTS:
+        return True
+    for pattern in ports:
+        expression = re.escape(pattern).replace("\\*", ".*").replace("\\?", ".")
+        if re.fullmatch(expression, port):
+            return True
+    return False
+
+
+def options(words, flags, values, path, number):
+    """A command's options and its other words, or a failure on an option it does not take."""
+    found, rest = {}, []
+    position = 0
+    while position < len(words):
+        word = words[position]
+        if word in flags:
+            found[word] = True
+        elif word in values:
+            if position + 1 == len(words):
+                raise TreeError(f"{path}:{number}: {words[0]} gives {word} no value")
+            position += 1
+            found[word] = words[position]
+        elif word.startswith("-") and not SDC_NUMBER.fullmatch(word):
+            raise TreeError(f"{path}:{number}: {words[0]} takes no option {word} here")
+        else:
+            rest.append(word)
+        position += 1
+    return found, rest
+
+
+def read_constraints(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TreeError(f"{path}: no such SDC file")
+    constraints = Constraints(path)
+    for number, words in sdc_commands(path):
+        command = words[0]
+        if command == "create_clock":
+            found, rest = options(words, {"-add"}, {"-name", "-period", "-waveform", "-comment"}, path, number)
+            if len(rest) > 2:
+                raise TreeError(f"{path}:{number}: cannot read the sources of create_clock")
+            ports = object_ports(rest[1]) if len(rest) == 2 else set()
+            if ports is None:
+                raise TreeError(f"{path}:{number}: cannot read the port of create_clock {rest[1]}")
+            constraints.clocks.append(Clock(found.get("-name", ""), found.get("-period", ""),
+                                            found.get("-waveform", ""), ports, number))
+        elif command == "set_input_transition":
+            found, rest = options(words, {"-rise", "-fall", "-min", "-max"}, {}, path, number)
+            if len(rest) != 3:
+                raise TreeError(f"{path}:{number}: set_input_transition takes a value and a port list")
+            if not SDC_NUMBER.fullmatch(rest[1]) or float(rest[1]) < 0:
+                raise TreeError(f"{path}:{number}: cannot read the transition {rest[1]!r} of set_input_transition")
+            ports = object_ports(rest[2])
+            if ports is None:
+                raise TreeError(f"{path}:{number}: cannot read the ports of set_input_transition {rest[2]}")
+            edges = [edge for edge in EDGES if f"-{edge}" in found] or list(EDGES)
+            limits = [limit for limit in ("min", "max") if f"-{limit}" in found] or ["min", "max"]
+            for edge in edges:
+                for limit in limits:
+                    constraints.transitions.append((edge, limit, ports, float(rest[1]) * SDC_TIME, number))
+        elif command in ("set_driving_cell", "set_drive"):
+            ports = object_ports(words[-1])
+            if ports is None:
+                raise TreeError(f"{path}:{number}: cannot read the ports of {command} {words[-1]}")
+            constraints.drives.append((command, ports, number))
+        elif command == "set_units" and "-time" in words:
+            unit = words[words.index("-time") + 1] if words.index("-time") + 1 < len(words) else ""
+            if unit.lower() not in ("ns", "1ns"):
+                raise TreeError(f"{path}:{number}: the SDC's time unit is {unit or 'not given'}, "
+                                f"where span tree reads ns")
+    return constraints
+
+
+def clock_port(constraints, port=None):
+    """The clock on the named port, or the one clock of the SDC on one port."""
+    path = constraints.path
+    on_ports = [clock for clock in constraints.clocks if clock.ports]
+    if port is None:
+        if len(on_ports) != 1:
+            raise TreeError(f"{path}: {len(on_ports)} clocks on ports, so the clock port is not known; "
+                            f"name it with --clock")
+        clock = on_ports[0]
+        names = sorted(clock.ports) if clock.ports != ALL_PORTS else []
+        if len(names) != 1 or re.search(r"[*?]", names[0]):
+            raise TreeError(f"{path}:{clock.line}: create_clock is not on one named port; name it with --clock")
+        port = names[0]
+    else:
+        on_ports = [clock for clock in on_ports if covers(clock.ports, port)]
+        if len(on_ports) != 1:
+            raise TreeError(f"{path}: {len(on_ports)} create_clock commands on the port {port}, not one")
+        clock = on_ports[0]
+    if not SDC_NUMBER.fullmatch(clock.period) or float(clock.period) <= 0:
+        raise TreeError(f"{path}:{clock.line}: cannot read the period {clock.period!r} of create_clock")
+    period = float(clock.period) * SDC_TIME
+    if clock.waveform:
+        edges = clock.waveform.strip("{}").split()
+        if len(edges) != 2 or not all(SDC_NUMBER.fullmatch(edge) for edge in edges) \
+                or abs(float(edges[0])) > 1e-9 or abs(float(edges[1]) * SDC_TIME - period / 2) > 1e-15:
+            raise TreeError(f"{path}:{clock.line}: the clock's waveform {clock.waveform} is not "
+                            f"{{0 {float(clock.period) / 2:g}}}, which span tree takes")
+    return port, period
+
+
+def clock_slew(constraints, port, slew=None):
+    """The 20% to 80% transition of the clock's source edge and where it was
+    given: the option, else the SDC's late transition on the port."""
+    path = constraints.path
+    for command, ports, number in constraints.drives:
+        if covers(ports, port):
+            raise TreeError(f"{path}:{number}: {command} drives the clock port {port}, while the deck's "
+                            f"clock is a straight ramp; remove it and give the transition")
+    if slew is not None:
+        if not 0 < slew < 1e-9:
+            raise TreeError(f"--clock-slew {slew * 1e12:g} ps is not a transition between 0 and 1000 ps")
+        return slew, "--clock-slew"
+    late = {}
+    for edge, limit, ports, value, number in constraints.transitions:
+        if limit == "max" and covers(ports, port):
+            late[edge] = (value, number)
+    if set(late) != set(EDGES):
+        raise TreeError(f"{path}: no set_input_transition on the clock port {port}, and a timer takes "
+                        f"a missing transition as a 0 ps step; give the clock's edge with --clock-slew PS")
+    (rise, rise_line), (fall, fall_line) = late["rise"], late["fall"]
+    if rise != fall:
+        raise TreeError(f"{path}: the clock port {port} rises in {rise * 1e12:g} ps and falls in "
+                        f"{fall * 1e12:g} ps, while the deck's clock has one ramp; give it with --clock-slew PS")
+    return rise, f"{path}:{max(rise_line, fall_line)}"
+
+
+def clock_edge(sdc, port=None, slew=None):
+    constraints = read_constraints(sdc)
+    port, period = clock_port(constraints, port)
+    slew, origin = clock_slew(constraints, port, slew)
+    return ClockEdge(port, period, slew, origin)
+
+
 # the deck
 
 @dataclass
@@ -145,14 +398,6 @@ class Deck:
     # measured name -> (what, node, edge, wave, wave start)
     measures: dict = field(default_factory=dict)
     period: float = 0.0
-
-
-def clock_period(sdc):
-    text = Path(sdc).read_text()
-    match = re.search(r"create_clock\b[^\n]*-period\s+([\d.]+)", text)
-    if match is None:
-        raise TreeError(f"{sdc}: no create_clock with a period")
-    return float(match.group(1)) * 1e-9
 
 
 def subcircuit_ports(path, cell):
@@ -164,8 +409,9 @@ def subcircuit_ports(path, cell):
     return match.group(1).split()
 
 
-def ramp():
-    return INPUT_SLEW / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
+def ramp(slew):
+    """The 0 to 100% time of a straight ramp whose 20% to 80% time is slew."""
+    return slew / (characterise.SLEW_HIGH - characterise.SLEW_LOW)
 
 
 def wave_starts(period):
@@ -174,8 +420,11 @@ def wave_starts(period):
     return {"rise": rise, "fall": rise + period / 2}
 
 
-def clock_source(node, vdd, period):
-    edge = ramp()
+def clock_source(node, vdd, period, slew):
+    edge = ramp(slew)
+    if not 0 < edge < period / 2:
+        raise TreeError(f"a clock transition of {slew * 1e12:g} ps does not fit the deck's "
+                        f"{period * 1e9:g} ns clock period")
     return (f"vclk {node} 0 pulse(0 {vdd:.6g} {CLOCK_START:.6g} {edge:.6g} {edge:.6g} "
             f"{period / 2 - edge:.6g} {period:.6g})")
 
@@ -210,8 +459,9 @@ def stage_pins(network):
     return pins
 
 
-def write_deck(network, parasitics, netlists, corner, period, title):
-    """One deck of the whole clock network at a corner. Returns a Deck."""
+def write_deck(network, parasitics, netlists, corner, period, title, slew):
+    """One deck of the whole clock network at a corner, driven by a ramp
+    whose 20% to 80% time is slew. Returns a Deck."""
     nodes = {}
 
     def node(name):
@@ -228,7 +478,7 @@ def write_deck(network, parasitics, netlists, corner, period, title):
         path = Path(netlists) / f"{cell}.spice"
         ports[cell] = subcircuit_ports(path, cell)
         lines.append(f".include {path.resolve()}")
-    lines += [f"vsupply vdd 0 {corner.vdd:.6g}", clock_source(node(network.clock), corner.vdd, period), ""]
+    lines += [f"vsupply vdd 0 {corner.vdd:.6g}", clock_source(node(network.clock), corner.vdd, period, slew), ""]
 
     for name in network.nets:
         lines.append(f"* net {name}")
@@ -385,30 +635,74 @@ def _corner_job(job):
 # OpenSTA
 
 def kit_liberty(corner):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise TreeError("PDK_ROOT is not set")
-    path = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner}.lib"
+    """The kit Liberty that the flow reads, from its platform folder. Its pin
+    capacitance differs from the copy under PDK_ROOT."""
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home:
+        raise TreeError("FLOW_HOME is not set, so the kit Liberty that the flow read is not known")
+    path = Path(flow_home) / "platforms" / "ihp-sg13g2" / "lib" / f"sg13g2_stdcell_{corner}.lib"
     if not path.is_file():
-        raise TreeError(f"{path}: no such file")
+        raise TreeError(f"{path}: no such file; FLOW_HOME must name the flow that routed the block")
     return path
+
+
+def liberties(corner):
+    paths = [kit_liberty(corner), Path("lib") / f"spx_{corner}.lib"]
+    for path in paths:
+        if not path.is_file():
+            raise TreeError(f"{path}: no such file")
+    return [path.resolve() for path in paths]
+
+
+def spef_escape(name):
+    return re.sub(r"([^A-Za-z0-9_])", r"\\\1", name)
+
+
+def sta_parasitics(source, renamed, target):
+    """The SPEF with the names that OpenSTA finds in the hierarchical
+    netlist. OpenROAD names the cells and nets that it inserts into a
+    submodule without the submodule's path in its SPEF, while its netlist
+    puts them under that path, so they are renamed in the name map."""
+    if not renamed:
+        return Path(source).resolve()
+    lines = Path(source).read_text().splitlines(keepends=True)
+    found = set()
+    section = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].startswith("*") and not words[0][1:].isdigit():
+            section = words[0]
+            continue
+        if section == "*NAME_MAP" and len(words) == 2 and spef.unescape(words[1]) in renamed:
+            name = spef.unescape(words[1])
+            scope, _local = renamed[name]
+            prefix = "".join(spef_escape(level) + clock_net.DIVIDER for level in scope)
+            lines[index] = line.replace(words[1], prefix + words[1], 1)
+            found.add(name)
+    missing = sorted(set(renamed) - found)
+    if missing:
+        raise TreeError(f"{source}: {missing[0]} is not in the name map, so OpenSTA cannot be given "
+                        f"its hierarchical name")
+    Path(target).write_text("".join(lines))
+    return Path(target).resolve()
 
 
 def tcl_name(name):
     return "{" + name + "}"
 
 
-def sta_script(block, libraries, pins):
-    lines = [f"read_liberty {path.resolve()}" for path in libraries]
+def sta_script(block, libraries, pins, top, parasitics, clock, slew):
+    lines = [f"read_liberty {Path(path).resolve()}" for path in libraries]
     lines += [f"read_verilog {(block / '6_final.v').resolve()}",
-              "link_design counter",
-              f"read_spef {(block / '6_final.spef').resolve()}",
+              f"link_design {tcl_name(top)}",
+              f"read_spef {Path(parasitics).resolve()}",
               f"read_sdc {(block / '6_final.sdc').resolve()}",
+              # the deck's edge, whether the SDC or --clock-slew gave it
+              f"set_input_transition {slew / SDC_TIME:.6g} [get_ports {tcl_name(clock)}]",
               "set_propagated_clock [all_clocks]"]
-    for label, pin in pins:
-        finder = "get_ports" if ":" not in pin else "get_pins"
+    for label, finder, name in pins:
         lines.append(f"puts {tcl_name('arrival ' + label)}")
-        lines.append(f"report_arrival -digits 6 [{finder} {tcl_name(pin.replace(':', '/'))}]")
+        lines.append(f"report_arrival -digits 6 [{finder} {tcl_name(name)}]")
     return "\n".join(lines) + "\n"
 
 
@@ -448,17 +742,33 @@ def read_arrivals(text, period, label):
     return arrivals
 
 
-def run_sta(block, corner, network, folder, period):
+def write_sta(block, corner, network, folder, top, slew, renamed):
+    """OpenSTA's script of the arrivals at every watched pin. Returns the
+    pins, as (label, finder, name)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    libraries = [kit_liberty(corner.name), Path("lib") / f"spx_{corner.name}.lib"]
-    for path in libraries:
-        if not path.is_file():
-            raise TreeError(f"{path}: no such file")
-    pins = [("clock", network.clock), ("root", f"{network.root.instance}:A")]
-    pins += [(sink.instance, f"{sink.instance}:CLK") for sink in network.sinks]
-    pins += [(pin, pin) for pin, _polarity in stage_pins(network)]
-    (folder / "arrivals.tcl").write_text(sta_script(Path(block), libraries, pins))
+    libraries = liberties(corner.name)
+    parasitics = sta_parasitics(Path(block) / "6_final.spef", renamed, folder / "hierarchical.spef")
+    paths = {cell.instance: cell.path or cell.instance for cell in network.stages + network.sinks}
+
+    def pin(label):
+        instance, name = label.rsplit(":", 1)
+        return (label, "get_pins", f"{paths[instance]}/{name}")
+
+    pins = [("clock", "get_ports", network.clock), ("root",) + pin(f"{network.root.instance}:A")[1:]]
+    pins += [(sink.instance,) + pin(f"{sink.instance}:CLK")[1:] for sink in network.sinks]
+    pins += [pin(label) for label, _polarity in stage_pins(network)]
+    (folder / "arrivals.tcl").write_text(sta_script(Path(block), libraries, pins, top, parasitics,
+                                                    network.clock, slew))
+    return pins
+
+
+SPEF_MISS = re.compile(r"^Warning \d+: .*line \d+, (?:net|instance) .* not found\.?$", re.M)
+
+
+def run_sta(block, corner, network, folder, period, top, slew, renamed):
+    folder = Path(folder)
+    pins = write_sta(block, corner, network, folder, top, slew, renamed)
     try:
         result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "arrivals.tcl"], cwd=folder,
                                 capture_output=True, text=True, timeout=600)
@@ -467,8 +777,10 @@ def run_sta(block, corner, network, folder, period):
     (folder / "sta.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
         raise TreeError(f"OpenSTA failed at {corner.name}, see {folder / 'sta.log'}")
+    if miss := SPEF_MISS.search(result.stdout + result.stderr):
+        raise TreeError(f"OpenSTA {corner.name} cannot place a name of the SPEF in the netlist: {miss.group()}")
     arrivals = read_arrivals(result.stdout, period, f"OpenSTA {corner.name}")
-    missing = [label for label, pin in pins if label not in arrivals]
+    missing = [label for label, _finder, _name in pins if label not in arrivals]
     if missing:
         raise TreeError(f"OpenSTA {corner.name}: no arrival at {', '.join(missing)}")
     return arrivals
@@ -539,16 +851,23 @@ def path_problems(result, path_figures, limit_ps=0.05):
 
 # the whole run
 
-def measure(block, netlists, runs, corners, design, jobs=2):
-    """ngspice and OpenSTA figures of one block at the corners."""
+def measure(block, netlists, runs, corners, design, jobs=2, top=None, clock=None, slew=None):
+    """ngspice and OpenSTA figures of one block at the corners. The top
+    module, the clock port and its transition default to those of the
+    netlist and the SDC."""
     block = Path(block)
     for name in ("6_final.v", "6_final.spef", "6_final.sdc"):
         if not (block / name).is_file():
             raise TreeError(f"{block / name}: no such file; route the block first")
+    constraints = read_constraints(block / "6_final.sdc")
+    clock, period = clock_port(constraints, clock)
     try:
-        netlist = clock_net.parse(block / "6_final.v")
-        network = trace(netlist)
+        netlist = clock_net.parse(block / "6_final.v", top)
         parasitics = spef.read(block / "6_final.spef")
+        instances = {pin.rsplit(":", 1)[0] for net in parasitics.nets.values()
+                     for pin in net.pins if pin not in net.ports}
+        renamed = clock_net.match_names(netlist, set(parasitics.nets), instances)
+        network = trace(netlist, clock)
         for name in network.nets:
             net = spef.net(parasitics, name)
             check_pins(network, netlist, net, name)
@@ -556,10 +875,12 @@ def measure(block, netlists, runs, corners, design, jobs=2):
             spef.tree(net)
     except (clock_net.NetlistError, spef.SpefError) as error:
         raise TreeError(str(error)) from None
-    period = clock_period(block / "6_final.sdc")
+    slew, slew_origin = clock_slew(constraints, clock, slew)
+    libraries = {corner.name: liberties(corner.name) for corner in corners}
     sinks = [sink.instance for sink in network.sinks]
 
-    decks = {corner.name: write_deck(network, parasitics, netlists, corner, DECK_PERIOD, f"clock network of {design}")
+    decks = {corner.name: write_deck(network, parasitics, netlists, corner, DECK_PERIOD,
+                                     f"clock network of {design}", slew)
              for corner in corners}
     work = [(decks[corner.name], Path(runs) / corner.name, f"{design} {corner.name}") for corner in corners]
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(work)))) as pool:
@@ -573,12 +894,15 @@ def measure(block, netlists, runs, corners, design, jobs=2):
         revision = git_revision()
     except TreeError:
         revision = None
-    result = {"design": design, "revision": revision, "block": str(block), "root": network.root.instance,
-              "sinks": sinks,
+    result = {"design": design, "revision": revision, "block": str(block), "top": netlist.module,
+              "clock": clock, "clock_slew_ps": round(slew * 1e12, 6), "clock_slew_from": slew_origin,
+              "liberty": {name: [str(path) for path in paths] for name, paths in libraries.items()},
+              "root": network.root.instance, "sinks": sinks,
               "tree_cells": cell_count(network.tree), "chain_cells": [stage.cell for stage in network.chain],
               "loads": cell_count(network.loads), "corners": {}}
     for corner, ((arrivals, seconds), _) in zip(corners, outcomes):
-        timed = run_sta(block, corner, network, Path(runs) / corner.name / "sta", period)
+        timed = run_sta(block, corner, network, Path(runs) / corner.name / "sta", period, netlist.module,
+                        slew, renamed)
         spice, timer = figures(arrivals, sinks), figures(timed, sinks)
         spice["stages"] = stage_delays(arrivals, network)
         for instance, values in stage_delays(timed, network).items():
@@ -619,7 +943,11 @@ def check_pins(network, netlist, net, name):
 
 def report(result):
     lines = [f"clock network of {result['design']}: root {result['root']}, "
-             f"tree cells {', '.join(f'{count} {cell}' for cell, count in result['tree_cells'].items())}"]
+             f"tree cells {', '.join(f'{count} {cell}' for cell, count in result['tree_cells'].items())}",
+             f"top module {result['top']}, clock port {result['clock']} with a "
+             f"{result['clock_slew_ps']:g} ps transition (20% to 80%) from {result['clock_slew_from']}"]
+    for corner, paths in result["liberty"].items():
+        lines.append(f"Liberty read by OpenSTA at {corner}: {', '.join(paths)}")
     for corner, figures in result["corners"].items():
         lines.append("")
         lines.append(f"{corner}: rise and fall arrival from the root's input, their difference, and OpenSTA's (ps)")
@@ -637,10 +965,10 @@ def report(result):
     return "\n".join(lines)
 
 
-def extract_kit_cells(config, block, netlists):
+def extract_kit_cells(config, block, netlists, top=None, clock="clk"):
     """The kit cells on the clock network, extracted by signoff."""
     try:
-        network = trace(clock_net.parse(Path(block) / "6_final.v"))
+        network = trace(clock_net.parse(Path(block) / "6_final.v", top), clock)
     except clock_net.NetlistError as error:
         raise TreeError(str(error)) from None
     names = sorted({cell.cell for cell in network.stages + network.loads + network.sinks
@@ -661,8 +989,14 @@ def extract_kit_cells(config, block, netlists):
 def tree_command(arguments):
     corners = [characterise.CORNERS[name] for name in arguments.corner or characterise.CORNERS]
     runs = Path(arguments.runs)
-    extract_kit_cells(arguments.config, arguments.block, arguments.netlists)
-    result = measure(arguments.block, arguments.netlists, runs, corners, arguments.design, arguments.jobs)
+    slew = None if arguments.clock_slew is None else arguments.clock_slew * 1e-12
+    # the clock's edge and the Liberty are settled before signoff extracts anything
+    edge = clock_edge(Path(arguments.block) / "6_final.sdc", arguments.clock, slew)
+    for corner in corners:
+        liberties(corner.name)
+    extract_kit_cells(arguments.config, arguments.block, arguments.netlists, arguments.top, edge.port)
+    result = measure(arguments.block, arguments.netlists, runs, corners, arguments.design, arguments.jobs,
+                     arguments.top, arguments.clock, slew)
     runs.mkdir(parents=True, exist_ok=True)
     (runs / "figures.json").write_text(json.dumps(result, indent=1) + "\n")
     text = report(result)
@@ -702,6 +1036,11 @@ def add_commands(commands):
     command = commands.add_parser("tree", help="simulate the routed clock network of a block in ngspice")
     command.add_argument("--block", required=True, help="folder of 6_final.v, .spef and .sdc")
     command.add_argument("--design", required=True, help="name of the design in reports and pending rows")
+    command.add_argument("--top", help="top module of 6_final.v; default the one that no other instantiates")
+    command.add_argument("--clock", help="clock port; default the port of the SDC's create_clock")
+    command.add_argument("--clock-slew", type=float, metavar="PS",
+                         help="20%% to 80%% transition of the clock's source edge in ps; "
+                              "default the SDC's set_input_transition on the clock port")
     command.add_argument("--runs", required=True)
     command.add_argument("--netlists", default="build/extracted")
     command.add_argument("--config", default="signoff/spx.toml", help="configuration for signoff extract")
@@ -775,7 +1114,20 @@ def study(designs):
              "SPEF, driven by an 80 ps ramp on clk. The distortion at a flip-flop is the arrival of the rising "
              "clock edge at its clock pin less that of the falling edge, each taken from the input of the "
              "clock-tree root. The chain's part, from clk to the root's input, is given apart. OpenSTA's figure "
-             "comes from the same SPEF and the committed Liberty, with late arrivals.", "",
+             "comes from the same SPEF, the committed Liberty of the spx cells and the kit Liberty that the flow "
+             "read (``$FLOW_HOME/platforms/ihp-sg13g2/lib``), with late arrivals.", "",
+             "Any other block that the flow routes is simulated the same way with ``span tree --block FOLDER "
+             "--design NAME --runs FOLDER``, where FOLDER holds its ``6_final.v``, ``6_final.sdc`` and "
+             "``6_final.spef``. A hierarchical netlist, which the flow writes with ``OPENROAD_HIERARCHICAL=1``, is "
+             "flattened under the one module that no other instantiates, unless ``--top`` names the top module. "
+             "The clock port is that of the SDC's ``create_clock`` unless ``--clock`` names it, and the clock is "
+             "driven by a straight ramp of the SDC's ``set_input_transition`` on that port or on all inputs unless "
+             "``--clock-slew`` gives the 20% to 80% time in ps. Where neither gives a transition, span tree stops, "
+             "because a timer would take the missing transition as a 0 ps step. OpenROAD's SPEF names the "
+             "clock-tree cells and nets that the flow inserts into a submodule without the submodule's path "
+             "(``clkbuf_0_core/clk_local`` in ``core``), while its netlist puts them under it, so OpenSTA is "
+             "given a copy of the SPEF with the netlist's names. The report names the top module, the clock's "
+             "transition and where it came from, and every Liberty file that OpenSTA read.", "",
              f"The figures come from ``make tree-study`` on commit "
              f"{' and '.join(sorted({data['revision'] for data in designs}))}.", ""]
     header = ["figure"] + [f"{data['design']} {corner}" for data in designs for corner in data["corners"]]

@@ -61,7 +61,7 @@ folder.mkdir()
 (folder / "sg13g2_dfrbpq_1.spice").write_text(".subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS\\n.ends\\n")
 network = tree.trace(clock_net.parse(root / "tests/cases/tree/ticker.v"))
 deck = tree.write_deck(network, spef.read(root / "tests/cases/spef/tree.spef"), folder,
-                       characterise.CORNERS["typ_1p20V_25C"], 2e-9, "ticker")
+                       characterise.CORNERS["typ_1p20V_25C"], 2e-9, "ticker", 80e-12)
 delays = {"clock": (66e-12, 66e-12), "root": (190e-12, 190e-12)}
 lines = []
 for name, (what, pin, edge, wave, start) in deck.measures.items():

@@ -83,7 +83,7 @@ def test_a_clock_net_missing_from_the_spef_fails(tmp_path, network):
 
 def test_deck_holds_nets_cells_and_edges(network, netlists):
     corner = characterise.CORNERS["typ_1p20V_25C"]
-    deck = tree.write_deck(network, spef.read(PARASITICS), netlists, corner, 2e-9, "ticker")
+    deck = tree.write_deck(network, spef.read(PARASITICS), netlists, corner, 2e-9, "ticker", 80e-12)
     text = deck.text
     assert "set num_threads" not in text
     assert "pulse(0 1.2 5e-10 1.33333e-10 1.33333e-10" in text
@@ -105,7 +105,7 @@ def test_an_inverting_root_turns_the_sinks_edges(tmp_path, netlists):
     inverted = tmp_path / "tree.spef"
     inverted.write_text(PARASITICS.read_text().replace("*10:X", "*10:Y"))
     parasitics = spef.read(inverted)
-    deck = tree.write_deck(network, parasitics, netlists, characterise.CORNERS["typ_1p20V_25C"], 2e-9, "ticker")
+    deck = tree.write_deck(network, parasitics, netlists, characterise.CORNERS["typ_1p20V_25C"], 2e-9, "ticker", 80e-12)
     edges = re.findall(r"^\.meas tran t(\d+)_rise .* (\w+)=1 td", deck.text, re.M)
     assert edges == [("0", "rise"), ("1", "rise"), ("2", "fall"), ("3", "fall"), ("4", "fall"),
                      ("5", "rise"), ("6", "fall")]
@@ -138,7 +138,7 @@ def test_deck_net_gives_the_hand_elmore_delay(tmp_path):
 
 def test_a_sink_whose_edge_never_crosses_fails_with_its_name(network, netlists):
     deck = tree.write_deck(network, spef.read(PARASITICS), netlists, characterise.CORNERS["typ_1p20V_25C"],
-                           2e-9, "ticker")
+                           2e-9, "ticker", 80e-12)
     lines = [f"{name} = 1.5e-10" for name in deck.measures]
     missing = next(name for name, (what, *_rest) in deck.measures.items() if what == "core.done_reg")
     text = "\n".join(line for line in lines if not line.startswith(missing + " "))

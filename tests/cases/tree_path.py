@@ -234,6 +234,9 @@ def main():
     runs = {}
     for corner in CORNERS:
         libraries = [path.replace("CORNER", corner) for path in arguments.lib]
+        for path in libraries:
+            if not Path(path).is_file():
+                fail(f"{path}: no such Liberty file")
         deck, measures = assemble(arguments.block, arguments.sink, arguments.netlists, libraries, corner)
         runs[corner] = (start(deck, out / corner), measures)
     for corner, (process, measures) in runs.items():
