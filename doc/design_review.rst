@@ -222,7 +222,7 @@ The fourth design review compared the committed Liberty of spx_clkbuf_4 with ngs
 Fifth review
 ------------
 
-The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections of the architecture. It reported findings 33 to 37. Findings 34 to 36 are built or closed, finding 33 is built but its budget is not met, and finding 37 belongs to ``span tree`` on other blocks.
+The fifth design review followed a two-core CI run of the seven cells in 3946 s on a loaded host, studies made outside the project of receivers behind real and synthetic edges and of a two-stage buffer over the edges of a tree, and a reading of the changed sections of the architecture. It reported findings 33 to 37. Findings 34 to 37 are built or closed, and finding 33 is built but its budget is not met.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +253,11 @@ The fifth design review followed a two-core CI run of the seven cells in 3946 s 
      - low
      - The architecture was corrected. The shipped widths sit within 30 nm of the study's optimum, so sizing over tree edges gains nothing.
      - No project test, because the finding changed the architecture only.
+   * - 37
+     - ``span tree`` only served the counter. It stopped on a hierarchical netlist, which the flow writes with ``OPENROAD_HIERARCHICAL=1``, linked a design named counter in OpenSTA, took the clock's transition from the SDC alone at a port named clk, and gave OpenSTA the kit Liberty under ``PDK_ROOT``, whose pin capacitance ranges differ from the platform copy that the flow read.
+     - medium
+     - A hierarchical netlist is flattened under its top module, the one module that no other instantiates or the one that ``--top`` names, and OpenSTA links that module. Cells and nets of a submodule are named with the instance path and the divider ``/``, as in OpenROAD's SPEF. That SPEF names the clock-tree cells and nets that the flow inserts into a submodule without the submodule's path, while the netlist puts them under it (``clkbuf_0_core/clk_local`` in ``core``), so span tree takes the SPEF's name for them and gives OpenSTA a copy of the SPEF with the netlist's names, and fails where OpenSTA cannot place a name of the SPEF. The clock port comes from ``create_clock`` or ``--clock``, and its transition from ``set_input_transition`` on that port or on all inputs or from ``--clock-slew``. Where neither gives a transition, span tree stops and names ``--clock-slew``, because a timer takes a missing transition as a 0 ps step. OpenSTA and ``make tree-path`` read ``$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_CORNER.lib``, and ``report.txt`` and ``figures.json`` name the top module, the clock's transition and its source, and every Liberty file read.
+     - ``tests/test_tree_block.py`` on the hand-written two-level block ``tests/cases/tree/pulse_top.v`` with its SDC and SPEF, among them ``test_a_clock_without_a_transition_stops_and_names_the_option``, ``test_a_garbled_transition_fails``, ``test_a_missing_or_broken_top_fails``, ``test_inserted_tree_cells_take_the_names_of_the_spef`` and ``test_sta_script_links_the_top_and_reads_the_flows_liberty``. The block of ``tests/cases/tree/pulse/`` was routed by the flow with ``SYNTH_HIERARCHICAL=1`` and ``OPENROAD_HIERARCHICAL=1`` and simulated end to end by ``span tree`` on commit 77ca0a7. Four sg13g2_buf_4, the core's own clock buffer and three that the flow inserted into the core, add +31.5 and +56.6 ps at the worst sink at the typical and slow corners, against +39.4 and +70.2 ps in OpenSTA. Without the renamed SPEF, OpenSTA warned that it could not find the three inserted buffers and their nets, and would have timed them without parasitics. With the flow's Liberty every sink of spx-all lies within 0.36 ps of OpenSTA, so its ``miss:`` rows were dropped from ``signoff/pending``, and ``make tree-study`` on the tree of commit a82b82e passed ``span tree-check`` and the path decks of both designs.
 
 Cases found while building
 --------------------------
