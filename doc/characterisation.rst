@@ -251,33 +251,9 @@ In a routed clock network each cell is driven by its neighbour's edge through a 
 
 A third circuit of the deck drives spx_inv_1 with the library's 80 ps edges, as a timer takes the input port of a netlist, and ``make libcheck`` gives OpenSTA the same circuit (``tests/cases/edge_shape.v``, with the deck's capacitors as ``set_load``) and prints both figures. On commit 6cd2860 ngspice gives +4.94 ps and OpenSTA +5.50 ps, 0.56 ps apart. spx_inv_1's edge has 20% to 80% times of 36.6 and 30.8 ps (rising and falling) in ngspice and 38.5 and 32.4 ps in the timer.
 
-The counter of each tier was routed and simulated by ``make route tree-figures`` on commit ee18991, whose Liberty was characterised on ramps, and on commit 6cd2860. ngspice gave the same figure at every sink and cell on both commits, so the new Liberty did not change the routing, and only OpenSTA moves. The sinks are within 0.5 ps of ngspice at the typical corner of the first tier, and every sink is still past it at the slow corner and in the second tier, so all 32 sinks keep their ``miss:tree_sta`` rows in ``signoff/pending`` with the new figures.
+The counter of each tier was routed by ``make route`` on commit 6cd2860, and ngspice gave the same figure at every sink and cell as on the routing of commit ee18991, so the new Liberty did not change the routing. ``span tree`` on commit 39efa6c simulated both counters with the committed Liberty (``make tree-figures``) and again with the Liberty of commit ee18991, characterised on ramps, in ``lib/``. Both runs give OpenSTA the kit Liberty that the flow read. Only OpenSTA's figures differ between them.
 
-.. list-table:: OpenSTA less ngspice at the sinks (ps)
-   :header-rows: 1
-
-   * - tier
-     - corner
-     - Liberty on ramps
-     - library's edges
-   * - central
-     - typical
-     - −2.67 to −2.62
-     - +0.42 to +0.46
-   * - central
-     - slow
-     - −4.16 to −4.12
-     - +0.71 to +0.76
-   * - all
-     - typical
-     - −1.72 to −1.69
-     - +1.09 to +1.11
-   * - all
-     - slow
-     - −2.58 to −2.55
-     - +1.77 to +1.80
-
-Each cell's own tpLH − tpHL, from its input pin to its output pin, shows where the rest lies. The columns give ngspice, OpenSTA on the Liberty characterised on ramps and OpenSTA on the Liberty characterised behind the library's edges.
+Each cell's own tpLH − tpHL, from its input pin to its output pin, shows where the error lies. The columns give ngspice, OpenSTA on the Liberty characterised on ramps and OpenSTA on the Liberty characterised behind the library's edges.
 
 .. list-table:: spx-central: tpLH − tpHL of each cell and the sinks' distortion (ps)
    :header-rows: 1
@@ -333,27 +309,27 @@ Each cell's own tpLH − tpHL, from its input pin to its output pin, shows where
    * - spx_clkbuf_4
      - clkbuf_1_0__f_clk_out
      - -2.21
-     - -3.22
-     - -1.63
+     - -1.48
+     - +0.11
      - -2.04
-     - -3.59
-     - -0.94
+     - -0.78
+     - +1.86
    * - spx_clkbuf_4
      - clkbuf_1_1__f_clk_out
      - -2.21
-     - -3.20
-     - -1.62
+     - -1.51
+     - +0.07
      - -2.05
-     - -3.59
-     - -0.95
+     - -0.83
+     - +1.81
    * - sinks
      - 16 flip-flops
      - -2.49
-     - -5.16 to -5.11
-     - -2.07 to -2.03
+     - -3.38 to -3.26
+     - -0.29 to -0.17
      - -0.18 to -0.17
-     - -4.33 to -4.29
-     - +0.55 to +0.58
+     - -1.48 to -1.38
+     - +3.39 to +3.49
    * - chain's part
      - clk to the root's input
      - -3.54
@@ -449,27 +425,27 @@ Each cell's own tpLH − tpHL, from its input pin to its output pin, shows where
    * - spx_clkbuf_4
      - clkbuf_1_0__f_clk_out
      - -2.23
-     - -3.15
-     - -1.57
+     - -1.40
+     - +0.18
      - -2.12
-     - -3.58
-     - -0.95
+     - -0.77
+     - +1.86
    * - spx_clkbuf_4
      - clkbuf_1_1__f_clk_out
      - -2.22
-     - -3.14
-     - -1.56
+     - -1.41
+     - +0.17
      - -2.13
-     - -3.59
-     - -0.96
+     - -0.79
+     - +1.84
    * - sinks
      - 16 flip-flops
      - -5.13 to -5.11
-     - -6.84 to -6.80
-     - -4.04 to -4.00
+     - -5.06 to -4.95
+     - -2.25 to -2.15
      - -4.14 to -4.12
-     - -6.70 to -6.68
-     - -2.35 to -2.33
+     - -3.86 to -3.77
+     - +0.50 to +0.58
    * - chain's part
      - clk to the root's input
      - +2.05
@@ -479,10 +455,54 @@ Each cell's own tpLH − tpHL, from its input pin to its output pin, shows where
      - +2.70
      - +4.79
 
+The library's edges bring the spx cells that drive spx cells close to ngspice. Leaving out the first cell of each chain, which the deck drives with an 80 ps ramp and the timer with the library's edge, and the leaves, which drive flip-flops, 18 of the 24 cell figures of both tiers and corners lie within 0.8 ps of ngspice, against 2 on ramps, and the median error fell from 1.91 to 0.57 ps. The largest that remain are spx_inv_4 and spx_inv_8 in the second tier's chain, which each drive an inverter of twice their size and are 1.6 to 2.3 ps too high in the timer.
 
-Leaving out the first cell of each chain, 22 of the 32 cell figures of both tiers and corners now lie within 0.8 ps of ngspice, against 2 before, and the median error fell from 1.55 to 0.61 ps. Three errors remain. spx_inv_4 and spx_inv_8 in the second tier's chain each drive an inverter of twice their size, and OpenSTA gives them 1.6 to 2.3 ps too much. The leaves of the tree, which drive the flip-flops' clock pins through routed nets, are 0.6 ps off at the typical corner and 1.1 to 1.2 ps at the slow corner, where the edges are slower than the typical shapes that the slow Liberty also uses. The chain's first cell is driven by the deck's 80 ps ramp and by the library's edge in the timer, so its figure is not a comparison of like with like. A table indexed by slew and load carries neither the Miller charge of a large receiver nor each net's resistance, so the tree's figure is still taken from ngspice.
+The leaves are 2.3 to 2.4 ps too high at the typical corner and 3.9 to 4.0 ps at the slow corner behind the library's edges, and 0.7 to 1.4 ps on ramps. Each leaf drives eight flip-flops, and the flow's copy of the kit Liberty gives the clock pin of sg13g2_dfrbpq_1 2.97 fF for a rising edge and 2.54 fF for a falling one at the typical corner, without ranges. The copy under ``PDK_ROOT`` gives ranges whose upper ends (3.17 and 3.07 fF), which a late arrival takes, lie 0.10 fF apart. The extracted flip-flop that the deck simulates draws the same charge on both edges, 3.32 fF times VDD at the typical corner and 3.20 fF at the slow corner (a straight 50 ps ramp from rail to rail on the clock pin with the data input low and the reset inactive, in a deck outside the committed files). The sinks' distortion follows that choice:
 
-The slow corner's part can be taken off with edges of its own. In a trial outside the committed files, ``span edges`` was run at the slow corner (82.1 and 79.7 ps from 20% to 80%, 98% of the swing at 1.50 and 1.26 of those times past the 50% point, against 1.55 and 1.29 at the typical corner), the seven cells were characterised at the slow corner behind those edges, and OpenSTA was run again on both routed counters of commit 6cd2860. The sinks of the first tier came to +0.22 to +0.26 ps of ngspice at the slow corner, within the 0.5 ps, and those of the second tier to +1.34 to +1.37 ps. The plan takes one pair of shapes, from the typical corner, for both corners, so the committed Liberty keeps them.
+.. list-table:: OpenSTA less ngspice at the sinks (ps)
+   :header-rows: 1
+
+   * - tier
+     - corner
+     - ramps, flow's kit Liberty
+     - edges, flow's kit Liberty
+     - ramps, kit Liberty under PDK_ROOT
+     - edges, kit Liberty under PDK_ROOT
+     - edges, flip-flop clock pin at its charge
+   * - central
+     - typical
+     - −0.89 to −0.77
+     - +2.20 to +2.31
+     - −2.67 to −2.62
+     - +0.42 to +0.46
+     - −0.06 to −0.04
+   * - central
+     - slow
+     - −1.31 to −1.21
+     - +3.56 to +3.67
+     - −4.16 to −4.12
+     - +0.71 to +0.76
+     - −0.31 to −0.28
+   * - all
+     - typical
+     - +0.07 to +0.16
+     - +2.87 to +2.97
+     - −1.72 to −1.69
+     - +1.09 to +1.11
+     - +0.61 to +0.62
+   * - all
+     - slow
+     - +0.26 to +0.36
+     - +4.62 to +4.72
+     - −2.58 to −2.55
+     - +1.77 to +1.80
+     - +0.75 to +0.76
+
+The first two columns are ``span tree`` on commit 39efa6c as above. The next two are ``make route tree-figures`` on commit ee18991 and on the tree of commit 6cd2860, whose ``span tree`` read the kit Liberty under ``PDK_ROOT``. The last is a trial outside the committed files, ``span tree`` on commit 39efa6c with a copy of the flow's kit Liberty whose sg13g2_dfrbpq_1 clock pin has the charge figure above for both edges and no range. On ramps, the spx cells' own errors, negative for the cells driven by buffers, cancelled the leaves' positive error in the second tier. Behind the library's edges the spx cells carry little error, so the sinks show the kit's clock pin capacitance. With that pin at its measured charge the first tier's sinks lie within 0.31 ps of ngspice at both corners and the second tier's within 0.76 ps, what is left of spx_inv_4 and spx_inv_8. ``span tree`` reads the kit Liberty as the flow read it, so every sink of both tiers is a ``miss:tree_sta`` row of ``signoff/pending`` with the figures of commit 39efa6c.
+
+The slow corner's edges differ a little from the typical shapes that the slow Liberty also uses. In a trial outside the committed files, ``span edges`` was run at the slow corner (82.1 and 79.7 ps from 20% to 80%, 98% of the swing at 1.50 and 1.26 of those times past the 50% point, against 1.55 and 1.29 at the typical corner), the seven cells were characterised at the slow corner behind those edges, and OpenSTA was run again, with the kit Liberty under ``PDK_ROOT``, on both counters of commit 6cd2860. The first tier's sinks moved from +0.71 to +0.76 ps to +0.22 to +0.26 ps, and the second tier's from +1.77 to +1.80 ps to +1.34 to +1.37 ps. The plan takes one pair of shapes, from the typical corner, for both corners, so the committed Liberty keeps them.
+
+A table indexed by slew and load carries neither the Miller charge of a large receiver nor each net's resistance, and the kit's clock pin capacitance is the kit's, so the tree's figure is still taken from ngspice.
 
 Cost
 ----

@@ -257,12 +257,12 @@ The fifth design review followed a two-core CI run of the seven cells in 3946 s 
      - ``span tree`` only served the counter. It stopped on a hierarchical netlist, which the flow writes with ``OPENROAD_HIERARCHICAL=1``, linked a design named counter in OpenSTA, took the clock's transition from the SDC alone at a port named clk, and gave OpenSTA the kit Liberty under ``PDK_ROOT``, whose pin capacitance ranges differ from the platform copy that the flow read.
      - medium
      - A hierarchical netlist is flattened under its top module, the one module that no other instantiates or the one that ``--top`` names, and OpenSTA links that module. Cells and nets of a submodule are named with the instance path and the divider ``/``, as in OpenROAD's SPEF. That SPEF names the clock-tree cells and nets that the flow inserts into a submodule without the submodule's path, while the netlist puts them under it (``clkbuf_0_core/clk_local`` in ``core``), so span tree takes the SPEF's name for them and gives OpenSTA a copy of the SPEF with the netlist's names, and fails where OpenSTA cannot place a name of the SPEF. The clock port comes from ``create_clock`` or ``--clock``, and its transition from ``set_input_transition`` on that port or on all inputs or from ``--clock-slew``. Where neither gives a transition, span tree stops and names ``--clock-slew``, because a timer takes a missing transition as a 0 ps step. OpenSTA and ``make tree-path`` read ``$FLOW_HOME/platforms/ihp-sg13g2/lib/sg13g2_stdcell_CORNER.lib``, and ``report.txt`` and ``figures.json`` name the top module, the clock's transition and its source, and every Liberty file read.
-     - ``tests/test_tree_block.py`` on the hand-written two-level block ``tests/cases/tree/pulse_top.v`` with its SDC and SPEF, among them ``test_a_clock_without_a_transition_stops_and_names_the_option``, ``test_a_garbled_transition_fails``, ``test_a_missing_or_broken_top_fails``, ``test_inserted_tree_cells_take_the_names_of_the_spef`` and ``test_sta_script_links_the_top_and_reads_the_flows_liberty``. The block of ``tests/cases/tree/pulse/`` was routed by the flow with ``SYNTH_HIERARCHICAL=1`` and ``OPENROAD_HIERARCHICAL=1`` and simulated end to end by ``span tree`` on commit 77ca0a7. Four sg13g2_buf_4, the core's own clock buffer and three that the flow inserted into the core, add +31.5 and +56.6 ps at the worst sink at the typical and slow corners, against +39.4 and +70.2 ps in OpenSTA. Without the renamed SPEF, OpenSTA warned that it could not find the three inserted buffers and their nets, and would have timed them without parasitics. With the flow's Liberty every sink of spx-all lies within 0.36 ps of OpenSTA, so its ``miss:`` rows were dropped from ``signoff/pending``, and ``make tree-study`` on the tree of commit a82b82e passed ``span tree-check`` and the path decks of both designs.
+     - ``tests/test_tree_block.py`` on the hand-written two-level block ``tests/cases/tree/pulse_top.v`` with its SDC and SPEF, among them ``test_a_clock_without_a_transition_stops_and_names_the_option``, ``test_a_garbled_transition_fails``, ``test_a_missing_or_broken_top_fails``, ``test_inserted_tree_cells_take_the_names_of_the_spef`` and ``test_sta_script_links_the_top_and_reads_the_flows_liberty``. The block of ``tests/cases/tree/pulse/`` was routed by the flow with ``SYNTH_HIERARCHICAL=1`` and ``OPENROAD_HIERARCHICAL=1`` and simulated end to end by ``span tree`` on commit 77ca0a7. Four sg13g2_buf_4, the core's own clock buffer and three that the flow inserted into the core, add +31.5 and +56.6 ps at the worst sink at the typical and slow corners, against +39.4 and +70.2 ps in OpenSTA. Without the renamed SPEF, OpenSTA warned that it could not find the three inserted buffers and their nets, and would have timed them without parasitics. ``make tree-study`` on the tree of commit a82b82e passed ``span tree-check`` and the path decks of both designs. With the flow's kit Liberty and the spx Liberty characterised on ramps, every sink of spx-all came within 0.36 ps of OpenSTA, because the spx cells' errors cancelled the flip-flops' (case 16). The Liberty characterised behind the library's edges removes that cancellation, so all 32 spx sinks are ``miss:`` rows again.
 
 Cases found while building
 --------------------------
 
-The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were found while the fixes, the buffers and the range were built, cases 9 to 12 while spx_clkbuf_4 was sized over its input edge, and cases 13 to 15 while the CI budget of finding 33 was built.
+The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were found while the fixes, the buffers and the range were built, cases 9 to 12 while spx_clkbuf_4 was sized over its input edge, cases 13 to 15 while the CI budget of finding 33 was built, and cases 16 to 18 while the Liberty was characterised behind the library's edges.
 
 .. list-table::
    :header-rows: 1
@@ -348,3 +348,18 @@ The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were f
      - low
      - None needed. The per-cell decks keep their cost in proportion to the cells, which the whole decks did not.
      - ``doc/balance.rst``, Per-cell decks.
+   * - 16
+     - Behind the library's edges OpenSTA puts every sink of both counters 2.2 to 4.7 ps above ngspice, more than on ramps. The spx cells' arcs came close to ngspice, and what is left is the kit's. The flow's copy of the kit Liberty gives the clock pin of sg13g2_dfrbpq_1 2.97 fF on a rising edge and 2.54 fF on a falling one without ranges, and the extracted flip-flop draws the same charge on both edges (3.32 fF times VDD at the typical corner). Each leaf drives eight of them.
+     - medium
+     - None in the project, because ``span tree`` must read the kit Liberty as the flow read it. Every sink stays a ``miss:tree_sta`` row with its figures.
+     - ``doc/characterisation.rst``, Behind a real edge: with the clock pin at its measured charge, in a trial outside the committed files, the first tier's sinks lie within 0.31 ps of ngspice and the second tier's within 0.76 ps. ``make tree`` in CI holds the rows to the figures.
+   * - 17
+     - The typical corner's edges, which the slow Liberty also uses, are slower at the slow corner in their tails (98% of the swing at 1.50 and 1.26 of the 20% to 80% time, against 1.55 and 1.29), and the first tier's sinks were 0.71 to 0.76 ps off at the slow corner with the kit Liberty under ``PDK_ROOT``.
+     - low
+     - Not built, because the plan takes one pair of shapes for both corners. Edges of the slow corner for the slow Liberty, in a trial outside the committed files, brought those sinks to 0.22 to 0.26 ps.
+     - ``doc/characterisation.rst``, Behind a real edge. A change of the plan is needed first.
+   * - 18
+     - OpenSTA takes the input port of a netlist as driven by the library's edge, while the ``span tree`` deck and ``tests/cases/edge_shape.sp`` drive ``clk`` and spx_inv_1 with a straight ramp, so the first cell of a chain is not a comparison of like with like.
+     - low
+     - ``tests/cases/edge_shape.sp`` drives a third copy of spx_inv_1 with the library's 80 ps edges, and ``make libcheck`` compares spx_buf_2 behind it with OpenSTA on the same circuit (+4.94 ps in ngspice, +5.50 ps in OpenSTA on commit 6cd2860). The tree's clock stays an 80 ps ramp, as the plan gives it.
+     - ``tests/test_libcheck.py::test_pair_script_loads_the_nets_of_the_deck``, ``test_pair_report_is_read``, ``test_pair_arcs_in_either_order`` and ``test_garbled_pair_report_fails``.

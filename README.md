@@ -60,7 +60,7 @@ A clock buffer is balanced over its input edge as well as its load. The slew ben
 
 `make block` runs the flow scripts for ihp-sg13g2 with a 4 ns clock whose input transition is 80 ps, `OR_SEED=1`, `NUM_CORES` from `nproc`, the LEF and GDS of the tier's spx cells (`ADDITIONAL_LEFS`, `ADDITIONAL_GDS`), the committed Liberty (`ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS`) and the tier's clock buffers as the only cells of the clock-tree step (`CTS_BUF_LIST`). It copies the final database, GDS, netlist, SDC, SPEF and report into `build/block/TIER/`, which the `[routed]` table of `signoff/spx.toml` names. The clock-tree step adds three spx_clkbuf_4 after the chain. `python -m span.clock_net` then lists every spx instance on the clock path and fails unless every cell of the tier is on it and every branch ends on flip-flop clock pins. `python -m span.gate_sim` simulates the routed netlist with Icarus Verilog against a behavioural model (`block/counter/counter_model.v`), 300 cycles with a fixed-seed enable pattern and again for 200,000 cycles, which wraps the count. The second tier's counter takes the first tier's results when everything that the flow reads from the project is the same, which holds while the central cells are the only built cells.
 
-`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF, the committed Liberty and the kit Liberty that the flow read (`$FLOW_HOME/platforms/ihp-sg13g2/lib`) is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures from `make tree-study` on commit 085b96a. The spx tree of three spx_clkbuf_4 adds -2.5 ps at the typical corner and -0.2 ps at the slow corner. The kit twin's clock-tree step chose five sg13g2_buf_4, whose tree adds +27.1 and +46.4 ps, and it takes 105 uW of clock-net power against 81 uW. Each spx_clkbuf_4 of the tree stays within 2.3 ps, against 12 to 15 ps (typical) and 21 to 25 ps (slow) for each sg13g2_buf_4. The spx root drives 13.2 fF, 0.29 times its standard load, below the half load where the slew bench starts, and its leaves about 0.72 times. The twin depends on the buffer that the flow picks: at 40% utilisation (commit 5d92b08) it chose sg13g2_buf_2, whose tree added +1.4 and +3.1 ps against -3.3 and -1.4 ps for the spx tree, because the kit's root then cancelled part of its leaves. The separately assembled path decks agree with the whole decks within 0.01 ps. The second tier's counter, whose chain of eight cells ends in spx_inv_16, adds -5.13 ps at the typical corner and -4.14 ps at the slow corner at its worst sink (`make tree TIER=all` on the tree of commit 9510341, figures in `signoff/pending`). Its tree is again three spx_clkbuf_4, but the root is driven by spx_inv_16 rather than spx_inv_4, and its faster input edge moves the root from -0.27 to -2.89 ps at the typical corner, as the slew bench's 20 ps ramp points of spx_clkbuf_4 (-3.3 to -3.8 ps) lead one to expect. The chain itself adds +2.05 and +3.65 ps. On the Liberty characterised on ramps, OpenSTA misstated every sink of both designs by 1.7 to 4.2 ps. Behind the library's edges it is within 0.42 to 0.46 ps at the typical corner of the first tier, and 0.71 to 0.76 ps off at its slow corner and 1.1 to 1.8 ps off in the second tier, so each sink is still a `miss:` row of `signoff/pending` (`doc/characterisation.rst`, Behind a real edge, from `make route tree-figures` on commits ee18991 and 6cd2860). What remains lies mostly in inverters that drive an inverter of twice their size and in the leaves that drive the flip-flops through routed nets.
+`span tree` writes one ngspice deck of the routed clock network at each corner: every cell on it from the netlist of `signoff extract`, every clock net from the block's SPEF as resistors and grounded capacitors, and every flip-flop with its data input low and its reset inactive. An 80 ps ramp drives `clk`, and the deck measures each edge at the root's input and at every clock pin. The distortion at a flip-flop is the rising edge's arrival less the falling edge's, both from the root's input, and the chain's part is given apart. OpenSTA's figure from the same SPEF, the committed Liberty and the kit Liberty that the flow read (`$FLOW_HOME/platforms/ihp-sg13g2/lib`) is printed beside it. `tests/cases/tree_path.py` assembles the path from `clk` to the worst sink on its own and must agree within 0.05 ps at both corners, and the kit twin of `make tree-study` must keep OpenSTA's sign at every sink. `doc/clock_tree.rst` gives both designs' figures from `make tree-study` on commit 085b96a. The spx tree of three spx_clkbuf_4 adds -2.5 ps at the typical corner and -0.2 ps at the slow corner. The kit twin's clock-tree step chose five sg13g2_buf_4, whose tree adds +27.1 and +46.4 ps, and it takes 105 uW of clock-net power against 81 uW. Each spx_clkbuf_4 of the tree stays within 2.3 ps, against 12 to 15 ps (typical) and 21 to 25 ps (slow) for each sg13g2_buf_4. The spx root drives 13.2 fF, 0.29 times its standard load, below the half load where the slew bench starts, and its leaves about 0.72 times. The twin depends on the buffer that the flow picks: at 40% utilisation (commit 5d92b08) it chose sg13g2_buf_2, whose tree added +1.4 and +3.1 ps against -3.3 and -1.4 ps for the spx tree, because the kit's root then cancelled part of its leaves. The separately assembled path decks agree with the whole decks within 0.01 ps. The second tier's counter, whose chain of eight cells ends in spx_inv_16, adds -5.13 ps at the typical corner and -4.14 ps at the slow corner at its worst sink (`make tree TIER=all` on the tree of commit 9510341, figures in `signoff/pending`). Its tree is again three spx_clkbuf_4, but the root is driven by spx_inv_16 rather than spx_inv_4, and its faster input edge moves the root from -0.27 to -2.89 ps at the typical corner, as the slew bench's 20 ps ramp points of spx_clkbuf_4 (-3.3 to -3.8 ps) lead one to expect. The chain itself adds +2.05 and +3.65 ps. Behind the library's edges the spx cells' own arcs in OpenSTA come close to ngspice (a median error of 0.57 ps against 1.91 ps on ramps, leaving out the first cell of each chain and the leaves), and every sink's error is then mostly the kit's. The flow's copy of the kit Liberty gives the flip-flops' clock pin 2.97 fF on a rising edge and 2.54 fF on a falling one, while the extracted flip-flop draws the same charge on both, so OpenSTA puts every sink 2.2 to 4.7 ps above ngspice, and each sink is a `miss:` row of `signoff/pending` (`span tree` on commit 39efa6c). With that pin at its measured charge, in a trial outside the committed files, the first tier's sinks lie within 0.31 ps and the second tier's within 0.76 ps (`doc/characterisation.rst`, Behind a real edge).
 
 ## Reference cases
 
