@@ -500,7 +500,7 @@ The leaves are 2.3 to 2.4 ps too high at the typical corner and 3.9 to 4.0 ps at
 
 The first two columns are ``span tree`` on commit 39efa6c as above. The next two are ``make route tree-figures`` on commit ee18991 and on the tree of commit 6cd2860, whose ``span tree`` read the kit Liberty under ``PDK_ROOT``. The last is a trial outside the committed files, ``span tree`` on commit 39efa6c with a copy of the flow's kit Liberty whose sg13g2_dfrbpq_1 clock pin has the charge figure above for both edges and no range. On ramps, the spx cells' own errors, negative for the cells driven by buffers, cancelled the leaves' positive error in the second tier. Behind the library's edges the spx cells carry little error, so the sinks show the kit's clock pin capacitance. With that pin at its measured charge the first tier's sinks lie within 0.31 ps of ngspice at both corners and the second tier's within 0.76 ps, what is left of spx_inv_4 and spx_inv_8. ``span tree`` reads the kit Liberty as the flow read it, so every sink of both tiers is a ``miss:tree_sta`` row of ``signoff/pending`` with the figures of commit 39efa6c.
 
-The slow corner's edges differ a little from the typical shapes that the slow Liberty also uses. In a trial outside the committed files, ``span edges`` was run at the slow corner (82.1 and 79.7 ps from 20% to 80%, 98% of the swing at 1.50 and 1.26 of those times past the 50% point, against 1.55 and 1.29 at the typical corner), the seven cells were characterised at the slow corner behind those edges, and OpenSTA was run again, with the kit Liberty under ``PDK_ROOT``, on both counters of commit 6cd2860. The first tier's sinks moved from +0.71 to +0.76 ps to +0.22 to +0.26 ps, and the second tier's from +1.77 to +1.80 ps to +1.34 to +1.37 ps. The plan takes one pair of shapes, from the typical corner, for both corners, so the committed Liberty keeps them.
+The slow corner's edges differ a little from the typical shapes that the slow Liberty also uses. In a trial outside the committed files, ``span edges`` was run at the slow corner (82.1 and 79.7 ps from 20% to 80%, 98% of the swing at 1.50 and 1.26 of those times past the 50% point, against 1.55 and 1.29 at the typical corner), the seven cells were characterised at the slow corner behind those edges, and OpenSTA was run again, with the kit Liberty under ``PDK_ROOT``, on both counters of commit 6cd2860. The first tier's sinks moved from +0.71 to +0.76 ps to +0.22 to +0.26 ps, and the second tier's from +1.77 to +1.80 ps to +1.34 to +1.37 ps. The section Characterisation of "SPAN architecture" takes one pair of shapes, from the typical corner, for both corners, so the committed Liberty keeps them.
 
 A table indexed by slew and load carries neither the Miller charge of a large receiver nor each net's resistance, and the kit's clock pin capacitance is the kit's, so the tree's figure is still taken from ngspice.
 

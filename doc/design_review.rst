@@ -356,10 +356,10 @@ The first three cases are findings 14 and 15 in more detail. Cases 4 to 8 were f
    * - 17
      - The typical corner's edges, which the slow Liberty also uses, are slower at the slow corner in their tails (98% of the swing at 1.50 and 1.26 of the 20% to 80% time, against 1.55 and 1.29), and the first tier's sinks were 0.71 to 0.76 ps off at the slow corner with the kit Liberty under ``PDK_ROOT``.
      - low
-     - Not built, because the plan takes one pair of shapes for both corners. Edges of the slow corner for the slow Liberty, in a trial outside the committed files, brought those sinks to 0.22 to 0.26 ps.
-     - ``doc/characterisation.rst``, Behind a real edge. A change of the plan is needed first.
+     - Not built, because the section Characterisation of "SPAN architecture" takes one pair of shapes for both corners. Edges of the slow corner for the slow Liberty, in a trial outside the committed files, brought those sinks to 0.22 to 0.26 ps.
+     - ``doc/characterisation.rst``, Behind a real edge. The architecture must change first.
    * - 18
      - OpenSTA takes the input port of a netlist as driven by the library's edge, while the ``span tree`` deck and ``tests/cases/edge_shape.sp`` drive ``clk`` and spx_inv_1 with a straight ramp, so the first cell of a chain is not a comparison of like with like.
      - low
-     - ``tests/cases/edge_shape.sp`` drives a third copy of spx_inv_1 with the library's 80 ps edges, and ``make libcheck`` compares spx_buf_2 behind it with OpenSTA on the same circuit (+4.94 ps in ngspice, +5.50 ps in OpenSTA on commit 6cd2860). The tree's clock stays an 80 ps ramp, as the plan gives it.
+     - ``tests/cases/edge_shape.sp`` drives a third copy of spx_inv_1 with the library's 80 ps edges, and ``make libcheck`` compares spx_buf_2 behind it with OpenSTA on the same circuit (+4.94 ps in ngspice, +5.50 ps in OpenSTA on commit 6cd2860). The tree's clock stays an 80 ps ramp, as the section Routed block of "SPAN architecture" gives it.
      - ``tests/test_libcheck.py::test_pair_script_loads_the_nets_of_the_deck``, ``test_pair_report_is_read``, ``test_pair_arcs_in_either_order`` and ``test_garbled_pair_report_fails``.

@@ -300,11 +300,11 @@ def test_measure_names_the_top_clock_and_liberty(block, flow_home):
                                                             "sta_ps": -1.5}},
                                            "chain": {"rise_ps": 0.0, "fall_ps": 0.0, "distortion_ps": 0.0,
                                                      "sta_ps": 0.0}, "seconds": 1.0}}
-    result["liberty"] = {"typ_1p20V_25C": ["/flow/sg13g2_stdcell_typ_1p20V_25C.lib", "/lib/spx_typ_1p20V_25C.lib"]}
+    result["liberty"] = {"typ_1p20V_25C": ["flow/sg13g2_stdcell_typ_1p20V_25C.lib", "lib/spx_typ_1p20V_25C.lib"]}
     text = tree.report(result)
     assert "top module pulse_top, clock port clk with a 45 ps transition (20% to 80%) from --clock-slew" in text
-    assert ("Liberty read by OpenSTA at typ_1p20V_25C: /flow/sg13g2_stdcell_typ_1p20V_25C.lib, "
-            "/lib/spx_typ_1p20V_25C.lib") in text
+    assert ("Liberty read by OpenSTA at typ_1p20V_25C: flow/sg13g2_stdcell_typ_1p20V_25C.lib, "
+            "lib/spx_typ_1p20V_25C.lib") in text
 
 
 def test_a_netlist_name_missing_from_the_spef_fails(block, flow_home):
