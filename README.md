@@ -72,27 +72,27 @@ The NAND2 of Figure 3 of the paper is built unchanged from `tests/fixtures/nand2
 
 The first tier judges the four central cells and their counter with `--only` on every check but the specification and the planted faults, so it ends `SIGNOFF PARTIAL`, and a failure there stops CI before the second tier. The specification's rows name cells that the first tier does not hold, and the faults are planted once, in the second tier's whole run. Each tier file names the Liberty of its corners. The first tier's is `build/lib/central/`, which `make characterise` writes from the same ngspice runs as the committed files, with the central cells alone, because signoff's liberty check fails a Liberty file that holds cells outside the run's list. The search covers the four central cells, and the digest holds the committed choice of the other cells to the current sources. The brute force covers spx_inv_1 and spx_buf_2 and runs first, and the search reads the points of those two cells from it. A point of spx_clkbuf_4 runs the slew and chain benches and costs about 23 s of one core against 4 to 8 s for the others, so its brute force is left to `make sweep`, whose committed result the digest holds to the current sources.
 
-A run on a clean clone of commit 972a08a, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3365 s, against 3536 s for commit 03f5c60 with the stages one after another. That is within the 60-minute limit and 11 minutes over the 45-minute target, and no check was dropped. The stages overlap, so their times add up to more than the run. The kernel shares the cores between the sessions of `make check` and the four groups, which is why characterisation took 1305 s there. A run of commit a8f01b3, whose two groups were held back behind `make check` at the lowest priority, ran `make check` in 1776 s with characterisation in 421 s, but the groups then ran after it and the whole run took 3620 s. Later commits change comments and documents only.
+A run on a clean clone of commit e9796af, limited to two cores of an otherwise idle 8-core machine with `taskset -c 0,1`, took 3808 s and passed, so it is past the 60-minute limit. Run the same way on the same day, commit ee18991, the last before the library's edges, took 3042 s, against 3365 s for commit 972a08a, whose stages are the same. Run side by side, e9796af on cores 0 and 1 and ee18991 on cores 2 and 3, they took 3182 s and 3159 s. So this work adds little, and the same stages differ by 10 to 20% from one run to the next on this host. No check was dropped. The stages overlap, so their times add up to more than the run, and the kernel shares the cores between the sessions of `make check` and the four groups, so a stage's time also holds the others' work.
 
-| stage | seconds in the run of commit 972a08a | added per new cell (estimate, two cores) |
-| --- | --- | --- |
-| python environment, cells and their extraction | 26 | 0 |
-| `make check` | 3338 | about 95 |
-| of which unit tests | 189 | 0 |
-| of which characterisation | 1305 | about 60 (10 to 130 with the fingers) |
-| of which the first tier: flow, gate simulation, `make tree` and path, `signoff run --only` | 526 | 0 |
-| of which the second tier: flow, gate simulation, `make tree` and path | 496 | 0 |
-| of which the whole `signoff run`, faults included | 819 | about 35 |
-| balance sweep: brute force of two cells, search of four | 2968 | 0 |
-| boundary-shift range and its planted fault | 1429 | about 40 |
-| reference cases, `signoff` and KLayout LVS | 428 | 0 |
-| drift check | 463 | about 5 |
-| kit's KLayout LVS of the cells | 88 | about 4 |
-| `make libcheck` | 242 | about 10 |
-| `make check-split` | 349 | 0 |
-| whole run | 3365 | about 150 |
+| stage | commit ee18991 alone (s) | commit e9796af alone (s) | added per new cell (estimate, two cores) |
+| --- | --- | --- | --- |
+| python environment, cells and their extraction | 25 | 27 | 0 |
+| `make check` | 3017 | 3781 | about 95 |
+| of which unit tests | 195 | 212 | 0 |
+| of which characterisation | 1328 | 1670 | about 65 (10 to 140 with the fingers) |
+| of which the first tier: flow, gate simulation, `make tree` and path, `signoff run --only` | 510 | 645 | 0 |
+| of which the second tier: flow, gate simulation, `make tree` and path | 367 | 522 | 0 |
+| of which the whole `signoff run`, faults included | 614 | 727 | about 35 |
+| balance sweep: brute force of two cells, search of four | 2740 | 3391 | 0 |
+| boundary-shift range and its planted fault | 1462 | 1725 | about 40 |
+| reference cases, `signoff` and KLayout LVS | 414 | 506 | 0 |
+| drift check | 435 | 488 | about 5 |
+| kit's KLayout LVS of the cells | 101 | 110 | about 4 |
+| `make libcheck` | 239 | 418 | about 10 |
+| `make check-split` | 354 | 383 | 0 |
+| whole run | 3042 | 3808 | about 150 |
 
-The cost per cell is taken from runs alone on two cores. Characterisation grows with the devices of a cell, from 19 s of ngspice for spx_inv_1 to 189 s for spx_inv_16 (`doc/characterisation.rst`), so spx_buf_16 and spx_clkbuf_8 cost more than the average. The three inverters added 104 s to the whole `signoff run` (commit 03f5c60 against c0eaae2). A range point costs about 5 s on two cores (57 points in 287 to 320 s), and a cell brings 7 to 8 of them. The sweep check, the reference cases, `make check-split` and the two counter flows hold fixed lists, so they do not grow with the library. The run keeps both cores busy from start to end, so the five cells still to come add about 750 s, and twelve cells are projected at about 4100 s, past the 55 minutes of the projection's bound and the 60-minute limit. The per-cell decks cut less than planned (`doc/balance.rst`, Per-cell decks): `signoff` already runs the corners and benches side by side, and most of the growth of the whole decks came from the larger cells. The balance sweep check is the largest block of work that does not grow with the library: its brute force of spx_inv_1 and spx_buf_2 evaluates 254 points, and its search of spx_clkbuf_4 takes 726 s of one core for 31 points against 116 to 232 s for each of the other central cells (a two-core run of `make check-sweep` on commit 360012a).
+The cost per cell is taken from runs alone on two cores. Characterisation grows with the devices of a cell, from 19 s of ngspice for spx_inv_1 to 189 s for spx_inv_16 (`doc/characterisation.rst`), so spx_buf_16 and spx_clkbuf_8 cost more than the average. The three inverters added 104 s to the whole `signoff run` (commit 03f5c60 against c0eaae2). A range point costs about 5 s on two cores (57 points in 287 to 320 s), and a cell brings 7 to 8 of them. The sweep check, the reference cases, `make check-split` and the two counter flows hold fixed lists, so they do not grow with the library. The run keeps both cores busy from start to end, so the five cells still to come add about 750 s, and twelve cells are projected at about 3950 s from the side-by-side run of commit e9796af and about 4550 s from its run alone, past the 55 minutes of the projection's bound and the 60-minute limit. The library's edges cost 8.6% more ngspice time in characterisation (`doc/characterisation.rst`, Cost), and `make libcheck` runs two more `signoff sim` decks of 10 and 19 s, but side by side the two commits differ by 23 s. The per-cell decks cut less than planned (`doc/balance.rst`, Per-cell decks): `signoff` already runs the corners and benches side by side, and most of the growth of the whole decks came from the larger cells. The balance sweep check is the largest block of work that does not grow with the library: its brute force of spx_inv_1 and spx_buf_2 evaluates 254 points, and its search of spx_clkbuf_4 takes 726 s of one core for 31 points against 116 to 232 s for each of the other central cells (a two-core run of `make check-sweep` on commit 360012a).
 
 ## Layout of the repository
 
